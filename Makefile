@@ -1,0 +1,66 @@
+# Venra read data slice
+
+PYTHON ?= python3
+CORNER ?= tt
+XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+
+.PHONY: all cells test lane delay-lines delay-full receiver gate deserializer sampler plots signoff pending clean
+
+all: cells
+
+# Netlist the leaf cells
+cells: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/asap7/nfet.sym cells/asap7/pfet.sym cells/asap7/wire_cap.sym | build/cells
+	@mkdir -p "$$HOME/.xschem"
+	$(XSCHEM) -o build/cells $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	@! grep -n -i 'IS MISSING' $@ || { echo "$@: a symbol is missing" >&2; rm -f $@; exit 1; }
+
+build/cells:
+	mkdir -p $@
+
+# Unit tests and block checks
+test: cells
+	$(PYTHON) -m pytest tests -q
+
+# Benches at one corner
+lane: cells
+	tclsh benches/lane.tcl $(CORNER)
+
+delay-lines: cells
+	tclsh benches/delay_line.tcl dqs_delay $(CORNER)
+	tclsh benches/delay_line.tcl dq_deskew $(CORNER)
+
+delay-full: cells
+	tclsh benches/delay_line.tcl dqs_delay $(CORNER) --full
+	tclsh benches/delay_line.tcl dq_deskew $(CORNER) --full
+
+receiver: cells
+	tclsh benches/receiver.tcl $(CORNER)
+
+gate: cells
+	tclsh benches/dqs_gate.tcl $(CORNER)
+
+sampler: cells
+	tclsh benches/sampler.tcl $(CORNER)
+
+deserializer: cells
+	tclsh benches/deserializer.tcl $(CORNER)
+
+# Committed plots
+plots:
+	$(PYTHON) -m model.channel --plot doc/channel_loss.png
+
+# Sign-off
+pending:
+	@cat signoff/pending
+
+signoff: cells
+	signoff run signoff/venra.toml
+
+clean:
+	rm -rf build

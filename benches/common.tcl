@@ -1,0 +1,101 @@
+# Bench helpers shared by the Venra benches
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Corners of the specification, for runs outside sign-off
+    variable corners {
+        tt {process TT vdd 0.70  temp 25  rscale 1.0 cscale 1.0 vddq 0.50}
+        ss {process SS vdd 0.665 temp 105 rscale 1.2 cscale 1.2 vddq 0.475}
+        ff {process FF vdd 0.735 temp 0   rscale 0.8 cscale 0.8 vddq 0.525}
+    }
+}
+
+proc bench::say {text} {
+    puts stderr $text
+    flush stderr
+}
+
+proc bench::figure {name value} {
+    puts "$name = $value"
+    flush stdout
+}
+
+proc bench::fail {text} {
+    puts stderr "error: $text"
+    exit 1
+}
+
+# Set up the run: corner values, run folder, header and cell netlist
+proc bench::setup {name corner} {
+    variable root
+    variable corners
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set corner $::env(SIGNOFF_CORNER)
+        set values [dict create vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP) \
+            rscale $::env(SIGNOFF_RSCALE) cscale $::env(SIGNOFF_CSCALE) vddq $::env(SIGNOFF_VDDQ)]
+        set dir $::env(SIGNOFF_DIR)
+        set header $::env(SIGNOFF_HEADER)
+        set netlist $::env(SIGNOFF_NETLIST)
+    } else {
+        if {![dict exists $corners $corner]} {
+            fail "unknown corner '$corner' (tt, ss or ff)"
+        }
+        set values [dict get $corners $corner]
+        set dir [file join $root build $name $corner]
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        set handle [open $header w]
+        puts $handle "* $corner"
+        puts $handle ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_[dict get $values process].pm"
+        puts $handle ".temp [dict get $values temp]"
+        foreach key {vdd rscale cscale vddq} {
+            puts $handle ".param $key=[dict get $values $key]"
+        }
+        close $handle
+        set netlist [file join $dir cells.spice]
+        set handle [open $netlist w]
+        foreach cell [lsort [glob -nocomplain -directory [file join $root build cells] *.spice]] {
+            puts $handle ".include $cell"
+        }
+        close $handle
+    }
+    file mkdir $dir
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ng_nomodcheck"
+    puts $handle "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+    close $handle
+    return [dict create corner $corner dir $dir header $header netlist $netlist values $values]
+}
+
+# Run one ngspice deck in its folder and fail on any sign of a bad run
+proc bench::ngspice {dir deck} {
+    set log [file rootname $deck].log
+    set started [clock milliseconds]
+    set status [catch {exec sh -c "cd '$dir' && ngspice -b '$deck' > '$log' 2>&1"} message]
+    set text [read_file [file join $dir $log]]
+    if {$status} {
+        fail "ngspice failed on $deck: see [file join $dir $log]"
+    }
+    foreach pattern {{[Aa]bort} {[Ee]rror[: ]} {singular matrix} {[Tt]imestep too small} {simulation interrupted}} {
+        if {[regexp -line -- $pattern $text line]} {
+            fail "ngspice run $deck: '[string trim $line]' (see [file join $dir $log])"
+        }
+    }
+    return $text
+}
+
+proc bench::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# CPU seconds of this process and its children so far
+proc bench::cpu_seconds {} {
+    set fields [split [string trim [read_file /proc/[pid]/stat]]]
+    set ticks [expr {[lindex $fields 13] + [lindex $fields 14] + [lindex $fields 15] + [lindex $fields 16]}]
+    return [expr {$ticks / 100.0}]
+}
