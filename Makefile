@@ -7,12 +7,22 @@ XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells test lane delay-lines delay-full receiver gate deserializer sampler plots signoff pending clean
+.PHONY: all setup cells test lane delay-lines delay-full receiver gate deserializer sampler plots signoff pending clean
 
 all: cells
 
+# Install the packages the benches and the model import
+setup: build/.setup
+
+build/.setup:
+	@mkdir -p build
+	$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
+	@for tool in ngspice xschem tclsh; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@touch $@
+
 # Netlist the leaf cells
-cells: $(NETLISTS)
+cells: build/.setup $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch cells/asap7/nfet.sym cells/asap7/pfet.sym cells/asap7/wire_cap.sym | build/cells
 	@mkdir -p "$$HOME/.xschem"

@@ -64,6 +64,7 @@ proc bench::setup {name corner} {
     set handle [open [file join $dir .spiceinit] w]
     puts $handle "set num_threads=1"
     puts $handle "set ng_nomodcheck"
+    puts $handle "set norefvalue"
     puts $handle "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
     close $handle
     return [dict create corner $corner dir $dir header $header netlist $netlist values $values]

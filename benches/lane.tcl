@@ -6,7 +6,7 @@ source [file join $here common.tcl]
 source [file join $here stimulus.tcl]
 
 set corner [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
-set run [bench::setup lane $corner]
+set run [bench::setup [expr {[info exists ::env(LANE_NAME)] ? $::env(LANE_NAME) : "lane"}] $corner]
 set corner [dict get $run corner]
 set dir [dict get $run dir]
 set vdd [dict get $run values vdd]
@@ -19,9 +19,9 @@ set started [bench::cpu_seconds]
 # strobe and deskew are the delay-line codes (tap * 8 + fine); the gate opens
 # in ck cycle read_cycle + 1 at (half, tap).
 set codes {
-    tt {strobe 96 deskew 64 half 0 gate_tap 0 read_cycle 2}
-    ss {strobe 96 deskew 64 half 0 gate_tap 0 read_cycle 2}
-    ff {strobe 96 deskew 64 half 0 gate_tap 0 read_cycle 2}
+    tt {strobe 96 deskew 88 half 1 gate_tap 0 read_cycle 1}
+    ss {strobe 96 deskew 88 half 1 gate_tap 0 read_cycle 1}
+    ff {strobe 96 deskew 88 half 1 gate_tap 0 read_cycle 1}
 }
 set code [dict get $codes $corner]
 foreach key {strobe deskew half gate_tap read_cycle} {
@@ -32,12 +32,13 @@ foreach key {strobe deskew half gate_tap read_cycle} {
 
 # Pattern: eight seamless bursts of PRBS7
 set seed 0x7f
-set bursts 8
+set bursts [expr {[info exists ::env(LANE_BURSTS)] ? $::env(LANE_BURSTS) : 8}]
 set bits [prbs7 [expr {$seed}] [expr {16 * $bursts}]]
 set skew_ps -40.0
-set first_bit_ps 1000.0
+set first_bit_ps 750.0
 set ck_first_rise_ps 150.0
-set stop_ps [expr {$first_bit_ps + 16 * $bursts * 125.0 + 2500.0}]
+set stop_ps [expr {$first_bit_ps + 16 * $bursts * 125.0 + 700.0}]
+set max_step [expr {[info exists ::env(LANE_MAXSTEP)] ? $::env(LANE_MAXSTEP) : "2p"}]
 set wire_delay [expr {[info exists ::env(WIRE_DELAY)] ? $::env(WIRE_DELAY) : 1}]
 set wire_sampler [expr {[info exists ::env(WIRE_SAMPLER)] ? $::env(WIRE_SAMPLER) : 1}]
 
@@ -57,9 +58,12 @@ puts $deck ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
 puts $deck ".option method=gear"
 
 puts $deck "\n* supplies"
-puts $deck "vdd_dq vdd_dq 0 {vdd}"
-puts $deck "vdd_dqs vdd_dqs 0 {vdd}"
-puts $deck "vdd_other vdd_other 0 {vdd}"
+# The supplies ramp up from zero and the run starts from that state (uic),
+# because the cross-coupled delay chains and the latches have no unique
+# operating point.
+foreach supply {vdd_dq vdd_dqs vdd_other} {
+    puts $deck "$supply $supply 0 PWL(0 0 100p {vdd})"
+}
 puts $deck "vterm term_return 0 0"
 
 puts $deck "\n* reference at mid-swing, bench source"
@@ -93,7 +97,7 @@ set ports [concat dq_pad dqs_t_pad dqs_c_pad vref ck read_enable half $gate_node
 puts $deck "xslice [join $ports { }] slice"
 
 puts $deck "\n.control"
-puts $deck "tran 1p ${stop_ps}p 0 1p"
+puts $deck "tran 1p ${stop_ps}p 0 $max_step uic"
 puts $deck "let sampler_d = v(xslice.sampler_d)"
 puts $deck "let sampler_d_b = v(xslice.sampler_d_b)"
 puts $deck "let receiver_in = v(dq_pad)"
