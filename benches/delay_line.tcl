@@ -158,8 +158,7 @@ proc circuit {input code_sources} {
         append levels [expr {$k % 2 ? " v(xline.a$k)=\{vdd\} v(xline.b$k)=0" : " v(xline.a$k)=0 v(xline.b$k)=\{vdd\}"}]
     }
     for {set k 0} {$k < $setup(taps)} {incr k} {
-        append levels " v(xline.tap$k)=0"
-        if {[llength $setup(outputs)] > 1} { append levels " v(xline.tapb$k)=\{vdd\}" }
+        append levels " v(xline.tap$k)=0 v(xline.tapb$k)=\{vdd\}"
     }
     append body "$levels\n"
     append body "* next stage loads\n"
@@ -363,6 +362,9 @@ if {$full} {
         }
     }
     say "full sweep: [llength $runs] runs, every code end to end at nominal and [llength $seeds] seeds"
+    set names {}
+    foreach run $runs { lappend names [lindex $run 0] }
+    run_decks $names
 } else {
     set same [lrepeat 8 $middle]
     run_deck nominal 1 0 $all_fines $same 1
@@ -378,11 +380,6 @@ if {$full} {
         lappend seed_runs seed$seed
     }
     run_decks $seed_runs
-}
-if {$full} {
-    set names {}
-    foreach run $runs { lappend names [lindex $run 0] }
-    run_decks $names
 }
 
 # Tables
@@ -406,7 +403,7 @@ foreach run $runs {
 foreach text $measured { say "through the tree, $text" }
 if {!$full} { say "every other code is composed from its chain node and its run's tree delay" }
 
-# Merge tables of a full sweep
+# Merge the tables of each group
 set tables {}
 set entries 0
 dict for {group files} $groups {

@@ -19,9 +19,9 @@ set started [bench::cpu_seconds]
 # strobe and deskew are the delay-line codes (tap * 8 + fine); the gate opens
 # in ck cycle read_cycle + 1 at (half, tap).
 set codes {
-    tt {strobe 96 deskew 88 half 1 gate_tap 0 read_cycle 1}
-    ss {strobe 96 deskew 88 half 1 gate_tap 0 read_cycle 1}
-    ff {strobe 96 deskew 88 half 1 gate_tap 0 read_cycle 1}
+    tt {strobe 88 deskew 88 half 1 gate_tap 0 read_cycle 1}
+    ss {strobe 81 deskew 88 half 1 gate_tap 0 read_cycle 1}
+    ff {strobe 98 deskew 88 half 1 gate_tap 2 read_cycle 1}
 }
 set code [dict get $codes $corner]
 foreach key {strobe deskew half gate_tap read_cycle} {
@@ -46,6 +46,26 @@ set handle [open [file join $dir bits.txt] w]
 puts $handle [join $bits \n]
 close $handle
 
+# Find the receiver bias operating point
+# The run starts from initial conditions (uic), because the cross-coupled
+# delay chains and the latches have no unique operating point. The bias node
+# settles in nanoseconds through its filter capacitor, so it and vref start
+# at their operating points instead of at zero.
+set handle [open [file join $dir bias.sp] w]
+puts $handle "Venra receiver bias operating point, corner $corner"
+puts $handle ".include [dict get $run header]"
+puts $handle ".include [dict get $run netlist]"
+puts $handle ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
+puts $handle "vdd vdd 0 {vdd}"
+puts $handle "xbias bias_p vdd 0 receiver_bias"
+puts $handle ".control\nop\nprint v(bias_p)\n.endc\n.end"
+close $handle
+set log [bench::ngspice $dir bias.sp]
+if {![regexp -line {^v\(bias_p\) = ([-+0-9.eE]+)} $log -> bias_p]} {
+    bench::fail "no bias operating point in [file join $dir bias.log]"
+}
+bench::say "lane $corner: receiver bias at [format %.4f $bias_p] V"
+
 # Deck
 set deck [open [file join $dir lane.sp] w]
 puts $deck "Venra lane, PRBS7 through the channel, corner $corner"
@@ -58,11 +78,8 @@ puts $deck ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
 puts $deck ".option method=gear"
 
 puts $deck "\n* supplies"
-# The supplies ramp up from zero and the run starts from that state (uic),
-# because the cross-coupled delay chains and the latches have no unique
-# operating point.
 foreach supply {vdd_dq vdd_dqs vdd_other} {
-    puts $deck "$supply $supply 0 PWL(0 0 100p {vdd})"
+    puts $deck "$supply $supply 0 {vdd}"
 }
 puts $deck "vterm term_return 0 0"
 
@@ -70,6 +87,7 @@ puts $deck "\n* reference at mid-swing, bench source"
 puts $deck "vref_source vref_source 0 {vddq/4}"
 puts $deck "rref vref_source vref 500"
 puts $deck "cref vref 0 1p"
+puts $deck ".ic v(vref)=[expr {$vddq / 4.0}] v(xslice.bias_p)=$bias_p"
 
 puts $deck "\n* DRAM drivers and channels"
 puts $deck [dq_driver dq dq_dram $bits $first_bit_ps $vddq $skew_ps]
@@ -108,11 +126,16 @@ puts $deck "let termination_v = v(dq_pad)"
 puts $deck "let termination_i = i(vterm)"
 puts $deck "let strobe = v(xslice.strobe)"
 puts $deck "let gate_open = v(xslice.gate_open)"
+puts $deck "let strobe_received = v(xslice.strobe_received)"
+puts $deck "let strobe_gated = v(xslice.strobe_gated)"
+puts $deck "let strobe_delayed = v(xslice.strobe_delayed)"
+puts $deck "let dq_received = v(xslice.dq_received)"
 puts $deck "set wr_singlescale"
 puts $deck "set wr_vecnames"
 puts $deck "linearize"
 set vectors {word0 word1 word2 word3 word4 word5 word6 word7 word_first word_clock
-    sampler_d sampler_d_b receiver_in receiver_vref i_vdd_dq i_vdd_dqs termination_v termination_i strobe gate_open}
+    sampler_d sampler_d_b receiver_in receiver_vref i_vdd_dq i_vdd_dqs termination_v termination_i strobe gate_open
+    strobe_received strobe_gated strobe_delayed dq_received}
 puts $deck "wrdata lane.txt [join $vectors { }]"
 puts $deck ".endc"
 puts $deck ".end"

@@ -27,7 +27,8 @@ row needs is not built yet, the row says so and the item stands on
        wire estimate as a stage node.
      - ``benches/delay_line.tcl`` prints the smallest and largest carry step
        at nominal and at 8 seeds (rows strobe_step, strobe_monotonic,
-       deskew_step)
+       deskew_step). At nominal the carry is 1.5 to 2.9 ps at every corner;
+       at seeds it reverses through tree mismatch (row S4)
    * - R2
      - A divider held in reset by gate_open loses the second word of every
        burst once the strobe delay exceeds about 115 ps, because the delayed
@@ -36,15 +37,16 @@ row needs is not built yet, the row says so and the item stands on
      - The divider is cleared by a short pulse when gate_open rises and is
        never held in reset while the gate is closed.
      - ``benches/deserializer.tcl`` with the strobe 300 ps late checks that
-       both words of each burst arrive; the lane
+       both words of each burst arrive (8 of 8 words at tt, ss and ff); the
+       lane
    * - R3
      - Word 2 loaded by the 8th rising strobe edge carries the stale bit 13
        in place of bit 15.
      - breaks the lane
      - Each word is loaded by the strobe_b edge that samples its last bit,
        through a replica of the sampler's clock-to-Q and setup.
-     - ``benches/deserializer.tcl`` with bit 15 unlike bit 13; the lane's
-       PRBS7 run
+     - ``benches/deserializer.tcl`` with bit 15 unlike bit 13 and bit 7
+       unlike bit 5 (0 bit errors at tt, ss and ff); the lane's PRBS7 run
    * - R4
      - A late gate returns one word and no FIFO entry, and a read that never
        returns ended training in a time-out, so the gate search could not
@@ -90,7 +92,8 @@ row needs is not built yet, the row says so and the item stands on
      - misses setup_margin and hold_margin at ss
      - The eye target at ss is 100 ps, receiver input pairs are 16
        instances a side, and insertion delays are measured with real loads.
-     - ``benches/receiver.tcl`` prints the receiver offset over 8 seeds; the
+     - ``benches/receiver.tcl`` prints the receiver offset over 8 seeds
+       (7.8 mV sigma at tt, 8.9 mV at ss, above the 5 mV of the plan); the
        margins in the lane are not measured yet
    * - S1
      - Adjacent taps come from two chains that nothing ties together. At ss
@@ -98,7 +101,9 @@ row needs is not built yet, the row says so and the item stands on
        count (about 4.5 ps sigma at tap 20) and exceeds the 2.8 ps carry
        step, so carry steps alternate sign.
      - misses the monotonic and step rows
-     - See the delay-line note in ``doc/failures.md``.
+     - A cross-coupling inverter pair at every stage. A taps-only run at ss
+       over 8 seeds gives chain skew at tap 39 of 1.82 ps or less with it
+       and 16.83 ps without it.
      - ``benches/delay_line.tcl`` at 8 seeds
    * - S2
      - Retiming read_enable directly on the falling ck edge for half = 1
@@ -108,8 +113,8 @@ row needs is not built yet, the row says so and the item stands on
      - read_enable is always retimed on ck rising first, and half = 1 adds
        a falling-edge flip-flop after it. The controller launches
        read_enable on ck rising.
-     - ``benches/dqs_gate.tcl`` prints half_step_ps, which must be near
-       +125 ps
+     - ``benches/dqs_gate.tcl`` prints half_step_ps: +124.4, +123.9 and
+       +124.9 ps at tt, ss and ff
    * - S3
      - No timing was agreed between word and word_clock, so a word_clock
        taken from the load edge changes word just after its own rise, and
@@ -119,3 +124,12 @@ row needs is not built yet, the row says so and the item stands on
        valid. The deserializer bench measures word setup and hold to
        word_clock; they are the logic's input constraints.
      - ``benches/deserializer.tcl`` prints word_setup_ps and word_hold_ps
+       (44.8 and 949 ps at tt, 69.8 and 920 ps at ss, 30.7 and 965 ps at ff)
+   * - S4
+     - Adjacent taps that split high in the selection tree reach the output
+       through two paths whose mismatch (up to about 6 ps at ss) exceeds the
+       2 to 3 ps carry step, so seeded carries reverse.
+     - misses strobe_monotonic at seeds, and the step rows at ss
+     - Open. Selecting the tap by its entry point into one chain is under
+       study; it changes the architecture and needs its own review.
+     - ``benches/delay_line.tcl`` seeded carry runs through the real tree

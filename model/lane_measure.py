@@ -195,6 +195,36 @@ def _label(levels, centres, bits, ui, first_bit_time):
     return levels[valid][sent == 1], levels[valid][sent == 0]
 
 
+# Strobe position in the eye
+
+def strobe_position(time, strobe, data, vdd, start, stop):
+    """Worst time from the last data crossing to each strobe edge, and from
+    each strobe edge to the next data crossing, in seconds.
+
+    Both strobe edges count, because one sampler fires on strobe rising and
+    the other on strobe_b rising (strobe falling). data is the differential
+    sampler input (d - d_b); its crossings of zero are the eye edges.
+    """
+    edges = crossings(time, strobe, vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    data_edges = crossings(time, data, 0.0)
+    if len(edges) == 0:
+        raise MeasureError("no strobe edge in the window")
+    if len(data_edges) < 2:
+        raise MeasureError("no data crossing around the strobe edges")
+    leads = []
+    lags = []
+    for edge in edges:
+        before = data_edges[data_edges < edge]
+        after = data_edges[data_edges > edge]
+        if len(before) and len(after):
+            leads.append(edge - before[-1])
+            lags.append(after[0] - edge)
+    if not leads:
+        raise MeasureError("no strobe edge lies between two data crossings")
+    return min(leads), min(lags)
+
+
 # Energy
 
 def charge(time, current, start, stop):
@@ -258,6 +288,10 @@ def main(argv=None):
         sampler = column(table, "sampler_d") - column(table, "sampler_d_b")
         width, _, _ = eye(time, sampler, args.ui, args.start, args.stop)
         print(f"eye_width_ui = {width / args.ui:.4f}")
+        lead, lag = strobe_position(time, column(table, "strobe"), sampler, args.vdd,
+                                    args.start, args.stop)
+        print(f"eye_left_to_strobe_ps = {lead * 1e12:.2f}")
+        print(f"strobe_to_eye_right_ps = {lag * 1e12:.2f}")
 
         receiver = column(table, "receiver_in") - column(table, "receiver_vref")
         rx_width, rx_height, _ = eye(time, receiver, args.ui, args.start, args.stop,

@@ -66,49 +66,92 @@ xstage39 a38 b38 a39 b39 vdd vss delay_stage
 * dummy stage so the last tap carries the same load as the others
 xstage40 a39 b39 a40 b40 vdd vss delay_stage
 
-* tap buffers on the inverted node of every stage, the dummy included
+* tap buffers on both nodes of every stage, the dummy included
 * Each buffer hides the tree from the chain, so every chain node carries the same load whatever the code.
+* The complement buffers drive nothing. They keep both chains loaded as in dq_deskew, so both lines
+* share one coarse step and the fine span ratio stays near 0.8.
 xtap0 b0 tap0 vdd vss tap_buffer
+xtapb0 a0 tapb0 vdd vss tap_buffer
 xtap1 a1 tap1 vdd vss tap_buffer
+xtapb1 b1 tapb1 vdd vss tap_buffer
 xtap2 b2 tap2 vdd vss tap_buffer
+xtapb2 a2 tapb2 vdd vss tap_buffer
 xtap3 a3 tap3 vdd vss tap_buffer
+xtapb3 b3 tapb3 vdd vss tap_buffer
 xtap4 b4 tap4 vdd vss tap_buffer
+xtapb4 a4 tapb4 vdd vss tap_buffer
 xtap5 a5 tap5 vdd vss tap_buffer
+xtapb5 b5 tapb5 vdd vss tap_buffer
 xtap6 b6 tap6 vdd vss tap_buffer
+xtapb6 a6 tapb6 vdd vss tap_buffer
 xtap7 a7 tap7 vdd vss tap_buffer
+xtapb7 b7 tapb7 vdd vss tap_buffer
 xtap8 b8 tap8 vdd vss tap_buffer
+xtapb8 a8 tapb8 vdd vss tap_buffer
 xtap9 a9 tap9 vdd vss tap_buffer
+xtapb9 b9 tapb9 vdd vss tap_buffer
 xtap10 b10 tap10 vdd vss tap_buffer
+xtapb10 a10 tapb10 vdd vss tap_buffer
 xtap11 a11 tap11 vdd vss tap_buffer
+xtapb11 b11 tapb11 vdd vss tap_buffer
 xtap12 b12 tap12 vdd vss tap_buffer
+xtapb12 a12 tapb12 vdd vss tap_buffer
 xtap13 a13 tap13 vdd vss tap_buffer
+xtapb13 b13 tapb13 vdd vss tap_buffer
 xtap14 b14 tap14 vdd vss tap_buffer
+xtapb14 a14 tapb14 vdd vss tap_buffer
 xtap15 a15 tap15 vdd vss tap_buffer
+xtapb15 b15 tapb15 vdd vss tap_buffer
 xtap16 b16 tap16 vdd vss tap_buffer
+xtapb16 a16 tapb16 vdd vss tap_buffer
 xtap17 a17 tap17 vdd vss tap_buffer
+xtapb17 b17 tapb17 vdd vss tap_buffer
 xtap18 b18 tap18 vdd vss tap_buffer
+xtapb18 a18 tapb18 vdd vss tap_buffer
 xtap19 a19 tap19 vdd vss tap_buffer
+xtapb19 b19 tapb19 vdd vss tap_buffer
 xtap20 b20 tap20 vdd vss tap_buffer
+xtapb20 a20 tapb20 vdd vss tap_buffer
 xtap21 a21 tap21 vdd vss tap_buffer
+xtapb21 b21 tapb21 vdd vss tap_buffer
 xtap22 b22 tap22 vdd vss tap_buffer
+xtapb22 a22 tapb22 vdd vss tap_buffer
 xtap23 a23 tap23 vdd vss tap_buffer
+xtapb23 b23 tapb23 vdd vss tap_buffer
 xtap24 b24 tap24 vdd vss tap_buffer
+xtapb24 a24 tapb24 vdd vss tap_buffer
 xtap25 a25 tap25 vdd vss tap_buffer
+xtapb25 b25 tapb25 vdd vss tap_buffer
 xtap26 b26 tap26 vdd vss tap_buffer
+xtapb26 a26 tapb26 vdd vss tap_buffer
 xtap27 a27 tap27 vdd vss tap_buffer
+xtapb27 b27 tapb27 vdd vss tap_buffer
 xtap28 b28 tap28 vdd vss tap_buffer
+xtapb28 a28 tapb28 vdd vss tap_buffer
 xtap29 a29 tap29 vdd vss tap_buffer
+xtapb29 b29 tapb29 vdd vss tap_buffer
 xtap30 b30 tap30 vdd vss tap_buffer
+xtapb30 a30 tapb30 vdd vss tap_buffer
 xtap31 a31 tap31 vdd vss tap_buffer
+xtapb31 b31 tapb31 vdd vss tap_buffer
 xtap32 b32 tap32 vdd vss tap_buffer
+xtapb32 a32 tapb32 vdd vss tap_buffer
 xtap33 a33 tap33 vdd vss tap_buffer
+xtapb33 b33 tapb33 vdd vss tap_buffer
 xtap34 b34 tap34 vdd vss tap_buffer
+xtapb34 a34 tapb34 vdd vss tap_buffer
 xtap35 a35 tap35 vdd vss tap_buffer
+xtapb35 b35 tapb35 vdd vss tap_buffer
 xtap36 b36 tap36 vdd vss tap_buffer
+xtapb36 a36 tapb36 vdd vss tap_buffer
 xtap37 a37 tap37 vdd vss tap_buffer
+xtapb37 b37 tapb37 vdd vss tap_buffer
 xtap38 b38 tap38 vdd vss tap_buffer
+xtapb38 a38 tapb38 vdd vss tap_buffer
 xtap39 a39 tap39 vdd vss tap_buffer
+xtapb39 b39 tapb39 vdd vss tap_buffer
 xtap40 b40 tap40 vdd vss tap_buffer
+xtapb40 a40 tapb40 vdd vss tap_buffer
 
 * tap select buffers
 xselect3 code3 tap_select3 tap_select3_b vdd vss tap_select

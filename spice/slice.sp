@@ -46,18 +46,18 @@ cspine strobe vss {10f*cscale}
 cspine_b strobe_b vss {10f*cscale}
 
 * the other seven bits as loads on the spine, fed from their own supply
-xload_rise1 vss vdd_other strobe load_q_rise1 vdd_other vss sampler
-xload_fall1 vss vdd_other strobe_b load_q_fall1 vdd_other vss sampler
-xload_rise2 vss vdd_other strobe load_q_rise2 vdd_other vss sampler
-xload_fall2 vss vdd_other strobe_b load_q_fall2 vdd_other vss sampler
-xload_rise3 vss vdd_other strobe load_q_rise3 vdd_other vss sampler
-xload_fall3 vss vdd_other strobe_b load_q_fall3 vdd_other vss sampler
-xload_rise4 vss vdd_other strobe load_q_rise4 vdd_other vss sampler
-xload_fall4 vss vdd_other strobe_b load_q_fall4 vdd_other vss sampler
-xload_rise5 vss vdd_other strobe load_q_rise5 vdd_other vss sampler
-xload_fall5 vss vdd_other strobe_b load_q_fall5 vdd_other vss sampler
-xload_rise6 vss vdd_other strobe load_q_rise6 vdd_other vss sampler
-xload_fall6 vss vdd_other strobe_b load_q_fall6 vdd_other vss sampler
-xload_rise7 vss vdd_other strobe load_q_rise7 vdd_other vss sampler
-xload_fall7 vss vdd_other strobe_b load_q_fall7 vdd_other vss sampler
+xload_rise1 strobe vdd_other vss strobe_load
+xload_rise2 strobe vdd_other vss strobe_load
+xload_rise3 strobe vdd_other vss strobe_load
+xload_rise4 strobe vdd_other vss strobe_load
+xload_rise5 strobe vdd_other vss strobe_load
+xload_rise6 strobe vdd_other vss strobe_load
+xload_rise7 strobe vdd_other vss strobe_load
+xload_fall1 strobe_b vdd_other vss strobe_load
+xload_fall2 strobe_b vdd_other vss strobe_load
+xload_fall3 strobe_b vdd_other vss strobe_load
+xload_fall4 strobe_b vdd_other vss strobe_load
+xload_fall5 strobe_b vdd_other vss strobe_load
+xload_fall6 strobe_b vdd_other vss strobe_load
+xload_fall7 strobe_b vdd_other vss strobe_load
 .ends slice

@@ -220,6 +220,49 @@ def test_eye_without_crossings_fails():
         lm.eye(time, np.full_like(time, 0.1), UI, 0, 2e-9)
 
 
+# Strobe position
+
+def strobe_wave(time, first, period=250e-12, vdd=0.7):
+    return np.where(np.mod(time - first, period) < period / 2, vdd, 0.0) * (time >= first)
+
+
+def test_strobe_position_from_known_offsets():
+    time, data = nrz(BITS, edge=2e-12, start=200e-12)
+    # Strobe edges 40 ps after every bit start: 40 ps after the last
+    # crossing and 85 ps before the next one.
+    strobe = strobe_wave(time, 200e-12 + 40e-12)
+    lead, lag = lm.strobe_position(time, strobe, data, 0.7, 300e-12, 200e-12 + len(BITS) * UI)
+    assert lead == pytest.approx(40e-12, abs=1.5e-12)
+    assert lag == pytest.approx(85e-12, abs=1.5e-12)
+
+
+def test_strobe_position_late_strobe_swaps_the_sides():
+    time, data = nrz(BITS, edge=2e-12, start=200e-12)
+    strobe = strobe_wave(time, 200e-12 + 85e-12)
+    lead, lag = lm.strobe_position(time, strobe, data, 0.7, 300e-12, 200e-12 + len(BITS) * UI)
+    assert lead == pytest.approx(85e-12, abs=1.5e-12)
+    assert lag == pytest.approx(40e-12, abs=1.5e-12)
+
+
+def test_strobe_position_takes_the_worst_edge_on_either_side():
+    stop = 200e-12 + len(BITS) * UI
+    for shift, worse in ((12e-12, "lead"), (-12e-12, "lag")):
+        jitter = np.zeros(len(BITS))
+        jitter[4] = shift
+        time, data = nrz(BITS, edge=2e-12, start=200e-12, jitter=jitter)
+        strobe = strobe_wave(time, 200e-12 + 62.5e-12)
+        lead, lag = lm.strobe_position(time, strobe, data, 0.7, 300e-12, stop)
+        small, large = (lead, lag) if worse == "lead" else (lag, lead)
+        assert small == pytest.approx(50.5e-12, abs=1.5e-12)
+        assert large == pytest.approx(62.5e-12, abs=1.5e-12)
+
+
+def test_strobe_position_without_strobe_fails():
+    time, data = nrz(BITS)
+    with pytest.raises(lm.MeasureError, match="strobe edge"):
+        lm.strobe_position(time, np.zeros_like(time), data, 0.7, 300e-12, 4e-9)
+
+
 # Energy
 
 def test_energy_of_constant_currents_and_share():
