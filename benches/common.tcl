@@ -71,20 +71,42 @@ proc bench::setup {name corner} {
 }
 
 # Run one ngspice deck in its folder and fail on any sign of a bad run
-proc bench::ngspice {dir deck} {
+proc bench::ngspice {dir deck {analysis 1}} {
     set log [file rootname $deck].log
-    set started [clock milliseconds]
     set status [catch {exec sh -c "cd '$dir' && ngspice -b '$deck' > '$log' 2>&1"} message]
     set text [read_file [file join $dir $log]]
     if {$status} {
         fail "ngspice failed on $deck: see [file join $dir $log]"
     }
+    check_log [file join $dir $log] $text $analysis
+    return $text
+}
+
+# Run the same deck in several folders at once, one ngspice process each
+proc bench::ngspice_all {dirs deck} {
+    set log [file rootname $deck].log
+    set jobs {}
+    foreach dir $dirs {
+        lappend jobs "(cd '$dir' && ngspice -b '$deck' > '$log' 2>&1)"
+    }
+    set status [catch {exec sh -c "[join $jobs { & }] & wait"} message]
+    foreach dir $dirs {
+        if {![file exists [file join $dir $log]]} {
+            fail "ngspice left no log in $dir"
+        }
+        check_log [file join $dir $log] [read_file [file join $dir $log]]
+    }
+}
+
+proc bench::check_log {path text {analysis 1}} {
     foreach pattern {{[Aa]bort} {[Ee]rror[: ]} {singular matrix} {[Tt]imestep too small} {simulation interrupted}} {
         if {[regexp -line -- $pattern $text line]} {
-            fail "ngspice run $deck: '[string trim $line]' (see [file join $dir $log])"
+            fail "ngspice: '[string trim $line]' (see $path)"
         }
     }
-    return $text
+    if {$analysis && ![regexp {No\. of Data Rows} $text]} {
+        fail "ngspice finished no analysis (see $path)"
+    }
 }
 
 proc bench::read_file {path} {

@@ -30,10 +30,13 @@ foreach key {strobe deskew half gate_tap read_cycle} {
     }
 }
 
-# Pattern: eight seamless bursts of PRBS7
+# Pattern: PRBS7 in reads of two seamless bursts
+# The 128 bits are split over four reads that run side by side, each in its
+# own folder and ngspice process, so the corner's wall time is a quarter.
 set seed 0x7f
-set bursts [expr {[info exists ::env(LANE_BURSTS)] ? $::env(LANE_BURSTS) : 8}]
-set bits [prbs7 [expr {$seed}] [expr {16 * $bursts}]]
+set bursts [expr {[info exists ::env(LANE_BURSTS)] ? $::env(LANE_BURSTS) : 2}]
+set reads [expr {[info exists ::env(LANE_READS)] ? $::env(LANE_READS) : 4}]
+set all_bits [prbs7 [expr {$seed}] [expr {16 * $bursts * $reads}]]
 set skew_ps -40.0
 set first_bit_ps 750.0
 set ck_first_rise_ps 150.0
@@ -42,15 +45,12 @@ set max_step [expr {[info exists ::env(LANE_MAXSTEP)] ? $::env(LANE_MAXSTEP) : "
 set wire_delay [expr {[info exists ::env(WIRE_DELAY)] ? $::env(WIRE_DELAY) : 1}]
 set wire_sampler [expr {[info exists ::env(WIRE_SAMPLER)] ? $::env(WIRE_SAMPLER) : 1}]
 
-set handle [open [file join $dir bits.txt] w]
-puts $handle [join $bits \n]
-close $handle
-
 # Find the receiver bias operating point
 # The run starts from initial conditions (uic), because the cross-coupled
 # delay chains and the latches have no unique operating point. The bias node
 # settles in nanoseconds through its filter capacitor, so it and vref start
-# at their operating points instead of at zero.
+# at their operating points instead of at zero, and so do the supplies, so
+# that the bias filter capacitor starts with its operating voltage.
 set handle [open [file join $dir bias.sp] w]
 puts $handle "Venra receiver bias operating point, corner $corner"
 puts $handle ".include [dict get $run header]"
@@ -60,14 +60,17 @@ puts $handle "vdd vdd 0 {vdd}"
 puts $handle "xbias bias_p vdd 0 receiver_bias"
 puts $handle ".control\nop\nprint v(bias_p)\n.endc\n.end"
 close $handle
-set log [bench::ngspice $dir bias.sp]
+set log [bench::ngspice $dir bias.sp 0]
 if {![regexp -line {^v\(bias_p\) = ([-+0-9.eE]+)} $log -> bias_p]} {
     bench::fail "no bias operating point in [file join $dir bias.log]"
 }
 bench::say "lane $corner: receiver bias at [format %.4f $bias_p] V"
 
-# Deck
-set deck [open [file join $dir lane.sp] w]
+# Deck of one read
+proc write_deck {path bits} {
+    global corner run root wire_delay wire_sampler vdd vddq bias_p first_bit_ps skew_ps bursts
+    global ck_first_rise_ps code stop_ps max_step
+set deck [open $path w]
 puts $deck "Venra lane, PRBS7 through the channel, corner $corner"
 puts $deck ".include [dict get $run header]"
 puts $deck ".include [dict get $run netlist]"
@@ -87,6 +90,7 @@ puts $deck "\n* reference at mid-swing, bench source"
 puts $deck "vref_source vref_source 0 {vddq/4}"
 puts $deck "rref vref_source vref 500"
 puts $deck "cref vref 0 1p"
+puts $deck ".ic v(vdd_dq)=$vdd v(vdd_dqs)=$vdd v(vdd_other)=$vdd"
 puts $deck ".ic v(vref)=[expr {$vddq / 4.0}] v(xslice.bias_p)=$bias_p"
 
 puts $deck "\n* DRAM drivers and channels"
@@ -140,12 +144,30 @@ puts $deck "wrdata lane.txt [join $vectors { }]"
 puts $deck ".endc"
 puts $deck ".end"
 close $deck
+}
+
+set folders {}
+for {set index 0} {$index < $reads} {incr index} {
+    set folder [file join $dir read$index]
+    file mkdir $folder
+    file copy -force [file join $dir .spiceinit] $folder
+    set bits [lrange $all_bits [expr {$index * 16 * $bursts}] [expr {($index + 1) * 16 * $bursts - 1}]]
+    set handle [open [file join $folder bits.txt] w]
+    puts $handle [join $bits \n]
+    close $handle
+    write_deck [file join $folder lane.sp] $bits
+    lappend folders $folder
+}
 
 bench::say "lane $corner: strobe code [dict get $code strobe], deskew code [dict get $code deskew], gate half [dict get $code half] tap [dict get $code gate_tap], read cycle [dict get $code read_cycle]"
-bench::say "lane $corner: [llength $bits] PRBS7 bits, seed $seed, DQ skew $skew_ps ps, simulating [format %.1f [expr {$stop_ps / 1000.0}]] ns"
-bench::ngspice $dir lane.sp
-if {![file exists [file join $dir lane.txt]]} {
-    bench::fail "ngspice wrote no waveform table"
+bench::say "lane $corner: [llength $all_bits] PRBS7 bits, seed $seed, in $reads reads of $bursts bursts, DQ skew $skew_ps ps, simulating [format %.1f [expr {$stop_ps / 1000.0}]] ns each"
+bench::ngspice_all $folders lane.sp
+set pairs {}
+foreach folder $folders {
+    if {![file exists [file join $folder lane.txt]]} {
+        bench::fail "ngspice wrote no waveform table in $folder"
+    }
+    lappend pairs [file join $folder lane.txt]:[file join $folder bits.txt]
 }
 
 # Figures
@@ -155,8 +177,8 @@ foreach key {strobe deskew half gate_tap read_cycle} name {strobe_code deskew_co
 puts "receiver eye node: v(dq_pad) against v(vref); sampler eye node: v(xslice.sampler_d) against v(xslice.sampler_d_b)"
 set window_start [expr {($first_bit_ps + 250.0) * 1e-12}]
 set window_stop [expr {$window_start + 16 * $bursts * 125e-12}]
-set status [catch {exec python3 -m model.lane_measure [file join $dir lane.txt] \
-    --vdd $vdd --sent [file join $dir bits.txt] --first-bit [expr {$first_bit_ps * 1e-12}] \
+set status [catch {exec python3 -m model.lane_measure {*}$pairs \
+    --vdd $vdd --first-bit [expr {$first_bit_ps * 1e-12}] \
     --start $window_start --stop $window_stop 2>@ stderr} output]
 if {$status} {
     bench::fail "lane measurement failed: $output"

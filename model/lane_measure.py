@@ -89,14 +89,18 @@ def read_bits(path):
     return [int(field) for field in fields]
 
 
-def capture_words(table, vdd, width=8, settle_fraction=0.3):
+def capture_words(table, vdd, width=8, settle_fraction=0.3, start=None):
     """Word bits and word_first at each rising word_clock edge.
 
     A bit within settle_fraction * vdd of mid-rail at the edge is taken as
     unsettled and returned as None, so that the checker counts it wrong.
+    Edges before start (the first bit leaving the DRAM) belong to the
+    power-up of the run, not to the read, and are left out.
     """
     time = column(table, "time")
     edges = crossings(time, column(table, "word_clock"), vdd / 2, +1)
+    if start is not None:
+        edges = edges[edges >= start]
     words = []
     for edge in edges:
         bits = []
@@ -150,26 +154,44 @@ def eye(time, value, ui, start, stop, bits=None, first_bit_time=None):
     is searched within one UI of first_bit_time + k * ui, plus a whole
     number of UI of delay found by correlation); without them, by sign.
     """
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 10:
-        raise MeasureError("eye window holds no samples")
-    t = time[keep]
-    v = value[keep]
-    times = crossings(t, v, 0.0)
-    if len(times) < 4:
+    return eye_of_runs([(time, value, bits)], ui, start, stop, first_bit_time)
+
+
+def eye_of_runs(runs, ui, start, stop, first_bit_time=None):
+    """The eye of several runs on one time base, folded together.
+
+    runs is a list of (time, value, bits); bits may be None, and then the
+    levels are labelled by sign.
+    """
+    windows = []
+    phases = []
+    for time, value, bits in runs:
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 10:
+            raise MeasureError("eye window holds no samples")
+        t = time[keep]
+        v = value[keep]
+        windows.append((t, v, bits))
+        phases.extend(np.mod(crossings(t, v, 0.0) - start, ui))
+    if len(phases) < 4:
         raise MeasureError("eye window holds fewer than 4 crossings")
-    phase = np.sort(np.mod(times - start, ui))
+    phase = np.sort(np.array(phases))
     gaps = np.diff(np.concatenate([phase, [phase[0] + ui]]))
     widest = int(np.argmax(gaps))
     width = gaps[widest]
     centre = np.mod(phase[widest] + width / 2, ui)
     centres = np.arange(start + centre, stop, ui)
-    levels = sample(t, v, centres)
-    if bits is None:
-        ones = levels[levels > 0]
-        zeros = levels[levels <= 0]
-    else:
-        ones, zeros = _label(levels, centres, bits, ui, first_bit_time)
+    ones = []
+    zeros = []
+    for t, v, bits in windows:
+        levels = sample(t, v, centres)
+        if bits is None:
+            ones.extend(levels[levels > 0])
+            zeros.extend(levels[levels <= 0])
+        else:
+            high, low = _label(levels, centres, bits, ui, first_bit_time)
+            ones.extend(high)
+            zeros.extend(low)
     if len(ones) == 0 or len(zeros) == 0:
         raise MeasureError("eye window holds only one level")
     height = float(np.min(ones) - np.max(zeros))
@@ -193,6 +215,38 @@ def _label(levels, centres, bits, ui, first_bit_time):
         raise MeasureError("eye window does not overlap the bits sent")
     _, valid, sent = best
     return levels[valid][sent == 1], levels[valid][sent == 0]
+
+
+# Word timing at the logic boundary
+
+def word_timing(table, vdd, width=8, start=0.0):
+    """Worst setup and hold of word and word_first to word_clock rising.
+
+    Setup is the time from the last change of any word bit to a word_clock
+    rise, hold the time from that rise to the next change. Rises before
+    start are left out (the power-up edge of the run).
+    """
+    time = column(table, "time")
+    clock = crossings(time, column(table, "word_clock"), vdd / 2, +1)
+    clock = clock[clock >= start]
+    if len(clock) == 0:
+        raise MeasureError("no word_clock rise to time the word against")
+    changes = []
+    for name in [f"word{index}" for index in range(width)] + ["word_first"]:
+        changes.extend(crossings(time, column(table, name), vdd / 2))
+    changes = np.sort(np.array(changes))
+    setups = []
+    holds = []
+    for edge in clock:
+        before = changes[changes < edge]
+        after = changes[changes > edge]
+        if len(before):
+            setups.append(edge - before[-1])
+        if len(after):
+            holds.append(after[0] - edge)
+    if not setups or not holds:
+        raise MeasureError("word never changes around word_clock")
+    return min(setups), min(holds)
 
 
 # Strobe position in the eye
@@ -265,47 +319,75 @@ def dissipated_per_bit(time, voltage, current, start, stop, bits):
 # Command line
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="lane figures from an ngspice waveform table")
-    parser.add_argument("table")
+    parser = argparse.ArgumentParser(description="lane figures from ngspice waveform tables")
+    parser.add_argument("runs", nargs="+", metavar="TABLE:SENT",
+                        help="waveform table and file of the bits sent, one pair a run, in bit order")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--sent", required=True, help="file of the bits sent")
     parser.add_argument("--first-bit", type=float, required=True, help="time of bit 0 at the DRAM, s")
     parser.add_argument("--start", type=float, required=True, help="start of the PRBS window, s")
     parser.add_argument("--stop", type=float, required=True, help="end of the PRBS window, s")
     parser.add_argument("--ui", type=float, default=125e-12)
     args = parser.parse_args(argv)
     try:
-        table = read_table(args.table)
-        sent = read_bits(args.sent)
-        time = column(table, "time")
+        runs = []
+        for pair in args.runs:
+            if pair.count(":") != 1:
+                raise MeasureError(f"run '{pair}' is not TABLE:SENT")
+            table_path, sent_path = pair.split(":")
+            runs.append((read_table(table_path), read_bits(sent_path)))
 
-        words = capture_words(table, args.vdd)
-        errors, bits, missing = check_bits(words, sent)
+        errors = bits = missing = 0
+        setups = []
+        holds = []
+        leads = []
+        lags = []
+        sampler_runs = []
+        receiver_runs = []
+        energy = 0.0
+        dissipated = 0.0
+        for table, sent in runs:
+            time = column(table, "time")
+            words = capture_words(table, args.vdd, start=args.first_bit)
+            run_errors, run_bits, run_missing = check_bits(words, sent)
+            errors += run_errors
+            bits += run_bits
+            missing += run_missing
+            setup, hold = word_timing(table, args.vdd, start=args.start)
+            setups.append(setup)
+            holds.append(hold)
+            sampler = column(table, "sampler_d") - column(table, "sampler_d_b")
+            lead, lag = strobe_position(time, column(table, "strobe"), sampler, args.vdd,
+                                        args.start, args.stop)
+            leads.append(lead)
+            lags.append(lag)
+            sampler_runs.append((time, sampler, None))
+            receiver = column(table, "receiver_in") - column(table, "receiver_vref")
+            receiver_runs.append((time, receiver, sent))
+            supplies = [column(table, "i_vdd_dq"), column(table, "i_vdd_dqs")]
+            energy += len(sent) * energy_per_bit(time, supplies, [1.0, 1.0 / 8.0], args.vdd,
+                                                 args.start, args.stop, len(sent))
+            dissipated += len(sent) * dissipated_per_bit(time, column(table, "termination_v"),
+                                                         column(table, "termination_i"),
+                                                         args.start, args.stop, len(sent))
+
         print(f"errors = {errors}")
         print(f"bits = {bits}")
         print(f"words_missing = {missing}")
+        print(f"word_setup_ps = {min(setups) * 1e12:.2f}")
+        print(f"word_hold_ps = {min(holds) * 1e12:.2f}")
 
-        sampler = column(table, "sampler_d") - column(table, "sampler_d_b")
-        width, _, _ = eye(time, sampler, args.ui, args.start, args.stop)
+        width, _, _ = eye_of_runs(sampler_runs, args.ui, args.start, args.stop)
         print(f"eye_width_ui = {width / args.ui:.4f}")
-        lead, lag = strobe_position(time, column(table, "strobe"), sampler, args.vdd,
-                                    args.start, args.stop)
-        print(f"eye_left_to_strobe_ps = {lead * 1e12:.2f}")
-        print(f"strobe_to_eye_right_ps = {lag * 1e12:.2f}")
+        print(f"eye_left_to_strobe_ps = {min(leads) * 1e12:.2f}")
+        print(f"strobe_to_eye_right_ps = {min(lags) * 1e12:.2f}")
 
-        receiver = column(table, "receiver_in") - column(table, "receiver_vref")
-        rx_width, rx_height, _ = eye(time, receiver, args.ui, args.start, args.stop,
-                                     bits=sent, first_bit_time=args.first_bit)
+        rx_width, rx_height, _ = eye_of_runs(receiver_runs, args.ui, args.start, args.stop,
+                                             first_bit_time=args.first_bit)
         print(f"receiver_eye_width_ui = {rx_width / args.ui:.4f}")
         print(f"receiver_eye_height_mv = {rx_height * 1e3:.2f}")
 
-        energy = energy_per_bit(time, [column(table, "i_vdd_dq"), column(table, "i_vdd_dqs")],
-                                [1.0, 1.0 / 8.0], args.vdd, args.start, args.stop, len(sent))
-        print(f"energy_pj_bit = {energy * 1e12:.4f}")
-        termination = dissipated_per_bit(time, column(table, "termination_v"),
-                                         column(table, "termination_i"),
-                                         args.start, args.stop, len(sent))
-        print(f"termination_pj_bit = {termination * 1e12:.4f}")
+        print(f"energy_pj_bit = {energy / bits * 1e12:.4f}")
+        print(f"termination_pj_bit = {dissipated / bits * 1e12:.4f}")
     except MeasureError as error:
         print(f"lane_measure: {error}", file=sys.stderr)
         return 1

@@ -162,6 +162,16 @@ def test_word_first_on_the_wrong_word_misaligns():
     assert lm.check_bits(words, sent)[0] > 4
 
 
+def test_power_up_word_before_the_read_is_left_out():
+    sent = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0]
+    # a stray word with word_first set, then the read's two words
+    table = word_table([[1, 1, 0, 0, 0, 0, 0, 0]] + split(sent), first=(0, 1))
+    words = lm.capture_words(table, 0.7, start=0.9e-9)
+    assert lm.check_bits(words, sent) == (0, 16, 0)
+    words = lm.capture_words(table, 0.7)
+    assert lm.check_bits(words, sent)[0] > 0
+
+
 def test_no_word_first_fails():
     sent = [1, 0, 0, 1, 1, 1, 0, 1]
     words = lm.capture_words(word_table(split(sent), first=()), 0.7)
@@ -175,6 +185,36 @@ def test_unsettled_bit_is_an_error():
     table["word3"] = np.full_like(table["time"], 0.35)
     words = lm.capture_words(table, 0.7)
     assert lm.check_bits(words, sent)[0] == 1
+
+
+# Word timing
+
+def test_word_timing_of_known_offsets():
+    sent = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 1]
+    table = word_table(split(sent))
+    setup, hold = lm.word_timing(table, 0.7, start=0.1e-9)
+    # words change at k ns and word_clock rises 400 ps later
+    assert setup == pytest.approx(400e-12, abs=6e-12)
+    assert hold == pytest.approx(600e-12, abs=6e-12)
+
+
+def test_word_timing_sees_a_late_bit_on_either_side():
+    sent = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 1]
+    for shift, setup_expected, hold_expected in ((300e-12, 100e-12, 600e-12), (-300e-12, 400e-12, 300e-12)):
+        table = word_table(split(sent))
+        time = table["time"]
+        # move word2's edges by shift, within its own word period
+        table["word2"] = np.interp(time - shift, time, table["word2"])
+        setup, hold = lm.word_timing(table, 0.7, start=0.1e-9)
+        assert setup == pytest.approx(setup_expected, abs=6e-12)
+        assert hold == pytest.approx(hold_expected, abs=6e-12)
+
+
+def test_word_timing_without_word_clock_fails():
+    table = word_table(split([1, 0, 0, 1, 1, 1, 0, 1]))
+    table["word_clock"] = np.zeros_like(table["time"])
+    with pytest.raises(lm.MeasureError, match="word_clock"):
+        lm.word_timing(table, 0.7)
 
 
 # Eye
