@@ -78,7 +78,9 @@ foreach block {channel match_delay dq_deskew dqs_delay dqs_gate deserializer sli
     puts $deck ".include [file join $root spice $block.sp]"
 }
 puts $deck ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
-puts $deck ".option method=gear"
+# Integrate with the trapezoidal rule. Gear took over 50 CPU minutes on some
+# ff reads where the trapezoidal rule takes 9, with the same figures.
+puts $deck ".option method=trap"
 
 puts $deck "\n* supplies"
 foreach supply {vdd_dq vdd_dqs vdd_other} {

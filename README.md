@@ -16,7 +16,37 @@ Both delay lines take a tap at every inverter of two cross-coupled complementary
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (transistors, no layout) and was made by `signoff run signoff/venra.toml` in a clean clone (the CI run of this release), whose report is `build/signoff/venra/report.json`. The lane carries 128 PRBS7 bits (seed 0x7f, four reads of two seamless bursts) through the channel at each corner, with hand-set codes: strobe code 88, 81 and 98, deskew code 88, gate at half 1 of ck cycle 1 (tap 0 at tt and ss, tap 2 at ff), DQ 40 ps early.
+
+| Row (figure) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors (lane.errors) | 0 | 0 | 0 | FF_ERRORS | met at tt (prbs_typical)FF_NOTE |
+| Bits compared (lane.bits) | 127 or more | 128 | 128 | FF_BITS | met |
+| Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.867 | 0.886 | FF_EYE | met |
+| Energy, one DQ plus an eighth of the strobe path (lane.energy_pj_bit) | 0.6 pJ/bit or less at tt | 0.089 | 0.065 | FF_ENERGY | met |
+| Termination energy (lane.termination_pj_bit) | reported | 0.070 | 0.063 | FF_TERM | stretch row |
+| Setup and hold margin (lane.setup_margin_ps, lane.hold_margin_ps) | 25 ps or more | | | | not measured yet, pending |
+| Strobe delay step (dqs_delay.step_ps) | 5 ps or less | 4.75 | 6.33 | 3.67 | missed at ss, pending |
+| Strobe delay reversals (dqs_delay.reversals) | 0 | 3 | 4 | 1 | missed at seeds, pending |
+| Strobe delay range (dqs_delay.range_ps) | 150 ps or more | 374 | 525 | 290 | met |
+| Deskew step (dq_deskew.step_ps) | 5 ps or less | 4.28 | 5.92 | 3.00 | missed at ss, pending |
+| Deskew range (dq_deskew.range_ps) | 90 ps or more | 148 | 208 | 115 | met |
+
+Figures the lane prints beside its rows:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Eye at the dq_receiver input, v(dq_pad) against v(vref): width (UI) | 0.907 | 0.882 | FF_RXW |
+| Eye at the dq_receiver input: height (mV) | 147 | 156 | FF_RXH |
+| Last eye edge to strobe edge at the sampler (ps) | 39.6 | 25.0 | FF_LEAD |
+| Strobe edge to next eye edge at the sampler (ps) | 48.6 | 47.4 | FF_LAG |
+| word setup to word_clock (ps) | 51.1 | 80.1 | FF_SETUP |
+| word hold after word_clock (ps) | 946 | 916 | FF_HOLD |
+| Lane CPU seconds (four reads) | 2218 | 2222 | FF_CPU |
+
+The sampler's own setup and hold (2.7 and 15.5 ps at tt, 0.2 and 19.8 ps at ss, 3.3 and 12.2 ps at ff, from `benches/sampler.tcl`) still have to be taken from the two eye-edge figures to give the margin rows. The delay-line figures include 8 mismatch seeds. The model, training, IBIS, logic and flow rows are not built yet and stand on `signoff/pending`, which CI prints.
+
+The lane costs more than its 900 CPU-second budget: about 2,200 CPU seconds at tt and ss, and more at ff, because every ASAP7 device is evaluated through OSDI at about 40 microseconds a time step. The four reads run side by side, so CI waits for the slowest read of the slowest corner.
 
 ## Set-up and use
 

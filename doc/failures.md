@@ -67,3 +67,11 @@ Each failure met while building the slice, with its cause and fix.
 **No operating point for the whole lane.** The first lane deck spent three minutes in gmin and source stepping and failed, because the cross-coupled delay chains and the latches have no unique operating point. The lane starts from a 100 ps supply ramp with `uic`.
 
 **Gate closed before the last strobe cycle.** With the gate opened at (cycle 2, half 0, tap 0) it opened 25 ps before the preamble and closed 35 ps before the last rising strobe edge at the gate, so the last word of the read never arrived (8 errors in 32 bits, one word missing). The passing openings lie inside the preamble, and the setting half a ck cycle before the last passing one opens 100 ps into it and closes after the last rising edge.
+
+**Lane reads of an hour at ff.** With Gear integration two of the four ff reads of the lane were still running after 54 CPU minutes, while the other two took about 13. The same ff read took 550 CPU seconds with the trapezoidal rule and 574 with Gear at reltol 2e-3, and both gave the same eye within 0.1 ps and no errors. The lane integrates with the trapezoidal rule.
+
+**Power-up word taken as the first word.** At ss the deserializer raised word_first on a word during power-up, before the read, and the checker aligned the read to it (13 errors in 32 bits, every data word right). The checker leaves out word_clock edges before the first bit leaves the DRAM.
+
+**First strobe edge 80 ps late at ss.** The receiver bias settles in nanoseconds through its filter capacitor from the supply ramp, so the first strobe edges of the read came through a starved receiver (80 ps late at ss, 38 ps at tt) and the first bit was lost. The bias node, vref and the supplies start at their operating points; the bias point comes from a short operating-point run of receiver_bias in the same bench.
+
+**Two-ps time step.** A 1 ps maximum step cost 800 CPU seconds for 32 bits at tt. With 2 ps the eye width moved by 0.3 ps and the strobe position by 0.7 ps, and with 3 ps by 1.4 ps, so the lane uses 2 ps.
