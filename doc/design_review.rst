@@ -80,7 +80,7 @@ row needs is not built yet, the row says so and the item stands on
      - CPU seconds printed by every bench (cpu_s) and the CI wall time
    * - R8
      - A strobe lead bounded at 60 ps at ff clips the window of the +40 ps
-       skew case, and the lead grows 1.65 times from ff to ss.
+       skew case, and the strobe lead grows 1.65 times from ff to ss.
      - costs margin, can clip a window
      - Lead at least 30 ps at ff with no upper bound, and a strobe range of
        260 ps or more at ff (40 taps).

@@ -20,11 +20,11 @@ Every figure is from the schematic (transistors, no layout) and was made by `sig
 
 | Row (figure) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 errors (lane.errors) | 0 | 0 | 0 | FF_ERRORS | met at tt (prbs_typical)FF_NOTE |
-| Bits compared (lane.bits) | 127 or more | 128 | 128 | FF_BITS | met |
-| Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.867 | 0.886 | FF_EYE | met |
-| Energy, one DQ plus an eighth of the strobe path (lane.energy_pj_bit) | 0.6 pJ/bit or less at tt | 0.089 | 0.065 | FF_ENERGY | met |
-| Termination energy (lane.termination_pj_bit) | reported | 0.070 | 0.063 | FF_TERM | stretch row |
+| PRBS7 errors (lane.errors) | 0 | 0 | 0 | 0 | met at every corner (prbs_typical, prbs_corners) |
+| Bits compared (lane.bits) | 127 or more | 128 | 128 | 128 | met |
+| Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.870 | 0.888 | 0.788 | met |
+| Energy, one DQ plus an eighth of the strobe path (lane.energy_pj_bit) | 0.6 pJ/bit or less at tt | 0.089 | 0.065 | 0.128 | met |
+| Termination energy (lane.termination_pj_bit) | reported | 0.070 | 0.063 | 0.076 | stretch row |
 | Setup and hold margin (lane.setup_margin_ps, lane.hold_margin_ps) | 25 ps or more | | | | not measured yet, pending |
 | Strobe delay step (dqs_delay.step_ps) | 5 ps or less | 4.75 | 6.33 | 3.67 | missed at ss, pending |
 | Strobe delay reversals (dqs_delay.reversals) | 0 | 3 | 4 | 1 | missed at seeds, pending |
@@ -36,23 +36,23 @@ Figures the lane prints beside its rows:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Eye at the dq_receiver input, v(dq_pad) against v(vref): width (UI) | 0.907 | 0.882 | FF_RXW |
-| Eye at the dq_receiver input: height (mV) | 147 | 156 | FF_RXH |
-| Last eye edge to strobe edge at the sampler (ps) | 39.6 | 25.0 | FF_LEAD |
-| Strobe edge to next eye edge at the sampler (ps) | 48.6 | 47.4 | FF_LAG |
-| word setup to word_clock (ps) | 51.1 | 80.1 | FF_SETUP |
-| word hold after word_clock (ps) | 946 | 916 | FF_HOLD |
-| Lane CPU seconds (four reads) | 2218 | 2222 | FF_CPU |
+| Eye at the dq_receiver input, v(dq_pad) against v(vref): width (UI) | 0.905 | 0.881 | 0.822 |
+| Eye at the dq_receiver input: height (mV) | 147 | 155 | 138 |
+| Last eye edge to strobe edge at the sampler (ps) | 39.7 | 25.1 | 41.2 |
+| Strobe edge to next eye edge at the sampler (ps) | 48.2 | 47.0 | 45.2 |
+| word setup to word_clock (ps) | 50.5 | 79.6 | 34.1 |
+| word hold after word_clock (ps) | 947 | 917 | 963 |
+| Lane CPU seconds (four reads) | 2279 | 2184 | 2418 |
 
 The sampler's own setup and hold (2.7 and 15.5 ps at tt, 0.2 and 19.8 ps at ss, 3.3 and 12.2 ps at ff, from `benches/sampler.tcl`) still have to be taken from the two eye-edge figures to give the margin rows. The delay-line figures include 8 mismatch seeds. The model, training, IBIS, logic and flow rows are not built yet and stand on `signoff/pending`, which CI prints.
 
-The lane costs more than its 900 CPU-second budget: about 2,200 CPU seconds at tt and ss, and more at ff, because every ASAP7 device is evaluated through OSDI at about 40 microseconds a time step. The four reads run side by side, so CI waits for the slowest read of the slowest corner.
+The lane costs more than its 900 CPU-second budget: 2,180 to 2,420 CPU seconds a corner in the CI run, because every ASAP7 device is evaluated through OSDI at about 40 microseconds a time step. The four reads run side by side, and the whole CI run took 1,115 s of wall time on 8 cores.
 
 ## Set-up and use
 
 The project needs the tools of the machine it runs on (ngspice with the ASAP7 OSDI models under `$PDK_ROOT`, xschem, tclsh) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 
-On a fresh machine two commands do all the set-up. The first installs the Python packages, netlists the cells and runs the lane at the typical corner, printing its figures (about 30 CPU minutes):
+On a fresh machine two commands do all the set-up. The first installs the Python packages, netlists the cells and runs the lane at the typical corner, printing its figures (about 40 CPU minutes, four ngspice processes at once):
 
 ```
 make lane
