@@ -70,6 +70,17 @@ proc bench::setup {name corner} {
     return [dict create corner $corner dir $dir header $header netlist $netlist values $values]
 }
 
+# Maximum time step of a run in ps
+# ngspice holds the step at its maximum through every edge. The fast models' edges take about
+# 4 ps, so at 2 ps their delays carry about 0.3 ps rms of error and two ff lane reads stopped
+# with "timestep too small"; the other corners keep 2 ps for CPU.
+proc bench::max_step_ps {header} {
+    if {[regexp -nocase {7nm_FF\.pm} [read_file $header]]} {
+        return 1
+    }
+    return 2
+}
+
 # Run one ngspice deck in its folder and fail on any sign of a bad run
 proc bench::ngspice {dir deck {analysis 1}} {
     set log [file rootname $deck].log

@@ -104,20 +104,40 @@ proc delay_runs::deck {run dir line codes seed lead base} {
         set rise [expr {$rise + $period}]
     }
 
+    # Keep the input's corners going after the last pulse
+    # ngspice restarts its time step at every source corner, so the error of an edge depends on the
+    # corners around it (up to 0.7 ps at ff with 2 ps steps). Without them the pulses still in the
+    # line at the end read differently from the same code earlier in the run.
+    set last [expr {min([lindex $pulses end] / 8, $entries - 1)}]
+    set stop [expr {[lindex $rises end] + $width + $lead + (150 + $last * 25) * $scale + 100}]
+    for {} {$rise + $width + $edge < $stop} {set rise [expr {$rise + $period}]} {
+        lappend events $rise 0 [expr {$rise + $edge}] 0 [expr {$rise + $width}] 0 [expr {$rise + $width + $edge}] 0
+    }
+
     # Code bits, changed between pulses
+    # Every bit source has a corner at both change times of every period up to the end of the run,
+    # whether the bit changes there or not, so the time steps fall alike for every pulse.
+    set changes [lsort -real [list $fine_change $entry_change]]
     set bits [dict get $shape bits]
     set sources ""
     for {set bit 0} {$bit < $bits} {incr bit} {
         set level [expr {([lindex $pulses 0] >> $bit) & 1}]
         set bit_events [list 0 [expr {$level * $vdd}]]
-        for {set index 1} {$index < [llength $pulses]} {incr index} {
-            set new [expr {([lindex $pulses $index] >> $bit) & 1}]
-            if {$new == $level} { continue }
-            set fall [expr {[lindex $rises [expr {$index - 1}]] + $width + $edge / 2.0 + $lead}]
-            set saturated [expr {[lindex $pulses $index] >= 320 || [lindex $pulses [expr {$index - 1}]] >= 320}]
-            set at [expr {$fall + ($bit < 3 && !($saturated && $line eq "dqs_delay") ? $fine_change : $entry_change)}]
-            lappend bit_events [expr {$at - 5}] [expr {$level * $vdd}] [expr {$at + 5}] [expr {$new * $vdd}]
-            set level $new
+        for {set index 1} {1} {incr index} {
+            set fall [expr {$start + ($index - 1) * $period + $width + $edge / 2.0 + $lead}]
+            if {$fall + [lindex $changes end] + 5 >= $stop} { break }
+            set new $level
+            set at ""
+            if {$index < [llength $pulses]} {
+                set new [expr {([lindex $pulses $index] >> $bit) & 1}]
+                set saturated [expr {[lindex $pulses $index] >= 320 || [lindex $pulses [expr {$index - 1}]] >= 320}]
+                set at [expr {$bit < 3 && !($saturated && $line eq "dqs_delay") ? $fine_change : $entry_change}]
+            }
+            foreach change $changes {
+                set value [expr {$change == $at ? $new : $level}]
+                lappend bit_events [expr {$fall + $change - 5}] [expr {$level * $vdd}] [expr {$fall + $change + 5}] [expr {$value * $vdd}]
+                set level $value
+            }
         }
         append sources "vcode$bit code_source$bit 0 [pwl $bit_events]\nrcode$bit code_source$bit code$bit 1k\n"
     }
@@ -167,12 +187,13 @@ proc delay_runs::deck {run dir line codes seed lead base} {
     if {$line eq "dq_deskew"} { append levels " [idle xmatch match_delay $vdd]" }
     puts $handle ".ic $levels"
 
-    set last [expr {min([lindex $pulses end] / 8, $entries - 1)}]
-    set stop [expr {[lindex $rises end] + $width + $lead + (150 + $last * 25) * $scale + 100}]
     puts $handle ".option abstol=1e-10 klu"
     puts $handle ".control"
     puts $handle "set wr_singlescale"
-    puts $handle "tran 2p [format %.0fp $stop] 0 2p uic"
+    # Take the corner's maximum step
+    # Against 0.5 ps steps, 2 ps left 0.31 ps rms of error in the steps between codes at ff and
+    # 1 ps 0.05 ps. At tt and ss 2 ps moved the steps by 0.10 to 0.17 ps rms against 1 ps.
+    puts $handle "tran 1p [format %.0fp $stop] 0 [bench::max_step_ps [dict get $run header]]p uic"
     puts $handle "wrdata line.wave v(in) v(out) v(out_b)"
     set half [expr {$vdd / 2.0}]
     puts $handle "meas tran lead trig v(source) val=$half rise=2 targ v(in) val=$half rise=2"

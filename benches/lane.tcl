@@ -90,6 +90,12 @@ proc lane::header_copy {source target} {
 set header [file join $dir lane_header.spice]
 lane::header_copy [dict get $run header] $header
 
+# Take a 1 ps step on the fast models
+# At 2 ps two ff reads stopped with "timestep too small" where the DQ receiver output fell to its
+# idle level after the burst, under KLU and sparse alike. A 1 ps step ran them for about 17 % more CPU.
+set max_step_ps [bench::max_step_ps $header]
+bench::say "lane: maximum time step $max_step_ps ps"
+
 # Codes from the model, or development codes
 # The transistor DQ is bit 0 of the spread skew case (-40 ps), so the lane
 # takes strobe_code, deskew_code_0 and the gate setting of that case.
@@ -264,7 +270,7 @@ set read_cycle [expr {[dict get $codes gate_cycle] + $cycle_shift}]
 # Deck of one read
 proc lane::write_deck {path driven} {
     global corner root header run wire_delay wire_sampler vdd vddq bias_p vref bursts
-    global codes stop_ps first_compared_ps read_cycle slice_deck tolerance netlist mismatch
+    global codes stop_ps first_compared_ps read_cycle slice_deck tolerance netlist mismatch max_step_ps
     variable seed
     variable skew_ps
     variable first_driven_ps
@@ -342,7 +348,7 @@ proc lane::write_deck {path driven} {
     puts $deck "xslice [join $ports { }] slice"
 
     puts $deck "\n.control"
-    puts $deck "tran 1p ${stop_ps}p 0 2p uic"
+    puts $deck "tran 1p ${stop_ps}p 0 ${max_step_ps}p uic"
     set probes {
         sampler_d xslice.sampler_d sampler_d_b xslice.sampler_d_b receiver_in dq_pad receiver_vref vref
         termination_v dq_pad strobe xslice.strobe strobe_b xslice.strobe_b gate_open xslice.gate_open

@@ -242,6 +242,8 @@ wrdata capacitance.txt capacitance
 
 # Write one seed's deck: DC offsets in the burst, then the DQS receiver idle with its gate closed
 # The loads are left out because they change no DC level and their cross-coupled nodes slow the sweep.
+# The idle sweep runs from DQS_t 20 mV below DQS_c to 200 mV above it, so that it finds the idle
+# threshold, which is the margin that holds the output low.
 proc receiver_runs::seed_deck {run folder seed} {
     set vddq [dict get $run values vddq]
     set level [expr {$vddq / 4}]
@@ -278,7 +280,7 @@ let dqs_out = v(dqs_out)
 wrdata offset_$seed.txt dq_in dq_ref dq_out dqs_in dqs_ref dqs_out
 alter vgate dc=0
 alter vlevel dc=0
-dc vsweep -0.01 0.01 1m
+dc vsweep -0.02 0.2 1m
 let dqs_in = v(dqs_t_pad)
 let dqs_ref = v(dqs_c_pad)
 let dqs_out = v(dqs_out)

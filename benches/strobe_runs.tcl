@@ -1,13 +1,16 @@
 # Strobe path block runs
 
-# The delay line settles from its initial conditions within about 150 ps, so a read's first
-# DQS_t rise leaves the DRAM at 650 ps and the runs stay short.
+# A read's first DQS_t rise leaves the DRAM at 900 ps, one ck cycle after the earliest that the
+# settling of the delay line allows (about 150 ps from its initial conditions). At 650 ps the gate's
+# passing window at ss straddled opening 0, so the trainer's last passing setting was (0, 0) and it
+# had no half cycle before it to place the gate in.
 namespace eval strobe_runs {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 250.0
     variable ck_first_rise_ps 150.0
-    variable first_rise_ps 650.0
+    variable first_rise_ps 900.0
     variable launch_ps 40.0
+    variable timing_cycle 1
     variable max_step 2p
     variable spine_ff 10
     variable other_bits 7
@@ -347,14 +350,16 @@ proc strobe_runs::placement {run folder bias first_rise} {
 
 # Time a two-cycle read at (cycle 0, half 0, tap 0)
 # Returns the enable's arrival at the gate latch and the first received rise in ps, and the
-# tap delays read at the tap chain's nodes. The gate opens early in the preamble, so the
-# receiver's idle offset is gone before the first strobe edge.
+# tap delays read at the tap chain's nodes. The run launches its enable timing_cycle ck cycles
+# late, so that the gate opens early in the preamble and the receiver's idle offset is gone
+# before the first strobe edge, and returns the arrival of cycle 0 (ck is periodic).
 proc strobe_runs::timing {run folder bias first_rise} {
     variable period
     variable ck_first_rise_ps
+    variable timing_cycle
     set chain {xgate.enable_half_b}
     for {set tap 1} {$tap < 16} {incr tap} {lappend chain xgate.stage_$tap}
-    set deck [path_deck $run $folder placement $bias [options reads $first_rise enables 0 cycles 2 \
+    set deck [path_deck $run $folder placement $bias [options reads $first_rise enables $timing_cycle cycles 2 \
         stop_ps [expr {$first_rise + 2 * $period + 100}] stages gate vectors $chain data placement.txt]]
     run_all $folder [list $deck]
     set figures [measure [list placement --vdd [dict get $run values vdd] \
@@ -363,7 +368,8 @@ proc strobe_runs::timing {run folder bias first_rise} {
     for {set tap 0} {$tap < 16} {incr tap} {
         lappend taps [dict get $figures tap${tap}_ps]
     }
-    return [list [dict get $figures enable_arrival_ps] [dict get $figures first_received_ps] $taps]
+    set arrival [expr {[dict get $figures enable_arrival_ps] - $timing_cycle * $period}]
+    return [list $arrival [dict get $figures first_received_ps] $taps]
 }
 
 # Last time a read needs, with room for the strobe code at ss

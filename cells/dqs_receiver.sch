@@ -104,22 +104,22 @@ C {asap7/wire_cap.sym} 800 200 0 0 {name=C9 factor=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l69 lab=out}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l70 lab=vss}
 T {idle offset, on only while gate_open is low} 0 400 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 500 0 0 {name=N14 model=pmos_rvt l=20n nfin=4 m=13 note="half the tail current, pushed into the left load while the gate is closed"}
+C {asap7/pfet.sym} 0 500 0 0 {name=N14 model=pmos_rvt l=20n nfin=4 m=4 note="4/26 of the tail into the left load while the gate is closed, for an idle threshold of 34 to 46 mV nominal and 26 mV or more at 8 seeds of every corner, small enough to clear within a few ps of gate_open rising"}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l71 lab=idle_source}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l72 lab=bias_p}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l74 lab=vdd}
-C {asap7/pfet.sym} 200 500 0 0 {name=N15 model=pmos_lvt l=20n nfin=4 m=16 note="switch, off while gate_open is high so the pair is symmetric in the burst"}
+C {asap7/pfet.sym} 200 500 0 0 {name=N15 model=pmos_rvt l=20n nfin=4 m=16 note="switch, off while gate_open is high so the pair is symmetric in the burst. rvt lets go earlier on the gate_open edge, and 16 instances keep the gate_open load that the gate is timed with"}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l75 lab=left}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l76 lab=gate_open}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l77 lab=idle_source}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l78 lab=vdd}
-C {asap7/pfet.sym} 400 500 0 0 {name=N16 model=pmos_rvt l=20n nfin=4 m=13 note="dummy of N14 for the right side"}
+C {asap7/pfet.sym} 400 500 0 0 {name=N16 model=pmos_rvt l=20n nfin=4 m=4 note="dummy of N14 for the right side"}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l79 lab=dummy_source}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l80 lab=bias_p}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l82 lab=vdd}
-C {asap7/pfet.sym} 600 500 0 0 {name=N17 model=pmos_lvt l=20n nfin=4 m=16 note="dummy of N15, always off, gives the right node the same drain load"}
+C {asap7/pfet.sym} 600 500 0 0 {name=N17 model=pmos_rvt l=20n nfin=4 m=16 note="dummy of N15, always off, gives the right node the same drain load"}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l83 lab=right}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l84 lab=vdd}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l85 lab=dummy_source}

@@ -156,9 +156,9 @@ SATURATION_TOLERANCE = 0.5
 def saturation(tables, last):
     """Check that every code above last measures as last, and strip those codes.
 
-    Codes above last are decoded to last itself, so a difference between them
-    is only the simulator's own scatter. Returns the stripped tables and the
-    largest difference in ps.
+    Codes above last are decoded to last itself, so a difference beyond the
+    tolerance means that the decoder, the bench or the time step moves the
+    line. Returns the stripped tables and the largest difference in ps.
     """
     error, stripped = 0.0, []
     for table in tables:

@@ -176,11 +176,15 @@ def report(arguments):
 
     # DQS receiver with both pads at 0 V and the gate closed
     final = float(column(table, "dqs_out", path)[-1])
-    idle_levels = []
+    idle_levels, idle_thresholds = [], []
     for path in arguments.idle:
         idle = load_table(path)
         swept, reference, output = (column(idle, name, path) for name in ("dqs_in", "dqs_ref", "dqs_out"))
         idle_levels.append(level_at_zero(swept, reference, output))
+        try:
+            idle_thresholds.append(switching_offset(swept, reference, output, vdd / 2))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: idle sweep: {error}") from None
     if len(idle_levels) != len(arguments.offset):
         raise MeasureError("idle and offset runs cover different seeds")
 
@@ -211,6 +215,9 @@ def report(arguments):
     figures["dqs_energy_pj_cycle"] = (dqs_charge + arguments.dqs_bias_share * bias_charge) * vdd / arguments.cycles * 1e12
     figures["bias_current_ua"] = bias_charge / (stop - start) * 1e6
     figures["idle_high_count"] = float(sum(level > 0.1 * vdd for level in idle_levels))
+    figures["idle_threshold_min_mv"] = min(idle_thresholds) * 1e3
+    figures["idle_threshold_mean_mv"] = float(np.mean(idle_thresholds)) * 1e3
+    figures["idle_threshold_sigma_mv"] = sample_sigma(idle_thresholds) * 1e3
     figures["idle_out_max_v"] = max(idle_levels)
     figures["idle_edges"] = float(dqs["stray"] + (final > 0.1 * vdd))
     figures["seeds"] = float(len(dq_offsets))

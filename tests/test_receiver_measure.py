@@ -227,7 +227,7 @@ def receiver_files(folder, offsets=(2e-3, -4e-3, 6e-3, 0.0), idle_offsets=(30e-3
         write_table(folder / f"offset_{seed}.txt", {"v-sweep": swept, "dq_in": swept, "dq_ref": level,
                                                      "dq_out": out, "dqs_in": swept, "dqs_ref": level,
                                                      "dqs_out": dqs_out})
-        swept = np.linspace(-0.01, 0.01, 21)
+        swept = np.linspace(-0.02, 0.2, 221)
         idle_out = 0.7 / (1 + np.exp(-(swept - idle) / 1e-3))
         idle_paths.append(str(folder / f"idle_{seed}.txt"))
         write_table(folder / f"idle_{seed}.txt", {"v-sweep": swept, "dqs_in": swept,
@@ -277,6 +277,32 @@ def test_idle_high_seed_is_counted(tmp_path, capsys):
     figures = printed(capsys)
     assert figures["idle_high_count"] == 1
     assert figures["idle_out_max_v"] > 0.6
+
+
+def test_idle_thresholds(tmp_path, capsys):
+    print("idle thresholds of four seeds")
+    assert measure.main(receiver_files(tmp_path, idle_offsets=(30e-3, 45e-3, 25e-3, 60e-3))) == 0
+    figures = printed(capsys)
+    assert figures["idle_threshold_min_mv"] == pytest.approx(25, abs=0.05)
+    assert figures["idle_threshold_mean_mv"] == pytest.approx(40, abs=0.05)
+    assert figures["idle_threshold_sigma_mv"] == pytest.approx(np.std([30, 45, 25, 60], ddof=1), abs=0.05)
+
+
+@pytest.mark.parametrize("idle_offsets", [(12e-3, 50e-3, 50e-3, 50e-3), (50e-3, 50e-3, 50e-3, 12e-3)])
+def test_idle_threshold_takes_the_smallest(tmp_path, capsys, idle_offsets):
+    assert measure.main(receiver_files(tmp_path, idle_offsets=idle_offsets)) == 0
+    assert printed(capsys)["idle_threshold_min_mv"] == pytest.approx(12, abs=0.05)
+
+
+def test_idle_high_seed_gives_a_negative_threshold(tmp_path, capsys):
+    assert measure.main(receiver_files(tmp_path, idle_offsets=(30e-3, -5e-3, 30e-3, 30e-3))) == 0
+    assert printed(capsys)["idle_threshold_min_mv"] == pytest.approx(-5, abs=0.05)
+
+
+def test_idle_sweep_without_a_crossing_fails(tmp_path, capsys):
+    print("an idle sweep too short to reach the threshold")
+    assert measure.main(receiver_files(tmp_path, idle_offsets=(30e-3, 0.3, 30e-3, 30e-3))) == 1
+    assert "never crosses" in capsys.readouterr().err
 
 
 def test_false_edge_after_burst_is_counted(tmp_path, capsys):

@@ -64,7 +64,7 @@ Each failure met while building the slice, with its cause and fix.
 
 **Close racing the last rise.** With the enable reaching the latch 227 ps before the first received rise at ss, its close arrived 25 ps before the last rise, the hold node fell to 0.15 V before the rise made the latch opaque, and the last pulse came out 79 ps wide at seed 1. The close waits for strobe_in low through the latch, and a forced close follows through 12 delay pairs (191.6, 299.9 and 150.8 ps after the tapped close at tt, ss and ff). With 10 pairs the forced close came 130.5 ps after it at ff and cut one last pulse by 2.27 ps.
 
-**Receiver first edge held back by a late gate.** A gate that opened after the first DQS edge left the receiver's idle offset in, and its first rise came 22 ps late at ss. The receiver needs about 110 ps after gate_open rises, which sets the lower edge of the passing window.
+**Receiver first edge held back by a late gate.** A gate that opened after the first DQS edge left the receiver's idle offset in, and its first rise came 22 ps late at ss. The gate runs fail a read whose first received rise trails its usual delay by more than 3 ps, which sets the late edge of the passing window (see No codes at ss below for the idle current that set it).
 
 **Gate bench cost.** The gate bench took about 900 CPU s a corner. It is now one 18-read transient and a 9-trial capture deck, 143 to 228 CPU s a corner.
 
@@ -96,17 +96,17 @@ Each failure met while building the slice, with its cause and fix.
 
 **Idle stages read slow.** A stage that has been idle for nanoseconds is about 0.3 ps slower on its next edge, because the stack nodes of its tri-states relax. In rising code order the first pulse at each new entry crossed a fresh stage, which inflated every carry and made code 319 12 ps slower than 320. Codes are swept in falling order with a preamble pulse and a constant period, so every pulse crosses only stages that the pulse before it crossed about 200 ps earlier, as with a running strobe.
 
-**Saturated codes counted as reversals.** Codes 320 to 511 decode to code 319, and their measured delays scatter by about 0.1 ps from the time step. They are checked against code 319 within 0.5 ps (saturation_error_ps) and left out of the steps, reversals and carries.
+**Saturated codes counted as reversals.** Codes 320 to 511 decode to code 319. They are checked against code 319 within 0.5 ps (saturation_error_ps) and left out of the steps, reversals and carries.
 
 **Fine span 0.65 of a coarse step.** Three parallel fine stages against seven 1-fin load gates spanned 11.1 ps against a 17.35 ps coarse step at ss (carry 6.3 ps). Two fine stages gave 0.97 (carry 0.45 ps), three stages with 2/1-fin loads 0.78, and three stages with 2/2-fin loads 0.84 to 0.92, which is kept (nominal carry 2.0 to 2.5 ps at ss on the true chain, 1.4 to 1.8 ps on the complement chain). At ff the span rises to about 0.92 and nominal carries fall to 0.6 to 1.2 ps.
 
 **Carry sigma 0.64 ps.** With every device drawn at m = 4 the seeded carry sigma at ss is about 0.64 ps against the 0.5 ps aim. A larger m (6) would bring it near 0.52 ps at no CPU cost, but the line has not been rerun with it.
 
-**Delay-line bench cost.** One time point of the strobe line costs about 33 ms (1,350 BSIM-CMG instances, 3.5 Newton iterations, KLU, abstol 1e-10). Every code at nominal and every carry code at 8 seeds took 8,238 CPU s for dqs_delay and 2,318 CPU s for dq_deskew at ss. A 6 ps maximum step moved steps by up to 1 ps and a 3 ps step by up to 0.25 ps, so the decks keep 2 ps. Sign-off runs the seeded carries at 4 seeds to keep CI within its time limit, and `make delay-full` runs 8.
+**Delay-line bench cost.** One time point of the strobe line costs about 33 ms (1,350 BSIM-CMG instances, 3.5 Newton iterations, KLU, abstol 1e-10). Every code at nominal and every carry code at 8 seeds took 8,238 CPU s for dqs_delay and 2,318 CPU s for dq_deskew at ss with 2 ps steps. Sign-off runs the seeded carries at 4 seeds to keep CI within its time limit, and `make delay-full` runs 8.
 
-**Saturated code off at ff.** In the clean-clone sign-off run the dqs_delay bench at ff stopped in its own saturation check, because code 326 read 0.63 ps off code 319 (0.5 ps allowed). At ff the code limit settles with only about 20 ps of margin inside the normal low time, which may be the cause; it was not isolated. It is open, and the strobe rows at ff have no value.
+**Saturated code off at ff.** In the clean-clone sign-off run the dqs_delay bench at ff stopped in its own saturation check, because code 326 read 0.63 ps off code 319 (0.5 ps allowed). ngspice restarts its time step only at source corners and otherwise holds it at its maximum through every edge, and an ff output edge takes about 4 ps, so each edge got about two time points and its error depended on where the steps fell. The code sources had corners only where a bit changed, at the fine or the entry change time, so the pulses in flight where that pattern changed read up to 0.6 ps off. The same deck at 0.5 ps steps read codes 319 to 335 within 0.02 ps, and trtol, reltol and a cubic crossing fit left the pattern as it was. Every code source now has a corner at both change times of every period to the end of the run, and the input keeps flat corners after its last pulse, which brings the saturated codes within 0.015 ps at 2 ps steps. Against 0.5 ps steps, 2 ps still leaves 0.31 ps rms of error in the steps between codes at ff and 1 ps leaves 0.05 ps, so the fast corner takes 1 ps (about 1.6 times the CPU). At tt and ss 1 ps moved the steps by 0.10 to 0.17 ps rms against 2 ps, and they keep 2 ps. With this the ff bench ran to the end (`tclsh benches/delay_line.tcl dqs_delay ff`: step 2.03 ps, range 397 ps, saturation error 0.038 ps, 7,307 CPU s).
 
-**One seeded reversal at tt.** The same run gave one carry of -0.06 ps at a seed at tt (4 seeds), consistent with the 0.64 ps carry sigma and a nominal carry near 1 ps on the complement chain. It is open.
+**Seeded reversals at tt and ff.** The carry from code 263 to 264 (entry 32 to 33, true chain) at seed 2 read -0.06 ps at tt in the sign-off run and -0.12 ps at ff with 1 ps steps, against nominal carries of about 1 ps. With mismatch switched on one device group at a time (seed 2, tt, entries 28 to 38), the entry tri-states carry about 86 % of the carry's variance (0.54 ps of the 0.58 ps sd on the true chain), because each carry compares two of them, and of that the enable devices 0.32 ps and the input devices 0.25 ps. Raising the entry tri-states from 4 to 16 instances would bring the tt sigma near 0.34 ps, at the cost of drain load on every stage node, and has not been tried. Moving the fine span ratio instead cannot help: the ss carry must stay below about 3.1 ps for the 5 ps step and the tt carry above about 1.9 ps for three sigma, a ratio of 0.82 to 0.83 at every corner with no margin. It is open, attempt 2 of 3.
 
 ## Lane
 
@@ -128,13 +128,15 @@ Each failure met while building the slice, with its cause and fix.
 
 **Lane cost over budget.** A corner costs about 3,500 CPU s (the model's block runs about 1,300 s, four reads of 32 bits with 8 history bits each about 2,150 s) against 900 s. The tolerance and solver cut a 16-bit read from 401 to 270 CPU s. The spine loads cannot be merged with m on their subcircuit instances (see above).
 
-**Lane read aborted at ff.** In the clean-clone sign-off run read 2 of the ff lane stopped with "timestep too small" at node vref at 4.44 ns under the trapezoidal rule. The sampler and strobe-path decks met the same abort at ff and pass with a smaller maximum step or Gear. It is open.
+**Lane read aborted at ff.** In the clean-clone sign-off run reads 2 and 3 of the ff lane stopped with "timestep too small" at node vref, at 4.44 and 5.07 ns, each where the DQ receiver output fell to its idle level after the burst (Newton did not converge at that point, 1,414 iterations). Rerun from the same decks, read 2 stopped at the same instant without KLU and with `rshunt=1e12`, and Gear stopped earlier on a node of the channel ladder. With a 1 ps maximum step both reads ran to the end, in 1,043 and 975 CPU s against 880 to 900 s for the reads that had passed at 2 ps. The lane takes a 1 ps step with the fast models and 2 ps with the others.
 
-**No codes at ss.** The gate's passing window at ss runs from -73.2 to +46.8 ps in the gate runs' reference, 120 ps wide, because the DQS receiver needs about 110 ps after gate_open rises to drop its idle offset. The trainer steps the gate by half a ck cycle (125 ps) and needs a window wider than that, so every skew case ends in train_timeout and the ss lane has no codes. A faster idle-offset release in the DQS receiver would widen the window. It is open.
+**No codes at ss.** In the clean-clone sign-off run every ss skew case ended in train_timeout. Two faults stacked. First, the DQS receiver's idle current was half its tail, an idle threshold of 103 to 123 mV at ss against a strobe slew of about 7 mV/ps at the crossing, so whenever gate_open rose within about 10 ps of the first pad crossing the first received rise came 5 to 13 ps late, and the gate's passing window was 120 ps wide (the receiver itself lets go within 15 to 30 ps of gate_open). The idle current is now 4/26 of the tail (idle threshold 26 mV or more at 8 seeds of every corner) with an rvt switch, which widened the ss window to 140 ps on the 20 ps grid of the gate runs (160 ps on a 10 ps grid). Below about 90 ps of lead the gate's own gate_open rise, about 80 ps after the enable reaches the latch, binds whatever the receiver does. Second, the window ran from -73.5 to +66.5 ps of opening, across opening 0, so the trainer's last passing coarse setting was (0, 0) and it had no half cycle before it for the gate. The strobe's first rise now leaves the DRAM one ck cycle later in every gate, model and lane run (900 ps), which moves the window to 176.4 to 316.4 ps at ss (tt 224.6 to 404.6, ff 252.3 to 432.3). With the ss case files of that run changed only in their gate window, the logic bench trained the all_0 and mixed cases in 1,477 and 1,501 clocks with 9.5 ps of gate margin.
+
+**Lighter gate_open load cut pulse 0.** A 16-fin idle switch instead of the 64-fin one made gate_open 14 ps faster, and the window's high side at ss fell from 240 to 160 ps of lead, because the forced close of a one-cycle trial read pulls gate_open low while pulse 0 is still high. The switch keeps its 16 instances. An NMOS that steered the idle current to ground when the gate opens released the receiver within 0.3 ps, but its Miller load slowed gate_open enough that the gate's own rise bound the window at the same lead.
 
 ## Strobe path
 
-**Strobe duty error 8 to 19 ps against a 4 ps budget.** With the sampler clocks taken from rising edges of the two chains, the time from a strobe rise to the next strobe_b rise, less T/2, is -19.2 ps at ss at its worst (code 319, first cycle of a read), -8.1 ps after the first cycle, and -11.2 and -8.5 ps at tt and ff at one seed (`tclsh benches/strobe_path.tcl CORNER`). The gate and the driver add about 1 ps each. The receiver's first pulse after the preamble comes out 5.4 to 8.5 ps short, because its idle offset needs about 110 ps to settle after gate_open rises and the channel's first pulse is short. The delay line's complement chain is about 2.3 ps faster than its true chain at ss, because delay_input puts one more inverter on the true side, and its first edge after an idle period at code 319 is about 10 ps off the later ones. Attempts: a symmetric gate (-5.7 to about +0.5 ps), a redrawn driver (1.65 to 1.33 ps of spread), and a gate placed 130 to 155 ps ahead of the first edge.
+**Strobe duty error 8 to 19 ps against a 4 ps budget.** With the sampler clocks taken from rising edges of the two chains, the time from a strobe rise to the next strobe_b rise, less T/2, is -19.2 ps at ss at its worst (code 319, first cycle of a read), -8.1 ps after the first cycle, and -11.2 and -8.5 ps at tt and ff at one seed (`tclsh benches/strobe_path.tcl CORNER`). The gate and the driver add about 1 ps each. The receiver's first pulse after the preamble comes out 4.8 to 7.8 ps short at ss, most of it already at the pads, whose first differential pulse is 5.0 ps short (120.0 ps) from the preamble's interference; the receiver takes about 2.8 ps from it, as from later pulses. The delay line's complement chain is about 2.3 ps faster than its true chain at ss, because delay_input puts one more inverter on the true side, and its first edge after an idle period at code 319 is about 10 ps off the later ones. Attempts: a symmetric gate (-5.7 to about +0.5 ps), a redrawn driver (1.65 to 1.33 ps of spread), and a gate placed 130 to 155 ps ahead of the first edge.
 
 **strobe_b idles high.** out_b is the inverse of the line's input, so strobe_b sits high while the gate is closed and its sampling edge is the rise after each low pulse. The idle check holds strobe_b to its high rail and counts crossings in both directions.
 
