@@ -180,7 +180,10 @@ seen in a run or worked by hand, with the change that the slice now carries.
      - breaks PRBS and gate training
      - An idle offset in the DQS receiver switched in only while gate_open
        is low, a close that waits for strobe_in low, and a forced close.
-     - ``benches/receiver.tcl`` (idle_high_count 0 at 8 seeds),
+       The idle current is 4/26 of the tail, so the offset clears within a
+       few ps of gate_open rising and does not narrow the gate's window.
+     - ``benches/receiver.tcl`` (idle_high_count 0 and an idle threshold
+       of 25.7 mV or more at 8 seeds of every corner),
        ``benches/strobe_path.tcl`` (false_edges with both pads at 0 V at 8
        seeds, and a late gate followed by a read)
    * - L4
@@ -257,8 +260,9 @@ seen in a run or worked by hand, with the change that the slice now carries.
      - A fine span of 0.85 coarse steps leaves about one seeded reversal a
        corner.
      - misses strobe_monotonic
-     - Fine span 0.84 to 0.92 with 2/2-fin loads; carry sigma 0.64 ps at
-       ss, above the 0.5 ps aim.
+     - Fine span 0.84 to 0.92 with 2/2-fin loads. The carry sigma is about
+       0.58 ps at tt, 86 % of its variance from the two entry tri-states,
+       so one seeded carry still reverses (open).
      - ``benches/delay_line.tcl``
    * - N3
      - A fixed idle offset costs 4 ps or more of strobe duty error.

@@ -17,46 +17,46 @@ Both delay lines are entry-point lines. The signal enters two cross-coupled comp
 
 ## Results
 
-Every figure is from the schematic (transistors, no layout) or, where marked, from the statistical model, and was made by `signoff run signoff/venra.toml` in a clean clone of this release (the CI run), whose report is `build/signoff/venra/report.json`. The verdict of that run is SIGNOFF OPEN: it is not signed off, and every item that failed stands on `signoff/pending`. The lane trains first: the model bench's block runs feed the statistical model, the trainer RTL runs on it in Icarus for seven skew cases, and the transistor lane then carries 128 PRBS7 bits (seed 0x7f, four reads of two seamless bursts, each read led by the 8 bits before it) with the codes trained for bit 0 of the spread case (DQ 40 ps early), mismatch on at seed 1. No row is shown met on hand-set codes.
+Every figure is from the schematic (transistors, no layout) or, where marked, from the statistical model, and was made by `signoff run signoff/venra.toml` in a clean clone of this release (the CI run), whose report is `build/signoff/venra/report.json`. That run ended in SIGNOFF FAIL only because `signoff/pending` still listed rows that it met. `signoff/pending` now holds exactly the items that failed there, which gives SIGNOFF OPEN: the slice is not signed off, because only SIGNOFF PASS is. The lane trains first at every corner: the model bench's block runs feed the statistical model, the trainer RTL runs on it in Icarus for seven skew cases, and the transistor lane then carries 128 PRBS7 bits (seed 0x7f, four reads of two seamless bursts, each read led by the 8 bits before it) with the codes trained for bit 0 of the spread case (DQ 40 ps early), mismatch on at seed 1. No row is shown met on hand-set codes.
 
 | Row (figure) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 errors (lane.errors) | 0 | 0 | no value | no value | met at tt (prbs_typical); pending at ss, where training times out, and ff, where a lane read aborts |
-| Bits compared (lane.bits) | 127 or more | 128 | no value | no value | pending, as above |
-| Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.812 | no value | no value | pending, as above |
-| Setup margin, worse sampler (lane.setup_margin_ps) | 25 ps or more | 49.8 | no value | no value | pending, as above |
-| Hold margin, worse sampler (lane.hold_margin_ps) | 25 ps or more | 37.8 | no value | no value | pending, as above |
-| Energy, one DQ plus an eighth of the strobe path (lane.energy_pj_bit) | 0.6 pJ/bit or less at tt | 0.153 | | | met |
-| Termination energy (lane.termination_pj_bit) | reported | 0.071 | | | stretch row |
-| Model against transistor eye width (lane.width_error_pct) | 20 % or less | 1.46 | no value | no value | pending, as above |
-| Model against transistor eye height (lane.height_error_pct) | 20 % or less | 6.13 | no value | no value | pending, as above |
-| Strobe delay step (dqs_delay.step_ps) | 5 ps or less | 2.90 | 4.02 | no value | pending: the ff run stops in its own saturation check |
-| Strobe delay reversals (dqs_delay.reversals) | 0 | 1 | 0 | no value | missed at tt, pending |
-| Strobe delay range (dqs_delay.range_ps) | 150 ps or more | 502 | 693 | no value | pending at ff |
-| Deskew step (dq_deskew.step_ps) | 5 ps or less | 2.71 | 3.40 | 1.91 | met, no reversal |
+| PRBS7 errors (lane.errors) | 0 | 0 | 0 | 0 | met |
+| Bits compared (lane.bits) | 127 or more | 128 | 128 | 128 | met |
+| Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.813 | 0.757 | 0.832 | met |
+| Setup margin, worse sampler (lane.setup_margin_ps) | 25 ps or more | 50.0 | 46.0 | 50.2 | met |
+| Hold margin, worse sampler (lane.hold_margin_ps) | 25 ps or more | 38.0 | 31.8 | 43.6 | met |
+| Energy, one DQ plus an eighth of the strobe path (lane.energy_pj_bit) | 0.6 pJ/bit or less at tt | 0.154 | 0.115 | 0.215 | met |
+| Termination energy (lane.termination_pj_bit) | reported | 0.071 | 0.063 | 0.078 | stretch row |
+| Model against transistor eye width (lane.width_error_pct) | 20 % or less | 1.46 | 1.32 | 1.57 | met |
+| Model against transistor eye height (lane.height_error_pct) | 20 % or less | 6.13 | 5.90 | 6.34 | met |
+| Strobe delay step (dqs_delay.step_ps) | 5 ps or less | 2.91 | 4.01 | 2.03 | met (stretch row of 3 ps missed at ss) |
+| Strobe delay reversals (dqs_delay.reversals) | 0 | 1 | 0 | 1 | missed at tt and ff, pending |
+| Strobe delay range (dqs_delay.range_ps) | 150 ps or more | 502 | 693 | 397 | met |
+| Deskew step (dq_deskew.step_ps) | 5 ps or less | 2.67 | 3.42 | 1.58 | met, no reversal |
 | Deskew range (dq_deskew.range_ps) | 90 ps or more | 199 | 275 | 158 | met |
-| Training clocks, worst skew case (model.training_clocks, model) | 4,000 or less | 1,609 | no value | 1,743 | pending at ss: every case ends in train_timeout |
-| Centre against the window midpoint (model.centre_error_steps, model) | 1 step or less | 0.752 | no value | 0.767 | pending at ss |
-| Downward sweep against upward (model.downward_error_steps, model) | 1 step or less | 0 | no value | 0 | pending at ss |
-| Gate opening inside the preamble (model.gate_margin_ps, model) | 0 ps or more | 25.0 | no value | 51.2 | pending at ss |
-| Timing margin at an estimated 1e-12 error rate (model.margin_1e12_ui, model) | 0.2 UI or more | 0.527 | 0.429 | 0.566 | stretch row, estimate with RJ 1 ps rms and DJ 6 ps peak to peak |
+| Training clocks, worst skew case (model.training_clocks, model) | 4,000 or less | 1,681 | 1,681 | 1,791 | met |
+| Centre against the window midpoint (model.centre_error_steps, model) | 1 step or less | 0.852 | 0.755 | 1.071 | missed at ff, pending |
+| Downward sweep against upward (model.downward_error_steps, model) | 1 step or less | 0 | 0 | 0 | met |
+| Gate opening inside the preamble (model.gate_margin_ps, model) | 0 ps or more | 44.1 | 9.6 | 51.4 | met |
+| Timing margin at an estimated 1e-12 error rate (model.margin_1e12_ui, model) | 0.2 UI or more | 0.528 | 0.433 | 0.567 | stretch row, estimate with RJ 1 ps rms and DJ 6 ps peak to peak |
 | Logic bench (logic.failures, logic.cases) | 0 failures, 10 cases or more | 0, 17 | | | met |
 | IBIS pad, OpenROAD flow | | | | | not built yet, pending |
 
-Figures the lane prints beside its rows at tt:
+Figures the lane prints beside its rows:
 
-| Figure | tt |
-|---|---|
-| Trained codes of the spread case: strobe, deskew of bit 0, gate (cycle, half, tap) | 133, 50, (0, 0, 0) |
-| vref, DQ high and low levels at the pad (V) | 0.1238, 0.2475, 0.0000 |
-| Eye at the dq_receiver input, v(dq_pad) against v(vref), transistors: width (UI), height (mV) | 0.928, 149.3 |
-| The same eye, model (interference only): width (UI), height (mV) | 0.914, 140.1 |
-| Centre offset of model against transistors (ps) | -5.82 |
-| Strobe duty error in the read, strobe rise to next strobe_b rise less T/2 (ps) | -12.8 on the first cycle, -3.3 to -4.6 on later cycles |
-| word setup and hold to word_clock (ps) | 48.6, 945 |
-| Lane CPU seconds, model block runs included | 3,582 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Trained codes of the spread case: strobe, deskew of bit 0, gate (cycle, half, tap) | 134, 51, (1, 0, 1) | 115, 37, (0, 1, 2) | 153, 66, (1, 0, 4) |
+| vref, DQ high level at the pad (V) | 0.1238, 0.2475 | 0.1310, 0.2619 | 0.1151, 0.2302 |
+| Eye at the dq_receiver input, v(dq_pad) against v(vref), transistors: width (UI), height (mV) | 0.928, 149.3 | 0.925, 157.6 | 0.929, 139.1 |
+| The same eye, model (interference only): width (UI), height (mV) | 0.914, 140.1 | 0.913, 148.3 | 0.915, 130.3 |
+| Centre offset of model against transistors (ps) | -5.77 | -8.49 | -5.19 |
+| Strobe duty error in the reads, strobe rise to next strobe_b rise less T/2, worst (ps) | 12.7 | 15.4 | 10.0 |
+| word setup and hold to word_clock (ps) | 48.6, 945 | 76.7, 915 | 32.6, 963 |
+| Lane CPU seconds, model block runs included | 3,434 | 3,327 | 5,114 |
 
-At ss the gate's passing window is 120 ps wide (the DQS receiver needs about 110 ps after gate_open rises to drop its idle offset), narrower than the trainer's half-cycle step of 125 ps, so every skew case ends in train_timeout and the ss lane has no codes to run. At ff read 2 of the lane aborted with "timestep too small" at node vref. The dqs_delay run at ff stops because saturated code 326 reads 0.63 ps off code 319, beyond the bench's own 0.5 ps check. The strobe duty error is over its 4 ps budget at every corner. CI took 4,382 s of wall time on 8 cores, over its 30-minute aim, because the delay-line runs cost 1,200 to 5,800 CPU s a corner and the lane about 3,600. Each of these stands on `signoff/pending`, and the block figures are in `doc/datasheet.md`.
+The strobe's first differential pulse after the preamble reaches the pads about 5 ps short, and the delay line's first edge after an idle period is late, so the strobe duty error stays over its 4 ps budget on the first cycle of every read. One seeded carry of the strobe line reverses at tt and at ff, where the carry sigma (about 0.6 ps, mostly from the two entry tri-states each carry compares) meets a nominal carry near 1 ps. At ff the trainer's centre lands 1.07 steps from the window's middle in one skew case, because it rounds the middle of the passing codes down and both window edges are quantised to a code. The fast corner runs the lane and the delay lines with a 1 ps maximum step (2 ps elsewhere), because 2 ps stopped two ff lane reads and left about 0.3 ps rms of error in the ff delay steps. CI took 5,163 s of wall time on 8 cores, over its 30-minute aim, because the delay-line runs cost 1,400 to 6,700 CPU s a corner and the lane 3,300 to 5,100. Each of these stands on `signoff/pending`, and the block figures are in `doc/datasheet.md`.
 
 ## Set-up and use
 

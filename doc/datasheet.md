@@ -45,6 +45,8 @@ Each figure is from the schematic and was made by the bench named beside it at t
 | DQ receiver energy with its bias share (pJ/bit) | 0.191 | 0.137 | 0.282 | `receiver.tcl` |
 | DQS receiver high-time error, nominal plus 6 sigma over the slew (ps) | 1.44 | 1.81 | 1.49 | `receiver.tcl` |
 | DQS receiver outputs high with both pads at 0 V, 8 seeds | 0 | 0 | 0 | `receiver.tcl` |
+| DQS receiver idle threshold with the gate closed, smallest / mean of 8 seeds (mV) | 27.8 / 38.3 | 39.8 / 50.2 | 25.7 / 36.1 | `receiver.tcl` |
+| DQS receiver offset, 8 seeds (mV sigma) | 3.56 | 3.84 | 3.46 | `receiver.tcl` |
 | Termination at 0.1 V (ohm) | 40.4 | 50.3 | 32.3 | `receiver.tcl` |
 | Sampler setup / hold, 8 samplers (ps) | -1.20 / 8.24 | -1.67 / 11.49 | -0.32 / 6.09 | `sampler.tcl` |
 | Sampler aperture, worst setup plus worst hold (ps) | 7.05 | 9.82 | 5.77 | `sampler.tcl` |
@@ -54,11 +56,12 @@ Each figure is from the schematic and was made by the bench named beside it at t
 | Gate tap span (ps) | 306 | 477 | 206 | `dqs_gate.tcl` |
 | Last gated falling edge against the ungated one (ps) | 0.06 | 0.16 | 0.07 | `dqs_gate.tcl` |
 | Forced close after the tapped close (ps) | 191.6 | 299.9 | 150.8 | `dqs_gate.tcl` |
+| Gate passing window, openings on the 20 ps trial grid (ps) | 224.6 to 404.6 | 176.4 to 316.4 | 252.3 to 432.3 | `strobe_runs::gate`, as the model bench calls it |
 | Strobe duty error, worst (ps) | -11.2 (1 seed) | -19.2 (8 seeds) | -8.5 (1 seed) | `strobe_path.tcl` |
 | Strobe duty error after the first cycle of a read (ps) | -2.75 | -8.08 | -2.24 | `strobe_path.tcl` |
 | Strobe driver input capacitance (fF) | 0.42 | | | `cells/strobe_driver.sch`, 5 fins |
 
-The strobe path bench at tt and ff ran one seed, because its first runs there stopped on a time step, and the decks that failed were rerun by hand at a 2 ps step. The delay-line figures at every corner are in the sign-off report (rows strobe_step, strobe_monotonic, strobe_range, deskew_step and deskew_range) and in the README.
+The idle threshold is the difference of DQS_t over DQS_c at which the receiver output leaves its low idle level while the gate is closed. The strobe path bench at tt and ff ran one seed, because its first runs there stopped on a time step, and the decks that failed were rerun by hand at a 2 ps step. The delay-line figures at every corner are in the sign-off report (rows strobe_step, strobe_monotonic, strobe_range, deskew_step and deskew_range) and in the README.
 
 ## Statistical model
 
@@ -77,7 +80,8 @@ The bathtub is written to `model/bathtub.txt` in the run folder.
 
 ## Known limits of this release
 
-- The strobe duty error (strobe rise to the next strobe_b rise, less T/2) is up to 19 ps at ss against a 4 ps budget, mostly on the first cycle of a read, from the DQS receiver's first pulse after the preamble and from the delay line's first edge after an idle period.
-- The delay lines' seeded carry sigma is about 0.64 ps at ss against a 0.5 ps aim, and sign-off runs their seeded carries at 4 seeds (8 with `make delay-full`).
+- The strobe duty error (strobe rise to the next strobe_b rise, less T/2) is up to 19 ps at ss against a 4 ps budget, mostly on the first cycle of a read, where the strobe's first differential pulse at the pads is already about 5 ps short from the preamble's interference, and from the delay line's first edge after an idle period.
+- The delay lines' seeded carry sigma is about 0.6 ps against a 0.5 ps aim, mostly from the two entry tri-states that each carry compares, so a carry near 1 ps nominal can reverse at a seed. Sign-off runs the seeded carries at 4 seeds (8 with `make delay-full`).
+- The trainer's strobe centre can land just over one step from the middle of the common window (1.07 steps in one skew case at ff), because it rounds the middle of the passing codes down and both window edges are quantised to a code.
 - The sign-off benches cost more CPU than their budgets, so CI takes longer than 30 minutes on 8 cores.
 - gate_open drives only this bit's deserializer in the lane deck. The strobe spine carries the other seven bits' sampler and replica clock loads (cells/strobe_load.sch).

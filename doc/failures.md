@@ -126,7 +126,7 @@ Each failure met while building the slice, with its cause and fix.
 
 **Gate opened one ck cycle early in the model-driven lane.** The gate runs moved their first strobe rise from 1000 ps to 650 ps while the lane kept 1000 ps, so the trained gate opened one ck cycle early, cut the last strobe pulses and lost one word in every read (32 errors in 128 bits at tt). The lane now takes the ck phase, the read_enable launch and the first rise from strobe_runs and launches read_enable in ck cycle gate_cycle + 2.
 
-**Lane cost over budget.** A corner costs about 3,500 CPU s (the model's block runs about 1,300 s, four reads of 32 bits with 8 history bits each about 2,150 s) against 900 s. The tolerance and solver cut a 16-bit read from 401 to 270 CPU s. The spine loads cannot be merged with m on their subcircuit instances (see above).
+**Lane cost over budget.** A corner costs 3,300 to 3,450 CPU s at tt and ss and 5,100 CPU s at ff with its 1 ps step (the model's block runs 1,150 to 1,400 s, four reads of 32 bits with 8 history bits each the rest) against 900 s. The tolerance and solver cut a 16-bit read from 401 to 270 CPU s. The spine loads cannot be merged with m on their subcircuit instances (see above).
 
 **Lane read aborted at ff.** In the clean-clone sign-off run reads 2 and 3 of the ff lane stopped with "timestep too small" at node vref, at 4.44 and 5.07 ns, each where the DQ receiver output fell to its idle level after the burst (Newton did not converge at that point, 1,414 iterations). Rerun from the same decks, read 2 stopped at the same instant without KLU and with `rshunt=1e12`, and Gear stopped earlier on a node of the channel ladder. With a 1 ps maximum step both reads ran to the end, in 1,043 and 975 CPU s against 880 to 900 s for the reads that had passed at 2 ps. The lane takes a 1 ps step with the fast models and 2 ps with the others.
 
@@ -151,6 +151,8 @@ Each failure met while building the slice, with its cause and fix.
 **Strobe table off trend every eighth entry.** In the first table runs the true chain's delay at entries 8, 16, 24 and 32 lay 13 to 16 ps above its neighbours, and the trainer's bisection, which assumes a monotonic code, placed the centre up to 5 steps off. It was not seen again after the delay-line runs moved to a falling-order sweep with a constant period, and its cause was not isolated further.
 
 **Centre error from uneven fine steps.** The strobe line's fine steps within one entry range from 1.30 to 1.74 ps at tt, so the middle of a window in codes differs from its middle in time by up to a step. The model measures centre_error_steps in time, against the middle of the common window's delays.
+
+**Centre 1.07 steps off at ff.** In the clean-clone sign-off run of this release the all_m20 case at ff trained to strobe code 104, while the middle of its common window in time lies at code 105.07. The passing codes run from 70 to 139, the trainer rounds their middle (104.5) down, and both window edges are quantised to a code (the high edge falls 1.3 ps inside code 139, the low edge 0.3 ps inside code 70). Each of these can cost half a step, and the uneven fine steps at ff (0.89 to 1.44 ps) take the sum past one step. It is open.
 
 ## Logic
 
