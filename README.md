@@ -52,11 +52,13 @@ Figures the lane prints beside its rows:
 | Eye at the dq_receiver input, v(dq_pad) against v(vref), transistors: width (UI), height (mV) | 0.928, 149.3 | 0.925, 157.6 | 0.929, 139.1 |
 | The same eye, model (interference only): width (UI), height (mV) | 0.914, 140.1 | 0.913, 148.3 | 0.915, 130.3 |
 | Centre offset of model against transistors (ps) | -5.77 | -8.49 | -5.19 |
-| Strobe duty error in the reads, strobe rise to next strobe_b rise less T/2, worst (ps) | 12.7 | 15.4 | 10.0 |
+| Strobe duty error in the reads, strobe rise to next strobe_b rise less T/2: first cycle, later cycles (ps) | -12.7, -3.3 to -4.7 | -15.3, -4.1 to -5.7 | -10.0, -1.7 to -3.1 |
 | word setup and hold to word_clock (ps) | 48.6, 945 | 76.7, 915 | 32.6, 963 |
 | Lane CPU seconds, model block runs included | 3,434 | 3,327 | 5,114 |
 
-The strobe's first differential pulse after the preamble reaches the pads about 5 ps short, and the delay line's first edge after an idle period is late, so the strobe duty error stays over its 4 ps budget on the first cycle of every read. One seeded carry of the strobe line reverses at tt and at ff, where the carry sigma (about 0.6 ps, mostly from the two entry tri-states each carry compares) meets a nominal carry near 1 ps. At ff the trainer's centre lands 1.07 steps from the window's middle in one skew case, because it rounds the middle of the passing codes down and both window edges are quantised to a code. The fast corner runs the lane and the delay lines with a 1 ps maximum step (2 ps elsewhere), because 2 ps stopped two ff lane reads and left about 0.3 ps rms of error in the ff delay steps. CI took 5,163 s of wall time on 8 cores, over its 30-minute aim, because the delay-line runs cost 1,400 to 6,700 CPU s a corner and the lane 3,300 to 5,100. Each of these stands on `signoff/pending`, and the block figures are in `doc/datasheet.md`.
+Read from the waveforms of reads 0 and 3 of the same run, gate_open rises 146, 157 and 152 ps before the first received strobe rise at tt, ss and ff, about 100 ps into the one-cycle preamble, and falls 31, 45 and 22 ps after the last gated falling edge, whose pulse keeps its full width (123.3 to 124.2 ps).
+
+The strobe's first differential pulse after the preamble reaches the pads about 5 ps short, and the delay line's first edge after an idle period is late, so the strobe duty error is 10 to 15 ps on the first cycle of every read against a 4 ps budget (1.7 to 5.7 ps on the later cycles, over the budget at ss). One seeded carry of the strobe line reverses at tt and at ff, where the carry sigma (about 0.6 ps, mostly from the two entry tri-states each carry compares) meets a nominal carry near 1 ps. At ff the trainer's centre lands 1.07 steps from the window's middle in one skew case, because it rounds the middle of the passing codes down and both window edges are quantised to a code. The fast corner runs the lane and the delay lines with a 1 ps maximum step (2 ps elsewhere), because 2 ps stopped two ff lane reads and left about 0.3 ps rms of error in the ff delay steps. CI took 5,163 s of wall time on 8 cores, over its 30-minute aim, because the delay-line runs cost 1,400 to 6,700 CPU s a corner and the lane 3,300 to 5,100. Each of these stands on `signoff/pending`, and the block figures are in `doc/datasheet.md`.
 
 ## Set-up and use
 
