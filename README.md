@@ -13,7 +13,7 @@ Venra is the read data slice of an LPDDR-style DRAM interface: one byte lane of 
  logic (RTL): gearbox 2:1 (word_clock) -> read FIFO -> trainer (clk 500 MHz) -> codes
 ```
 
-Both delay lines are entry-point lines. The signal enters two cross-coupled complementary chains of tri-state stages at the stage that its code selects and always leaves at the same end, so every code shares the fine stage and the output, and a carry differs only by one stage and its entry gates. The fine loads are FinFET gates of the same type as the stage they load, with the same wire estimate, so the fine span follows the coarse step over process, supply, temperature and wire loading without calibration. Each sampler clock is made from rising edges only, strobe from the true chain and strobe_b from the complement chain, which keeps the chains' own pull-up and pull-down asymmetry out of the strobe's duty cycle (the receiver and the line's first edge after an idle period still add to it, see below). The trainer places the gate half a ck cycle before the last passing setting, which needs no knowledge of the gate's tap step.
+Both delay lines are entry-point lines. The signal enters two cross-coupled complementary chains of tri-state stages at the stage that its code selects and always leaves at the same end, so every code shares the fine stage and the output, and a carry differs only by one stage and its entry gates. The fine loads are FinFET gates of the same type as the stage they load, with the same wire estimate, so the fine span follows the coarse step over process, supply, temperature and wire loading without calibration. Each sampler clock is made from rising edges only, strobe from the true chain and strobe_b from the complement chain, which keeps the chains' own pull-up and pull-down asymmetry out of the strobe's duty cycle (the strobe's first pulse after the preamble and the line's first edge after an idle period still add to it, see below). The trainer places the gate half a ck cycle before the last passing setting, which needs no knowledge of the gate's tap step.
 
 ## Results
 
