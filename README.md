@@ -58,7 +58,7 @@ Figures the lane prints beside its rows:
 
 Read from the waveforms of reads 0 and 3 of the same run, gate_open rises 146, 157 and 152 ps before the first received strobe rise at tt, ss and ff, about 100 ps into the one-cycle preamble, and falls 31, 45 and 22 ps after the last gated falling edge, whose pulse keeps its full width (123.3 to 124.2 ps).
 
-The strobe's first differential pulse after the preamble reaches the pads about 5 ps short, and the delay line's first edge after an idle period is late, so the strobe duty error is 10 to 15 ps on the first cycle of every read against a 4 ps budget (1.7 to 5.7 ps on the later cycles, over the budget at ss). One seeded carry of the strobe line reverses at tt and at ff, where the carry sigma (about 0.6 ps, mostly from the two entry tri-states each carry compares) meets a nominal carry near 1 ps. At ff the trainer's centre lands 1.07 steps from the window's middle in one skew case, because it rounds the middle of the passing codes down and both window edges are quantised to a code. The fast corner runs the lane and the delay lines with a 1 ps maximum step (2 ps elsewhere), because 2 ps stopped two ff lane reads and left about 0.3 ps rms of error in the ff delay steps. CI took 5,163 s of wall time on 8 cores, over its 30-minute aim, because the delay-line runs cost 1,400 to 6,700 CPU s a corner and the lane 3,300 to 5,100. Each of these stands on `signoff/pending`, and the block figures are in `doc/datasheet.md`.
+Along the strobe path the first pulse of a read is the short one: high for 117.7 to 119.2 ps at the receiver output against 122 to 124 ps later in the read, 0.1 to 0.4 ps less after the gate, and 108.1 to 114.3 ps at the delay line's true output against 118 to 123 ps later (read 0 at tt, ss and ff). At ss the strobe-path runs put about 5 ps of the receiver's share on the pads' own first differential pulse, which the preamble's interference shortens, so the strobe duty error is 10 to 15 ps on the first cycle of every read against a 4 ps budget (1.7 to 5.7 ps on the later cycles, over the budget at ss). One seeded carry of the strobe line reverses at tt and at ff, where the carry sigma (about 0.6 ps, mostly from the two entry tri-states each carry compares) meets a nominal carry near 1 ps. At ff the trainer's centre lands 1.07 steps from the window's middle in one skew case, because it rounds the middle of the passing codes down and both window edges are quantised to a code. The fast corner runs the lane and the delay lines with a 1 ps maximum step (2 ps elsewhere), because 2 ps stopped two ff lane reads and left about 0.3 ps rms of error in the ff delay steps. CI took 5,163 s of wall time on 8 cores, over its 30-minute aim, because the delay-line runs cost 1,400 to 6,700 CPU s a corner and the lane 3,300 to 5,100. Each of these stands on `signoff/pending`, and the block figures are in `doc/datasheet.md`.
 
 ## Set-up and use
 

@@ -56,12 +56,12 @@ Each figure is from the schematic and was made by the bench named beside it at t
 | Gate tap span (ps) | 306 | 477 | 206 | `dqs_gate.tcl` |
 | Last gated falling edge against the ungated one (ps) | 0.06 | 0.16 | 0.07 | `dqs_gate.tcl` |
 | Forced close after the tapped close (ps) | 191.6 | 299.9 | 150.8 | `dqs_gate.tcl` |
-| Gate passing window, openings on the 20 ps trial grid (ps) | 224.6 to 404.6 | 176.4 to 316.4 | 252.3 to 432.3 | `strobe_runs::gate`, as the model bench calls it |
+| Gate passing window, openings on the 20 ps trial grid (ps) | 224.6 to 404.6 | 176.4 to 316.4 | 252.3 to 432.3 | `strobe_runs::gate` in the model bench of the clean-clone sign-off run (blocks.txt) |
 | Strobe duty error, worst (ps) | -11.2 (1 seed) | -19.2 (8 seeds) | -8.5 (1 seed) | `strobe_path.tcl` |
 | Strobe duty error after the first cycle of a read (ps) | -2.75 | -8.08 | -2.24 | `strobe_path.tcl` |
 | Strobe driver input capacitance (fF) | 0.42 | | | `cells/strobe_driver.sch`, 5 fins |
 
-The idle threshold is the difference of DQS_t over DQS_c at which the receiver output leaves its low idle level while the gate is closed. The strobe path bench at tt and ff ran one seed, because its first runs there stopped on a time step, and the decks that failed were rerun by hand at a 2 ps step. The delay-line figures at every corner are in the sign-off report (rows strobe_step, strobe_monotonic, strobe_range, deskew_step and deskew_range) and in the README.
+The dqs_gate.tcl and strobe_path.tcl rows were made before the DQS receiver's idle current was cut to 4/26 of its tail and were not rerun after it. In the strobe runs that the model calls (code 0, seeds 1 to 4, tt and ss) that change moved the strobe insertion delay by 0.2 to 0.5 ps and the worst duty error by 0.55 ps or less. The receiver rows were rerun with the final cell. The idle threshold is the difference of DQS_t over DQS_c at which the receiver output leaves its low idle level while the gate is closed. The strobe path bench at tt and ff ran one seed, because its first runs there stopped on a time step, and the decks that failed were rerun by hand at a 2 ps step. The delay-line figures at every corner are in the sign-off report (rows strobe_step, strobe_monotonic, strobe_range, deskew_step and deskew_range) and in the README.
 
 ## Statistical model
 
