@@ -120,7 +120,7 @@ Each failure met while building the slice, with its cause and fix.
 
 **First strobe edge 80 ps late at ss.** The receiver bias settles in nanoseconds through its filter capacitor from the supply ramp, so the first strobe edges of the read came through a starved receiver (80 ps late at ss, 38 ps at tt) and the first bit was lost. The bias node, vref and the supplies start at their operating points; the bias point comes from a short operating-point run of receiver_bias in the same bench.
 
-**Two-ps time step.** A 1 ps maximum step cost 800 CPU seconds for 32 bits at tt. With 2 ps the eye width moved by 0.3 ps and the strobe position by 0.7 ps, and with 3 ps by 1.4 ps, so the lane uses 2 ps.
+**Two-ps time step.** A 1 ps maximum step cost 800 CPU seconds for 32 bits at tt. With 2 ps the eye width moved by 0.3 ps and the strobe position by 0.7 ps, and with 3 ps by 1.4 ps, so the lane uses 2 ps at tt and ss (1 ps at ff, see Lane read aborted at ff).
 
 **Parallel copies merged with m (L12).** One 16-bit read with parallel copies drawn as one instance with the m factor, abstol 1e-10 and KLU took 440.6 CPU s, and the same read with every m expanded into separate copies at the default tolerance took 2,167 CPU s. Every strobe, data, gate_open and word_clock edge agreed within 0.13 ps, and the tolerance change alone moved no edge by more than 0.09 ps (tt, mismatch off, one read of 16 bits, both decks from one snapshot of the cell netlists). A first comparison mixed two versions of the receiver netlists and differed by 0.6 to 0.8 ps, which is why both decks now come from one snapshot. `.option klu` is the spelling that ngspice-45 takes here (its log then reports KLU).
 
