@@ -2,12 +2,17 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+
+# Wire factors of the delay-line and sampler cells, as sign-off sets them
+export WIRE_DELAY ?= 2
+export WIRE_SAMPLER ?= 2
+
 XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup cells test lane model strobe-path delay-lines delay-full receiver gate deserializer sampler plots signoff pending clean
+.PHONY: all setup cells test lane model strobe-path delay-lines delay-full receiver gate deserializer sampler plots signoff pending wire-loads clean
 
 all: cells
 
@@ -93,6 +98,18 @@ pending:
 
 signoff: cells
 	signoff run signoff/venra.toml
+
+# Rerun the whole sign-off at wire factor 1 in a copy of the tree and record every row and figure
+# The record is written whatever the verdict, so the rows that fail at factor 1 stay on file.
+WIRE_COPY = build/wire_factor_1
+wire-loads:
+	rm -rf $(WIRE_COPY) && mkdir -p $(WIRE_COPY)
+	git ls-files -z | xargs -0 cp -a --parents -t $(WIRE_COPY)
+	$(MAKE) -C $(WIRE_COPY) cells logic-build
+	cd $(WIRE_COPY) && { signoff run signoff/venra.toml -D wire_delay=1 -D wire_sampler=1 > signoff.log 2>&1; echo $$? > signoff.status; }
+	tail -n 1 $(WIRE_COPY)/signoff.log
+	$(PYTHON) benches/record_run.py record $(WIRE_COPY)/build/signoff/venra doc/wire_factor_1.csv --factor 1 \
+		--source "make wire-loads at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 clean:
 	rm -rf build

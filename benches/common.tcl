@@ -70,6 +70,20 @@ proc bench::setup {name corner} {
     return [dict create corner $corner dir $dir header $header netlist $netlist values $values]
 }
 
+# Read a wire factor from the environment
+# Sign-off sets WIRE_DELAY and WIRE_SAMPLER from its configuration and the Makefile from its own
+# defaults, so a bench run without them fails instead of guessing.
+proc bench::wire {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set (the wire factor of the delay-line or sampler cells)"
+    }
+    set value $::env($name)
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$name must be a positive number, got '$value'"
+    }
+    return $value
+}
+
 # Maximum time step of a run in ps
 # ngspice holds the step at its maximum through every edge. The fast models' edges take about
 # 4 ps, so at 2 ps their delays carry about 0.3 ps rms of error and two ff lane reads stopped

@@ -28,7 +28,7 @@ if {![info exists ::env(PDK_ROOT)]} { bench::fail "PDK_ROOT is not set" }
 set shape [dict get $delay_runs::lines $line]
 set entries [dict get $shape entries]
 set codes_total [dict get $shape codes]
-set wire [delay_runs::wire]
+set wire [bench::wire WIRE_DELAY]
 set tag [expr {$wire == 1 ? "" : "_wire$wire"}]
 set run [bench::setup delay_line/$line$tag[expr {$full ? "_full" : ""}] $corner]
 set corner [dict get $run corner]

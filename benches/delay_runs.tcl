@@ -39,17 +39,6 @@ proc delay_runs::header {run} {
     return $path
 }
 
-proc delay_runs::wire {} {
-    foreach name {SIGNOFF_WIRE_DELAY WIRE_DELAY} {
-        if {[info exists ::env($name)] && $::env($name) ne ""} {
-            set value $::env($name)
-            if {![string is double -strict $value] || $value <= 0} { bench::fail "$name must be a positive number" }
-            return $value
-        }
-    }
-    return 1
-}
-
 proc delay_runs::pwl {events} {
     set text ""
     foreach {time value} $events { append text " [format %.3fp $time] [format %.4g $value]" }
@@ -64,7 +53,7 @@ proc delay_runs::deck {run dir line codes seed lead base} {
     if {![dict exists $lines $line]} { bench::fail "unknown line $line (dqs_delay or dq_deskew)" }
     set shape [dict get $lines $line]
     set vdd [dict get $run values vdd]
-    set wire [wire]
+    set wire [bench::wire WIRE_DELAY]
     set scale [expr {$base / [dict get $shape reference]}]
     foreach key {width low fine_change entry_change} { set $key [expr {[dict get $timing $key] * $scale}] }
     set edge [dict get $timing edge]
@@ -146,7 +135,7 @@ proc delay_runs::deck {run dir line codes seed lead base} {
     puts $handle "* $line testbench"
     puts $handle ".include [header $run]"
     if {$seed > 0} { puts $handle ".option seed=$seed" }
-    puts $handle ".param mismatch=[expr {$seed > 0 ? 1 : 0}] wire_delay=$wire wire_sampler=1"
+    puts $handle ".param mismatch=[expr {$seed > 0 ? 1 : 0}] wire_delay=$wire wire_sampler=[bench::wire WIRE_SAMPLER]"
     puts $handle ".include [dict get $run netlist]"
     if {$line eq "dq_deskew"} { puts $handle ".include $root/spice/match_delay.sp" }
     puts $handle ".include $root/spice/$line.sp"
@@ -230,7 +219,7 @@ proc delay_runs::idle {path line vdd} {
 proc delay_runs::latency {run dir line} {
     file mkdir $dir
     file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
-    set guess [expr {[dict get $delay_runs::lines $line reference] * (1 + 0.4 * ([wire] - 1))}]
+    set guess [expr {[dict get $delay_runs::lines $line reference] * (1 + 0.4 * ([bench::wire WIRE_DELAY] - 1))}]
     deck $run $dir $line {0} 0 400 $guess
     set log [bench::ngspice $dir line.sp]
     set result {}

@@ -3,7 +3,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
-set wire_sampler [expr {[info exists env(WIRE_SAMPLER)] ? $env(WIRE_SAMPLER) : 1}]
+source [file join $root benches common.tcl]
+set wire_delay [bench::wire WIRE_DELAY]
+set wire_sampler [bench::wire WIRE_SAMPLER]
 
 proc fail {message} {
     puts stderr "deserializer: $message"
@@ -78,13 +80,13 @@ set driver_delay 45e-12
 # write one deck for a strobe delay
 # The supply ramps from zero with uic, because the operating point of many latches fails to converge at ff.
 proc deck {name delay} {
-    global run header netlist wire_sampler root bits period unit edge preamble driver_delay
+    global run header netlist wire_delay wire_sampler root bits period unit edge preamble driver_delay
     set handle [open [file join $run $name.sp] w]
     puts $handle "* deserializer with the strobe [expr {round($delay * 1e12)}] ps late"
     puts $handle ".include $header"
     puts $handle ".include $netlist"
     puts $handle ".include [file join $root spice deserializer.sp]"
-    puts $handle ".param mismatch=0 wire_delay=1 wire_sampler=$wire_sampler"
+    puts $handle ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
     puts $handle {
 * gate load of seven more samplers and seven replicas on one strobe output
 .subckt clock_load clock vdd vss count=14

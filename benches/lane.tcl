@@ -62,8 +62,8 @@ set tolerance [expr {[info exists ::env(LANE_TOLERANCE)] ? $::env(LANE_TOLERANCE
 set slice_deck [file normalize [expr {[info exists ::env(LANE_SLICE)] ? $::env(LANE_SLICE) : [file join $root spice slice.sp]}]]
 set netlist [file normalize [expr {[info exists ::env(LANE_NETLIST)] ? $::env(LANE_NETLIST) : [dict get $run netlist]}]]
 set mismatch [expr {[info exists ::env(LANE_MISMATCH)] ? $::env(LANE_MISMATCH) : 1}]
-set wire_delay [expr {[info exists ::env(WIRE_DELAY)] ? $::env(WIRE_DELAY) : 1}]
-set wire_sampler [expr {[info exists ::env(WIRE_SAMPLER)] ? $::env(WIRE_SAMPLER) : 1}]
+set wire_delay [bench::wire WIRE_DELAY]
+set wire_sampler [bench::wire WIRE_SAMPLER]
 
 # Copy the header without its seed
 # ngspice keeps the first seed option it reads, so a seed in the header would

@@ -29,20 +29,6 @@ namespace eval model {
         hold_margin_ps_model pulse_peak_error_pct pulse_shape_error_pct}
 }
 
-# Read a wire factor from sign-off or the environment
-proc model::wire {name} {
-    foreach variable [list SIGNOFF_$name $name] {
-        if {[info exists ::env($variable)] && $::env($variable) ne ""} {
-            set value $::env($variable)
-            if {![string is double -strict $value] || $value <= 0} {
-                bench::fail "model: $variable must be a positive number, got '$value'"
-            }
-            return $value
-        }
-    }
-    return 1
-}
-
 proc model::say {text} {
     bench::say "model: $text"
 }
@@ -60,7 +46,7 @@ proc model::deck_top {run title blocks} {
     foreach block $blocks {
         append text ".include [file join $root spice $block.sp]\n"
     }
-    append text ".param mismatch=0 wire_delay=[wire WIRE_DELAY] wire_sampler=[wire WIRE_SAMPLER]\n"
+    append text ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     return $text
 }
 

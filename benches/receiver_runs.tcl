@@ -31,21 +31,10 @@ proc receiver_runs::top {run title mismatch seed {options {}}} {
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
     }
-    append text ".param mismatch=$mismatch wire_delay=[wire WIRE_DELAY] wire_sampler=[wire WIRE_SAMPLER]\n"
+    append text ".param mismatch=$mismatch wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     append text ".include [dict get $run netlist]\n"
     append text ".option abstol=1e-10 $options\n"
     return $text
-}
-
-# Return a wire factor of this run, 1 unless the environment sets it
-proc receiver_runs::wire {name} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        if {![string is double -strict $::env($name)] || $::env($name) <= 0} {
-            bench::fail "$name must be a positive number"
-        }
-        return $::env($name)
-    }
-    return 1
 }
 
 # Run one deck and fail on any sign of a bad run

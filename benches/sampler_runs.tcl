@@ -69,7 +69,7 @@ proc sampler_runs::deck {run folder name seed mismatch bits clock_times data_tim
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
     }
-    append text ".param mismatch=$mismatch wire_delay=[receiver_runs::wire WIRE_DELAY] wire_sampler=[receiver_runs::wire WIRE_SAMPLER]\n"
+    append text ".param mismatch=$mismatch wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     append text ".include [dict get $run netlist]\n"
     append text ".option abstol=1e-10 method=trap\n"
 

@@ -79,9 +79,9 @@ proc strobe_runs::top {run title seed} {
     }
     set text "* $title\n[join $lines \n]\n"
     if {$seed > 0} {
-        append text ".option seed=$seed\n.param mismatch=1 wire_delay=1 wire_sampler=1\n"
+        append text ".option seed=$seed\n.param mismatch=1 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     } else {
-        append text ".param mismatch=0 wire_delay=1 wire_sampler=1\n"
+        append text ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     }
     append text ".include [dict get $run netlist]\n"
     foreach block {channel dqs_gate dqs_delay} {

@@ -1,0 +1,70 @@
+"""Tests of the sign-off run recorder"""
+
+import json
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import record_run  # noqa: E402
+
+
+def make_run(folder, lane_lines, items=None):
+    # report with two rows and one lane log
+    items = items if items is not None else [
+        {"name": "eye_width", "status": "pass", "text": "0.75 UI (at least 0.55) at ss"},
+        {"name": "strobe_step", "status": "fail", "text": "5.2 ps (at most 5) at ss"},
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps(
+        {"verdict": "FAIL", "checks": {"spec": {"items": items}}}))
+    log = folder / "spec" / "lane" / "ss"
+    log.mkdir(parents=True)
+    (log / "command.log").write_text("\n".join(lane_lines) + "\n")
+    return folder
+
+
+def test_record_and_compare(tmp_path):
+    print("recording two runs and comparing them")
+    first = make_run(tmp_path / "one", ["lane: progress text", "setup_margin_ps = 46.0", "errors = 0"])
+    second = make_run(tmp_path / "two", ["setup_margin_ps = 41.5", "errors = 0"])
+    assert record_run.main(["record", str(first), str(tmp_path / "1.csv"), "--factor", "1"]) == 0
+    assert record_run.main(["record", str(second), str(tmp_path / "2.csv"), "--factor", "2"]) == 0
+    rows, figures = record_run.read_record(tmp_path / "1.csv")
+    assert rows["strobe_step"] == ("fail", "5.2 ps (at most 5) at ss")
+    assert figures[("lane", "ss", "setup_margin_ps")] == 46.0
+    assert len(figures) == 2
+    table = record_run.compare(tmp_path / "1.csv", tmp_path / "2.csv")
+    assert "| lane | setup_margin_ps | ss | 46 | 41.5 | -4.5 |" in table
+    assert "| strobe_step | fail: 5.2 ps (at most 5) at ss | fail: 5.2 ps (at most 5) at ss |" in table
+    # the other order gives the opposite change
+    assert "| lane | setup_margin_ps | ss | 41.5 | 46 | +4.5 |" in record_run.compare(tmp_path / "2.csv", tmp_path / "1.csv")
+
+
+def test_missing_report_fails(tmp_path):
+    print("a folder without report.json")
+    (tmp_path / "empty").mkdir()
+    assert record_run.main(["record", str(tmp_path / "empty"), str(tmp_path / "x.csv"), "--factor", "1"]) == 1
+    assert not (tmp_path / "x.csv").exists()
+
+
+def test_garbled_figure_fails(tmp_path):
+    print("a figure line that does not parse")
+    run = make_run(tmp_path / "bad", ["setup_margin_ps = 4x6"])
+    with pytest.raises(record_run.RecordError):
+        record_run.read_run(run)
+    run = make_run(tmp_path / "nan", ["setup_margin_ps = nan"])
+    with pytest.raises(record_run.RecordError):
+        record_run.read_run(run)
+
+
+def test_garbled_report_fails(tmp_path):
+    print("a report without spec items, and an item without status")
+    run = make_run(tmp_path / "noitems", ["errors = 0"])
+    (run / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {}}))
+    with pytest.raises(record_run.RecordError):
+        record_run.read_run(run)
+    run = make_run(tmp_path / "nostatus", ["errors = 0"], items=[{"name": "eye_width"}])
+    with pytest.raises(record_run.RecordError):
+        record_run.read_run(run)
