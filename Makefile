@@ -12,7 +12,7 @@ XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup cells test lane model strobe-path delay-lines delay-full receiver gate deserializer sampler plots signoff pending wire-loads clean
+.PHONY: all setup cells test lane model strobe-path delay-lines delay-full receiver gate deserializer sampler plots signoff pending wire-loads ibis ibis-file clean
 
 all: cells
 
@@ -21,8 +21,8 @@ setup: build/.setup
 
 build/.setup:
 	@mkdir -p build
-	$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
+	$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest, pyibisami" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest pyibis-ami
 	@for tool in ngspice xschem tclsh; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@touch $@
 
@@ -71,6 +71,15 @@ sampler: cells
 
 deserializer: cells
 	tclsh benches/deserializer.tcl $(CORNER)
+
+ibis: cells
+	tclsh benches/ibis.tcl $(CORNER)
+
+# Regenerate ibis/venra.ibs from the sweeps at tt, ss and ff
+ibis-file: cells
+	for corner in tt ss ff; do tclsh benches/ibis.tcl $$corner || exit 1; done
+	$(PYTHON) ibis/venra_ibis.py write --typ build/ibis/tt/tables.json --min build/ibis/ss/tables.json \
+		--max build/ibis/ff/tables.json --out ibis/venra.ibs
 
 # Build, run and lint the logic
 LOGIC_RTL := rtl/gearbox.sv rtl/read_fifo.sv rtl/trainer.sv rtl/venra_logic.sv

@@ -9,6 +9,16 @@ namespace eval bench {
         ss {process SS vdd 0.665 temp 105 rscale 1.2 cscale 1.2 vddq 0.475}
         ff {process FF vdd 0.735 temp 0   rscale 0.8 cscale 0.8 vddq 0.525}
     }
+
+    # Crossed corners inside the specification's ranges, for make crossed-corners only
+    variable crossings {
+        ss_cold         {process SS vdd 0.665 temp 0   rscale 1.2 cscale 1.2 vddq 0.475}
+        ff_hot_low      {process FF vdd 0.665 temp 105 rscale 0.8 cscale 0.8 vddq 0.475}
+        ss_passive_low  {process SS vdd 0.665 temp 105 rscale 0.8 cscale 0.8 vddq 0.475}
+        ff_passive_high {process FF vdd 0.735 temp 0   rscale 1.2 cscale 1.2 vddq 0.525}
+        vddq_high       {process TT vdd 0.665 temp 25  rscale 1.0 cscale 1.0 vddq 0.525}
+        vddq_low        {process TT vdd 0.735 temp 25  rscale 1.0 cscale 1.0 vddq 0.475}
+    }
 }
 
 proc bench::say {text} {
@@ -38,10 +48,12 @@ proc bench::setup {name corner} {
         set header $::env(SIGNOFF_HEADER)
         set netlist $::env(SIGNOFF_NETLIST)
     } else {
-        if {![dict exists $corners $corner]} {
-            fail "unknown corner '$corner' (tt, ss or ff)"
+        variable crossings
+        set known [dict merge $corners $crossings]
+        if {![dict exists $known $corner]} {
+            fail "unknown corner '$corner' ([join [dict keys $known] {, }])"
         }
-        set values [dict get $corners $corner]
+        set values [dict get $known $corner]
         set dir [file join $root build $name $corner]
         file mkdir $dir
         set header [file join $dir header.spice]

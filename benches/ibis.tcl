@@ -1,0 +1,337 @@
+#!/usr/bin/env tclsh
+# IBIS bench
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $here stimulus.tcl]
+source [file join $here receiver_runs.tcl]
+
+namespace eval ibis {
+    # The IBIS tables must reach -Vcc and 2 Vcc at the highest supply of the specification
+    # (0.7 V + 5 %), and the POWER clamp column of a low-supply corner reaches further down, so
+    # every corner sweeps the same wider range.
+    variable supply_max 0.735
+    variable sweep_low -0.9
+    variable sweep_high 1.6
+    variable sweep_step 0.005
+    variable threshold_span 0.06
+    variable threshold_step 0.0001
+    variable frequency 4e9
+    variable hold_ps 150.0
+    variable prbs_seed 0x7f
+    variable bits 48
+    variable lead_ps 200.0
+    variable tail_ps 400.0
+    variable max_step_ps 1
+}
+
+set corner [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
+set run [bench::setup ibis $corner]
+set corner [dict get $run corner]
+set dir [dict get $run dir]
+set vdd [dict get $run values vdd]
+set vddq [dict get $run values vddq]
+set root $bench::root
+set wire_delay [bench::wire WIRE_DELAY]
+set wire_sampler [bench::wire WIRE_SAMPLER]
+set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+set writer [file join $root ibis venra_ibis.py]
+bench::say "ibis: corner $corner, folder $dir"
+foreach path [glob -nocomplain -directory $dir *.txt *.ibs *.json] {
+    file delete $path
+}
+
+# Run a Python step and return its output
+proc ibis::python {args} {
+    global python
+    if {[catch {exec $python {*}$args 2>@ stderr} output]} {
+        bench::fail "[file tail [lindex $args 0]]: $output"
+    }
+    return $output
+}
+
+# Return the deck head: header, cells and options
+proc ibis::head {title} {
+    global run wire_delay wire_sampler
+    set text "* $title\n"
+    foreach line [split [bench::read_file [dict get $run header]] \n] {
+        if {![regexp -nocase {^\s*\.option.*\mseed\s*=} $line]} {
+            append text "$line\n"
+        }
+    }
+    append text ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler\n"
+    append text ".include [dict get $run netlist]\n"
+    return $text
+}
+
+# Return the gate latch that loads a DQS receiver output, with its own internal nodes
+proc ibis::gate_load {name output} {
+    global run
+    set load [receiver_runs::gate_load $run $output supply]
+    set nodes [lmap node [lrange $load 1 end-1] {regsub {^gate_} $node gate_${name}_}]
+    return "xload_$name [join $nodes { }] [lindex $load end]\n"
+}
+
+# Return one pad as the slice builds it: pad capacitance, termination and receiver input
+# The receiver outputs drive their real next stages: the match delay's input stage for DQ and
+# the gate latch for DQS. The receiver input hangs on the pad through its own 0 V source so
+# that its current can be told from the termination's.
+proc ibis::pad {name kind enable vref} {
+    set text "cpad_$name $name 0 {200f*cscale}\n"
+    append text "xterm_$name $name $enable 0 termination\n"
+    append text "vreceiver_$name $name in_$name 0\n"
+    switch -- $kind {
+        dq {
+            append text "xreceiver_$name in_$name $vref out_$name bias_p supply 0 dq_receiver\n"
+            append text "xload_$name out_$name load_a_$name load_b_$name supply 0 delay_input\n"
+        }
+        dqs {
+            append text "xreceiver_$name in_$name $vref out_$name gate_open bias_p supply 0 dqs_receiver\n"
+            append text [ibis::gate_load $name out_$name]
+        }
+        default {
+            bench::fail "unknown pad kind $kind"
+        }
+    }
+    return $text
+}
+
+# Return the transient of the swept pad: a rise and a fall between 0 V and the DQ high level
+# with the DRAM driver's ramp, each followed by a hold in which the pad settles
+proc ibis::ramp_source {high} {
+    variable hold_ps
+    set ramp [stimulus::ramp_ps]
+    set points [list 0 0 $hold_ps 0 [expr {$hold_ps + $ramp}] $high [expr {3 * $hold_ps + $ramp}] $high \
+        [expr {3 * $hold_ps + 2 * $ramp}] 0]
+    return "pwl([join [lmap {time level} $points {format "%.4fp %.6f" $time $level}] { }])"
+}
+
+# Find the DQ levels at the pad and place the reference at their middle
+# The DRAM driver drives high and low through the channel into the termination, as in the lane.
+set handle [open [file join $dir levels.sp] w]
+puts $handle [ibis::head "Venra IBIS levels, corner $corner"]
+puts $handle ".include [file join $root spice channel.sp]"
+puts $handle "venable enable 0 {vdd}"
+foreach level {high low} value [list {vddq} 0] {
+    puts $handle "v$level ${level}_source 0 $value"
+    puts $handle "r$level ${level}_source ${level}_dram $stimulus::dram_ohm"
+    puts $handle "xchannel_$level ${level}_dram ${level}_pad channel"
+    puts $handle "c$level ${level}_pad 0 {200f*cscale}"
+    puts $handle "xterm_$level ${level}_pad enable 0 termination"
+}
+puts $handle ".control\nop\nprint v(high_pad) v(low_pad)\n.endc\n.end"
+close $handle
+set log [bench::ngspice $dir levels.sp 0]
+foreach name {high_pad low_pad} {
+    if {![regexp -line "^v\\($name\\) = (\[-+0-9.eE\]+)" $log -> value]} {
+        bench::fail "no operating point of $name in [file join $dir levels.log]"
+    }
+    set point($name) $value
+}
+set vref [expr {($point(high_pad) + $point(low_pad)) / 2.0}]
+bench::figure dq_high_v [format %.4f $point(high_pad)]
+bench::figure vref_v [format %.4f $vref]
+
+# Sweep the pads: I-V, receiver thresholds, AC admittance, then a rise and a fall for C_comp
+# Every pad hangs on the swept node through its own 0 V source. The termination is on at the
+# dq_on and dqs_on pads and off at the others, and DQS_c sits at the reference.
+set pads {dq_on dq enable dq_off dq disable dqs_on dqs enable dqs_off dqs disable}
+set text [ibis::head "Venra IBIS sweeps, corner $corner"]
+append text "
+vsupply supply 0 {vdd}
+venable enable_source 0 {vdd}
+renable enable_source enable $stimulus::controller_ohm
+vdisable disable_source 0 0
+rdisable disable_source disable $stimulus::controller_ohm
+vgate gate_open 0 {vdd}
+xbias bias_p supply 0 receiver_bias
+vvref vref_source 0 [format %.6f $vref]
+rvref vref_source vref 500
+cvref vref 0 1p
+vsweep sweep 0 dc [format %.6f $vref] ac 1 [ibis::ramp_source $point(high_pad)]
+"
+foreach {name kind enable} $pads {
+    append text "vpad_$name sweep $name 0\n"
+    append text [ibis::pad $name $kind $enable vref]
+}
+set span [expr {$ibis::threshold_span / 2.0}]
+# Allow 500 iterations a sweep point, because at ff the threshold sweep stopped on the bias
+# node at the default 50 where the receivers switch.
+append text "
+.option abstol=1e-10 itl2=500
+.control
+set wr_singlescale
+set wr_vecnames
+dc vsweep $ibis::sweep_low $ibis::sweep_high $ibis::sweep_step
+let pad = v(sweep)
+"
+set vectors {pad}
+foreach {name kind enable} $pads {
+    append text "let ${name}_total = i(vpad_$name)\nlet ${name}_receiver = i(vreceiver_$name)\n"
+    lappend vectors ${name}_total ${name}_receiver
+}
+append text "wrdata iv.txt [join $vectors { }]
+dc vsweep [format %.6f [expr {$vref - $span}]] [format %.6f [expr {$vref + $span}]] $ibis::threshold_step
+let pad = v(sweep)
+let dq_out = v(out_dq_on)
+let dqs_out = v(out_dqs_on)
+wrdata threshold.txt pad dq_out dqs_out
+ac lin 1 $ibis::frequency $ibis::frequency
+"
+set vectors {}
+foreach {name kind enable} $pads {
+    append text "let ${name}_cap = imag(i(vpad_$name)) / (2 * pi * real(frequency))\n"
+    lappend vectors ${name}_cap
+}
+append text "wrdata capacitance.txt [join $vectors { }]
+tran 0.1p [format %.4f [expr {4 * $ibis::hold_ps + 2 * [stimulus::ramp_ps]}]]p 0 0.5p
+let pad = v(sweep)
+"
+set vectors {pad}
+foreach {name kind enable} $pads {
+    append text "let ${name}_total = i(vpad_$name)\n"
+    lappend vectors ${name}_total
+}
+append text "wrdata ramp.txt [join $vectors { }]\n.endc\n.end\n"
+set handle [open [file join $dir sweeps.sp] w]
+puts -nonewline $handle $text
+close $handle
+bench::say "ibis: I-V, threshold and capacitance sweeps"
+bench::ngspice $dir sweeps.sp
+bench::figure sweep_cpu_s [format %.1f [bench::cpu_seconds]]
+
+# Turn the sweeps into this corner's tables and IBIS file
+set values [dict merge [dict get $run values] [dict create vref $vref]]
+if {[info exists ::env(SIGNOFF_PROCESS)]} {
+    set process $::env(SIGNOFF_PROCESS)
+} elseif {![regexp {7nm_(\w+)\.pm} [bench::read_file [dict get $run header]] -> process]} {
+    bench::fail "the header names no ASAP7 model file"
+}
+dict set values process $process
+set pairs {}
+dict for {key value} $values {
+    lappend pairs "\"$key\": [expr {[string is double -strict $value] ? $value : "\"$value\""}]"
+}
+set tables [file join $dir tables.json]
+set output [ibis::python $writer tables --folder $dir --corner $corner --values "{[join $pairs {, }]}" \
+    --supply-max $ibis::supply_max --deck [file join $dir sweeps.sp] --out $tables]
+set corner_figures {}
+foreach line [split $output \n] {
+    if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+        bench::fail "venra_ibis.py tables printed '$line'"
+    }
+    dict set corner_figures $name $value
+    bench::figure $name $value
+}
+set corner_ibs [file join $dir venra_$corner.ibs]
+ibis::python $writer write --typ $tables --out $corner_ibs
+set models [file join $dir ibis_models.sp]
+set handle [open $models w]
+foreach {model subcircuit} {venra_dq_odt40 ibis_dq venra_dqs_odt40 ibis_dqs} {
+    ibis::python $writer spice --ibs $corner_ibs --model $model --subcircuit $subcircuit \
+        --out [file join $dir $subcircuit.sp]
+    puts $handle ".include [file join $dir $subcircuit.sp]"
+}
+close $handle
+
+# Compare the IBIS pins with the transistor pads
+# The same DRAM drivers and channels drive the transistor pads of the slice and the IBIS model of
+# this corner with the termination on. The receivers are biased as in the slice, with vref at the
+# mid-swing and the DQS gate held open.
+set bits [prbs7 $ibis::prbs_seed $ibis::bits]
+set bursts [expr {($ibis::bits + 15) / 16}]
+set start_ps [expr {$ibis::lead_ps + 2 * $stimulus::ui_ps}]
+set stop_ps [expr {$start_ps + 16 * $bursts * $stimulus::ui_ps + $ibis::tail_ps}]
+set text [ibis::head "Venra IBIS against transistor pads, corner $corner"]
+append text ".include [file join $root spice channel.sp]\n.include $models\n"
+append text "
+vsupply supply 0 {vdd}
+venable enable_source 0 {vdd}
+renable enable_source enable $stimulus::controller_ohm
+vgate gate_open 0 {vdd}
+xbias bias_p supply 0 receiver_bias
+vvref vref_source 0 [format %.6f $vref]
+rvref vref_source vref 500
+cvref vref 0 1p
+"
+foreach model {transistor ibis} {
+    append text "\n* $model pins\n"
+    append text "[dq_driver dq_$model dq_${model}_dram $bits $start_ps $vddq 0]\n"
+    append text "[dqs_driver dqs_t_$model dqs_c_$model dqs_t_${model}_dram dqs_c_${model}_dram $bursts $start_ps $vddq]\n"
+    foreach pin {dq dqs_t dqs_c} {
+        append text "xchannel_${pin}_$model ${pin}_${model}_dram ${pin}_$model channel\n"
+    }
+}
+append text [ibis::pad dq_transistor dq enable vref]
+foreach pin {dqs_t dqs_c} {
+    append text "cpad_$pin ${pin}_transistor 0 {200f*cscale}\n"
+    append text "xterm_$pin ${pin}_transistor enable 0 termination\n"
+}
+append text "xreceiver_dqs dqs_t_transistor dqs_c_transistor out_dqs gate_open bias_p supply 0 dqs_receiver\n"
+append text [ibis::gate_load dqs out_dqs]
+foreach {pin subcircuit} {dq ibis_dq dqs_t ibis_dqs dqs_c ibis_dqs} {
+    append text "xibis_$pin ${pin}_ibis supply $subcircuit\n"
+}
+append text "
+.option method=trap abstol=1e-10
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p ${stop_ps}p 0 ${ibis::max_step_ps}p
+"
+set vectors {}
+foreach pin {dq dqs_t dqs_c} {
+    foreach model {transistor ibis} {
+        append text "let ${pin}_$model = v(${pin}_$model)\n"
+        lappend vectors ${pin}_$model
+    }
+}
+append text "wrdata waves.txt [join $vectors { }]\n.endc\n.end\n"
+set handle [open [file join $dir compare.sp] w]
+puts -nonewline $handle $text
+close $handle
+bench::say "ibis: PRBS7 of $ibis::bits bits into the transistor pads and the IBIS pins"
+bench::ngspice $dir compare.sp
+bench::figure compare_cpu_s [format %.1f [bench::cpu_seconds]]
+
+# Measure the largest difference over the whole run
+set output [ibis::python [file join $root model ibis_compare.py] --waves [file join $dir waves.txt] \
+    --pins dq dqs_t dqs_c]
+set figures {}
+foreach line [split $output \n] {
+    if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+        bench::fail "ibis_compare printed '$line'"
+    }
+    dict set figures $name $value
+}
+if {![dict exists $figures pad_error_pct]} {
+    bench::fail "ibis_compare gave no pad_error_pct"
+}
+dict for {name value} $figures {
+    bench::figure $name $value
+}
+# Check that the committed file holds this corner's tables
+# A stale ibis/venra.ibs shows here as a table error of more than a rounding step.
+set columns {tt typ ss min ff max}
+if {[dict exists $columns $corner]} {
+    set committed [file join $root ibis venra.ibs]
+    if {[file exists $committed]} {
+        set output [ibis::python $writer check --ibs $committed --tables $tables --column [dict get $columns $corner]]
+        foreach line [split $output \n] {
+            if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+                bench::fail "venra_ibis.py check printed '$line'"
+            }
+            bench::figure $name $value
+        }
+    } elseif {[info exists ::env(SIGNOFF_HEADER)]} {
+        bench::fail "ibis/venra.ibs is missing; make ibis-file writes it"
+    } else {
+        bench::say "ibis: ibis/venra.ibs is missing, so it is not checked; make ibis-file writes it"
+    }
+}
+# Report C_comp and the part of it beyond the 200 fF pad
+set c_comp [dict get $corner_figures venra_dq_odt40_c_comp_ff]
+bench::figure c_comp_ff $c_comp
+bench::figure c_comp_devices_ff [format %.2f [expr {$c_comp - 200.0 * [dict get $run values cscale]}]]
+bench::figure bits $ibis::bits
+bench::figure cpu_s [format %.1f [bench::cpu_seconds]]

@@ -85,3 +85,54 @@ The bathtub is written to `model/bathtub.txt` in the run folder.
 - The trainer's strobe centre can land just over one step from the middle of the common window (1.07 steps in one skew case at ff), because it rounds the middle of the passing codes down and both window edges are quantised to a code.
 - The sign-off benches cost more CPU than their budgets, so CI takes longer than 30 minutes on 8 cores.
 - gate_open drives only this bit's deserializer in the lane deck. The strobe spine carries the other seven bits' sampler and replica clock loads (cells/strobe_load.sch).
+
+## IBIS model
+
+`ibis/venra.ibs` (IBIS 5.0) models the DQ and DQS pins of the slice as the channel sees them at the die pad: the pad and ESD capacitance, the 40 ohm termination and the receiver input. The package belongs to the channel model (`spice/channel.sp`), which also holds the DRAM's own pad, so the file's package and pin parasitics are zero and C_comp carries the die-end 200 fF that `spice/slice.sp` places at each pad. Use the file with the channel model or with your own package model, never with both.
+
+| Pin | Signal | Model selector |
+|---|---|---|
+| 1 | dq | venra_dq |
+| 2 | dqs_t | venra_dqs |
+| 3 | dqs_c | venra_dqs (inverting pin of the [Diff Pin] pair with pin 2) |
+| 4, 5 | vdd_dq, vss | POWER, GND |
+
+Each selector offers two models, so you pick the termination state there. The slice reads with the termination on.
+
+| Model | Termination |
+|---|---|
+| venra_dq_odt40, venra_dqs_odt40 | 40 ohm to ground, on (term_enable high) |
+| venra_dq_odt_off, venra_dqs_odt_off | off |
+
+Every model is of type Input. The typ, min and max columns come from the tt, ss and ff corners (min is the slow and weak one), except C_comp, whose min and max columns hold the smallest and largest of the three values, as IBIS orders it. [Voltage Range] is the slice supply (0.700, 0.665 and 0.735 V), because the receiver's input devices sit on vdd_dq.
+
+| Table | Contents | Range |
+|---|---|---|
+| [GND Clamp] | pad current other than the receiver's: the termination's I-V when on, and when off the switch's leakage and its turn-on below ground (8.9 mA at -0.735 V at tt) | pad voltage -0.735 to 1.47 V, 91 rows |
+| [POWER Clamp] | the receiver input current, below 0.2 nA at every corner, because the slice has no ESD diode and the PMOS input gates draw no DC current | vdd_dq less pad voltage -0.735 to 1.47 V, 91 rows |
+| C_comp | charge of a rise and a fall of the pad between 0 V and the DQ high level, each a 31.25 ps ramp as the DRAM driver's, less the DC current at each instant, over the swing (mean of the two) | one value a corner |
+| Vinl, Vinh and [Model Spec] | pad voltages at which the receiver output reaches 10 % and 90 % of vdd, DC, nominal devices, with vref (or DQS_c) at the corner's DQ mid-swing | |
+| [Diff Pin] vdiff | the larger of the two DQS thresholds' distances from the reference at tt (1.3 mV) | |
+
+The table range reaches -Vcc and 2 Vcc at the highest supply (0.735 V), so every column covers the range that IBIS asks for at its own supply. The thresholds leave out the receivers' mismatch offset, whose sigma is in the block table above (2.9 to 3.8 mV).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| C_comp, termination on (fF) | 211.4 | 250.6 | 172.8 |
+| C_comp, termination off (fF) | 215.7 | 254.5 | 177.3 |
+| C_comp beyond the pad's 200 fF times cscale, termination on (fF) | 11.4 | 10.6 | 12.8 |
+| C_comp on the rise, on the fall, termination on (fF) | 211.6, 211.1 | 250.9, 250.3 | 173.1, 172.5 |
+| Pad capacitance from the AC admittance at 4 GHz at the reference, termination on (fF) | 210.0 | 249.4 | 171.2 |
+| Termination at 0.1 V, from the sweep (ohm) | 40.38 | 50.31 | 32.29 |
+| Vinl, Vinh of DQ (V) | 0.12471, 0.12523 | 0.13261, 0.13359 | 0.11625, 0.11680 |
+| vref, the DQ mid-swing at the pad (V) | 0.1238 | 0.1310 | 0.1151 |
+| Largest IBIS pad error, share of the transistor swing (pad_error_pct, %) | 0.288 | 0.173 | 0.350 |
+| DQ, DQS_t, DQS_c error (%) | 0.139, 0.288, 0.285 | 0.080, 0.169, 0.173 | 0.154, 0.350, 0.350 |
+| DQ, DQS_t, DQS_c swing at the transistor pad (mV) | 236.0, 217.3, 222.3 | 250.5, 229.2, 236.0 | 218.9, 202.8, 206.0 |
+| Bench CPU seconds | 55.5 | 57.2 | 66.9 |
+
+C_comp is the same for DQ and DQS pins to within 0.01 fF. The pad error row is the specification's IBIS row (10 % of swing or less). It was measured by `tclsh benches/ibis.tcl CORNER` (the same as `make ibis CORNER=...`, wire factors 2), which sweeps the pad cells in ngspice at the corner, writes the tables and a one-corner IBIS file, reads that file back with the IBIS parser of pyibis-ami, and drives its tables (behavioural current sources) and C_comp through the same 40 ohm DRAM driver with 25 ps edges and the same channel as the transistor pads. The transistor pads carry the slice's pad capacitance, termination and receivers biased as in the slice (vref at the mid-swing, the DQS gate held open), with the receiver outputs on their next stages. The run carries 48 PRBS7 bits at 8 Gb/s on DQ and three bursts on DQS, and the error is the largest difference at the pad over the whole run. The bench also prints `file_table_error_pct`, the difference between its own tables and the corner's column of the committed file (0.003 % at every corner, the rounding of the file).
+
+Note that the 10 % limit alone would not catch a wrong C_comp. In a private copy of the tt comparison, C_comp without the 200 fF of the pad gave 7.65 %, twice the C_comp 7.08 % and the termination-off model 110 %. C_comp rests on the transient sweep, and the AC admittance in the table above agrees with it to 1 %. Halving the time step to 0.5 ps moved the error by 0.001 %. With the AC value as C_comp the errors were 0.328, 0.208 and 0.393 %.
+
+You regenerate the file with `make ibis-file`, which runs the bench at tt, ss and ff and then `python3 ibis/venra_ibis.py write` on their tables. The file's header names the command and the sweep decks.
