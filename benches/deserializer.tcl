@@ -1,61 +1,18 @@
 #!/usr/bin/env tclsh
 # Deserializer bench
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
-source [file join $root benches common.tcl]
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] deserializer_stages.tcl]
 set wire_delay [bench::wire WIRE_DELAY]
 set wire_sampler [bench::wire WIRE_SAMPLER]
-
-proc fail {message} {
-    puts stderr "deserializer: $message"
-    exit 1
+if {![info exists env(PDK_ROOT)]} {
+    bench::fail "PDK_ROOT is not set"
 }
-
-# corner values for a standalone run
-set corners {
-    tt {TT 0.70 1.0 1.0 0.50 25}
-    ss {SS 0.665 1.2 1.2 0.475 105}
-    ff {FF 0.735 0.8 0.8 0.525 0}
-}
-
-if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
-
-# choose the run folder, header and cell netlists
-if {[info exists env(SIGNOFF_HEADER)]} {
-    foreach name {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists env($name)]} {fail "$name is not set beside SIGNOFF_HEADER"}
-    }
-    set run $env(SIGNOFF_DIR)
-    if {[info exists env(SIGNOFF_CORNER)]} {set corner $env(SIGNOFF_CORNER)}
-    set vdd $env(SIGNOFF_VDD)
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    file mkdir $run
-} else {
-    if {![dict exists $corners $corner]} {fail "unknown corner $corner, use tt, ss or ff"}
-    lassign [dict get $corners $corner] process vdd rscale cscale vddq temp
-    set run [file join $root build deserializer $corner]
-    file mkdir $run
-    set header [file join $run header.sp]
-    set handle [open $header w]
-    puts $handle ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_$process.pm"
-    puts $handle ".option seed=1"
-    puts $handle ".temp $temp"
-    puts $handle ".param vdd=$vdd rscale=$rscale cscale=$cscale vddq=$vddq"
-    close $handle
-    set netlist [file join $run cells.sp]
-    set handle [open $netlist w]
-    foreach cell {sampler strobe_driver flip_flop deserializer_replica deserializer_and deserializer_inverter deserializer_pulse deserializer_delay} {
-        set path [file join $root build cells $cell.spice]
-        if {![file exists $path]} {fail "$path is missing, netlist the cells first"}
-        puts $handle ".include $path"
-    }
-    close $handle
-}
-set handle [open [file join $run .spiceinit] w]
-puts $handle "set num_threads=1\nset ng_nomodcheck\nosdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
-close $handle
+set run [bench::setup deserializer [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
+set corner [dict get $run corner]
+set dir [dict get $run dir]
+set vdd [dict get $run values vdd]
+set root $bench::root
 
 # two seamless bursts of PRBS7 (x^7 + x^6 + 1 from all ones, from bit 7 on)
 # This stretch has bit 15 unlike bit 13 and bit 7 unlike bit 5 in both bursts.
@@ -68,7 +25,9 @@ for {set index 0} {$index < 39} {incr index} {
 }
 set bits [lrange $sequence 7 38]
 foreach {late early} {15 13 7 5 31 29 23 21} {
-    if {[lindex $bits $late] == [lindex $bits $early]} {fail "bit $late equals bit $early, so the pattern cannot catch a stale last bit"}
+    if {[lindex $bits $late] == [lindex $bits $early]} {
+        bench::fail "bit $late equals bit $early, so the pattern cannot catch a stale last bit"
+    }
 }
 
 set period 250e-12
@@ -76,196 +35,272 @@ set unit 125e-12
 set edge 25e-12
 set preamble 1.0e-9
 set driver_delay 45e-12
+set source_ohm 1000
 
-# write one deck for a strobe delay
-# The supply ramps from zero with uic, because the operating point of many latches fails to converge at ff.
-proc deck {name delay} {
-    global run header netlist wire_delay wire_sampler root bits period unit edge preamble driver_delay
-    set handle [open [file join $run $name.sp] w]
-    puts $handle "* deserializer with the strobe [expr {round($delay * 1e12)}] ps late"
-    puts $handle ".include $header"
-    puts $handle ".include $netlist"
-    puts $handle ".include [file join $root spice deserializer.sp]"
+# Write the logic's input cells from the kit's standard-cell netlist
+# The logic takes every word bit and word_first through the port buffer that the flow places
+# (BUFx2), and word_clock through the root buffer of its clock tree (taken as BUFx4).
+if {[catch {
+    set library [deserializer_stages::library]
+    set text ""
+    foreach cell {BUFx2_ASAP7_75t_R BUFx4_ASAP7_75t_R} {
+        append text [deserializer_stages::cell $library $cell]
+    }
+} message]} {
+    bench::fail $message
+}
+set logic_cells [file join $dir logic_cells.spice]
+set handle [open $logic_cells w]
+puts -nonewline $handle "* Logic input cells from [file tail $library]\n$text"
+close $handle
+
+# Return a PWL of 0 and vdd from time and level pairs, each change with the bench edge
+proc steps {changes start} {
+    global edge
+    set level $start
+    set points [list 0 [expr {$level ? "{vdd}" : 0}]]
+    foreach {time to} $changes {
+        if {$to == $level} continue
+        lappend points [format %.5g $time] [expr {$level ? "{vdd}" : 0}]
+        lappend points [format %.5g [expr {$time + $edge}]] [expr {$to ? "{vdd}" : 0}]
+        set level $to
+    }
+    return "pwl([join $points { }])"
+}
+
+# Write one deck for a strobe delay
+# The supplies ramp from zero with uic, because the operating point of many latches fails to converge at ff.
+proc deck {folder delay} {
+    global run wire_delay wire_sampler root bits period unit edge preamble driver_delay source_ohm logic_cells
+    set first [expr {$preamble + $period}]
+    set handle [open [file join $folder deserializer.sp] w]
+    puts $handle "* Deserializer with the strobe [expr {round($delay * 1e12)}] ps late"
+    puts $handle ".include [dict get $run header]"
     puts $handle ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
-    puts $handle {
-* gate load of seven more samplers and seven replicas on one strobe output
-.subckt clock_load clock vdd vss count=14
-Nn sink clock vss vss nmos_rvt l=20n nfin={8*count}
-Np sink clock vdd vdd pmos_rvt l=20n nfin={4*count}
-Cwire clock vss {0.15f*cscale*count}
-Csink sink vss 1f
-.ends
-
-* input of the next stage in the logic
-.subckt input_load in vdd vss fins=2
-Nn sink in vss vss nmos_rvt l=20n nfin={fins}
-Np sink in vdd vdd pmos_rvt l=20n nfin={fins}
-Cwire in vss {1f*cscale}
-Csink sink vss 0.5f
-.ends
-
+    puts $handle ".include [dict get $run netlist]"
+    puts $handle ".include [file join $root spice deserializer.sp]"
+    puts $handle ".include $logic_cells"
+    puts $handle "
 * supplies
 vdq vdd_dq 0 pwl(0 0 20p {vdd})
 vsampler vdd_sampler 0 pwl(0 0 20p {vdd})
 vdqs vdd_dqs 0 pwl(0 0 20p {vdd})
-vbench vdd 0 pwl(0 0 20p {vdd})
-}
-    set first [expr {$preamble + $period}]
+vother vdd_other 0 pwl(0 0 20p {vdd})
+vbench vdd 0 pwl(0 0 20p {vdd})"
 
-    # strobe at the delay line output
-    # The complement output of the delay line rises as the true output falls.
-    set points "0 0"
-    set points_b "0 {vdd}"
+    # Drive the strobe through the delay line's last stage and output stages
+    # The last stage inverts each chain, so chain a gets the strobe's complement and chain b the strobe.
+    set strobe {}
     for {set cycle 0} {$cycle < [llength $bits] / 2} {incr cycle} {
         set rise [expr {$first + $delay + $cycle * $period}]
-        set fall [expr {$rise + $unit}]
-        append points " [format %.5g $rise] 0 [format %.5g [expr {$rise + $edge}]] {vdd}"
-        append points " [format %.5g $fall] {vdd} [format %.5g [expr {$fall + $edge}]] 0"
-        append points_b " [format %.5g $rise] {vdd} [format %.5g [expr {$rise + $edge}]] 0"
-        append points_b " [format %.5g $fall] 0 [format %.5g [expr {$fall + $edge}]] {vdd}"
+        lappend strobe $rise 1 [expr {$rise + $unit}] 0
     }
-    puts $handle "vstrobe source_strobe 0 pwl($points)"
-    puts $handle "Rstrobe source_strobe delayed_strobe 100"
-    puts $handle "vstrobe_b source_strobe_b 0 pwl($points_b)"
-    puts $handle "Rstrobe_b source_strobe_b delayed_strobe_b 100"
-    puts $handle "Xdriver delayed_strobe delayed_strobe_b strobe strobe_b vdd_dqs 0 strobe_driver"
-    puts $handle "Cspine strobe 0 {10f*cscale}"
-    puts $handle "Cspine_b strobe_b 0 {10f*cscale}"
-    puts $handle "Xload strobe vdd 0 clock_load"
-    puts $handle "Xload_b strobe_b vdd 0 clock_load"
+    puts $handle "
+* strobe: the strobe delay line's last stage and output stages, the strobe driver and the spine
+vstrobe_a strobe_source_a 0 [steps [concat {*}[lmap {time level} $strobe {list $time [expr {!$level}]}]] 1]
+vstrobe_b strobe_source_b 0 [steps $strobe 0]
+rstrobe_a strobe_source_a strobe_a1 $source_ohm
+rstrobe_b strobe_source_b strobe_b1 $source_ohm
+xstrobe_stage strobe_a1 strobe_b1 0 0 0 vdd_dqs strobe_a0 strobe_b0 vdd_dqs 0 delay_stage
+xstrobe_output strobe_a0 strobe_delayed vdd_dqs 0 delay_buffer
+xstrobe_output_b strobe_b0 strobe_delayed_b vdd_dqs 0 delay_buffer
+xdriver strobe_delayed strobe_delayed_b strobe strobe_b vdd_dqs 0 strobe_driver
+cspine strobe 0 {10f*cscale}
+cspine_b strobe_b 0 {10f*cscale}"
+    puts $handle "\n* the other seven bits' samplers and replicas on the spine"
+    for {set load 1} {$load < 8} {incr load} {
+        puts $handle "xload_rise$load strobe vdd_other 0 strobe_load"
+        puts $handle "xload_fall$load strobe_b vdd_other 0 strobe_load"
+    }
 
-    # data centred on the strobe edges at the samplers
+    # Centre the data on the strobe edges at the samplers
+    set data {}
+    set first_change ""
     set level 0
-    set points "0 0"
-    set points_b "0 {vdd}"
     for {set index 0} {$index <= [llength $bits]} {incr index} {
         set bit [expr {$index < [llength $bits] ? [lindex $bits $index] : 0}]
         if {$bit == $level} continue
         set change [expr {$first + $delay + $driver_delay + $index * $unit - $unit / 2 - $edge / 2}]
-        set start [format %.5g $change]
-        set end [format %.5g [expr {$change + $edge}]]
-        append points [expr {$bit ? " $start 0 $end {vdd}" : " $start {vdd} $end 0"}]
-        append points_b [expr {$bit ? " $start {vdd} $end 0" : " $start 0 $end {vdd}"}]
+        if {$first_change eq ""} {
+            set first_change [list $change $index $bit]
+        }
+        lappend data $change $bit
         set level $bit
     }
-    puts $handle "vd source_d 0 pwl($points)"
-    puts $handle "vd_b source_d_b 0 pwl($points_b)"
-    puts $handle "Rd source_d d 200"
-    puts $handle "Rd_b source_d_b d_b 200"
-    puts $handle "Xsample_rise d d_b strobe q_rise vdd_sampler 0 sampler"
-    puts $handle "Xsample_fall d d_b strobe_b q_fall vdd_sampler 0 sampler"
+    puts $handle "
+* data: the deskew line's last stage and output stages, and both samplers
+vdata_a data_source_a 0 [steps [concat {*}[lmap {time level} $data {list $time [expr {!$level}]}]] 1]
+vdata_b data_source_b 0 [steps $data 0]
+rdata_a data_source_a data_a1 $source_ohm
+rdata_b data_source_b data_b1 $source_ohm
+xdata_stage data_a1 data_b1 0 0 0 vdd data_a0 data_b0 vdd 0 delay_stage
+xdata_output data_a0 d vdd 0 delay_buffer
+xdata_output_b data_b0 d_b vdd 0 delay_buffer
+xsample_rise d d_b strobe q_rise vdd_sampler 0 sampler
+xsample_fall d d_b strobe_b q_fall vdd_sampler 0 sampler"
 
-    # gate open from mid preamble to mid postamble, not delayed
+    # Open the gate from mid preamble to mid postamble through the gate's last mux and latch
+    # The latch's strobe input is held low, so the latch stays transparent and gate_open follows
+    # the tap enable. The DQS receiver stands on gate_open as in the slice, with its pads held in
+    # the preamble levels through the DRAM's 40 ohm, because ideal sources on the pads stopped the
+    # ff run with a time step too small.
     set open [expr {$preamble + $unit}]
     set close [expr {$first + [llength $bits] / 2 * $period - $unit / 2}]
-    puts $handle "vgate source_gate 0 pwl(0 0 [format %.5g $open] 0 [format %.5g [expr {$open + $edge}]] {vdd} [format %.5g $close] {vdd} [format %.5g [expr {$close + $edge}]] 0)"
-    puts $handle "Rgate source_gate gate_open 200"
-
-    # deserializer and its loads
-    set words "word0 word1 word2 word3 word4 word5 word6 word7"
-    puts $handle "Xdeserializer q_rise q_fall strobe strobe_b gate_open $words word_first word_clock vdd_dq 0 deserializer"
-    foreach output "$words word_first" {
-        puts $handle "Xload_$output $output vdd 0 input_load"
+    puts $handle "
+* gate: the tap tree's last mux, the forced-close delay, the latch and the DQS receiver's idle switch
+venable enable_source 0 [steps [list $open 1 $close 0] 0]
+renable enable_source enable_tap $source_ohm
+xmux enable_tap 0 0 enable_b vdd_dqs 0 gate_mux"
+    set previous enable_b
+    for {set pair 1} {$pair <= 12} {incr pair} {
+        set next [expr {$pair < 12 ? "late_$pair" : "late_b"}]
+        puts $handle "xlate$pair $previous $next vdd_dqs 0 gate_delay_pair"
+        set previous $next
     }
-    puts $handle "Xload_word_clock word_clock vdd 0 input_load fins=4"
+    puts $handle "xlatch enable_b late_b 0 strobe_gated gate_open vdd_dqs 0 gate_latch
+vpad_t pad_t_source 0 0
+rpad_t pad_t_source pad_t 40
+cpad_t pad_t 0 {200f*cscale}
+vpad_c pad_c_source 0 {vddq/2}
+rpad_c pad_c_source pad_c 40
+cpad_c pad_c 0 {200f*cscale}
+xbias bias_dqs vdd_dqs 0 receiver_bias
+xreceiver pad_t pad_c strobe_received gate_open bias_dqs vdd_dqs 0 dqs_receiver"
+
+    # Load the words with the logic's input buffers and their fan-out
+    # Each word bit reaches five flip-flop inputs (the gearbox register and four FIFO entries) and
+    # word_first two, at 0.56 fF a pin. The route from the slice to the logic is estimated at 1 fF.
+    set words "word0 word1 word2 word3 word4 word5 word6 word7"
+    puts $handle "
+* deserializer and the logic's inputs
+xdeserializer q_rise q_fall strobe strobe_b gate_open $words word_first word_clock vdd_dq 0 deserializer"
+    foreach output "$words word_first word_clock" {
+        set cell [expr {$output eq "word_clock" ? "BUFx4_ASAP7_75t_R" : "BUFx2_ASAP7_75t_R"}]
+        set pins [expr {$output eq "word_first" ? 2 : 5}]
+        puts $handle "croute_$output $output 0 {1f*cscale}"
+        puts $handle "xlogic_$output $output vdd 0 logic_$output $cell"
+        puts $handle "cfanout_$output logic_$output 0 {[format %.3g [expr {0.56 * $pins}]]f+1f*cscale}"
+    }
+
+    # Find the first changing bit and the strobe edge that samples it
+    lassign $first_change change index bit
+    set strobe_cycle [expr {$index / 2}]
+    set strobe_node [expr {$index % 2 ? "strobe_b" : "strobe"}]
+    set strobe_time [expr {$first + $delay + $strobe_cycle * $period + ($index % 2) * $unit}]
 
     # energy window of 16 strobe periods
     set from [expr {$first + $delay + $edge}]
     set to [expr {$from + [llength $bits] * $unit}]
     set stop [expr {$to + 400e-12}]
-    puts $handle ".tran 1p [format %.5g $stop] uic"
-    puts $handle ".control\nrun"
-    puts $handle "meas tran charge_deserializer integ i(vdq) from=[format %.5g $from] to=[format %.5g $to]"
-    puts $handle "meas tran charge_sampler integ i(vsampler) from=[format %.5g $from] to=[format %.5g $to]"
-    puts $handle "set wr_vecnames\nset wr_singlescale"
-    puts $handle "wrdata $name.txt [join [lmap output "$words word_first word_clock" {string cat "v($output)"}]]"
-    puts $handle ".endc\n.end"
+    set middle [expr {[dict get $run values vdd] / 2}]
+    puts $handle "
+.control
+tran 1p [format %.5g $stop] uic
+meas tran charge_deserializer integ i(vdq) from=[format %.5g $from] to=[format %.5g $to]
+meas tran charge_sampler integ i(vsampler) from=[format %.5g $from] to=[format %.5g $to]
+meas tran data_edge when v(d)=$middle [expr {$bit ? "rise" : "fall"}]=1 td=[format %.5g [expr {$change - 60e-12}]]
+meas tran strobe_edge when v($strobe_node)=$middle rise=1 td=[format %.5g [expr {$strobe_time - 40e-12}]]
+set wr_vecnames
+set wr_singlescale
+wrdata deserializer.txt [join [lmap output "$words word_first word_clock" {string cat "v($output)"}]]
+.endc
+.end"
     close $handle
-    return [expr {$open + $edge}]
+
+    # Return the opening time of the gate and the planned sampling point
+    # The bit under the check changes half a unit interval before the strobe edge that samples it.
+    return [list [expr {$open + $edge}] [expr {$change + $edge / 2 + $unit / 2}]]
 }
 
-# run both ends of the strobe delay, two at a time
-proc start {name} {
-    global run
-    puts "deserializer: running $name at $::corner"
-    return [open "|sh -c {cd '$run' && ngspice -b $name.sp > $name.log 2>&1; echo exit \$?; times}" r]
-}
-proc collect {channel name} {
-    global run
-    set report [read $channel]
-    if {[catch {close $channel} message]} {fail "$name: $message"}
-    if {![regexp {exit (\d+)} $report -> code] || $code != 0} {fail "$name: ngspice did not exit cleanly"}
-    set handle [open [file join $run $name.log]]
-    set log [read $handle]
-    close $handle
-    foreach word {abort error singular "timestep too small" "no such vector" failed} {
-        if {[string match -nocase "*$word*" $log]} {fail "$name: the log says '$word', see [file join $run $name.log]"}
-    }
-    set cpu 0.0
-    foreach value [regexp -all -inline {[0-9.]+m[0-9.]+s} [lindex [split [string trim $report] \n] end]] {
-        regexp {([0-9.]+)m([0-9.]+)s} $value -> minutes seconds
-        set cpu [expr {$cpu + 60 * $minutes + $seconds}]
-    }
-    foreach charge {charge_deserializer charge_sampler} {
-        if {![regexp "\n$charge\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-            fail "$name: $charge was not measured"
+# Return the named measures of a log, failing on any that is missing
+proc measures {log names} {
+    set values {}
+    foreach name $names {
+        if {![regexp "\n$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            bench::fail "$name was not measured"
         }
-        dict set result $charge $value
+        dict set values $name $value
     }
-    dict set result cpu $cpu
-    return $result
+    return $values
 }
 
+# Run both ends of the strobe delay, one ngspice process each
 set cases {late 300e-12 early 60e-12}
+set folders {}
 foreach {name delay} $cases {
-    dict set start_time $name [deck $name $delay]
+    set folder [file join $dir $name]
+    file mkdir $folder
+    file copy -force [file join $dir .spiceinit] $folder
+    file delete -force [file join $folder deserializer.txt]
+    dict set plans $name [deck $folder $delay]
+    lappend folders $folder
 }
-set channels {}
-foreach {name delay} $cases {
-    dict set channels $name [start $name]
-}
-foreach {name delay} $cases {
-    dict set results $name [collect [dict get $channels $name] $name]
-}
+bench::say "deserializer: running late and early at $corner"
+set cpu_start [bench::cpu_seconds]
+bench::ngspice_all $folders deserializer.sp
+set cpu [expr {[bench::cpu_seconds] - $cpu_start}]
 
-# check the words and print
-set totals {words_expected 0 words_ok 0 bit_errors 0 cpu_s 0.0}
+# Check the words and print
+set totals {words_expected 0 words_ok 0 bit_errors 0}
 set worst {}
 foreach {name delay} $cases {
-    puts "deserializer: checking words of $name"
-    set table [file join $run $name.txt]
-    if {[catch {exec python3 [file join $root model word_check.py] words $table --vdd $vdd --start [dict get $start_time $name] --bits [join $bits ""]} output]} {
-        fail "$name word check: $output"
+    bench::say "deserializer: checking words of $name"
+    set folder [file join $dir $name]
+    set log [bench::read_file [file join $folder deserializer.log]]
+    set result [measures $log {charge_deserializer charge_sampler data_edge strobe_edge}]
+
+    # Fail when the strobe misses the data eye's middle quarter
+    # The data path and the strobe path share the line's output stage, so their difference is the
+    # strobe driver and the spine, which the planned edges take as a fixed delay.
+    lassign [dict get $plans $name] start planned
+    if {[catch {deserializer_stages::sampling_offset $planned [expr {$planned - $unit / 2}] \
+            [dict get $result data_edge] [dict get $result strobe_edge]} offset]} {
+        bench::fail "$name: $offset"
+    }
+    bench::say "deserializer: $name samples [format %.1f [expr {$offset * 1e12}]] ps after the data eye's middle"
+    if {abs($offset) > $unit / 4} {
+        bench::fail "$name: the strobe lands [format %.1f [expr {$offset * 1e12}]] ps from the data eye's middle"
+    }
+
+    set table [file join $folder deserializer.txt]
+    if {[catch {exec python3 [file join $root model word_check.py] words $table --vdd $vdd --start $start --bits [join $bits ""]} output]} {
+        bench::fail "$name word check: $output"
     }
     set figures {}
     foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {dict set figures $figure $value}
-        if {[string match "# *" $line]} {puts "deserializer: $name [string range $line 2 end]"}
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+        if {[string match "# *" $line]} {
+            bench::say "deserializer: $name [string range $line 2 end]"
+        }
     }
     foreach figure {words_expected words_ok bit_errors words_extra word_setup_ps word_hold_ps} {
-        if {![dict exists $figures $figure]} {fail "$name: $figure was not measured"}
+        if {![dict exists $figures $figure]} {
+            bench::fail "$name: $figure was not measured"
+        }
     }
-    set result [dict get $results $name]
     set count [llength $bits]
     dict set figures deserializer_energy_pj_bit [expr {-1e12 * [dict get $result charge_deserializer] * $vdd / $count}]
     dict set figures sampler_energy_pj_bit [expr {-1e12 * [dict get $result charge_sampler] * $vdd / $count}]
     foreach figure {words_ok bit_errors word_setup_ps word_hold_ps deserializer_energy_pj_bit sampler_energy_pj_bit} {
-        puts "${figure}_$name = [format %.4g [dict get $figures $figure]]"
+        bench::figure ${figure}_$name [format %.4g [dict get $figures $figure]]
     }
     dict incr totals words_expected [dict get $figures words_expected]
     dict incr totals words_ok [dict get $figures words_ok]
     dict incr totals bit_errors [expr {[dict get $figures bit_errors] + 8 * [dict get $figures words_extra]}]
-    dict set totals cpu_s [expr {[dict get $totals cpu_s] + [dict get $result cpu]}]
     foreach {figure pick} {word_setup_ps min word_hold_ps min deserializer_energy_pj_bit max sampler_energy_pj_bit max} {
         set value [dict get $figures $figure]
-        if {[dict exists $worst $figure]} {set value [expr "$pick\($value, [dict get $worst $figure]\)"]}
+        if {[dict exists $worst $figure]} {
+            set value [expr "$pick\($value, [dict get $worst $figure]\)"]
+        }
         dict set worst $figure $value
     }
 }
 foreach figure {words_expected words_ok bit_errors} {
-    puts "$figure = [dict get $totals $figure]"
+    bench::figure $figure [dict get $totals $figure]
 }
 foreach figure {word_setup_ps word_hold_ps deserializer_energy_pj_bit sampler_energy_pj_bit} {
-    puts "$figure = [format %.4g [dict get $worst $figure]]"
+    bench::figure $figure [format %.4g [dict get $worst $figure]]
 }
-puts "cpu_s = [format %.1f [dict get $totals cpu_s]]"
+bench::figure cpu_s [format %.1f $cpu]
