@@ -12,7 +12,7 @@ XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup cells test lane model strobe-path delay-lines delay-full receiver gate deserializer sampler plots signoff pending wire-loads ibis ibis-file clean
+.PHONY: all setup cells test lane model strobe-path delay-lines delay-full receiver gate deserializer sampler plots signoff pending wire-loads crossed-corners ibis ibis-file clean
 
 all: cells
 
@@ -71,6 +71,13 @@ sampler: cells
 
 deserializer: cells
 	tclsh benches/deserializer.tcl $(CORNER)
+
+# Each block's shortest bench at tt, ss, ff and the crossed corners, results in doc/crossed_corners.csv
+CROSSED_BENCHES ?= receiver,sampler,dqs_gate,strobe_path,dqs_delay,dq_deskew,deserializer
+CROSSED_CORNERS ?= tt,ss,ff,ss_cold,ff_hot_low,ss_passive_low,ff_passive_high,vddq_high,vddq_low
+CROSSED_SLOTS ?= 2
+crossed-corners: cells
+	tclsh benches/crossed_corners.tcl --benches=$(CROSSED_BENCHES) --corners=$(CROSSED_CORNERS) --slots=$(CROSSED_SLOTS)
 
 ibis: cells
 	tclsh benches/ibis.tcl $(CORNER)

@@ -8,9 +8,11 @@ source [file join [file dirname [file normalize [info script]]] delay_runs.tcl]
 set line ""
 set corner tt
 set full 0
+set short 0
 foreach argument $argv {
     switch -glob -- $argument {
         --full { set full 1 }
+        --short { set short 1 }
         -* { bench::fail "unknown option $argument" }
         default {
             if {$line eq ""} { set line $argument } else { set corner $argument }
@@ -18,8 +20,9 @@ foreach argument $argv {
     }
 }
 if {![dict exists $delay_runs::lines $line]} {
-    bench::fail "usage: delay_line.tcl dqs_delay|dq_deskew ?corner? ?--full?"
+    bench::fail "usage: delay_line.tcl dqs_delay|dq_deskew ?corner? ?--full|--short?"
 }
+if {$full && $short} { bench::fail "--full and --short exclude each other" }
 foreach tool {ngspice python3} {
     if {[auto_execok $tool] eq ""} { bench::fail "missing tool: $tool" }
 }
@@ -30,10 +33,11 @@ set entries [dict get $shape entries]
 set codes_total [dict get $shape codes]
 set wire [bench::wire WIRE_DELAY]
 set tag [expr {$wire == 1 ? "" : "_wire$wire"}]
-set run [bench::setup delay_line/$line$tag[expr {$full ? "_full" : ""}] $corner]
+set run [bench::setup delay_line/$line$tag[expr {$full ? "_full" : ($short ? "_short" : "")}] $corner]
 set corner [dict get $run corner]
 # Sign-off takes four seeds, because eight cost about 10,000 CPU s a corner for both lines. --full takes eight.
 set seeds [expr {$full ? {1 2 3 4 5 6 7 8} : {1 2 3 4}}]
+if {$short} { set seeds {} }
 set parallel 7
 bench::say "delay_line: $line at $corner, wire factor $wire, in [dict get $run dir]"
 
@@ -60,9 +64,25 @@ if {$full} {
     }
 }
 
+# Take a sample of the nominal codes in one deck for --short
+# The first two entries and the next code, the middle entry with both its carries, the last entry
+# with the carry into it and, where the line has them, the first and last saturated codes. The
+# steps, carries and reversals are then those of the sampled codes only, and no seed is run.
+if {$short} {
+    set last [expr {min($codes_total, $entries * 8) - 1}]
+    set nominal_codes {}
+    for {set code 0} {$code <= 16} {incr code} { lappend nominal_codes $code }
+    for {set code [expr {$middle * 8 - 1}]} {$code <= $middle * 8 + 8} {incr code} { lappend nominal_codes $code }
+    for {set code [expr {$last - 8}]} {$code <= $last} {incr code} { lappend nominal_codes $code }
+    if {$last + 1 < $codes_total} { lappend nominal_codes [expr {$last + 1}] [expr {$codes_total - 1}] }
+    set nominal_codes [lsort -integer -unique $nominal_codes]
+    set parallel 1
+    bench::say "delay_line: --short takes [llength $nominal_codes] codes at nominal in one run and no mismatch seeds"
+}
+
 # Split the nominal sweep into near-equal decks so that each batch of runs ends together
 set decks {}
-set chunks [expr {$full ? 3 * $parallel : $parallel}]
+set chunks [expr {$full ? 3 * $parallel : ($short ? 1 : $parallel)}]
 set size [expr {int(ceil([llength $nominal_codes] / double($chunks)))}]
 for {set index 0} {$index < [llength $nominal_codes]} {incr index $size} {
     lappend decks [list nominal_[llength $decks] 0 [lrange $nominal_codes $index [expr {$index + $size - 1}]]]
@@ -115,12 +135,17 @@ foreach deck $decks {
 # The default run requires every code up to the first saturated entry. Codes above the last entry
 # decode to its fine 7, so they are checked against that code and left out of the steps.
 set required [expr {$full ? $codes_total : min($codes_total, ($entries + 1) * 8)}]
+set completeness [expr {$short ? {} : [list --codes $required]}]
 if {[catch {exec python3 [file join $delay_runs::root model delay_table.py] figures --nominal {*}$nominal_tables \
-        --seeded {*}$seeded_tables --codes $required --last [expr {$entries * 8 - 1}] 2>@stderr} result]} {
+        --seeded {*}$seeded_tables {*}$completeness --last [expr {$entries * 8 - 1}] 2>@stderr} result]} {
     bench::fail "delay_table: $result"
 }
 puts $result
 bench::figure wire_factor $wire
 bench::figure codes_nominal [llength $nominal_codes]
 bench::figure codes_seeded [expr {[llength $seeded_codes] * [llength $seeds]}]
+if {$short} {
+    bench::say "delay_line: --short ran no mismatch seed, so its step, carries and reversals are those of the nominal line at the sampled codes"
+    bench::figure seeds 0
+}
 bench::figure cpu_s [format %.1f [bench::cpu_seconds]]

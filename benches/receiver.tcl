@@ -11,8 +11,11 @@ bench::say "receiver: corner [dict get $run corner], folder [dict get $run dir]"
 # Run the blocks at eight seeds
 set figures [receiver_runs::figures $run {1 2 3 4 5 6 7 8}]
 
+# Move vdd_dq and vdd_dqs apart by 35 and 70 mV either way
+set supply [receiver_runs::supply_difference $run {-70 -35 35 70}]
+
 # Print the figures
-dict for {name value} $figures {
+dict for {name value} [dict merge $figures $supply] {
     bench::figure $name [format %.4g $value]
 }
 bench::figure cpu_s [format %.1f [bench::cpu_seconds]]

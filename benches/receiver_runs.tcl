@@ -118,8 +118,8 @@ proc receiver_runs::gate_load {run strobe supply} {
     return "xgate_load $nodes gate_latch"
 }
 
-# Write the nominal deck: burst transient, termination I-V and input capacitance
-proc receiver_runs::nominal_deck {run folder} {
+# Return the DQ and DQS bit streams of one burst and its timing
+proc receiver_runs::streams {} {
     variable unit
     variable pattern
     variable idle_bits
@@ -127,8 +127,6 @@ proc receiver_runs::nominal_deck {run folder} {
     variable burst_bits
     variable postamble_bits
     variable tail_bits
-    set vddq [dict get $run values vddq]
-    set vdd [dict get $run values vdd]
 
     # Build the DQ and DQS bit streams
     set dq [lrepeat [expr {$idle_bits + $preamble_bits}] 0]
@@ -153,6 +151,16 @@ proc receiver_runs::nominal_deck {run folder} {
     set close [expr {$burst_stop + 0.5 * $unit}]
     set gate "pwl(0 {vdd} [format %.5g $open] {vdd} [format %.5g [expr {$open + 20e-12}]] 0\
         [format %.5g $close] 0 [format %.5g [expr {$close + 20e-12}]] {vdd})"
+    return [dict create dq $dq strobe_t $strobe_t strobe_c $strobe_c gate $gate \
+        burst_start $burst_start burst_stop $burst_stop stop $stop bits $burst_bits]
+}
+
+# Write the nominal deck: burst transient, termination I-V and input capacitance
+proc receiver_runs::nominal_deck {run folder} {
+    set vddq [dict get $run values vddq]
+    set vdd [dict get $run values vdd]
+    set streams [streams]
+    dict with streams {}
 
     set text [top $run "Receiver bursts, termination and input capacitance" 0 ""]
     append text "
@@ -226,7 +234,7 @@ wrdata capacitance.txt capacitance
 "
     write [file join $folder nominal.sp] $text
     return [dict create burst_start $burst_start burst_stop $burst_stop stop $stop \
-        bits $burst_bits cycles [expr {$burst_bits / 2}]]
+        bits $bits cycles [expr {$bits / 2}]]
 }
 
 # Write one seed's deck: DC offsets in the burst, then the DQS receiver idle with its gate closed
@@ -328,6 +336,160 @@ proc receiver_runs::figures {run seeds} {
     foreach name {offset_sigma_mv delay_ps duty_error_ps termination_ohm input_cap_ff idle_high_count} {
         if {![dict exists $figures $name]} {
             bench::fail "receiver measurement gave no $name"
+        }
+    }
+    return $figures
+}
+
+# Return the tail device of a receiver cell as its ngspice name inside an instance, and its m
+# The tail is read from the netlist (the device whose drain is the tail node), so that the probe
+# follows the cell as it stands. The OSDI models report ids for one copy, so the current is scaled by m.
+proc receiver_runs::tail_device {cell instance} {
+    set text [bench::read_file [file join $bench::root build cells $cell.spice]]
+    set found [regexp -all -inline -line {^(N\w+)\s+tail\s+\S+\s+\S+\s+\S+\s+p\w+\s.*$} $text]
+    if {[llength $found] != 2} {
+        bench::fail "$cell.spice: expected one PMOS with its drain on the tail node, found [expr {[llength $found] / 2}]"
+    }
+    lassign $found line name
+    if {![regexp {\sm=([0-9]+)\s} "$line " -> multiplier]} {
+        bench::fail "$cell.spice: no m on the tail device $name"
+    }
+    return [list "@n.$instance.[string tolower $name]\[ids\]" $multiplier]
+}
+
+# Write a deck that runs one burst at each pair of supplies
+# Each receiver has its own receiver_bias on its own supply, and its loads sit on the same supply,
+# as in the slice. With shared set, the DQS receiver takes the DQ receiver's bias instead, which is
+# the arrangement the slice no longer uses, kept as a reference.
+proc receiver_runs::supply_deck {run folder name cases shared} {
+    set streams [streams]
+    dict with streams {}
+    # Skip the first Newton solve of each operating point, which failed at ff_passive_high and dqs_m35
+    set text [top $run "Receivers at supply differences[expr {$shared ? ", DQS receiver on the DQ bias" : ""}]" 0 "" noopiter]
+    set dqs_bias [expr {$shared ? "bias_dq" : "bias_dqs"}]
+    append text "
+vdq dq_supply 0 {vdd}
+vdqs dqs_supply 0 {vdd}
+vlogic logic 0 {vdd}
+renable logic enable 1k
+xbias_dq bias_dq dq_supply 0 receiver_bias
+[expr {$shared ? "" : "xbias_dqs bias_dqs dqs_supply 0 receiver_bias"}]
+
+* DQ path on vdd_dq
+vdq_drive dq_source 0 [pwl $dq {vddq}]
+rdq_drive dq_source dq_pad 40
+cdq_pad dq_pad 0 {200f*cscale}
+xdq_termination dq_pad enable 0 termination
+vvref vref_source 0 {vddq/4}
+rvref vref_source vref 500
+cvref vref 0 1p
+xdq dq_pad vref dq_out bias_dq dq_supply 0 dq_receiver
+xmatch dq_out match_a match_b dq_supply 0 delay_input
+
+* DQS path on vdd_dqs
+vt_drive t_source 0 [pwl $strobe_t {vddq}]
+rt_drive t_source dqs_t_pad 40
+ct_pad dqs_t_pad 0 {200f*cscale}
+xt_termination dqs_t_pad enable 0 termination
+vc_drive c_source 0 [pwl $strobe_c {vddq}]
+rc_drive c_source dqs_c_pad 40
+cc_pad dqs_c_pad 0 {200f*cscale}
+xc_termination dqs_c_pad enable 0 termination
+xdqs dqs_t_pad dqs_c_pad dqs_out gate_open $dqs_bias dqs_supply 0 dqs_receiver
+[gate_load $run dqs_out dqs_supply]
+vgate gate_source 0 $gate
+Ngate_p gate_open gate_source dqs_supply dqs_supply pmos_rvt l=20n nfin=2
+Ngate_n gate_open gate_source 0 0 nmos_rvt l=20n nfin=2
+"
+    lassign [tail_device dq_receiver xdq] dq_tail dq_m
+    lassign [tail_device dqs_receiver xdqs] dqs_tail dqs_m
+    append text ".control
+set wr_singlescale
+set wr_vecnames
+save v(dq_pad) v(vref) v(dq_out) v(dqs_t_pad) v(dqs_c_pad) v(dqs_out) $dq_tail $dqs_tail
+"
+    foreach case $cases {
+        lassign $case label vdd_dq vdd_dqs
+        append text "alter vdq dc=$vdd_dq
+alter vdqs dc=$vdd_dqs
+tran 0.5p [format %.5g $stop] 0 1p
+let dq_in = v(dq_pad) - v(vref)
+let dq_out = v(dq_out)
+let dqs_in = v(dqs_t_pad) - v(dqs_c_pad)
+let dqs_out = v(dqs_out)
+let dq_tail = -$dq_tail * $dq_m
+let dqs_tail = -$dqs_tail * $dqs_m
+wrdata ${name}_$label.txt dq_in dq_out dqs_in dqs_out dq_tail dqs_tail
+"
+    }
+    append text ".endc\n.end\n"
+    write [file join $folder $name.sp] $text
+    return [dict create burst_start $burst_start burst_stop $burst_stop]
+}
+
+# Run both receivers with vdd_dq and vdd_dqs apart and return the tail currents and delays
+# One supply stays at the corner's vdd while the other moves by each difference in mV. The
+# reference run has the DQS receiver on the DQ bias and moves vdd_dqs only.
+proc receiver_runs::supply_difference {run differences} {
+    set vdd [dict get $run values vdd]
+    if {![llength $differences]} {
+        bench::fail "the supply-difference runs need at least one difference"
+    }
+    set folder [file join [dict get $run dir] receiver_supply]
+    file mkdir $folder
+    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    foreach path [glob -nocomplain -directory $folder *.txt] {
+        file delete $path
+    }
+
+    # Name the cases
+    set own [list [list zero $vdd $vdd]]
+    set shared [list [list zero $vdd $vdd]]
+    foreach moved {dqs dq} {
+        foreach difference $differences {
+            if {![string is double -strict $difference] || $difference == 0} {
+                bench::fail "supply difference '$difference' must be a nonzero number of mV"
+            }
+            set label ${moved}_[expr {$difference < 0 ? "m" : "p"}][format %.0f [expr {abs($difference)}]]
+            set moved_vdd [format %.4f [expr {$vdd + $difference * 1e-3}]]
+            if {$moved eq "dqs"} {
+                lappend own [list $label $vdd $moved_vdd]
+                lappend shared [list $label $vdd $moved_vdd]
+            } else {
+                lappend own [list $label $moved_vdd $vdd]
+            }
+        }
+    }
+
+    set figures [dict create]
+    foreach {name cases is_shared prefix} [list supply $own 0 "" shared $shared 1 shared_] {
+        bench::say "receiver: [llength $cases] bursts at supply differences[expr {$is_shared ? ", DQS receiver on the DQ bias" : ""}]"
+        set timing [supply_deck $run $folder $name $cases $is_shared]
+        simulate $folder $name.sp [llength $cases]
+        set command [list python3 [file join $bench::root model supply_difference.py] \
+            --reference zero --start [expr {[dict get $timing burst_start] - 10e-12}] \
+            --stop [expr {[dict get $timing burst_stop] + 10e-12}] --max-delay 100e-12]
+        if {$prefix ne ""} {
+            lappend command --prefix $prefix
+        }
+        foreach case $cases {
+            lassign $case label vdd_dq vdd_dqs
+            lappend command --case $label $vdd_dq $vdd_dqs [file join $folder ${name}_$label.txt]
+        }
+        if {[catch {exec {*}$command 2>@ stderr} output]} {
+            bench::fail "supply-difference measurement: $output"
+        }
+        foreach line [split $output "\n"] {
+            if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
+                bench::fail "supply-difference measurement printed '$line'"
+            }
+            dict set figures $figure $value
+        }
+    }
+    foreach figure {dqs_tail_change_max_pct dqs_delay_change_max_pct dq_tail_change_max_pct dq_delay_change_max_pct
+            held_receiver_change_max_pct shared_dqs_tail_change_max_pct} {
+        if {![dict exists $figures $figure]} {
+            bench::fail "supply-difference measurement gave no $figure"
         }
     }
     return $figures
