@@ -28,7 +28,10 @@ row needs is not built yet, the row says so and the item stands on
      - ``benches/delay_line.tcl`` prints the smallest and largest carry step
        at nominal and at 8 seeds (rows strobe_step, strobe_monotonic,
        deskew_step). At nominal the carry is 1.5 to 2.9 ps at every corner;
-       at seeds it reverses through tree mismatch (row S4)
+       at seeds it reverses through tree mismatch (row S4). Sign-off runs at
+       wire factor 2 and ``make wire-loads`` at 1: the fine span is 0.846 to
+       0.926 coarse steps at factor 1 and 0.849 to 0.916 at factor 2
+       (``doc/wire_loads.md``)
    * - R2
      - A divider held in reset by gate_open loses the second word of every
        burst once the strobe delay exceeds about 115 ps, because the delayed
@@ -228,13 +231,25 @@ seen in a run or worked by hand, with the change that the slice now carries.
      - the model's block figures are off
      - The strobe driver's input is 5 fins. The sampler runs use the deskew
        line's output stage and the strobe driver with its spine loads, the
-       delay-line runs the real predecessor and next stage.
-     - the block runs of the model bench
+       delay-line runs the real predecessor and next stage. The deserializer
+       bench takes its strobe through the line's output stages and the strobe
+       driver with the spine loads, its data through the deskew line's output
+       stage, and loads each word bit with the kit's BUFx2 on a 1 fF route
+       (word setup 43.5, 67.7 and 29.8 ps at tt, ss and ff, within 3 % of
+       the old bench). Stand-ins remain in the receiver, sampler, gate,
+       strobe-path and delay-line benches (open).
+     - the block runs of the model bench; ``make deserializer``; the
+       stand-ins left are on ``signoff/pending`` (block_bench_neighbours)
    * - L11
      - bias_p was made on vdd_dq and set the DQS tail on vdd_dqs.
      - costs margin under supply noise
      - Each receiver has its own bias from its own supply in the slice.
-     - the supply-difference run of the receiver bench is not built yet
+       Moving one supply by 70 mV changes the other receiver by 0.006 % or
+       less. Each receiver follows its own supply by 11 to 12 % of tail
+       current and 4 to 7 % of delay per 35 mV (the shared bias moved the
+       DQS tail current 46 to 73 % at 70 mV).
+     - the supply-difference runs of ``benches/receiver.tcl`` at tt, ss and
+       ff (``make receiver``), figures in ``doc/crossed_corners.md``
    * - L12
      - The lane cost 9 to 10 CPU s a bit.
      - over the CPU budget

@@ -155,6 +155,17 @@ Every sampled step is positive and below 3 ps, and every range is far above its 
 
 The fine span ratio (seven fine steps over one coarse step) follows the models far more than the passives: 0.857 to 0.904 on ss models and 0.898 to 0.929 on ff models. Each passive crossing lies within 0.01 of its locked corner, because the fine loads carry the same wire estimate as a stage node, and temperature moves it by up to 0.02. The smallest nominal carry is therefore at ff (0.86 ps), not at a crossing (0.93 ps at ff_hot_low, 0.96 ps at ff_passive_high). These are nominal carries. The sign-off run that the README records found about 0.6 ps of seeded carry sigma and one reversal at ff, so the seeded figures at the crossings are expected beside those of ff and ss, but they were not run here.
 
+## Deserializer
+
+The deserializer bench was run at the six crossings outside the script above, by `WIRE_DELAY=2 WIRE_SAMPLER=2 tclsh benches/deserializer.tcl CORNER`, with its strobe through the line's output stages and the strobe driver, its data through the deskew line's output stage, and each word bit on the kit's BUFx2 (the figures at tt, ss and ff are from `make deserializer CORNER=...`). These runs are not in doc/crossed_corners.csv. Every corner loads all 8 words with no bit error, and the smallest word setup is still that of ff.
+
+| Figure | tt | vddq_high | vddq_low | ss | ss_cold | ss_passive_low | ff | ff_hot_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|---|
+| words loaded, bit errors | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 |
+| word_setup_ps | 43.52 | 47.06 | 40.75 | 67.73 | 62.75 | 54.53 | 29.79 | 37.02 | 36.03 |
+| word_hold_ps | 949.8 | 945.4 | 953.3 | 921.7 | 926.8 | 937.6 | 966.0 | 957.8 | 958.6 |
+| deserializer_energy_pj_bit | 0.00895 | 0.00789 | 0.01003 | 0.00815 | 0.00793 | 0.00686 | 0.01011 | 0.00820 | 0.01168 |
+
 ## Receiver supply difference
 
 Each receiver has its own receiver_bias on its own supply, as spice/slice.sp draws it: the DQ receiver on vdd_dq and the DQS receiver on vdd_dqs. The receiver bench now also runs one burst at each supply pair: one supply stays at the corner's vdd while the other moves by -70, -35, +35 and +70 mV. Each receiver's loads (the match delay's input stage, the gate latch and the inverter that drives gate_open) sit on its own supply. The tail current is the mean drain current of the tail transistor over the burst (ngspice's ids of the device times its m), and each output is timed at half of its own supply. The figures are named `dqs_tail_ua_dqs_m70`, `dqs_tail_pct_dqs_m70`, `dqs_delay_ps_dqs_m70`, `dqs_delay_pct_dqs_m70` and so on (m for minus, p for plus, in mV), with `*_zero` at equal supplies and `*_change_max_pct` for the largest change of each. The existing receiver figures keep their names and meaning.
@@ -220,6 +231,5 @@ The runs below were not made, for lack of CPU time on a machine shared with a wh
 | strobe_path (`--seeds=1`) | all nine | about 27 minutes of two processes a corner |
 | dqs_delay, dq_deskew (`--short`) | tt, vddq_high, vddq_low | their supply lies inside the ss to ff range and vddq does not reach the lines |
 | dqs_delay, dq_deskew, seeded carries | every crossing | the default run costs about 5,000 CPU s a corner for dqs_delay |
-| deserializer | all nine | its figures are made by its own runs; `make crossed-corners` includes it |
 
 Until they run, the strobe path and the seeded delay-line carries have no figure at any crossing.

@@ -26,31 +26,31 @@ read_enable is launched on ck rising and captured by the gate's first flip-flop 
 
 ## Word timing
 
-word is valid before word_clock rises and holds for most of the 1 ns word period after it. These are the input constraints of the logic that captures word on word_clock rising (`tclsh benches/deserializer.tcl <corner>`, strobe 300 ps late):
+word is valid before word_clock rises and holds for most of the 1 ns word period after it. These are the input constraints of the logic that captures word on word_clock rising (`make deserializer CORNER=...`, strobe 300 ps late, wire factor 2, each word bit loaded with the kit's BUFx2 on a 1 fF route):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| word setup to word_clock (ps) | 44.8 | 69.8 | 30.7 |
-| word hold after word_clock (ps) | 949 | 920 | 965 |
+| word setup to word_clock (ps) | 43.5 | 67.7 | 29.8 |
+| word hold after word_clock (ps) | 950 | 922 | 966 |
 
 ## Block figures
 
-Each figure is from the schematic and was made by the bench named beside it at that corner, with the cells of this release (`tclsh benches/BENCH.tcl CORNER`, outside sign-off).
+Each figure is from the schematic and was made by the bench named beside it at that corner, with the cells of this release (`tclsh benches/BENCH.tcl CORNER`, outside sign-off). The receiver and sampler rows are from the tt, ss and ff runs of `make crossed-corners` at wire factor 2 (doc/crossed_corners.csv). The gate and strobe-path rows are from earlier runs at wire factor 1; the gate's cells carry no wire factor.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | DQ receiver delay (ps) | 21.6 | 27.4 | 17.8 | `receiver.tcl` |
-| DQ receiver duty-cycle error (ps) | 1.63 | 0.23 | 1.93 | `receiver.tcl` |
+| DQ receiver duty-cycle error (ps) | 1.60 | 0.26 | 1.91 | `receiver.tcl` |
 | DQ receiver offset, 8 seeds (mV sigma) | 2.95 | 3.28 | 2.88 | `receiver.tcl` |
 | DQ receiver energy with its bias share (pJ/bit) | 0.191 | 0.137 | 0.282 | `receiver.tcl` |
-| DQS receiver high-time error, nominal plus 6 sigma over the slew (ps) | 1.44 | 1.81 | 1.49 | `receiver.tcl` |
+| DQS receiver high-time error, nominal plus 6 sigma over the slew (ps) | 1.44 | 1.80 | 1.50 | `receiver.tcl` |
 | DQS receiver outputs high with both pads at 0 V, 8 seeds | 0 | 0 | 0 | `receiver.tcl` |
 | DQS receiver idle threshold with the gate closed, smallest / mean of 8 seeds (mV) | 27.8 / 38.3 | 39.8 / 50.2 | 25.7 / 36.1 | `receiver.tcl` |
 | DQS receiver offset, 8 seeds (mV sigma) | 3.56 | 3.84 | 3.46 | `receiver.tcl` |
 | Termination at 0.1 V (ohm) | 40.4 | 50.3 | 32.3 | `receiver.tcl` |
-| Sampler setup / hold, 8 samplers (ps) | -1.20 / 8.24 | -1.67 / 11.49 | -0.32 / 6.09 | `sampler.tcl` |
-| Sampler aperture, worst setup plus worst hold (ps) | 7.05 | 9.82 | 5.77 | `sampler.tcl` |
-| Sampler clock to q (ps) | 27.4 | 38.1 | 21.3 | `sampler.tcl` |
+| Sampler setup / hold, 8 samplers (ps) | -1.71 / 10.10 | -1.59 / 15.08 | -1.18 / 7.50 | `sampler.tcl` |
+| Sampler aperture, worst setup plus worst hold (ps) | 8.39 | 13.48 | 6.32 | `sampler.tcl` |
+| Sampler clock to q (ps) | 32.4 | 47.1 | 24.1 | `sampler.tcl` |
 | Gate's own high-time error (ps) | +0.36 | +0.69 | +0.28 | `dqs_gate.tcl` |
 | Gate half step (ps) | 124.8 | 124.0 | 125.4 | `dqs_gate.tcl` |
 | Gate tap span (ps) | 306 | 477 | 206 | `dqs_gate.tcl` |
@@ -80,9 +80,9 @@ The bathtub is written to `model/bathtub.txt` in the run folder.
 
 ## Known limits of this release
 
-- The strobe duty error (strobe rise to the next strobe_b rise, less T/2) is up to 19 ps at ss against a 4 ps budget, mostly on the first cycle of a read, where the strobe's first differential pulse at the pads is already about 5 ps short from the preamble's interference, and from the delay line's first edge after an idle period.
+- The strobe duty error (strobe rise to the next strobe_b rise, less T/2) is up to 17.7 ps at ss in the lane's reads (19 ps in the strobe-path bench at wire factor 1) against a 4 ps budget, mostly on the first cycle of a read, where the strobe's first differential pulse at the pads is already about 5 ps short from the preamble's interference, and from the delay line's first edge after an idle period.
 - The delay lines' seeded carry sigma is about 0.6 ps against a 0.5 ps aim, mostly from the two entry tri-states that each carry compares, so a carry near 1 ps nominal can reverse at a seed. Sign-off runs the seeded carries at 4 seeds (8 with `make delay-full`).
-- The trainer's strobe centre can land just over one step from the middle of the common window (1.07 steps in one skew case at ff), because it rounds the middle of the passing codes down and both window edges are quantised to a code.
+- The trainer rounds the middle of the passing codes down, and both window edges are quantised to a code, so its strobe centre can land up to about one step from the middle of the common window. At wire factor 2 the worst is 0.713 steps (ff), at wire factor 1 it was 1.071 steps in one skew case at ff.
 - The sign-off benches cost more CPU than their budgets, so CI takes longer than 30 minutes on 8 cores.
 - gate_open drives only this bit's deserializer in the lane deck. The strobe spine carries the other seven bits' sampler and replica clock loads (cells/strobe_load.sch).
 

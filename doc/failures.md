@@ -32,6 +32,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Singular matrix in the receiver operating points.** Some seeds report a singular matrix during gmin or source stepping (pad, internal drain and thermal nodes). noopiter, rshunt, KLU and gminsteps each fixed some seeds and broke others. The receiver decks run through receiver_runs::simulate, which accepts the message only inside or just ahead of the operating-point steps and requires every analysis to finish with data rows.
 
+**Supply-difference deck stopped at ff_passive_high.** The first crossed-corner run of the receiver bench stopped in the operating point of one supply-difference case ("timestep too small" on the enable node), and the case failed alone as well. The supply-difference decks skip the operating-point iteration (`.option noopiter`) and start from their initial conditions. KLU fixed that case but broke two others. At ss the figures agree with the old decks to six digits.
+
 ## Sampler, strobe driver and deserializer
 
 **Operating point fails at ff.** With many latches in one deck, the ff operating point failed with "timestep too small". The decks start from a supply ramp with `uic`, and so does the lane.
@@ -51,6 +53,8 @@ Each failure met while building the slice, with its cause and fix.
 **m on a subcircuit instance.** ngspice-45 ignores m on an X line for the OSDI devices inside (strobe_load m=6 drew the current of one copy; the resistors and capacitors inside were scaled), so every aperture figure taken with such an instance was wrong. Each strobe load and each bit's output stage is its own instance. A subcircuit parameter passed into the device m does multiply correctly.
 
 **Strobe driver rebuilt as two buffers.** The sampler clocks are now made from rising edges only, so the driver is two identical four-stage buffers (in to strobe, in_b to strobe_b) with a 0.42 fF input (5 fins). Redrawing its first stages as parallel 1- and 2-fin instances cut its own spread at ss from 1.65 to 1.33 ps.
+
+**Deserializer bench stopped at ff on ideal pad sources.** With the bench on its real neighbours, the DQS receiver that sits on gate_open was first fed from ideal sources on its pads, and the ff run stopped with "timestep too small" on them. The pads are now driven through 40 ohm and 200 fF, as the DRAM driver and the pad capacitance are in the slice.
 
 ## DQS gate
 
@@ -134,6 +138,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Lighter gate_open load cut pulse 0.** A 16-fin idle switch instead of the 64-fin one made gate_open 14 ps faster, and the window's high side at ss fell from 240 to 160 ps of lead, because the forced close of a one-cycle trial read pulls gate_open low while pulse 0 is still high. The switch keeps its 16 instances. An NMOS that steered the idle current to ground when the gate opens released the receiver within 0.3 ps, but its Miller load slowed gate_open enough that the gate's own rise bound the window at the same lead.
 
+**Wire-factor-1 run timed out.** `make wire-loads` ran the whole sign-off at wire factor 1 while the crossed-corner, deserializer and IBIS runs and the start of the clean-clone CI shared the 8 cores (load average 35 to 50). The model bench ran past its limit of 60 minutes at every corner, dqs_delay past 120 minutes at ff and the lane past 150 minutes at ff, so those items have no figure in that record. Every figure that the run did produce agrees exactly with the clean-clone CI run of 4fe4217, which ran the same cells and benches at wire factor 1, and doc/wire_loads.md takes the rest from there. The time limits are wall time, so the target must run on an otherwise idle machine.
+
 ## Strobe path
 
 **Strobe duty error 8 to 19 ps against a 4 ps budget.** With the sampler clocks taken from rising edges of the two chains, the time from a strobe rise to the next strobe_b rise, less T/2, is -19.2 ps at ss at its worst (code 319, first cycle of a read), -8.1 ps after the first cycle, and -11.2 and -8.5 ps at tt and ff at one seed (`tclsh benches/strobe_path.tcl CORNER`). The gate and the driver add about 1 ps each. The receiver's first pulse after the preamble comes out 4.8 to 7.8 ps short at ss, most of it already at the pads, whose first differential pulse is 5.0 ps short (120.0 ps) from the preamble's interference; the receiver takes about 2.8 ps from it, as from later pulses. The delay line's complement chain is about 2.3 ps faster than its true chain at ss, because delay_input puts one more inverter on the true side, and its first edge after an idle period at code 319 is about 10 ps off the later ones. Attempts: a symmetric gate (-5.7 to about +0.5 ps), a redrawn driver (1.65 to 1.33 ps of spread), and a gate placed 130 to 155 ps ahead of the first edge.
@@ -161,3 +167,11 @@ Each failure met while building the slice, with its cause and fix.
 **Reset from 1 at time 0.** The asynchronous-reset flip-flops on word_clock saw no reset edge and stayed X, because word_clock does not run during reset. The testbench raises reset from 0, and the reset test starts it from X.
 
 **FIFO write enable from word_first.** The deserializer gives word and word_first about 31 ps of setup at ff, and an enable made from word_first fanned out to 512 flip-flops. word and word_first go straight into flip-flops, the entry write is decided by registered state, and word_first gates only the write-pointer commit.
+
+## IBIS model
+
+**Threshold sweep stopped at ff.** The ff sweep of the receivers' input thresholds stopped with "timestep too small" on bias_p. The sweep decks allow 500 iterations for each DC point (`.option itl2=500`).
+
+**C_comp from the AC admittance.** C_comp taken from the pad's admittance at 4 GHz gave pad errors of 0.328, 0.208 and 0.393 % at tt, ss and ff. It is now taken from the charge of a transient rise and fall of the pad, less the DC current, which gives 0.288, 0.173 and 0.350 %. The AC figure is kept as a cross-check within 1 %.
+
+**Repeated time points.** At a 0.5 ps step ngspice wrote equal time values in a row, which the first comparison rejected as time going backwards. Equal times are accepted and only a time that falls is rejected.
