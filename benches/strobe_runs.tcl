@@ -373,9 +373,11 @@ proc strobe_runs::timing {run folder bias first_rise} {
 }
 
 # Last time a read needs, with room for the strobe code at ss
+# The line's code step grows with the wire factor (2.2 ps at ss at factor 1, 2.5 ps at factor 2),
+# and a read whose last edge falls past the stop fails its measurement.
 proc strobe_runs::read_stop {first_rise cycles code} {
     variable period
-    return [expr {$first_rise + $cycles * $period + 250 + 1.8 * $code}]
+    return [expr {$first_rise + $cycles * $period + 250 + 2.0 * [bench::wire WIRE_DELAY] * $code}]
 }
 
 

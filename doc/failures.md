@@ -144,6 +144,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Strobe duty error 8 to 19 ps against a 4 ps budget.** With the sampler clocks taken from rising edges of the two chains, the time from a strobe rise to the next strobe_b rise, less T/2, is -19.2 ps at ss at its worst (code 319, first cycle of a read), -8.1 ps after the first cycle, and -11.2 and -8.5 ps at tt and ff at one seed (`tclsh benches/strobe_path.tcl CORNER`). The gate and the driver add about 1 ps each. The receiver's first pulse after the preamble comes out 4.8 to 7.8 ps short at ss, most of it already at the pads, whose first differential pulse is 5.0 ps short (120.0 ps) from the preamble's interference; the receiver takes about 2.8 ps from it, as from later pulses. The delay line's complement chain is about 2.3 ps faster than its true chain at ss, because delay_input puts one more inverter on the true side, and its first edge after an idle period at code 319 is about 10 ps off the later ones. Attempts: a symmetric gate (-5.7 to about +0.5 ps), a redrawn driver (1.65 to 1.33 ps of spread), and a gate placed 130 to 155 ps ahead of the first edge.
 
+**Strobe-path reads cut short at wire factor 2.** The first crossed-corner runs of `benches/strobe_path.tcl` failed their measurement at ss, ss_cold and ss_passive_low ("v(strobe_b) has 7 rising edges in the read, expected 8"): the read at code 319 stopped at 3,724.2 ps, 0.9 ps after its last strobe edge began. The stop time allowed 1.8 ps a code, which held at wire factor 1 only through its fixed 250 ps of room. The stop now allows 2.0 ps a code times the wire factor. The model's strobe runs use code 0, whose stop is unchanged, so no sign-off figure moved.
+
 **strobe_b idles high.** out_b is the inverse of the line's input, so strobe_b sits high while the gate is closed and its sampling edge is the rise after each low pulse. The idle check holds strobe_b to its high rail and counts crossings in both directions.
 
 **Start-up edges counted as strobe edges.** The delay line settles from its initial conditions for about 500 ps at codes 160 and 319. The read's edges are counted from the gate output's first rise, and the idle runs use code 0.
