@@ -118,7 +118,24 @@ Where tap 15 passes, the window runs on past the sweep. ss_cold has the narrowes
 
 ## Strobe path
 
-The strobe path was not run at any corner. At one seed (`tclsh benches/strobe_path.tcl C --seeds=1`) it still runs seven decks of the whole path, two at a time, and its last run at tt on this machine (build/strobe_path/tt/runs) took 27 minutes of wall time, so the nine corners would have needed about four hours of two processes. The receivers, sampler and gate came first and the delay lines' short runs second, because the delay lines carry rows of the specification and the strobe path's duty error is already on the pending list at the locked corners. `make crossed-corners CROSSED_BENCHES=strobe_path` runs it.
+The strobe-path bench (`tclsh benches/strobe_path.tcl C --seeds=1`) sends reads from the DRAM through the channels, pads, terminations, DQS receiver, gate, dqs_delay and strobe driver with its spine loads, at codes 0, 160 and 319 and seeds 0 and 1, and checks the idle, a late gate and the duty error along the path. Its first runs at ss, ss_cold and ss_passive_low failed their measurement: the read at code 319 stopped 0.9 ps after its last strobe edge began, because the stop time allowed 1.8 ps a code, too little for the line at wire factor 2 (see doc/failures.md). The stop now allows 2.0 ps a code times the wire factor, and the ss_cold and ss_passive_low runs below were made after the fix. The runs at tt and ff models left room either way.
+
+| Figure | tt | vddq_high | vddq_low | ss_cold | ss_passive_low | ff | ff_hot_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| strobe_duty_error_ps, worst | -13.03 | -15.81 | -12.56 | -17.73 | -19.79 | -9.61 | -13.37 | -10.91 |
+| strobe_duty_error_after_first_ps | -2.81 | -3.26 | -2.75 | -3.27 | -4.13 | -2.30 | -3.26 | -2.77 |
+| receiver_share_ps | -6.42 | -6.33 | -6.53 | -6.80 | -7.54 | -5.88 | -7.16 | -6.29 |
+| gate_share_ps | +0.67 | +0.49 | +0.74 | +0.43 | +0.91 | +0.55 | +0.71 | +0.58 |
+| line_share_ps | -7.74 | -10.41 | -7.12 | -11.96 | -13.88 | -4.76 | -7.51 | -5.56 |
+| driver_share_ps | +0.38 | +0.39 | +0.33 | +0.54 | +0.48 | +0.21 | +0.32 | -0.25 |
+| insertion_ps | 422.9 | 454.3 | 397.8 | 536.5 | 545.3 | 327.8 | 408.1 | 352.7 |
+| gate_lead_min_ps | 152.0 | 141.3 | 144.0 | 144.6 | 137.9 | 145.4 | 150.7 | 145.8 |
+| false_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| late_gate_recovered | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The ss run itself fails its measurement after the stop was lengthened ("a strobe rise is not paired with its pad edge", after code 160 measured with a worst duty error of -16.86 ps and an insertion of 594.6 ps), so the locked ss corner has no figure from this bench at wire factor 2. At code 319 the insertion at ss approaches 1 ns, four strobe cycles, and the pairing of strobe rises with pad edges was not checked that far. This is on `signoff/pending` (strobe_path_ss_pairing); the lane's reads at ss, which run at the trained code, give a worst duty error of -17.7 ps.
+
+The strobe path works at every crossing: no false edge at idle, the gate opens 141 ps or more ahead of the first strobe edge, and a late gate recovers. The duty error is that of the locked corners: its worst is on the first cycle of a read (the receiver's share from the pads' short first pulse, and the line's first edge after idle), and after the first cycle it is 2.8 to 3.3 ps. It stays on `signoff/pending` (strobe_duty_budget) at every corner.
 
 ## Delay lines
 
@@ -210,7 +227,7 @@ These figures belong on this page because they come from the same receiver bench
 
 ## What failed
 
-One run failed, and it was a bench fault, not a block fault. The first receiver run at ff_passive_high stopped in its supply-difference deck: the operating point of the case with vdd_dqs at 0.700 V and vdd_dq at 0.735 V failed through dynamic gmin, true gmin and source stepping, and the transient then stopped on "Timestep too small; initial timepoint" at node enable. The same case alone failed the same way. With `.option klu` that case passed but two others of the deck failed, and with `.option noopiter` all nine cases and the shared-bias deck passed. The supply-difference decks now set noopiter. At ss that deck gives the same figures as before to six digits (DQS delay 23.3526 ps, tail 541.155 µA), so the option changes nothing where the operating point converged. The receiver at ff_passive_high was then rerun whole.
+Two benches failed, each through a fault of the bench, not of the block. The strobe-path reads at code 319 stopped too early at wire factor 2 (ss, ss_cold and ss_passive_low), as described under Strobe path, and ran after the stop was lengthened. The first receiver run at ff_passive_high stopped in its supply-difference deck: the operating point of the case with vdd_dqs at 0.700 V and vdd_dq at 0.735 V failed through dynamic gmin, true gmin and source stepping, and the transient then stopped on "Timestep too small; initial timepoint" at node enable. The same case alone failed the same way. With `.option klu` that case passed but two others of the deck failed, and with `.option noopiter` all nine cases and the shared-bias deck passed. The supply-difference decks now set noopiter. At ss that deck gives the same figures as before to six digits (DQS delay 23.3526 ps, tail 541.155 µA), so the option changes nothing where the operating point converged. The receiver at ff_passive_high was then rerun whole.
 
 No block stopped working at a crossing, and no figure of the specification's rows missed there:
 
@@ -221,15 +238,18 @@ No block stopped working at a crossing, and no figure of the specification's row
 | sampler | all six | none (ss itself is at 13.48 ps against the 12 ps of the margin stack) | | |
 | DQS gate | all six | none | | |
 | delay lines | all four run (ss_cold, ss_passive_low, ff_hot_low, ff_passive_high) | none in the nominal short run | | seeded carries at the crossings not run (see below) |
+| strobe path | ss_cold, ss_passive_low (and ss) | read at code 319 cut off by the stop time | stop allowed 1.8 ps a code, too little at wire factor 2 | stop at 2.0 ps a code times the wire factor, reruns passed at ss_cold and ss_passive_low |
+| strobe path | ss (locked corner) | after the fix, a strobe rise not paired with its pad edge | not found; the insertion at code 319 nears 1 ns | open, on `signoff/pending` |
+| strobe path | every crossing | none (duty error over its 4 ps budget as at the locked corners, on the pending list) | | |
+| deserializer | all six | none | | |
 
 ## Runs not made
 
-The runs below were not made, for lack of CPU time on a machine shared with a whole sign-off run:
+The runs below were not made, for lack of CPU time:
 
 | Bench | Corners not run | Why |
 |---|---|---|
-| strobe_path (`--seeds=1`) | all nine | about 27 minutes of two processes a corner |
 | dqs_delay, dq_deskew (`--short`) | tt, vddq_high, vddq_low | their supply lies inside the ss to ff range and vddq does not reach the lines |
 | dqs_delay, dq_deskew, seeded carries | every crossing | the default run costs about 5,000 CPU s a corner for dqs_delay |
 
-Until they run, the strobe path and the seeded delay-line carries have no figure at any crossing.
+Until they run, the seeded delay-line carries have no figure at any crossing.

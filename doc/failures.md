@@ -146,6 +146,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Strobe-path reads cut short at wire factor 2.** The first crossed-corner runs of `benches/strobe_path.tcl` failed their measurement at ss, ss_cold and ss_passive_low ("v(strobe_b) has 7 rising edges in the read, expected 8"): the read at code 319 stopped at 3,724.2 ps, 0.9 ps after its last strobe edge began. The stop time allowed 1.8 ps a code, which held at wire factor 1 only through its fixed 250 ps of room. The stop now allows 2.0 ps a code times the wire factor. The model's strobe runs use code 0, whose stop is unchanged, so no sign-off figure moved.
 
+After that fix the strobe-path bench passed at ss_cold and ss_passive_low but still failed at ss, now with "a strobe rise is not paired with its pad edge" after code 160. At code 319 the insertion at ss nears 1 ns. The cause was not found, and the case is open.
+
 **strobe_b idles high.** out_b is the inverse of the line's input, so strobe_b sits high while the gate is closed and its sampling edge is the rise after each low pulse. The idle check holds strobe_b to its high rail and counts crossings in both directions.
 
 **Start-up edges counted as strobe edges.** The delay line settles from its initial conditions for about 500 ps at codes 160 and 319. The read's edges are counted from the gate output's first rise, and the idle runs use code 0.
