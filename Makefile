@@ -12,7 +12,7 @@ XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup cells test lane model strobe-path delay-lines delay-full receiver gate deserializer sampler plots signoff pending wire-loads crossed-corners ibis ibis-file clean
+.PHONY: all setup cells test lane model strobe-path delay-lines delay-full receiver data-path gate deserializer sampler plots signoff pending wire-loads crossed-corners ibis ibis-file clean
 
 all: cells
 
@@ -62,6 +62,9 @@ delay-full: cells
 
 receiver: cells
 	tclsh benches/receiver.tcl $(CORNER)
+
+data-path: cells
+	tclsh benches/data_path.tcl $(CORNER)
 
 gate: cells
 	tclsh benches/dqs_gate.tcl $(CORNER)

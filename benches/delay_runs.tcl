@@ -151,11 +151,25 @@ proc delay_runs::deck {run dir line codes seed lead base} {
     set first [expr {$line eq "dq_deskew" ? "received" : "in"}]
     puts $handle "Ni1p $first gate_b vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
     puts $handle "Ni1n $first gate_b 0 0 nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-    if {$line eq "dq_deskew"} { puts $handle "xmatch received in vdd 0 match_delay" }
+
+    # Complement of the same gate stage from the inverted source, into the match delay's second input
+    if {$line eq "dq_deskew"} {
+        set complement {}
+        foreach {time value} $events { lappend complement $time [expr {$vdd - $value}] }
+        puts $handle "vsource_b source_b 0 [pwl $complement]"
+        puts $handle "rsource_b source_b drive_b 100"
+        puts $handle "Nc1p gate_c drive_b vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
+        puts $handle "Nc2p gate_c vdd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
+        puts $handle "Nc1n gate_c drive_b gate_stack_c 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
+        puts $handle "Nc2n gate_stack_c vdd 0 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
+        puts $handle "Ni2p received_b gate_c vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
+        puts $handle "Ni2n received_b gate_c 0 0 nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
+        puts $handle "xmatch received received_b in in_b vdd 0 match_delay"
+    }
     puts -nonewline $handle $sources
     set pins ""
     for {set bit 0} {$bit < $bits} {incr bit} { append pins " code$bit" }
-    puts $handle "xline in out out_b$pins vdd 0 $line"
+    puts $handle "xline [expr {$line eq "dq_deskew" ? "in in_b" : "in"}] out out_b$pins vdd 0 $line"
 
     # Next stage
     if {$line eq "dqs_delay"} {
@@ -173,7 +187,7 @@ proc delay_runs::deck {run dir line codes seed lead base} {
     # The cross-coupled chains settle from the top end only after hundreds of picoseconds, so the
     # transient starts from their idle levels with uic.
     set levels "v(in)=0 v(out)=0 v(out_b)=$vdd [idle xline $line $vdd]"
-    if {$line eq "dq_deskew"} { append levels " [idle xmatch match_delay $vdd]" }
+    if {$line eq "dq_deskew"} { append levels " v(in_b)=$vdd [idle xmatch match_delay $vdd]" }
     puts $handle ".ic $levels"
 
     puts $handle ".option abstol=1e-10 klu"
@@ -199,7 +213,7 @@ proc delay_runs::idle {path line vdd} {
     variable lines
     if {$line eq "match_delay"} {
         set levels "v($path.start_a)=0 v($path.start_b)=$vdd"
-        set stages {1 10}
+        set stages {1 11}
     } elseif {[dict exists $lines $line]} {
         set levels "v($path.start_a)=0 v($path.start_b)=$vdd v($path.fine_a)=$vdd v($path.fine_b)=0"
         append levels " v($path.entry_t)=0 v($path.entry_c)=$vdd"

@@ -82,8 +82,8 @@ proc ibis::pad {name kind enable vref} {
     append text "vreceiver_$name $name in_$name 0\n"
     switch -- $kind {
         dq {
-            append text "xreceiver_$name in_$name $vref out_$name bias_p supply 0 dq_receiver\n"
-            append text "xload_$name out_$name load_a_$name load_b_$name supply 0 delay_input\n"
+            append text "xreceiver_$name in_$name $vref out_$name out_b_$name bias_p supply 0 dq_receiver\n"
+            append text "xload_$name out_$name out_b_$name load_a_$name load_b_$name supply 0 delay_input_pair\n"
         }
         dqs {
             append text "xreceiver_$name in_$name $vref out_$name gate_open bias_p supply 0 dqs_receiver\n"

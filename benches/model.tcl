@@ -4,7 +4,7 @@
 set model_here [file dirname [file normalize [info script]]]
 source [file join $model_here common.tcl]
 source [file join $model_here stimulus.tcl]
-foreach model_part {delay_runs sampler_runs receiver_runs strobe_runs} {
+foreach model_part {delay_runs sampler_runs receiver_runs strobe_runs data_path_runs} {
     if {![file exists [file join $model_here $model_part.tcl]]} {
         bench::fail "model: benches/$model_part.tcl is missing, so the block runs cannot be made"
     }
@@ -78,57 +78,18 @@ proc model::levels {run folder} {
 }
 
 # Measure the DQ path delay from the pad to the sampler inputs
-# The receiver, match delay and deskew at code 0 drive both samplers, which
-# the strobe driver clocks, and the pad is driven through the channel.
+# The path runs at deskew code 0 on its real neighbours, and every sent edge is returned under
+# edges as {pad_crossing_ps rising delay_ps}.
 proc model::dq_path {run folder levels} {
-    variable first_bit_ps
-    variable pattern
-    set vdd [dict get $run values vdd]
-    set vddq [dict get $run values vddq]
-    set vref [expr {[dict get $levels high_v] / 2.0}]
-    set stop_ps [expr {$first_bit_ps + [llength $pattern] * $stimulus::ui_ps + 450.0}]
-
-    set text [deck_top $run "* DQ path delay, corner [dict get $run corner]" {channel match_delay dq_deskew}]
-    append text ".option method=trap\n"
-    append text "vdd vdd 0 {vdd}\n"
-    append text "vref_source vref_source 0 $vref\nrref vref_source vref 500\ncref vref 0 1p\n"
-    append text ".ic v(vdd)=$vdd v(vref)=$vref v(bias_p)=[dict get $levels bias_v]\n"
-    append text "[dq_driver dq dq_dram $pattern $first_bit_ps $vddq 0]\n"
-    append text "xchannel dq_dram dq_pad channel\ncpad dq_pad 0 {200f*cscale}\n"
-    append text "[code_source term_enable term_enable $vdd]\n"
-    append text "xterm dq_pad term_enable 0 termination\n"
-    append text "xbias bias_p vdd 0 receiver_bias\n"
-    append text "xreceiver dq_pad vref received bias_p vdd 0 dq_receiver\n"
-    append text "xmatch received matched vdd 0 match_delay\n"
-    set code_nodes {deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6}
-    append text "[code_bus deskew_code $code_nodes 0 $vdd]\n"
-    append text "xdeskew matched sampler_d sampler_d_b [join $code_nodes { }] vdd 0 dq_deskew\n"
-    append text "xsampler_rise sampler_d sampler_d_b strobe q_rise vdd 0 sampler\n"
-    append text "xsampler_fall sampler_d sampler_d_b strobe_b q_fall vdd 0 sampler\n"
-    append text "[clock_source clock clock 160 $vdd]\n[clock_source clock_b clock_b 285 $vdd]\n"
-    append text "xdriver clock clock_b strobe strobe_b vdd 0 strobe_driver\n"
-    append text ".control\ntran 1p ${stop_ps}p 0 2p uic\nset wr_singlescale\nset wr_vecnames\nlinearize\n"
-    append text "wrdata dq_path.txt v(dq_pad) v(vref) v(sampler_d) v(sampler_d_b)\n.endc\n.end\n"
-    write [file join $folder dq_path.sp] $text
-    bench::ngspice $folder dq_path.sp
-
-    set start [expr {($first_bit_ps - 100.0) * 1e-12}]
-    if {[catch {exec python3 -m model.training --path [file join $folder dq_path.txt] \
-            --start $start 2>@ stderr} output]} {
-        bench::fail "model: DQ path measurement failed: $output"
-    }
-    foreach name {dq_rise_delay_ps dq_fall_delay_ps} {
-        if {![regexp -line "^$name = (\[-+0-9.eE\]+)$" $output -> value]} {
-            bench::fail "model: the DQ path measurement printed no $name"
-        }
-        dict set result $name $value
-    }
-    return $result
+    set path [data_path_runs::edges $run $folder $levels]
+    return [dict create dq_rise_delay_ps [dict get $path rise_delay_ps] \
+        dq_fall_delay_ps [dict get $path fall_delay_ps] \
+        rise_fall_difference_ps [dict get $path rise_fall_difference_ps] edges [dict get $path edges]]
 }
 
 # Simulate one DQ bit at the pad to check the model's pulse
 # The pad carries the real termination and the receiver, which the match
-# delay's input stage loads.
+# delay's input pair loads.
 proc model::pulse {run folder levels} {
     set vdd [dict get $run values vdd]
     set vref [expr {[dict get $levels high_v] / 2.0}]
@@ -141,8 +102,8 @@ proc model::pulse {run folder levels} {
     append text "[code_source term_enable term_enable $vdd]\n"
     append text "xterm dq_pad term_enable 0 termination\n"
     append text "xbias bias_p vdd 0 receiver_bias\n"
-    append text "xreceiver dq_pad vref received bias_p vdd 0 dq_receiver\n"
-    append text "xload received load_a load_b vdd 0 delay_input\n"
+    append text "xreceiver dq_pad vref received received_b bias_p vdd 0 dq_receiver\n"
+    append text "xload received received_b load_a load_b vdd 0 delay_input_pair\n"
     append text ".control\ntran 0.25p 2500p 0 1p uic\nset wr_singlescale\nset wr_vecnames\nlinearize\n"
     append text "wrdata pulse.txt v(dq_pad)\n.endc\n.end\n"
     write [file join $folder pulse.sp] $text

@@ -171,7 +171,7 @@ vlogic logic 0 {vdd}
 renable logic enable 1k
 xbias bias_p bias_supply 0 receiver_bias
 
-* DQ from the 40 ohm DRAM driver into its pad, loaded by the match delay's input stage
+* DQ from the 40 ohm DRAM driver into its pad, loaded by the match delay's input pair
 vdq_drive dq_source 0 [pwl $dq {vddq}]
 rdq_drive dq_source dq_pad 40
 cdq_pad dq_pad 0 {200f*cscale}
@@ -179,8 +179,8 @@ xdq_termination dq_pad enable 0 termination
 vvref vref_source 0 {vddq/4}
 rvref vref_source vref 500
 cvref vref 0 1p
-xdq dq_pad vref dq_out bias_p dq_supply 0 dq_receiver
-xmatch dq_out match_a match_b logic 0 delay_input
+xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
+xmatch dq_out dq_out_b match_a match_b logic 0 delay_input_pair
 
 * DQS pair: idle, preamble, burst, postamble, released
 vt_drive t_source 0 [pwl $strobe_t {vddq}]
@@ -206,8 +206,8 @@ xterm term_pad enable 0 termination
 * input capacitance of a second DQ pad at mid-swing: termination and receiver, no pad model
 vcap cap_pad 0 dc {vddq/4} ac 1
 xcap_termination cap_pad enable 0 termination
-xcap cap_pad vref cap_out bias_p dq_supply 0 dq_receiver
-xcap_match cap_out cap_a cap_b logic 0 delay_input
+xcap cap_pad vref cap_out cap_out_b bias_p dq_supply 0 dq_receiver
+xcap_match cap_out cap_out_b cap_a cap_b logic 0 delay_input_pair
 
 .control
 set wr_singlescale
@@ -256,7 +256,7 @@ vsweep sweep 0 $level
 
 rdq_drive sweep dq_pad 40
 rvref level vref 500
-xdq dq_pad vref dq_out bias_p dq_supply 0 dq_receiver
+xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
 
 rt_drive sweep dqs_t_pad 40
 rc_drive level dqs_c_pad 40
@@ -383,8 +383,8 @@ xdq_termination dq_pad enable 0 termination
 vvref vref_source 0 {vddq/4}
 rvref vref_source vref 500
 cvref vref 0 1p
-xdq dq_pad vref dq_out bias_dq dq_supply 0 dq_receiver
-xmatch dq_out match_a match_b dq_supply 0 delay_input
+xdq dq_pad vref dq_out dq_out_b bias_dq dq_supply 0 dq_receiver
+xmatch dq_out dq_out_b match_a match_b dq_supply 0 delay_input_pair
 
 * DQS path on vdd_dqs
 vt_drive t_source 0 [pwl $strobe_t {vddq}]

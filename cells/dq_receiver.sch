@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -400 -180 0 0 {name=p2 lab=vref}
 C {devices/opin.sym} -400 -160 0 0 {name=p3 lab=out}
+C {devices/opin.sym} -400 -150 0 0 {name=p7 lab=out_b}
 C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=bias_p}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
@@ -65,7 +66,7 @@ C {devices/lab_pin.sym} 720 -30 0 0 {name=l41 lab=stage}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l42 lab=right}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l44 lab=vss}
-C {asap7/pfet.sym} 900 -150 0 0 {name=N12 model=pmos_rvt l=20n nfin=4 note="output inverter, drives the match delay input of 40 fins"}
+C {asap7/pfet.sym} 900 -150 0 0 {name=N12 model=pmos_rvt l=20n nfin=4 note="output inverter, drives one 32-fin match delay input"}
 C {devices/lab_pin.sym} 920 -120 0 0 {name=l45 lab=out}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l46 lab=stage}
 C {devices/lab_pin.sym} 920 -180 0 0 {name=l47 lab=vdd}
@@ -102,3 +103,42 @@ C {devices/lab_pin.sym} 700 230 0 0 {name=l68 lab=vss}
 C {asap7/wire_cap.sym} 800 200 0 0 {name=C9 factor=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l69 lab=out}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l70 lab=vss}
+C {asap7/nfet.sym} 1100 0 0 0 {name=N14 model=nmos_lvt l=20n nfin=1 m=96 note="1:1 mirror of the right diode, the complement of N8"}
+C {devices/lab_pin.sym} 1120 -30 0 0 {name=l71 lab=mirror_b}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l72 lab=right}
+C {devices/lab_pin.sym} 1120 30 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1120 0 0 0 {name=l74 lab=vss}
+C {asap7/pfet.sym} 1100 -150 0 0 {name=N15 model=pmos_lvt l=20n nfin=1 m=96 note="mirror diode, matched to N9"}
+C {devices/lab_pin.sym} 1120 -120 0 0 {name=l75 lab=mirror_b}
+C {devices/lab_pin.sym} 1080 -150 0 0 {name=l76 lab=mirror_b}
+C {devices/lab_pin.sym} 1120 -180 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 1120 -150 0 0 {name=l78 lab=vdd}
+C {asap7/pfet.sym} 1300 -150 0 0 {name=N16 model=pmos_lvt l=20n nfin=1 m=96 note="1:1 with N15, pulls stage_b up"}
+C {devices/lab_pin.sym} 1320 -120 0 0 {name=l79 lab=stage_b}
+C {devices/lab_pin.sym} 1280 -150 0 0 {name=l80 lab=mirror_b}
+C {devices/lab_pin.sym} 1320 -180 0 0 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 1320 -150 0 0 {name=l82 lab=vdd}
+C {asap7/nfet.sym} 1300 0 0 0 {name=N17 model=nmos_lvt l=20n nfin=1 m=96 note="1:1 mirror of the left diode, pulls stage_b down"}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l83 lab=stage_b}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l84 lab=left}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l86 lab=vss}
+C {asap7/pfet.sym} 1500 -150 0 0 {name=N18 model=pmos_rvt l=20n nfin=4 note="output inverter, matched to N12"}
+C {devices/lab_pin.sym} 1520 -120 0 0 {name=l87 lab=out_b}
+C {devices/lab_pin.sym} 1480 -150 0 0 {name=l88 lab=stage_b}
+C {devices/lab_pin.sym} 1520 -180 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1520 -150 0 0 {name=l90 lab=vdd}
+C {asap7/nfet.sym} 1500 0 0 0 {name=N19 model=nmos_rvt l=20n nfin=8 note="matched to N13"}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l91 lab=out_b}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l92 lab=stage_b}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l94 lab=vss}
+C {asap7/wire_cap.sym} 900 200 0 0 {name=C10 factor=1}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l95 lab=mirror_b}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l96 lab=vss}
+C {asap7/wire_cap.sym} 1000 200 0 0 {name=C11 factor=1}
+C {devices/lab_pin.sym} 1000 170 0 0 {name=l97 lab=stage_b}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l98 lab=vss}
+C {asap7/wire_cap.sym} 1100 200 0 0 {name=C12 factor=1}
+C {devices/lab_pin.sym} 1100 170 0 0 {name=l99 lab=out_b}
+C {devices/lab_pin.sym} 1100 230 0 0 {name=l100 lab=vss}

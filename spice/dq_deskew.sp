@@ -1,6 +1,6 @@
 * DQ deskew delay line
 
-.subckt dq_deskew in out out_b code0 code1 code2 code3 code4 code5 code6 vdd vss
+.subckt dq_deskew in in_b out out_b code0 code1 code2 code3 code4 code5 code6 vdd vss
 
 * fine selects
 xfine_select0 code0 fine_select0 fine_select0_b vdd vss fine_select
@@ -27,8 +27,8 @@ xselect13 high1_b low5_b select13 select13_b vdd vss entry_select
 xselect14 high1_b low6_b select14 select14_b vdd vss entry_select
 xselect15 high1_b low7_b select15 select15_b vdd vss entry_select
 
-* split into two complementary chains
-xinput in start_a start_b vdd vss delay_input
+* one inversion into each chain
+xinput in in_b start_a start_b vdd vss delay_input_pair
 
 * fine stage, 3 stages in parallel against seven unit loads
 xfine0 start_a start_b vss vss vss vdd fine_a fine_b vdd vss delay_stage

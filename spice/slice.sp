@@ -21,12 +21,12 @@ xterm_dqs_c dqs_c_pad term_enable vss termination
 * receivers, each biased from its own supply
 xbias_dq bias_dq vdd_dq vss receiver_bias
 xbias_dqs bias_dqs vdd_dqs vss receiver_bias
-xdq_receiver dq_pad vref dq_received bias_dq vdd_dq vss dq_receiver
+xdq_receiver dq_pad vref dq_received dq_received_b bias_dq vdd_dq vss dq_receiver
 xdqs_receiver dqs_t_pad dqs_c_pad strobe_received gate_open bias_dqs vdd_dqs vss dqs_receiver
 
 * DQ path
-xmatch dq_received dq_matched vdd_dq vss match_delay
-xdeskew dq_matched sampler_d sampler_d_b
+xmatch dq_received dq_received_b dq_matched dq_matched_b vdd_dq vss match_delay
+xdeskew dq_matched dq_matched_b sampler_d sampler_d_b
 + deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6
 + vdd_dq vss dq_deskew
 xsampler_rise sampler_d sampler_d_b strobe q_rise vdd_dq vss sampler

@@ -1,0 +1,107 @@
+# DQ data path runs
+
+namespace eval data_path_runs {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    # Isolated ones and zeros, runs of two and four, and both edges after a run of one, two and four
+    variable pattern {1 0 1 1 0 0 1 1 1 1 0 1 0 0 0 0}
+    variable first_bit_ps 700.0
+    variable tail_ps 450.0
+}
+
+# Write the deck: DRAM driver, channel, pad, receiver, match delay, deskew at code 0, both
+# samplers on the strobe driver with the spine and the other seven bits' loads
+proc data_path_runs::deck {run folder levels} {
+    variable root
+    variable pattern
+    variable first_bit_ps
+    variable tail_ps
+    set vdd [dict get $run values vdd]
+    set vddq [dict get $run values vddq]
+    set vref [expr {[dict get $levels high_v] / 2.0}]
+    set stop_ps [expr {$first_bit_ps + [llength $pattern] * $stimulus::ui_ps + $tail_ps}]
+
+    set text "* DQ data path, corner [dict get $run corner]\n"
+    append text ".include [dict get $run header]\n.include [dict get $run netlist]\n"
+    foreach block {channel match_delay dq_deskew} {
+        append text ".include [file join $root spice $block.sp]\n"
+    }
+    append text ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
+    append text ".option method=trap abstol=1e-10 klu\n"
+    append text "vdd vdd 0 {vdd}\n"
+    append text "vref_source vref_source 0 $vref\nrref vref_source vref 500\ncref vref 0 1p\n"
+
+    # DRAM driver, channel, pad and termination
+    append text "[dq_driver dq dq_dram $pattern $first_bit_ps $vddq 0]\n"
+    append text "xchannel dq_dram dq_pad channel\ncpad dq_pad 0 {200f*cscale}\n"
+    append text "[code_source term_enable term_enable $vdd]\n"
+    append text "xterm dq_pad term_enable 0 termination\n"
+
+    # Receiver, match delay and deskew at code 0
+    append text "xbias bias_p vdd 0 receiver_bias\n"
+    append text "xreceiver dq_pad vref received received_b bias_p vdd 0 dq_receiver\n"
+    append text "xmatch received received_b matched matched_b vdd 0 match_delay\n"
+    set code_nodes {deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6}
+    append text "[code_bus deskew_code $code_nodes 0 $vdd]\n"
+    append text "xdeskew matched matched_b sampler_d sampler_d_b [join $code_nodes { }] vdd 0 dq_deskew\n"
+
+    # Samplers on the strobe driver, its spine and the other seven bits' loads
+    append text "xsampler_rise sampler_d sampler_d_b strobe q_rise vdd 0 sampler\n"
+    append text "xsampler_fall sampler_d sampler_d_b strobe_b q_fall vdd 0 sampler\n"
+    append text "[clock_source clock clock 160 $vdd]\n[clock_source clock_b clock_b 285 $vdd]\n"
+    append text "xdriver clock clock_b strobe strobe_b vdd 0 strobe_driver\n"
+    append text "cspine strobe 0 {10f*cscale}\ncspine_b strobe_b 0 {10f*cscale}\n"
+    for {set load 1} {$load <= 7} {incr load} {
+        append text "xload_rise$load strobe vdd 0 strobe_load\nxload_fall$load strobe_b vdd 0 strobe_load\n"
+    }
+
+    # Start every chain at its idle level
+    set idle "v(vdd)=$vdd v(vref)=$vref v(bias_p)=[dict get $levels bias_v]"
+    append idle " [delay_runs::idle xmatch match_delay $vdd] [delay_runs::idle xdeskew dq_deskew $vdd]"
+    append text ".ic $idle\n"
+
+    append text ".control\ntran 1p ${stop_ps}p 0 2p uic\nset wr_singlescale\nset wr_vecnames\nlinearize\n"
+    append text "wrdata data_path.txt v(dq_pad) v(vref) v(sampler_d) v(sampler_d_b)\n.endc\n.end\n"
+    set handle [open [file join $folder data_path.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Run the path and return its delays from the pad's vref crossing to the sampler input crossing
+# Returns rise_delay_ps, fall_delay_ps, rise_fall_difference_ps, spread_ps, and under edges a
+# list of {pad_crossing_ps rising delay_ps} for every sent edge.
+proc data_path_runs::edges {run folder levels} {
+    variable root
+    variable pattern
+    variable first_bit_ps
+    file mkdir $folder
+    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    file delete -force [file join $folder data_path.txt]
+
+    deck $run $folder $levels
+    bench::ngspice $folder data_path.sp
+    if {[catch {exec python3 [file join $root model data_path_measure.py] \
+            --waves [file join $folder data_path.txt] --bits [join $pattern {}] \
+            --first-bit-ps $first_bit_ps --ui-ps $stimulus::ui_ps 2>@ stderr} output]} {
+        bench::fail "data path measurement: $output"
+    }
+
+    set result [dict create edges {}]
+    foreach line [split $output "\n"] {
+        if {[regexp {^edge = (\S+) ([01]) (\S+) \d+ \d+$} $line -> pad rising delay]} {
+            dict lappend result edges [list $pad $rising $delay]
+        } elseif {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set result $name $value
+        } else {
+            bench::fail "data path measurement printed '$line'"
+        }
+    }
+    foreach name {rise_delay_ps fall_delay_ps rise_fall_difference_ps spread_ps} {
+        if {![dict exists $result $name]} {
+            bench::fail "data path measurement gave no $name"
+        }
+    }
+    if {[llength [dict get $result edges]] < 2} {
+        bench::fail "data path measurement gave [llength [dict get $result edges]] edges"
+    }
+    return $result
+}
