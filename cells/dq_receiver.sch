@@ -46,22 +46,22 @@ C {devices/lab_pin.sym} 170 -30 0 0 {name=l25 lab=right}
 C {devices/lab_pin.sym} 130 0 0 0 {name=l26 lab=left}
 C {devices/lab_pin.sym} 170 30 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 170 0 0 0 {name=l28 lab=vss}
-C {asap7/nfet.sym} 500 0 0 0 {name=N8 model=nmos_lvt l=20n nfin=1 m=96 note="1:1 mirror of the left diode, 96 instances for matching"}
+C {asap7/nfet.sym} 500 0 0 0 {name=N8 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the left diode, so the two second stages together draw what one 1:1 stage did"}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l29 lab=mirror}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l30 lab=left}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l32 lab=vss}
-C {asap7/pfet.sym} 500 -150 0 0 {name=N9 model=pmos_lvt l=20n nfin=1 m=96 note="mirror diode, 96 instances for matching"}
+C {asap7/pfet.sym} 500 -150 0 0 {name=N9 model=pmos_lvt l=20n nfin=1 m=48 note="mirror diode, sized with N8"}
 C {devices/lab_pin.sym} 520 -120 0 0 {name=l33 lab=mirror}
 C {devices/lab_pin.sym} 480 -150 0 0 {name=l34 lab=mirror}
 C {devices/lab_pin.sym} 520 -180 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 520 -150 0 0 {name=l36 lab=vdd}
-C {asap7/pfet.sym} 700 -150 0 0 {name=N10 model=pmos_lvt l=20n nfin=1 m=96 note="1:1 with N9, pulls stage up"}
+C {asap7/pfet.sym} 700 -150 0 0 {name=N10 model=pmos_lvt l=20n nfin=1 m=48 note="1:1 with N9, pulls stage up"}
 C {devices/lab_pin.sym} 720 -120 0 0 {name=l37 lab=stage}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l38 lab=mirror}
 C {devices/lab_pin.sym} 720 -180 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 720 -150 0 0 {name=l40 lab=vdd}
-C {asap7/nfet.sym} 700 0 0 0 {name=N11 model=nmos_lvt l=20n nfin=1 m=96 note="1:1 mirror of the right diode, pulls stage down"}
+C {asap7/nfet.sym} 700 0 0 0 {name=N11 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the right diode, pulls stage down"}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l41 lab=stage}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l42 lab=right}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l43 lab=vss}
@@ -103,22 +103,22 @@ C {devices/lab_pin.sym} 700 230 0 0 {name=l68 lab=vss}
 C {asap7/wire_cap.sym} 800 200 0 0 {name=C9 factor=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l69 lab=out}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l70 lab=vss}
-C {asap7/nfet.sym} 1100 0 0 0 {name=N14 model=nmos_lvt l=20n nfin=1 m=96 note="1:1 mirror of the right diode, the complement of N8"}
+C {asap7/nfet.sym} 1100 0 0 0 {name=N14 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the right diode, the complement of N8"}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l71 lab=mirror_b}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l72 lab=right}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l74 lab=vss}
-C {asap7/pfet.sym} 1100 -150 0 0 {name=N15 model=pmos_lvt l=20n nfin=1 m=96 note="mirror diode, matched to N9"}
+C {asap7/pfet.sym} 1100 -150 0 0 {name=N15 model=pmos_lvt l=20n nfin=1 m=48 note="mirror diode, matched to N9"}
 C {devices/lab_pin.sym} 1120 -120 0 0 {name=l75 lab=mirror_b}
 C {devices/lab_pin.sym} 1080 -150 0 0 {name=l76 lab=mirror_b}
 C {devices/lab_pin.sym} 1120 -180 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1120 -150 0 0 {name=l78 lab=vdd}
-C {asap7/pfet.sym} 1300 -150 0 0 {name=N16 model=pmos_lvt l=20n nfin=1 m=96 note="1:1 with N15, pulls stage_b up"}
+C {asap7/pfet.sym} 1300 -150 0 0 {name=N16 model=pmos_lvt l=20n nfin=1 m=48 note="1:1 with N15, pulls stage_b up"}
 C {devices/lab_pin.sym} 1320 -120 0 0 {name=l79 lab=stage_b}
 C {devices/lab_pin.sym} 1280 -150 0 0 {name=l80 lab=mirror_b}
 C {devices/lab_pin.sym} 1320 -180 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 1320 -150 0 0 {name=l82 lab=vdd}
-C {asap7/nfet.sym} 1300 0 0 0 {name=N17 model=nmos_lvt l=20n nfin=1 m=96 note="1:1 mirror of the left diode, pulls stage_b down"}
+C {asap7/nfet.sym} 1300 0 0 0 {name=N17 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the left diode, pulls stage_b down"}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l83 lab=stage_b}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l84 lab=left}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l85 lab=vss}
