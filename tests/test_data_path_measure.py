@@ -1,0 +1,151 @@
+"""DQ path measurement tests"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+import data_path_measure as measure  # noqa: E402
+
+STEP = 0.5e-12
+UI = 125e-12
+FIRST = 700e-12
+CHANNEL = 60e-12
+BITS = [1, 0, 1, 1, 0, 0, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0]
+
+
+def wave(time, edges, low, high, ramp=20e-12):
+    """Starts at low and ramps through the midpoint at each (time, rising) edge."""
+    value = np.full_like(time, low)
+    for at, rising in edges:
+        start, stop = (low, high) if rising else (high, low)
+        ramp_part = np.clip((time - at) / ramp + 0.5, 0, 1)
+        value = np.where(time >= at - ramp / 2, start + (stop - start) * ramp_part, value)
+    return value
+
+
+def sent(bits):
+    return [(FIRST + index * UI + CHANNEL, direction > 0) for index, direction, _ in measure.sent_edges(bits)]
+
+
+def signals(bits=BITS, rise=300e-12, fall=290e-12, extra=None, swap=False):
+    """Pad, vref and sampler inputs for the bits, with each output edge delayed by rise or fall
+    (plus extra[k] for edge k)."""
+    time = np.arange(0, FIRST + (len(bits) + 8) * UI, STEP)
+    pad_edges = sent(bits)
+    pad = wave(time, pad_edges, 0.0, 0.4)
+    vref = np.full_like(time, 0.2)
+    extra = extra or {}
+    out_edges = [(at + (rise if rising else fall) + extra.get(k, 0.0), rising)
+                 for k, (at, rising) in enumerate(pad_edges)]
+    d = wave(time, out_edges, 0.0, 0.7)
+    d_b = 0.7 - d
+    if swap:
+        d, d_b = d_b, d
+    return time, pad, vref, d, d_b
+
+
+def run(bits=BITS, **options):
+    return measure.path_edges(*signals(bits, **options), bits, FIRST, UI)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_known_delays():
+    print("data path: rise 300 ps, fall 290 ps")
+    edges = run()
+    figures = measure.summary(edges)
+    assert figures["rise_delay_ps"] == pytest.approx(300.0, abs=0.05)
+    assert figures["fall_delay_ps"] == pytest.approx(290.0, abs=0.05)
+    assert figures["rise_fall_difference_ps"] == pytest.approx(10.0, abs=0.05)
+    assert figures["spread_ps"] == pytest.approx(10.0, abs=0.05)
+    assert [edge["rising"] for edge in edges] == [True, False] * 4
+    assert [edge["bit"] for edge in edges] == [0, 1, 2, 4, 6, 10, 11, 12]
+    assert [edge["run"] for edge in edges] == [None, 1, 1, 2, 2, 4, 1, 1]
+    assert edges[0]["pad_s"] == pytest.approx(FIRST + CHANNEL, abs=0.05e-12)
+
+
+def test_fall_slower_than_rise():
+    print("data path: rise 290 ps, fall 300 ps")
+    figures = measure.summary(run(rise=290e-12, fall=300e-12))
+    assert figures["rise_fall_difference_ps"] == pytest.approx(-10.0, abs=0.05)
+
+
+@pytest.mark.parametrize("late", [0, 5])
+def test_spread_in_both_orders(late):
+    print(f"data path: edge {late} later by 8 ps, edge 2 earlier by 3 ps")
+    edges = run(rise=300e-12, fall=300e-12, extra={late: 8e-12, 2 if late else 5: -3e-12})
+    figures = measure.summary(edges)
+    assert figures["spread_ps"] == pytest.approx(11.0, abs=0.05)
+    assert edges[late]["delay_s"] == pytest.approx(308e-12, abs=0.05e-12)
+
+
+def test_swapped_outputs_fail():
+    print("data path: d and d_b swapped")
+    with pytest.raises(measure.MeasureError, match="wrong direction"):
+        run(swap=True)
+
+
+def test_pad_that_does_not_follow_the_bits_fails():
+    print("data path: pad driven with other bits")
+    other = [1, 1, 0, 1, 0, 0, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0]
+    with pytest.raises(measure.MeasureError):
+        measure.path_edges(*signals(other), BITS, FIRST, UI)
+
+
+def test_lost_output_edge_fails():
+    print("data path: one output edge pair lost")
+    time, pad, vref, d, d_b = signals()
+    d = np.where((time > 1900e-12) & (time < 2150e-12), 0.0, d)
+    with pytest.raises(measure.MeasureError):
+        measure.path_edges(time, pad, vref, d, 0.7 - d, BITS, FIRST, UI)
+
+
+def test_bad_bits_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.parse_bits("10x1")
+    with pytest.raises(measure.MeasureError):
+        measure.parse_bits("")
+    with pytest.raises(measure.MeasureError, match="rising and falling"):
+        measure.summary([dict(rising=True, delay_s=1e-10)])
+
+
+def test_command_line(tmp_path, capsys):
+    print("data path: table through the command line")
+    time, pad, vref, d, d_b = signals()
+    path = tmp_path / "data_path.txt"
+    write_table(path, {"time": time, "v(dq_pad)": pad, "v(vref)": vref, "v(sampler_d)": d, "v(sampler_d_b)": d_b})
+    assert measure.main(["--waves", str(path), "--bits", "".join(map(str, BITS)), "--first-bit-ps", "700"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("edge"))
+    assert float(figures["rise_fall_difference_ps"]) == pytest.approx(10.0, abs=0.05)
+    edges = [line.split(" = ")[1].split() for line in lines if line.startswith("edge = ")]
+    assert len(edges) == 8
+    assert edges[1][1] == "0" and float(edges[1][2]) == pytest.approx(290.0, abs=0.05)
+
+
+def test_garbled_and_missing_tables_fail(tmp_path, capsys):
+    print("data path: garbled, short and missing tables")
+    arguments = ["--bits", "".join(map(str, BITS)), "--first-bit-ps", "700"]
+    assert measure.main(["--waves", str(tmp_path / "none.txt")] + arguments) == 1
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(dq_pad) v(vref) v(sampler_d) v(sampler_d_b)\n0 0 0.2 0 0.7\n1e-12 x 0.2 0 0.7\n"
+                       "2e-12 0 0.2 0 0.7\n")
+    assert measure.main(["--waves", str(garbled)] + arguments) == 1
+
+    missing = tmp_path / "missing.txt"
+    time, pad, vref, d, d_b = signals()
+    write_table(missing, {"time": time, "v(dq_pad)": pad, "v(vref)": vref, "v(sampler_d)": d})
+    assert measure.main(["--waves", str(missing)] + arguments) == 1
+    assert "no column v(sampler_d_b)" in capsys.readouterr().err
