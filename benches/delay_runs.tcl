@@ -152,7 +152,7 @@ proc delay_runs::deck {run dir line codes seed lead base} {
     puts $handle "Ni1p $first gate_b vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
     puts $handle "Ni1n $first gate_b 0 0 nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
 
-    # Complement of the same gate stage from the inverted source, into the match delay's second input
+    # Drive the match delay's second input from a copy of the gate stage on the inverted source
     if {$line eq "dq_deskew"} {
         set complement {}
         foreach {time value} $events { lappend complement $time [expr {$vdd - $value}] }
