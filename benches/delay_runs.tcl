@@ -212,7 +212,7 @@ proc delay_runs::deck {run dir line codes seed lead base} {
 proc delay_runs::idle {path line vdd} {
     variable lines
     if {$line eq "match_delay"} {
-        set levels "v($path.start_a)=0 v($path.start_b)=$vdd"
+        set levels "v($path.start_a)=0 v($path.start_b)=$vdd v($path.xoutput.middle)=$vdd v($path.xoutput_b.middle)=0"
         set stages {1 11}
     } elseif {[dict exists $lines $line]} {
         set levels "v($path.start_a)=0 v($path.start_b)=$vdd v($path.fine_a)=$vdd v($path.fine_b)=0"
