@@ -4,6 +4,12 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here stimulus.tcl]
+foreach part {delay_runs strobe_runs} {
+    if {![file exists [file join $here $part.tcl]]} {
+        bench::fail "benches/$part.tcl is missing, so the lane deck cannot be written"
+    }
+    source [file join $here $part.tcl]
+}
 
 namespace eval lane {
     variable seed 1
@@ -16,6 +22,7 @@ namespace eval lane {
     variable launch_ps
     variable tail_ps 600.0
     variable aperture_seeds {1}
+    variable aperture_names {setup_rise_ps hold_rise_ps setup_fall_ps hold_fall_ps}
 }
 
 # Read the arguments
@@ -56,6 +63,9 @@ cd $root
 set started [bench::cpu_seconds]
 set script_started [clock seconds]
 set reads [expr {[info exists ::env(LANE_READS)] ? $::env(LANE_READS) : 4}]
+if {![string is integer -strict $reads] || $reads < 2} {
+    bench::fail "the lane needs at least 2 reads, one from each start, got LANE_READS '$reads'"
+}
 set bursts [expr {[info exists ::env(LANE_BURSTS)] ? $::env(LANE_BURSTS) : 2}]
 set jobs [expr {[info exists ::env(LANE_JOBS)] ? $::env(LANE_JOBS) : $reads}]
 set tolerance [expr {[info exists ::env(LANE_TOLERANCE)] ? $::env(LANE_TOLERANCE) : "fast"}]
@@ -159,17 +169,25 @@ if {$development_codes ne ""} {
 bench::say "lane $corner: strobe code [dict get $codes strobe_code], deskew code [dict get $codes deskew_code],\
     gate cycle [dict get $codes gate_cycle] half [dict get $codes gate_half] tap [dict get $codes gate_tap] ($code_source)"
 
-# Sampler setup and hold at this corner
+# Setup and hold of each sampler at this corner
 # The model's block runs measure them with sampler_runs::aperture in this same
 # script, so their figures are read back from its block file of this run.
 set blocks_file [file join $dir model blocks.txt]
 if {[info exists ::env(LANE_APERTURE)]} {
-    lassign $::env(LANE_APERTURE) sampler_setup sampler_hold
+    if {[llength $::env(LANE_APERTURE)] != 4} {
+        bench::fail "LANE_APERTURE takes four numbers ([join $lane::aperture_names {, }]), got '$::env(LANE_APERTURE)'"
+    }
+    foreach name $lane::aperture_names value $::env(LANE_APERTURE) {
+        dict set sampler_aperture $name $value
+    }
     set aperture_source "development figures from LANE_APERTURE"
 } elseif {[info exists model_result] && [file exists $blocks_file] && [file mtime $blocks_file] >= $script_started} {
     set text [bench::read_file $blocks_file]
-    if {![regexp -line {^setup_ps (\S+)$} $text -> sampler_setup] || ![regexp -line {^hold_ps (\S+)$} $text -> sampler_hold]} {
-        bench::fail "the model's block file $blocks_file holds no sampler setup_ps and hold_ps"
+    foreach name $lane::aperture_names {
+        if {![regexp -line "^$name (\\S+)\$" $text -> value]} {
+            bench::fail "the model's block file $blocks_file holds no $name, so that sampler's own aperture is unknown"
+        }
+        dict set sampler_aperture $name $value
     }
     set aperture_source "sampler_runs::aperture in the model's block runs of this run"
 } else {
@@ -181,29 +199,26 @@ if {[info exists ::env(LANE_APERTURE)]} {
         uplevel #0 [list source $path]
     }
     set aperture [::sampler_runs::aperture $run $lane::aperture_seeds]
-    set sampler_setup [dict get $aperture setup_ps]
-    set sampler_hold [dict get $aperture hold_ps]
+    foreach name $lane::aperture_names {
+        if {![dict exists $aperture $name]} {
+            bench::fail "sampler_runs::aperture gave no $name"
+        }
+        dict set sampler_aperture $name [dict get $aperture $name]
+    }
     set aperture_source "sampler_runs::aperture, seeds $lane::aperture_seeds"
 }
-foreach value [list $sampler_setup $sampler_hold] {
+dict for {name value} $sampler_aperture {
     if {![string is double -strict $value]} {
-        bench::fail "sampler setup and hold must be numbers, got '$sampler_setup' and '$sampler_hold'"
+        bench::fail "sampler $name must be a number, got '$value'"
     }
 }
-bench::say "lane $corner: sampler setup [format %.2f $sampler_setup] ps, hold [format %.2f $sampler_hold] ps ($aperture_source)"
+bench::say "lane $corner: sampler setup and hold [join [lmap {name value} $sampler_aperture {format "%s %.2f" $name $value}] {, }] ($aperture_source)"
 
 # Take the controller timing of the gate runs
 # The trained gate_cycle counts ck cycles in the strobe path runs' own
 # reference, so the lane keeps their ck phase and read_enable launch, places
 # its first compared DQS_t rise a whole number of ck cycles after theirs, and
 # launches read_enable that many cycles later.
-if {![llength [info commands ::strobe_runs::path_deck]]} {
-    set path [file join $root benches strobe_runs.tcl]
-    if {![file exists $path]} {
-        bench::fail "benches/strobe_runs.tcl is missing, so the gate timing of the lane is unknown"
-    }
-    uplevel #0 [list source $path]
-}
 foreach name {period ck_first_rise_ps first_rise_ps launch_ps} {
     if {![info exists strobe_runs::$name]} {
         bench::fail "benches/strobe_runs.tcl sets no $name, so the gate timing of the lane is unknown"
@@ -250,10 +265,12 @@ bench::figure dq_low_v [format %.4f $point(low_pad)]
 bench::figure vref_v [format %.4f $vref]
 bench::say "lane $corner: receiver bias at [format %.4f $bias_p] V"
 
-# Pattern: PRBS7 in reads of seamless bursts
-# Each read drives the history bits that precede it in the stream and the bit
-# that follows it, so every compared bit and both its edges see the ISI of one
-# unbroken stream.
+# Pattern: PRBS7 in reads of seamless bursts, half of them from an idle DQ
+# A seamless read drives the history bits that precede it in the stream and
+# the bit that follows it, so every compared bit and both its edges see the
+# ISI of one unbroken stream. An odd read starts from an idle DQ instead: the
+# DRAM driver is off and the termination holds DQ at 0 V until the read's
+# preamble, as after any gap between reads.
 set count [expr {16 * $bursts}]
 set cycle_shift 0
 while {$strobe_runs::first_rise_ps + $cycle_shift * $strobe_runs::period - $lane::history * $stimulus::ui_ps
@@ -267,14 +284,22 @@ set stop_ps [expr {$first_compared_ps + ($count + $lane::trailing) * $stimulus::
     + 2.0 * [dict get $codes strobe_code]}]
 set read_cycle [expr {[dict get $codes gate_cycle] + $cycle_shift}]
 
+# Turn the DRAM's DQ driver on with the DQS preamble, one strobe cycle ahead of
+# bit 0, driving low. The line is at 0 V already, so bit 0 is the first edge it sees.
+set lane::idle_enable_ps [expr {$first_compared_ps + $lane::skew_ps - 2.0 * $stimulus::ui_ps}]
+proc lane::start {index} {
+    return [expr {$index % 2 ? "idle" : "seamless"}]
+}
+
 # Deck of one read
-proc lane::write_deck {path driven} {
+proc lane::write_deck {path driven start} {
     global corner root header run wire_delay wire_sampler vdd vddq bias_p vref bursts
     global codes stop_ps first_compared_ps read_cycle slice_deck tolerance netlist mismatch max_step_ps
     variable seed
     variable skew_ps
     variable first_driven_ps
     variable ck_first_rise_ps
+    variable idle_enable_ps
 
     set deck [open $path w]
     puts $deck "Venra lane, PRBS7 through the channel, corner $corner"
@@ -316,7 +341,11 @@ proc lane::write_deck {path driven} {
     }
 
     puts $deck "\n* DRAM drivers and channels"
-    puts $deck [dq_driver dq dq_dram $driven $first_driven_ps $vddq $skew_ps]
+    if {$start eq "idle"} {
+        puts $deck [dq_driver dq dq_dram $driven $first_driven_ps $vddq $skew_ps $idle_enable_ps]
+    } else {
+        puts $deck [dq_driver dq dq_dram $driven $first_driven_ps $vddq $skew_ps]
+    }
     puts $deck [dqs_driver dqs_t dqs_c dqs_t_dram dqs_c_dram $bursts $first_compared_ps $vddq]
     puts $deck "xchannel_dq dq_dram dq_pad channel"
     puts $deck "xchannel_dqs_t dqs_t_dram dqs_t_pad channel"
@@ -377,24 +406,29 @@ proc lane::write_deck {path driven} {
 
 # Write one folder per read
 set folders {}
-set pairs {}
+set reads_given {}
 for {set index 0} {$index < $reads} {incr index} {
     set folder [file join $dir read$index]
     file mkdir $folder
     file delete -force [file join $folder lane.txt] [file join $folder lane.log]
     file copy -force [file join $dir .spiceinit] $folder
     set driven [prbs7_read $lane::prbs_seed $count $index $lane::history $lane::trailing]
+    set start [lane::start $index]
+    if {$start eq "idle"} {
+        set driven [lreplace $driven 0 [expr {$lane::history - 1}] {*}[lrepeat $lane::history 0]]
+    }
     set handle [open [file join $folder bits.txt] w]
     puts $handle [join $driven \n]
     close $handle
-    lane::write_deck [file join $folder lane.sp] $driven
+    lane::write_deck [file join $folder lane.sp] $driven $start
     lappend folders $folder
-    lappend pairs [file join $folder lane.txt]:[file join $folder bits.txt]
+    lappend reads_given [file join $folder lane.txt]:[file join $folder bits.txt]:$start
 }
 
 # Run the reads side by side
 bench::say "lane $corner: [expr {$reads * $count}] PRBS7 bits (seed $lane::prbs_seed) in $reads reads of $bursts bursts,\
-    $lane::history history bits each from [format %.0f $lane::first_driven_ps] ps, read_enable in ck cycle $read_cycle, DQ skew $lane::skew_ps ps, [expr {$mismatch ? "mismatch seed $lane::seed" : "mismatch off"}],\
+    the even reads seamless after $lane::history history bits from [format %.0f $lane::first_driven_ps] ps,\
+    the odd ones from an idle DQ driven from [format %.0f $lane::idle_enable_ps] ps, read_enable in ck cycle $read_cycle, DQ skew $lane::skew_ps ps, [expr {$mismatch ? "mismatch seed $lane::seed" : "mismatch off"}],\
     [format %.1f [expr {$stop_ps / 1000.0}]] ns a read, $jobs at once"
 set list [join $folders \n]
 set status [catch {exec sh -c "printf '%s\\n' \"\$1\" | xargs -P $jobs -I DIR sh -c 'cd DIR && ngspice -b lane.sp > lane.log 2>&1'" sh $list} message]
@@ -428,10 +462,12 @@ foreach key {strobe_code deskew_code gate_cycle gate_half gate_tap} {
 }
 puts "lane codes from: $code_source"
 puts "receiver eye: v(dq_pad) against v(vref); sampler eye: v(xslice.sampler_d) against v(xslice.sampler_d_b)"
-set command [list python3 -m model.lane_measure {*}$pairs --vdd $vdd \
+set command [list python3 -m model.lane_measure {*}$reads_given --vdd $vdd \
     --first-bit [expr {($lane::first_driven_ps + $lane::skew_ps) * 1e-12}] \
-    --history $lane::history --trailing $lane::trailing \
-    --sampler-setup-ps $sampler_setup --sampler-hold-ps $sampler_hold]
+    --history $lane::history --trailing $lane::trailing]
+foreach name $lane::aperture_names {
+    lappend command --sampler-[string map {_ps "" _ -} $name]-ps [dict get $sampler_aperture $name]
+}
 lappend command {*}$model_arguments
 if {[catch {exec {*}$command 2>@ stderr} output]} {
     puts $output

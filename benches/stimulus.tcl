@@ -59,8 +59,8 @@ proc stimulus::points {caller initial steps} {
     return $points
 }
 
-# Write a PWL source and its resistor
-proc stimulus::pwl_source {name node points ohm} {
+# Write a PWL source
+proc stimulus::pwl_voltage {name points} {
     set pairs {}
     foreach {time level} $points {
         lappend pairs "[format %.4f $time]p [format %.6g $level]"
@@ -69,7 +69,14 @@ proc stimulus::pwl_source {name node points ohm} {
     for {set i 0} {$i < [llength $pairs]} {incr i 6} {
         lappend lines "+ [join [lrange $pairs $i [expr {$i + 5}]] { }]"
     }
-    lappend lines "+ )" "R$name ${name}_source $node $ohm"
+    lappend lines "+ )"
+    return $lines
+}
+
+# Write a PWL source and its resistor
+proc stimulus::pwl_source {name node points ohm} {
+    set lines [pwl_voltage $name $points]
+    lappend lines "R$name ${name}_source $node $ohm"
     return [join $lines \n]
 }
 
@@ -118,12 +125,18 @@ proc prbs7_read {seed count index history trailing} {
 
 # DQ driver
 # Bit k is driven from start_ps + k UI + skew_ps, so a positive skew makes DQ late.
-proc dq_driver {name node bits start_ps high_v skew_ps} {
+# With enable_ps the driver is off (high impedance) until then and every bit
+# before it must be 0. It turns on through a switch of the driver's own
+# resistance, so the line, held at 0 V by the termination, sees no step.
+proc dq_driver {name node bits start_ps high_v skew_ps {enable_ps ""}} {
     set name [stimulus::node dq_driver name $name]
     set node [stimulus::node dq_driver node $node]
     set start [stimulus::number dq_driver start_ps $start_ps]
     set high [stimulus::number dq_driver high_v $high_v]
     set skew [stimulus::number dq_driver skew_ps $skew_ps]
+    if {$enable_ps ne ""} {
+        set enable [stimulus::number dq_driver enable_ps $enable_ps]
+    }
     if {[llength $bits] == 0} {
         error "dq_driver: empty bit list"
     }
@@ -135,8 +148,12 @@ proc dq_driver {name node bits start_ps high_v skew_ps} {
         if {$bit ne "0" && $bit ne "1"} {
             error "dq_driver: bit $k is '$bit', not 0 or 1"
         }
+        set time [expr {$start + $k * $stimulus::ui_ps + $skew}]
+        if {[info exists enable] && $bit && $time - [stimulus::ramp_ps] / 2.0 < $enable} {
+            error "dq_driver: bit $k is 1 at [format %.3f $time] ps, before the driver turns on at [format %.3f $enable] ps"
+        }
         if {$bit != $level} {
-            lappend steps [list [expr {$start + $k * $stimulus::ui_ps + $skew}] [expr {$bit * $high}]]
+            lappend steps [list $time [expr {$bit * $high}]]
             set level $bit
         }
         incr k
@@ -144,7 +161,17 @@ proc dq_driver {name node bits start_ps high_v skew_ps} {
     if {$level} {
         lappend steps [list [expr {$start + $k * $stimulus::ui_ps + $skew}] 0]
     }
-    return [stimulus::pwl_source $name $node [stimulus::points dq_driver 0 $steps] $stimulus::dram_ohm]
+    set points [stimulus::points dq_driver 0 $steps]
+    if {![info exists enable]} {
+        return [stimulus::pwl_source $name $node $points $stimulus::dram_ohm]
+    }
+
+    # Switch in place of the resistor
+    set control [stimulus::points dq_driver 0 [list [list $enable 1]]]
+    set lines [concat [stimulus::pwl_voltage $name $points] [stimulus::pwl_voltage ${name}_enable $control]]
+    lappend lines "S$name ${name}_source $node ${name}_enable_source 0 ${name}_switch" \
+        ".model ${name}_switch sw vt=0.5 vh=0 ron=$stimulus::dram_ohm roff=1e12"
+    return [join $lines \n]
 }
 
 # DQS driver

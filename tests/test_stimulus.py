@@ -166,6 +166,44 @@ def test_dq_skew_sign(tmp_path, skew):
     assert [t - t0 for (t, _), (t0, _) in zip(skewed, nominal)] == pytest.approx([skew] * len(nominal), abs=0.01)
 
 
+def switched_driver(netlist):
+    """Split a switched DQ driver into its two PWL sources, its switch line and its model line."""
+    lines = netlist.strip().splitlines()
+    switch = [line for line in lines if line.startswith("S")]
+    model = [line for line in lines if line.startswith(".model")]
+    assert len(switch) == 1 and len(model) == 1, netlist
+    rest = "\n".join(line for line in lines if not line.startswith(("S", ".model")))
+    return sources(rest), switch[0].split(), model[0].split()
+
+
+def test_dq_driver_off_until_enable(tmp_path):
+    print("DQ driver off until 600 ps, pattern 0001011 from 300 ps")
+    netlist = tcl(tmp_path, "puts [dq_driver dq dram {0 0 0 1 0 1 1} 300 0.5 -40 600]")
+    elements, switch, model = switched_driver(netlist)
+    assert "Rdq" not in elements
+    assert switch == ["Sdq", "dq_source", "dram", "dq_enable_source", "0", "dq_switch"]
+    assert model[:3] == [".model", "dq_switch", "sw"]
+    settings = dict(word.split("=") for word in model[3:])
+    assert float(settings["ron"]) == 40.0
+    assert float(settings["roff"]) >= 1e9
+    assert float(settings["vt"]) == 0.5
+    enable = elements["Vdq_enable"]["pwl"]
+    assert [(pytest.approx(t, abs=0.01), d) for t, d in crossings(enable, 0.5)] == [(600.0, "rise")]
+    assert level(enable, 560) == 0
+    data = elements["Vdq"]["pwl"]
+    assert crossings(data, 0.25)[0] == (pytest.approx(300 + 3 * UI - 40, abs=0.01), "rise")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("dq_driver dq dram {0 1 0} 300 0.5 0 420", "before the driver turns on"),
+    ("dq_driver dq dram {1 0} 300 0.5 0 300", "before the driver turns on"),
+    ("dq_driver dq dram {0 1 0} 300 0.5 0 soon", "enable_ps must be a number"),
+])
+def test_dq_driver_enable_bad_input(tmp_path, body, message):
+    print(f"bad switched DQ driver call: {body}")
+    assert message in tcl(tmp_path, body, fail=True)
+
+
 @pytest.mark.parametrize("body, message", [
     ("dq_driver dq dram {1 2 0} 500 0.5 0", "bit 1 is '2'"),
     ("dq_driver dq dram {} 500 0.5 0", "empty bit list"),
@@ -329,3 +367,33 @@ quit
     assert np.interp(487.5, time_ps, data[:, 1]) == pytest.approx(0, abs=1e-3)
     assert np.interp(362.5, time_ps, data[:, 3]) == pytest.approx(0.25, abs=1e-3)
     assert np.interp(200, time_ps, data[:, 5]) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_switched_driver_in_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found on PATH")
+    print("switched DQ driver against 40 ohm to 0.5 V in ngspice")
+    netlist = tcl(tmp_path, "puts [dq_driver dq dram {0 0 0 1 0} 300 0.5 0 400]")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "switched.sp").write_text(f"""* Switched driver check
+{netlist}
+Vpull pull 0 0.5
+Rpull pull dram 40
+.tran 1p 1.2n
+.control
+run
+wrdata levels.txt v(dram)
+quit
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", "switched.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and not re.search(r"error|abort", log, re.IGNORECASE), log
+    data = np.loadtxt(tmp_path / "levels.txt")
+    time_ps = data[:, 0] * 1e12
+    off, low, high = (float(np.interp(at, time_ps, data[:, 1])) for at in (350, 600, 740))
+    print(f"off {off:.3f} V, driving 0 {low:.3f} V, driving 1 {high:.3f} V")
+    assert off == pytest.approx(0.5, abs=1e-3)
+    assert low == pytest.approx(0.25, abs=1e-3)
+    assert high == pytest.approx(0.5, abs=1e-3)
