@@ -7,6 +7,8 @@ import sys
 import numpy as np
 
 UI = 125e-12
+SIDES = ("rise", "fall")
+STARTS = ("seamless", "idle")
 
 
 class MeasureError(Exception):
@@ -358,6 +360,14 @@ def worst(values, name):
     return min(chosen)
 
 
+def signed_worst(values, name):
+    """The value farthest from zero, sign kept."""
+    if len(values) == 0:
+        raise MeasureError(f"no {name} to take the worst of")
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
 def strobe_duty(strobe_rises, strobe_b_rises, period):
     """Strobe rise to the next strobe_b rise, less half a period, for every strobe rise given."""
     errors = []
@@ -369,6 +379,40 @@ def strobe_duty(strobe_rises, strobe_b_rises, period):
     if not errors:
         raise MeasureError("no strobe rise to time strobe_b against")
     return np.array(errors)
+
+
+# Data path edge by edge
+
+def data_path_delays(receiver, sampler):
+    """Delay of every transition from the receiver input to the sampler input.
+
+    Both eyes label their crossings by the bits sent, so the transition into
+    bit k is timed from its first crossing at the receiver input to its
+    first crossing at the sampler input. Returns a list of (k, rising, delay).
+    """
+    delays = []
+    for k in range(sampler.first_boundary, sampler.last_boundary + 1):
+        if sampler.bits[k] == sampler.bits[k - 1]:
+            continue
+        at_receiver = receiver.crossing_times[receiver.crossing_boundary == k]
+        at_sampler = sampler.crossing_times[sampler.crossing_boundary == k]
+        if len(at_receiver) == 0 or len(at_sampler) == 0:
+            raise MeasureError(f"the transition into bit {k} has no crossing at the "
+                               f"{'receiver' if len(at_receiver) == 0 else 'sampler'} input")
+        delays.append((k, sampler.bits[k] == 1, float(at_sampler[0] - at_receiver[0])))
+    return delays
+
+
+def rise_fall_figures(delays):
+    """Mean rise delay, mean fall delay, their difference and the spread of all delays."""
+    rises = [delay for _, rising, delay in delays if rising]
+    falls = [delay for _, rising, delay in delays if not rising]
+    if not rises or not falls:
+        raise MeasureError("the data path needs rising and falling transitions to compare")
+    rise = float(np.mean(rises))
+    fall = float(np.mean(falls))
+    spread = max(rises + falls) - min(rises + falls)
+    return rise, fall, rise - fall, spread
 
 
 # Energy
@@ -417,16 +461,18 @@ def percent_error(model, measured, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="lane figures from ngspice waveform tables")
-    parser.add_argument("runs", nargs="+", metavar="TABLE:SENT",
-                        help="waveform table and file of the bits driven, one pair a read, in stream order")
+    parser.add_argument("runs", nargs="+", metavar="TABLE:SENT:START",
+                        help="waveform table, file of the bits driven and start of the read "
+                             "(seamless or idle), one a read, in stream order")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--first-bit", type=float, required=True,
                         help="time at the DRAM of the first bit driven, history included, s")
     parser.add_argument("--history", type=int, required=True, help="bits driven ahead of the compared bits")
     parser.add_argument("--trailing", type=int, required=True, help="bits driven after the compared bits")
     parser.add_argument("--ui", type=float, default=UI)
-    parser.add_argument("--sampler-setup-ps", type=float, required=True)
-    parser.add_argument("--sampler-hold-ps", type=float, required=True)
+    for side in SIDES:
+        parser.add_argument(f"--sampler-setup-{side}-ps", type=float, required=True)
+        parser.add_argument(f"--sampler-hold-{side}-ps", type=float, required=True)
     parser.add_argument("--model-width-ui", type=float,
                         help="model eye width at the receiver input, interference alone")
     parser.add_argument("--model-width-dj-ui", type=float,
@@ -439,16 +485,27 @@ def main(argv=None):
         if args.history < 1 or args.trailing < 1:
             raise MeasureError("at least one history bit and one trailing bit are needed to label the eye")
         runs = []
-        for pair in args.runs:
-            if pair.count(":") != 1:
-                raise MeasureError(f"run '{pair}' is not TABLE:SENT")
-            table_path, sent_path = pair.split(":")
+        starts = []
+        for given in args.runs:
+            if given.count(":") != 2:
+                raise MeasureError(f"run '{given}' is not TABLE:SENT:START")
+            table_path, sent_path, start = given.split(":")
+            if start not in STARTS:
+                raise MeasureError(f"run '{given}' starts '{start}', not {' or '.join(STARTS)}")
             table = read_table(table_path)
             driven = read_bits(sent_path)
             if len(driven) <= args.history + args.trailing:
                 raise MeasureError(f"{sent_path} holds {len(driven)} bits, no more than the "
                                    f"{args.history} history and {args.trailing} trailing bits")
+            if start == "idle" and any(driven[:args.history]):
+                raise MeasureError(f"{sent_path} drives history bits, but its read starts from an idle DQ")
             runs.append((table_path, table, driven))
+            starts.append(start)
+        for start in STARTS:
+            if start not in starts:
+                raise MeasureError(f"no read starts {start}, so its margins cannot be measured")
+        aperture = {side: (getattr(args, f"sampler_setup_{side}_ps"), getattr(args, f"sampler_hold_{side}_ps"))
+                    for side in SIDES}
         print(f"lane_measure: {len(runs)} reads, every figure from the schematic (transistor lane)",
               file=sys.stderr)
         ui = args.ui
@@ -501,43 +558,78 @@ def main(argv=None):
         print(f"sampler_transitions = {transition_count}")
         print(f"eye_width_ui = {width / ui:.4f}")
 
-        # Setup and hold of each sampler
-        margins = {"rise": [], "fall": []}
-        duty = []
+        # Setup and hold of each sampler for each start
+        margins = {(start, side): [] for start in STARTS for side in SIDES}
+        duty_first = []
+        duty_steady = []
         offsets = []
-        for eye, (path, table, driven) in zip(sampler_eyes, runs):
+        for eye, (path, table, driven), start in zip(sampler_eyes, runs, starts):
             time = column(table, "time")
             count = len(driven) - args.history - args.trailing
             strobe_rises = crossings(time, column(table, "strobe"), args.vdd / 2, +1)
             strobe_b_rises = crossings(time, column(table, "strobe_b"), args.vdd / 2, +1)
             rise = sampling_margins(eye, strobe_rises, args.history % 2, args.history, count)
             fall = sampling_margins(eye, strobe_b_rises, (args.history + 1) % 2, args.history, count)
-            margins["rise"].extend(rise)
-            margins["fall"].extend(fall)
-            duty.extend(strobe_duty(np.array([edge for _, edge, _, _ in rise]), strobe_b_rises, period))
+            for side, paired in (("rise", rise), ("fall", fall)):
+                margins[(start, side)].extend((path, *item) for item in paired)
+            duty = strobe_duty(np.array([edge for _, edge, _, _ in rise]), strobe_b_rises, period)
+            duty_first.append(duty[0])
+            duty_steady.extend(duty[1:])
             for k, edge, _, _ in rise + fall:
                 offsets.append(edge - (eye.boundary_time(k) + centre))
+
         setup_ps = {}
         hold_ps = {}
-        for side in ("rise", "fall"):
-            setup_ps[side] = worst([item[2] for item in margins[side]], "setup") * 1e12 - args.sampler_setup_ps
-            hold_ps[side] = worst([item[3] for item in margins[side]], "hold") * 1e12 - args.sampler_hold_ps
-            print(f"sampling_edges_{side} = {len(margins[side])}")
-            print(f"setup_margin_{side}_ps = {setup_ps[side]:.2f}")
-            print(f"hold_margin_{side}_ps = {hold_ps[side]:.2f}")
-        print(f"sampler_setup_ps = {args.sampler_setup_ps:.2f}")
-        print(f"sampler_hold_ps = {args.sampler_hold_ps:.2f}")
-        print(f"setup_margin_ps = {min(setup_ps.values()):.2f}")
-        print(f"hold_margin_ps = {min(hold_ps.values()):.2f}")
-        duty = np.array(duty) * 1e12
+        for start in STARTS:
+            for side in SIDES:
+                paired = margins[(start, side)]
+                setup_ps[(start, side)] = worst([item[3] for item in paired], "setup") * 1e12 - aperture[side][0]
+                hold_ps[(start, side)] = worst([item[4] for item in paired], "hold") * 1e12 - aperture[side][1]
+                for kind, index in (("setup", 3), ("hold", 4)):
+                    path, k, edge, _, _ = min((item for item in paired if item[index] is not None),
+                                              key=lambda item: item[index])
+                    print(f"lane_measure: worst {kind} of the {side} sampler from {start}: bit "
+                          f"{k - args.history} of {path}, edge at {edge * 1e12:.1f} ps", file=sys.stderr)
+        for side in SIDES:
+            print(f"sampling_edges_{side} = {sum(len(margins[(start, side)]) for start in STARTS)}")
+        for start in STARTS:
+            for side in SIDES:
+                print(f"setup_margin_{start}_{side}_ps = {setup_ps[(start, side)]:.2f}")
+                print(f"hold_margin_{start}_{side}_ps = {hold_ps[(start, side)]:.2f}")
+        for start in STARTS:
+            print(f"setup_margin_{start}_ps = {min(setup_ps[(start, side)] for side in SIDES):.2f}")
+            print(f"hold_margin_{start}_ps = {min(hold_ps[(start, side)] for side in SIDES):.2f}")
+        for side in SIDES:
+            print(f"setup_margin_{side}_ps = {min(setup_ps[(start, side)] for start in STARTS):.2f}")
+            print(f"hold_margin_{side}_ps = {min(hold_ps[(start, side)] for start in STARTS):.2f}")
+        for side in SIDES:
+            print(f"sampler_setup_{side}_ps = {aperture[side][0]:.2f}")
+            print(f"sampler_hold_{side}_ps = {aperture[side][1]:.2f}")
+        setup_margin = min(setup_ps.values())
+        hold_margin = min(hold_ps.values())
+        print(f"setup_margin_ps = {setup_margin:.2f}")
+        print(f"hold_margin_ps = {hold_margin:.2f}")
+
+        # Strobe duty, first cycle of each read apart
+        duty = np.array(duty_first + duty_steady) * 1e12
         print(f"strobe_half_period_min_ps = {duty.min() + period * 0.5e12:.2f}")
         print(f"strobe_half_period_max_ps = {duty.max() + period * 0.5e12:.2f}")
         print(f"strobe_duty_error_ps = {np.abs(duty).max():.2f}")
+        print(f"strobe_duty_error_first_ps = {signed_worst(duty_first, 'first cycle') * 1e12:.2f}")
+        print(f"strobe_duty_error_steady_ps = {signed_worst(duty_steady, 'later cycle') * 1e12:.2f}")
         print(f"strobe_to_eye_centre_ps = {float(np.mean(offsets)) * 1e12:.2f}")
-        setup_margin = min(setup_ps.values())
-        hold_margin = min(hold_ps.values())
         measured_point = (setup_margin - hold_margin) / 2
         print(f"sampling_point_ps = {measured_point:.2f}")
+
+        # Data path from the receiver input to the sampler input
+        delays = []
+        for receiver, sampler in zip(receiver_eyes, sampler_eyes):
+            delays.extend(data_path_delays(receiver, sampler))
+        rise_delay, fall_delay, difference, spread = rise_fall_figures(delays)
+        print(f"data_rise_delay_ps = {rise_delay * 1e12:.2f}")
+        print(f"data_fall_delay_ps = {fall_delay * 1e12:.2f}")
+        print(f"data_rise_fall_difference_ps = {difference * 1e12:.2f}")
+        print(f"data_delay_spread_ps = {spread * 1e12:.2f}")
 
         # Receiver-input eye
         receiver_width, _, receiver_height = eye_figures(receiver_eyes)

@@ -285,14 +285,25 @@ def ramp_wave(time, rises, falls, high, edge=10e-12):
 
 
 def synthetic_read(driven, jitter=10e-12, strobe_b_late=3e-12, dq_ma=1.0, dqs_ma=8.0,
-                   termination_v=0.25, flip=None, receiver_jitter=5e-12):
-    """Waveform table of one read with known figures."""
+                   termination_v=0.25, flip=None, receiver_jitter=5e-12, rise_late=0.0, first_late=None,
+                   shifts=None):
+    """Waveform table of one read with known figures.
+
+    Sampler-input edge k moves by +jitter for even k and -jitter for odd k,
+    a rising one by rise_late more, and edge k by shifts[k] more. The
+    first strobe fall and strobe_b rise come first_late after the bit
+    centre in place of strobe_b_late.
+    """
     count = len(driven) - HISTORY - TRAILING
     compared = driven[HISTORY:HISTORY + count]
     stop = FIRST_BIT + len(driven) * UI + 2e-9
     time = np.arange(0.0, stop, 1e-12)
-    own_time, sampler = nrz(driven, amplitude=0.35, edge=20e-12, start=FIRST_BIT + SAMPLER_DELAY,
-                            jitter=[jitter if k % 2 == 0 else -jitter for k in range(len(driven))])
+    moved = [jitter if k % 2 == 0 else -jitter for k in range(len(driven))]
+    for k in range(1, len(driven)):
+        if driven[k] == 1 and driven[k - 1] == 0:
+            moved[k] += rise_late
+        moved[k] += (shifts or {}).get(k, 0.0)
+    own_time, sampler = nrz(driven, amplitude=0.35, edge=20e-12, start=FIRST_BIT + SAMPLER_DELAY, jitter=moved)
     sampler = np.interp(time, own_time, sampler)
     own_time, receiver = nrz(driven, amplitude=0.1, edge=20e-12, start=FIRST_BIT + RECEIVER_DELAY,
                              jitter=[receiver_jitter if k % 2 == 0 else -receiver_jitter
@@ -304,6 +315,8 @@ def synthetic_read(driven, jitter=10e-12, strobe_b_late=3e-12, dq_ma=1.0, dqs_ma
     centres = [FIRST_BIT + SAMPLER_DELAY + (k + 0.5) * UI for k in range(HISTORY, HISTORY + count)]
     even = centres[0::2]
     odd = [centre + strobe_b_late for centre in centres[1::2]]
+    if first_late is not None:
+        odd[0] = centres[1] + first_late
     table["strobe"] = ramp_wave(time, even, odd, VDD)
     table["strobe_b"] = ramp_wave(time, odd, [centre + UI - strobe_b_late for centre in odd], VDD)
 
@@ -336,25 +349,35 @@ def synthetic_read(driven, jitter=10e-12, strobe_b_late=3e-12, dq_ma=1.0, dqs_ma
     return table
 
 
+def start_of(index):
+    return "idle" if index % 2 else "seamless"
+
+
 def stream(reads, count=32):
+    """Bits of each read, the odd ones from an idle DQ with their history bits at 0."""
     bits = BITS_LONG * 4
-    return [bits[index * count:index * count + HISTORY + count + TRAILING] for index in range(reads)]
+    reads = [bits[index * count:index * count + HISTORY + count + TRAILING] for index in range(reads)]
+    return [[0] * HISTORY + driven[HISTORY:] if start_of(index) == "idle" else driven
+            for index, driven in enumerate(reads)]
 
 
-def write_read(tmp_path, index, table, driven):
+def write_read(tmp_path, index, table, driven, start=None):
     table_path = tmp_path / f"read{index}.txt"
     names = list(table)
     np.savetxt(table_path, np.column_stack([table[name] for name in names]),
                header=" ".join(names), comments="", fmt="%.9e")
     bits_path = tmp_path / f"bits{index}.txt"
     bits_path.write_text("\n".join(str(bit) for bit in driven) + "\n")
-    return f"{table_path}:{bits_path}"
+    return f"{table_path}:{bits_path}:{start or start_of(index)}"
 
 
-def run_main(capsys, pairs, extra=()):
+APERTURE = ["--sampler-setup-rise-ps", "5", "--sampler-hold-rise-ps", "12",
+            "--sampler-setup-fall-ps", "7", "--sampler-hold-fall-ps", "9"]
+
+
+def run_main(capsys, pairs, extra=(), aperture=APERTURE):
     arguments = [*pairs, "--vdd", str(VDD), "--first-bit", str(FIRST_BIT),
-                 "--history", str(HISTORY), "--trailing", str(TRAILING),
-                 "--sampler-setup-ps", "5", "--sampler-hold-ps", "12", *extra]
+                 "--history", str(HISTORY), "--trailing", str(TRAILING), *aperture, *extra]
     status = lm.main(arguments)
     captured = capsys.readouterr()
     figures = {}
@@ -378,12 +401,25 @@ def test_main_gives_known_figures(tmp_path, capsys):
     # rise sampler: edges 52.5 ps from both sides less 5 ps setup and 12 ps hold
     assert figures["setup_margin_rise_ps"] == pytest.approx(47.5, abs=0.5)
     assert figures["hold_margin_rise_ps"] == pytest.approx(40.5, abs=0.5)
-    # fall sampler: 72.5 ps from both sides, strobe_b 3 ps late
-    assert figures["setup_margin_fall_ps"] == pytest.approx(70.5, abs=0.5)
-    assert figures["hold_margin_fall_ps"] == pytest.approx(57.5, abs=0.5)
+    # fall sampler: 72.5 ps from both sides, strobe_b 3 ps late, less its own 7 ps setup and 9 ps hold
+    assert figures["setup_margin_fall_ps"] == pytest.approx(68.5, abs=0.5)
+    assert figures["hold_margin_fall_ps"] == pytest.approx(60.5, abs=0.5)
+    for start in ("seamless", "idle"):
+        assert figures[f"setup_margin_{start}_rise_ps"] == pytest.approx(47.5, abs=0.5)
+        assert figures[f"hold_margin_{start}_fall_ps"] == pytest.approx(60.5, abs=0.5)
+        assert figures[f"setup_margin_{start}_ps"] == pytest.approx(47.5, abs=0.5)
+        assert figures[f"hold_margin_{start}_ps"] == pytest.approx(40.5, abs=0.5)
     assert figures["setup_margin_ps"] == pytest.approx(47.5, abs=0.5)
     assert figures["hold_margin_ps"] == pytest.approx(40.5, abs=0.5)
+    assert figures["sampler_setup_fall_ps"] == pytest.approx(7.0)
+    assert figures["sampler_hold_rise_ps"] == pytest.approx(12.0)
     assert figures["strobe_duty_error_ps"] == pytest.approx(3.0, abs=0.3)
+    assert figures["strobe_duty_error_first_ps"] == pytest.approx(3.0, abs=0.3)
+    assert figures["strobe_duty_error_steady_ps"] == pytest.approx(3.0, abs=0.3)
+    # sampler edges 300 ps after the driver and +-10 ps, receiver edges 50 ps and +-5 ps
+    assert figures["data_delay_spread_ps"] == pytest.approx(10.0, abs=0.3)
+    assert 245.0 < figures["data_rise_delay_ps"] < 255.0
+    assert 245.0 < figures["data_fall_delay_ps"] < 255.0
     assert figures["strobe_to_eye_centre_ps"] == pytest.approx(1.5, abs=0.3)
     # transistors 47.5 and 40.5 ps put the strobe 3.5 ps late, the model 5 ps late
     assert figures["sampling_point_ps"] == pytest.approx(3.5, abs=0.3)
@@ -404,18 +440,32 @@ def test_worst_sampler_is_taken_in_either_order(tmp_path, capsys):
     status, figures, err = run_main(capsys, pairs)
     assert status == 0, err
     assert figures["setup_margin_rise_ps"] == pytest.approx(67.5, abs=0.5)
-    assert figures["setup_margin_fall_ps"] == pytest.approx(47.5, abs=0.5)
-    assert figures["setup_margin_ps"] == pytest.approx(47.5, abs=0.5)
-    assert figures["hold_margin_ps"] == pytest.approx(40.5, abs=0.5)
+    assert figures["setup_margin_fall_ps"] == pytest.approx(45.5, abs=0.5)
+    assert figures["hold_margin_rise_ps"] == pytest.approx(60.5, abs=0.5)
+    assert figures["hold_margin_fall_ps"] == pytest.approx(43.5, abs=0.5)
+    assert figures["setup_margin_ps"] == pytest.approx(45.5, abs=0.5)
+    assert figures["hold_margin_ps"] == pytest.approx(43.5, abs=0.5)
     assert figures["strobe_duty_error_ps"] == pytest.approx(0.0, abs=0.3)
     assert "width_error_pct" not in figures
-    assert figures["sampling_point_ps"] == pytest.approx(3.5, abs=0.3)
+    assert figures["sampling_point_ps"] == pytest.approx(1.0, abs=0.3)
+
+
+def two_reads(tmp_path, first_table=None, first_driven=None):
+    """Two clean reads, one from each start, read 0 replaced where given."""
+    reads = stream(2)
+    pairs = []
+    for index, driven in enumerate(reads):
+        table = synthetic_read(driven)
+        if index == 0 and first_table is not None:
+            table = first_table
+        if index == 0 and first_driven is not None:
+            driven = first_driven
+        pairs.append(write_read(tmp_path, index, table, driven))
+    return pairs
 
 
 def test_partial_model_figures_fail(tmp_path, capsys):
-    driven = stream(1)[0]
-    status, figures, err = run_main(capsys, [write_read(tmp_path, 0, synthetic_read(driven), driven)],
-                                    ["--model-width-ui", "0.9"])
+    status, figures, err = run_main(capsys, two_reads(tmp_path), ["--model-width-ui", "0.9"])
     assert status == 1
     assert "model comparison needs" in err
 
@@ -469,7 +519,7 @@ def test_runt_bit_fails_the_run(tmp_path, capsys):
     near = np.abs(table["time"] - centre) < UI
     table["sampler_d"] = np.where(near, np.minimum(table["sampler_d"], VDD / 2 - 0.02), table["sampler_d"])
     table["sampler_d_b"] = np.where(near, np.maximum(table["sampler_d_b"], VDD / 2 + 0.02), table["sampler_d_b"])
-    status, figures, err = run_main(capsys, [write_read(tmp_path, 0, table, driven)])
+    status, figures, err = run_main(capsys, two_reads(tmp_path, table))
     assert status == 1
     assert "never crosses" in err
     assert "eye_width_ui" not in figures
@@ -480,9 +530,9 @@ def test_bits_file_longer_than_the_words(tmp_path, capsys):
     driven = stream(1)[0]
     table = synthetic_read(driven)
     longer = driven[:-TRAILING] + [1, 0, 0, 1, 1, 0, 1, 0] + driven[-TRAILING:]
-    status, figures, err = run_main(capsys, [write_read(tmp_path, 0, table, longer)])
+    status, figures, err = run_main(capsys, two_reads(tmp_path, table, longer))
     assert figures["errors"] == 8
-    assert figures["bits"] == 40
+    assert figures["bits"] == 72
     assert figures["words_missing"] == 1
     assert status == 1
     assert "crosses" in err
@@ -493,7 +543,7 @@ def test_missing_column_fails_the_run(tmp_path, capsys):
     driven = stream(1)[0]
     table = synthetic_read(driven)
     del table["strobe_b"]
-    status, figures, err = run_main(capsys, [write_read(tmp_path, 0, table, driven)])
+    status, figures, err = run_main(capsys, two_reads(tmp_path, table))
     assert status == 1
     assert "no column strobe_b" in err
 
@@ -502,10 +552,131 @@ def test_missing_table_fails_the_run(tmp_path, capsys):
     driven = stream(1)[0]
     bits = tmp_path / "bits.txt"
     bits.write_text("\n".join(str(bit) for bit in driven))
-    status, figures, err = run_main(capsys, [f"{tmp_path / 'absent.txt'}:{bits}"])
+    status, figures, err = run_main(capsys, [f"{tmp_path / 'absent.txt'}:{bits}:seamless", *two_reads(tmp_path)[1:]])
     assert status == 1
     assert "cannot read" in err
     assert "errors" not in figures
+
+
+# Starts, apertures, duty and the data path
+
+def test_rows_take_the_worse_start_in_either_order(tmp_path, capsys):
+    for worse in ("idle", "seamless"):
+        print(f"{worse} reads 5 ps narrower")
+        pairs = []
+        for index, driven in enumerate(stream(2)):
+            jitter = 15e-12 if start_of(index) == worse else 10e-12
+            pairs.append(write_read(tmp_path, index, synthetic_read(driven, jitter=jitter), driven))
+        status, figures, err = run_main(capsys, pairs)
+        assert status == 0, err
+        better = "seamless" if worse == "idle" else "idle"
+        assert figures[f"setup_margin_{worse}_rise_ps"] == pytest.approx(42.5, abs=0.5)
+        assert figures[f"hold_margin_{worse}_rise_ps"] == pytest.approx(35.5, abs=0.5)
+        assert figures[f"setup_margin_{better}_rise_ps"] == pytest.approx(47.5, abs=0.5)
+        assert figures[f"hold_margin_{better}_ps"] == pytest.approx(40.5, abs=0.5)
+        assert figures[f"setup_margin_{worse}_ps"] == pytest.approx(42.5, abs=0.5)
+        assert figures["setup_margin_rise_ps"] == pytest.approx(42.5, abs=0.5)
+        assert figures["setup_margin_ps"] == pytest.approx(42.5, abs=0.5)
+        assert figures["hold_margin_ps"] == pytest.approx(35.5, abs=0.5)
+
+
+def test_late_first_edge_after_idle_counts(tmp_path, capsys):
+    print("first rising edge of the idle read 8 ps late")
+    reads = stream(2)
+    first = reads[1].index(1)
+    assert first >= HISTORY
+    side = "rise" if first % 2 == HISTORY % 2 else "fall"
+    pairs = [write_read(tmp_path, 0, synthetic_read(reads[0]), reads[0]),
+             write_read(tmp_path, 1, synthetic_read(reads[1], shifts={first: 8e-12}), reads[1])]
+    status, figures, err = run_main(capsys, pairs)
+    assert status == 0, err
+    seamless = figures[f"setup_margin_seamless_{side}_ps"]
+    assert seamless == pytest.approx(47.5 if side == "rise" else 68.5, abs=0.5)
+    assert figures[f"setup_margin_idle_{side}_ps"] == pytest.approx(seamless - 8.0, abs=0.5)
+    assert f"bit {first - HISTORY} of" in err
+
+
+def test_each_sampler_takes_its_own_aperture(tmp_path, capsys):
+    pairs = two_reads(tmp_path)
+    swapped = ["--sampler-setup-rise-ps", "7", "--sampler-hold-rise-ps", "9",
+               "--sampler-setup-fall-ps", "5", "--sampler-hold-fall-ps", "12"]
+    status, figures, err = run_main(capsys, pairs, aperture=swapped)
+    assert status == 0, err
+    assert figures["setup_margin_rise_ps"] == pytest.approx(45.5, abs=0.5)
+    assert figures["hold_margin_rise_ps"] == pytest.approx(43.5, abs=0.5)
+    assert figures["setup_margin_fall_ps"] == pytest.approx(70.5, abs=0.5)
+    assert figures["hold_margin_fall_ps"] == pytest.approx(57.5, abs=0.5)
+
+
+def test_missing_fall_aperture_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        run_main(capsys, two_reads(tmp_path), aperture=APERTURE[:6])
+
+
+def test_duty_of_the_first_cycle_apart_in_either_order(tmp_path, capsys):
+    for first, steady in ((-6e-12, 3e-12), (2e-12, -7e-12)):
+        print(f"first cycle {first * 1e12:.0f} ps, later cycles {steady * 1e12:.0f} ps")
+        pairs = [write_read(tmp_path, index, synthetic_read(driven, strobe_b_late=steady, first_late=first), driven)
+                 for index, driven in enumerate(stream(2))]
+        status, figures, err = run_main(capsys, pairs)
+        assert status == 0, err
+        assert figures["strobe_duty_error_first_ps"] == pytest.approx(first * 1e12, abs=0.3)
+        assert figures["strobe_duty_error_steady_ps"] == pytest.approx(steady * 1e12, abs=0.3)
+        assert figures["strobe_duty_error_ps"] == pytest.approx(max(abs(first), abs(steady)) * 1e12, abs=0.3)
+
+
+def test_data_path_rise_fall_difference_keeps_its_sign(tmp_path, capsys):
+    for late in (6e-12, -6e-12):
+        print(f"rising data {late * 1e12:.0f} ps late at the sampler input")
+        pairs = [write_read(tmp_path, index, synthetic_read(driven, jitter=0.0, receiver_jitter=0.0, rise_late=late),
+                            driven)
+                 for index, driven in enumerate(stream(2))]
+        status, figures, err = run_main(capsys, pairs)
+        assert status == 0, err
+        assert figures["data_fall_delay_ps"] == pytest.approx(250.0, abs=0.3)
+        assert figures["data_rise_delay_ps"] == pytest.approx(250.0 + late * 1e12, abs=0.3)
+        assert figures["data_rise_fall_difference_ps"] == pytest.approx(late * 1e12, abs=0.3)
+        assert figures["data_delay_spread_ps"] == pytest.approx(6.0, abs=0.3)
+
+
+def test_reads_of_one_start_only_fail(tmp_path, capsys):
+    reads = stream(2)
+    pairs = [write_read(tmp_path, index, synthetic_read(reads[0]), reads[0], "seamless") for index in range(2)]
+    status, figures, err = run_main(capsys, pairs)
+    assert status == 1
+    assert "no read starts idle" in err
+
+
+def test_bad_or_missing_start_fails(tmp_path, capsys):
+    pairs = two_reads(tmp_path)
+    status, figures, err = run_main(capsys, [pairs[0].rsplit(":", 1)[0], pairs[1]])
+    assert status == 1
+    assert "TABLE:SENT:START" in err
+    status, figures, err = run_main(capsys, [pairs[0].rsplit(":", 1)[0] + ":warm", pairs[1]])
+    assert status == 1
+    assert "starts 'warm'" in err
+
+
+def test_idle_read_with_history_fails(tmp_path, capsys):
+    driven = stream(1)[0]
+    assert any(driven[:HISTORY])
+    pairs = [write_read(tmp_path, 0, synthetic_read(driven), driven),
+             write_read(tmp_path, 1, synthetic_read(driven), driven, "idle")]
+    status, figures, err = run_main(capsys, pairs)
+    assert status == 1
+    assert "idle DQ" in err
+
+
+def test_data_path_of_one_direction_fails():
+    with pytest.raises(lm.MeasureError, match="rising and falling"):
+        lm.rise_fall_figures([(9, True, 250e-12), (11, True, 251e-12)])
+
+
+def test_signed_worst_keeps_the_sign_in_either_order():
+    assert lm.signed_worst([2e-12, -7e-12], "duty") == pytest.approx(-7e-12)
+    assert lm.signed_worst([-2e-12, 7e-12], "duty") == pytest.approx(7e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.signed_worst([], "duty")
 
 
 # Energy helpers
