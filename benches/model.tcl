@@ -150,6 +150,69 @@ proc model::pulse {run folder levels} {
     return [dict create path [file join $folder pulse.txt] start 300e-12]
 }
 
+# Strobe figures of one path run, first cycle apart from the later ones
+# A path run that gives no first and steady figures yet has its one duty
+# error and insertion used for both.
+proc model::strobe_cycles {strobe} {
+    set result {}
+    foreach {name fallback} {duty_error_first_ps duty_error_ps duty_error_steady_ps duty_error_ps
+            insertion_first_ps insertion_ps insertion_steady_ps insertion_ps} {
+        set key [expr {[dict exists $strobe $name] ? $name : $fallback}]
+        dict set result $name [dict get $strobe $key]
+    }
+    return $result
+}
+
+# Data path edges as block file lines, when the path run gives them
+proc model::edge_lines {path} {
+    set text ""
+    if {![dict exists $path edges]} {
+        return $text
+    }
+    foreach edge [dict get $path edges] {
+        if {[llength $edge] != 3} {
+            bench::fail "model: DQ path edge '$edge' is not {pad_crossing_ps rising delay_ps}"
+        }
+        lassign $edge crossing rising delay
+        if {![string is boolean -strict $rising]} {
+            bench::fail "model: DQ path edge '$edge' has no rising flag"
+        }
+        append text "dq_edge $crossing [expr {$rising ? 1 : 0}] $delay\n"
+    }
+    if {[dict exists $path rise_fall_difference_ps]} {
+        append text "dq_rise_fall_difference_ps [dict get $path rise_fall_difference_ps]\n"
+    }
+    return $text
+}
+
+# Pick the strobe code of the path run before training
+# The lane case's centre is predicted from the eye, the data path and the
+# nominal delay table, with an insertion from the gate run's pads to the gated
+# strobe plus the line's own delay at code 0. The strobe driver is left out of
+# that sum, so the code lands a few steps above the trained one, where the
+# first-cycle error is the same to a fraction of a picosecond.
+proc model::strobe_code {run folder gate} {
+    set placement [file join [dict get $run dir] gate_window placement.txt]
+    if {![file exists $placement]} {
+        bench::fail "model: the gate run left no $placement to time the strobe to the gate output"
+    }
+    if {[catch {exec python3 -m model.training --predict --blocks [file join $folder blocks_before_strobe.txt] \
+            --gate-run $placement --first-rise-ps [dict get $gate first_rise_ps] \
+            --vdd [dict get $run values vdd] 2>@ stderr} output]} {
+        bench::fail "model: the strobe code prediction failed: $output"
+    }
+    foreach name {strobe_run_code strobe_insertion_estimate_ps} {
+        if {![regexp -line "^$name = (\[-+0-9.eE\]+)$" $output -> value]} {
+            bench::fail "model: the strobe code prediction printed no $name"
+        }
+        dict set result $name $value
+    }
+    if {![string is integer -strict [dict get $result strobe_run_code]]} {
+        bench::fail "model: predicted strobe code '[dict get $result strobe_run_code]' is not a code"
+    }
+    return $result
+}
+
 # Measure every block figure the model needs and write them down
 proc model::blocks {run folder} {
     variable receiver_seeds
@@ -172,8 +235,6 @@ proc model::blocks {run folder} {
     set receiver [receiver_runs::figures $run $receiver_seeds]
     say "$corner: sampler aperture at seeds $sampler_seeds"
     set aperture [sampler_runs::aperture $run $sampler_seeds]
-    say "$corner: strobe path at code 0, seeds $strobe_seeds"
-    set strobe [strobe_runs::path $run $strobe_seeds 0]
     say "$corner: gate taps and window"
     set gate [strobe_runs::gate $run]
 
@@ -197,10 +258,14 @@ proc model::blocks {run folder} {
     append text "input_cap_ff [dict get $receiver input_cap_ff]\n"
     append text "offset_sigma_mv [dict get $receiver offset_sigma_mv]\n"
     append text "setup_ps [dict get $aperture setup_ps]\nhold_ps [dict get $aperture hold_ps]\n"
-    append text "strobe_insertion_ps [dict get $strobe insertion_ps]\n"
-    append text "strobe_duty_error_ps [dict get $strobe duty_error_ps]\n"
+    foreach name {setup_rise_ps hold_rise_ps setup_fall_ps hold_fall_ps} {
+        if {[dict exists $aperture $name]} {
+            append text "$name [dict get $aperture $name]\n"
+        }
+    }
     append text "dq_rise_delay_ps [dict get $path dq_rise_delay_ps]\n"
     append text "dq_fall_delay_ps [dict get $path dq_fall_delay_ps]\n"
+    append text [edge_lines $path]
     foreach {line key} {dqs_delay strobe_delay dq_deskew deskew_delay} {
         dict for {code delays} [dict get $tables $line] {
             append text "$key $code [lindex $delays 0] [lindex $delays 1]\n"
@@ -214,6 +279,18 @@ proc model::blocks {run folder} {
     append text "gate_window_ps [dict get $gate window_low_ps] [dict get $gate window_high_ps]\n"
     if {[dict exists $gate preamble_low_ps] && [dict exists $gate preamble_high_ps]} {
         append text "gate_preamble_ps [dict get $gate preamble_low_ps] [dict get $gate preamble_high_ps]\n"
+    }
+    write [file join $folder blocks_before_strobe.txt] $text
+
+    # Run the strobe path where the lane case should train
+    set predicted [strobe_code $run $folder $gate]
+    set code [dict get $predicted strobe_run_code]
+    say "$corner: strobe path at code $code, predicted from an insertion estimate of\
+        [dict get $predicted strobe_insertion_estimate_ps] ps, seeds $strobe_seeds"
+    set strobe [strobe_cycles [strobe_runs::path $run $strobe_seeds $code]]
+    append text "strobe_run_code $code\n"
+    foreach name {insertion_first_ps insertion_steady_ps duty_error_first_ps duty_error_steady_ps} {
+        append text "strobe_$name [dict get $strobe $name]\n"
     }
     write [file join $folder blocks.txt] $text
     say "$corner: block runs took [format %.0f [expr {[bench::cpu_seconds] - $started}]] CPU s"

@@ -1,6 +1,7 @@
 """Statistical eye of the DQ lane"""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -306,59 +307,153 @@ def receiver_eye(time_s, pulse_v, vref_v, ui_s=UI_S, rj_s=RJ_S, dj_s=DJ_S, targe
 
 # Sampler mapping
 
-def sampler_window(left_s, right_s, rise_delay_s, fall_delay_s, setup_s, hold_s, offset_s, duty_error_s):
-    """Strobe positions (s, at the rise sampler's clock) where both samplers
-    pass, from an eye [left_s, right_s] at the pad.
+@dataclass(frozen=True)
+class Timing:
+    """Strobe and data path figures that place the sampling edges (s).
 
-    Each eye edge reaches the sampler through the later or the earlier of the
-    rising and falling path delays, the sampler needs setup_s before and
-    hold_s after its clock, the receiver offset takes offset_s off each side,
-    and the fall sampler's clock is duty_error_s later than half a period
-    after the rise sampler's, so the windows of the two samplers intersect.
+    Insertions are from the DQS pad crossing to the strobe rise at strobe
+    code 0, duty errors are the strobe_b rise less half a period after the
+    strobe rise, and both are given for the first strobe cycle of a read and
+    for the later ones. Each data direction has its earliest and latest
+    delay from the pad to the sampler inputs, and each sampler its own setup
+    and hold.
     """
-    low = left_s + max(rise_delay_s, fall_delay_s) + setup_s + offset_s
-    high = right_s + min(rise_delay_s, fall_delay_s) - hold_s - offset_s
-    return low + max(0.0, -duty_error_s), high - max(0.0, duty_error_s)
+    insertion_first_s: float
+    insertion_steady_s: float
+    duty_first_s: float
+    duty_steady_s: float
+    rise_delay_s: tuple
+    fall_delay_s: tuple
+    rise_aperture_s: tuple
+    fall_aperture_s: tuple
+    offset_s: float = 0.0
+
+    def __post_init__(self):
+        for name in ("rise_delay_s", "fall_delay_s"):
+            earliest, latest = getattr(self, name)
+            if earliest > latest:
+                raise EyeError(f"timing: {name} earliest {earliest} is after latest {latest}")
+
+    def latest_s(self):
+        return max(self.rise_delay_s[1], self.fall_delay_s[1])
+
+    def earliest_s(self):
+        return min(self.rise_delay_s[0], self.fall_delay_s[0])
+
+    def clock_offsets(self):
+        """Each sampler's aperture and its sampling edges against the rise
+        sampler's steady edge, first cycle first."""
+        first = self.insertion_first_s - self.insertion_steady_s
+        return (("rise", self.rise_aperture_s, (first, 0.0)),
+                ("fall", self.fall_aperture_s, (first + self.duty_first_s, self.duty_steady_s)))
 
 
-def training_window(time_s, pulse_v, dqs_pulse_v, vref_v, skew_s, insertion_s, rise_delay_s,
-                    fall_delay_s, setup_s, hold_s, offset_s, duty_error_s, ui_s=UI_S, dj_s=DJ_S,
-                    bits=16):
+def sampler_window(left_s, right_s, timing):
+    """Strobe positions (s, at the rise sampler's steady clock) where every
+    sampling edge of both samplers passes, from an eye [left_s, right_s] at
+    the pad.
+
+    Each eye edge reaches the sampler through the latest or the earliest
+    delay of either direction, each sampler needs its own setup before and
+    hold after its clock, and the receiver offset takes timing.offset_s off
+    each side. The fall sampler samples the next bit half a period after the
+    rise sampler, so only its duty error moves it, and the first cycle's
+    edges move with its extra insertion.
+    """
+    low, high = -np.inf, np.inf
+    for _, (setup, hold), offsets in timing.clock_offsets():
+        for offset in offsets:
+            low = max(low, left_s + timing.latest_s() + setup + timing.offset_s - offset)
+            high = min(high, right_s + timing.earliest_s() - hold - timing.offset_s - offset)
+    return low, high
+
+
+def training_strobe(time_s, dqs_pulse_v, bits, ui_s=UI_S):
+    """DQS pad crossings (s) of a burst, one for each bit, with the
+    one-cycle preamble ahead of it. DQS_t is high in even bits and DQS_c in
+    odd bits and in the preamble."""
+    dqs_true = superpose(time_s, dqs_pulse_v, [0, 0, 0] + [1 - k % 2 for k in range(bits)], ui_s, -3 * ui_s)
+    dqs_complement = superpose(time_s, dqs_pulse_v, [0, 1, 1] + [k % 2 for k in range(bits)], ui_s, -3 * ui_s)
+    times, _ = crossings(time_s, dqs_true - dqs_complement, 0.0)
+    times = times[times > -ui_s / 2]
+    if times.size < bits:
+        raise EyeError(f"training_strobe: {times.size} DQS crossings for {bits} bits")
+    return times
+
+
+def sampling_edges(strobe_times_s, timing, bits, ui_s=UI_S):
+    """Sampling edge (s, at strobe code 0) and sampler of every bit.
+
+    Bit j of an even j is sampled by the rise sampler at DQS crossing j, and
+    the next bit by the fall sampler half a period later with the duty error.
+    Bits 0 and 1 take the first cycle's figures.
+    """
+    edges = []
+    for j in range(bits):
+        first = j < 2
+        insertion = timing.insertion_first_s if first else timing.insertion_steady_s
+        if j % 2 == 0:
+            edges.append((strobe_times_s[j] + insertion, "rise"))
+        else:
+            duty = timing.duty_first_s if first else timing.duty_steady_s
+            edges.append((strobe_times_s[j - 1] + ui_s + duty + insertion, "fall"))
+    return edges
+
+
+def training_window(time_s, pulse_v, dqs_pulse_v, vref_v, skew_s, timing, ui_s=UI_S, dj_s=DJ_S, bits=16):
     """Passing window (s) of strobe_delay - deskew_delay for one bit of the
     training pattern, with skew_s (s, positive is DQ late) at the pads.
 
     DQ is 0 in even bits and 1 in odd bits of the burst and 0 outside it.
-    DQS_t is high in even bits, DQS_c in odd bits and in the one-cycle
-    preamble. Strobe edge j is the DQS pad crossing of edge j (rise sampler)
-    or of edge j - 1 plus T/2 and the duty error (fall sampler), plus the
-    strobe path insertion_s. Sample j passes when the data holds its value
-    from setup_s before to hold_s after it, with offset_s and DJ/2 off each
-    side. Returns (low_s, high_s), empty when low_s > high_s.
+    Sample j passes when the data holds its value from its sampler's setup
+    before to its hold after the edge, with the offset and DJ/2 off each
+    side. A bit starts at its crossing's latest delay and ends at the next
+    crossing's earliest, each of its own direction. Returns (low_s, high_s),
+    empty when low_s > high_s.
     """
     data = superpose(time_s, pulse_v, [0] + [k % 2 for k in range(bits)] + [0], ui_s, skew_s - ui_s)
-    dqs_true = superpose(time_s, dqs_pulse_v, [0, 0, 0] + [1 - k % 2 for k in range(bits)], ui_s, -3 * ui_s)
-    dqs_complement = superpose(time_s, dqs_pulse_v, [0, 1, 1] + [k % 2 for k in range(bits)], ui_s, -3 * ui_s)
-
     data_times, data_directions = crossings(time_s, data, vref_v)
-    strobe_times, strobe_directions = crossings(time_s, dqs_true - dqs_complement, 0.0)
-    strobe_times = strobe_times[strobe_times > -ui_s / 2]
-    if data_times.size != bits or strobe_times.size < bits:
-        raise EyeError(f"training_window: {data_times.size} DQ and {strobe_times.size} DQS crossings "
-                       f"for {bits} bits (a runt bit or a pulse cut short)")
+    strobe_times = training_strobe(time_s, dqs_pulse_v, bits, ui_s)
+    if data_times.size != bits:
+        raise EyeError(f"training_window: {data_times.size} DQ crossings for {bits} bits "
+                       f"(a runt bit or a pulse cut short)")
     if np.any(data_directions[0::2] < 0) or np.any(data_directions[1::2] > 0):
         raise EyeError("training_window: DQ crossings out of order")
 
-    guard = offset_s + dj_s / 2
+    apertures = {"rise": timing.rise_aperture_s, "fall": timing.fall_aperture_s}
+    guard = timing.offset_s + dj_s / 2
     low, high = -np.inf, np.inf
-    for j in range(bits):
+    for j, (clock, sampler) in enumerate(sampling_edges(strobe_times, timing, bits, ui_s)):
+        setup, hold = apertures[sampler]
         if j % 2 == 0:
-            clock = strobe_times[j] + insertion_s
-            start = -np.inf if j == 0 else data_times[j - 1] + fall_delay_s
-            end = data_times[j] + rise_delay_s
+            start = -np.inf if j == 0 else data_times[j - 1] + timing.fall_delay_s[1]
+            end = data_times[j] + timing.rise_delay_s[0]
         else:
-            clock = strobe_times[j - 1] + ui_s + duty_error_s + insertion_s
-            start = data_times[j - 1] + rise_delay_s
-            end = data_times[j] + fall_delay_s
-        low = max(low, start + setup_s + guard - clock)
-        high = min(high, end - hold_s - guard - clock)
+            start = data_times[j - 1] + timing.rise_delay_s[1]
+            end = data_times[j] + timing.fall_delay_s[0]
+        low = max(low, start + setup + guard - clock)
+        high = min(high, end - hold - guard - clock)
     return low, high
+
+
+def burst_margins(time_s, dqs_pulse_v, left_s, right_s, skew_s, position_s, timing, ui_s=UI_S, bits=16):
+    """Setup and hold margins (s) of each sampler over a burst of random data
+    with the strobe at position_s (strobe_delay - deskew_delay).
+
+    Every sampling edge is timed against the two edges of the eye of the bit
+    it samples, [left_s, right_s] from the start of the bit at the DRAM,
+    through the latest and the earliest data path delay, and the sampler's
+    own setup or hold is subtracted. Returns {sampler: (setup_s, hold_s)}
+    with the worst edge of each side.
+    """
+    strobe_times = training_strobe(time_s, dqs_pulse_v, bits, ui_s)
+    apertures = {"rise": timing.rise_aperture_s, "fall": timing.fall_aperture_s}
+    margins = {}
+    for j, (clock, sampler) in enumerate(sampling_edges(strobe_times, timing, bits, ui_s)):
+        clock += position_s
+        start = j * ui_s + skew_s + left_s + timing.latest_s()
+        end = j * ui_s + skew_s + right_s + timing.earliest_s()
+        setup, hold = apertures[sampler]
+        found = margins.get(sampler, (np.inf, np.inf))
+        margins[sampler] = (min(found[0], clock - start - setup), min(found[1], end - clock - hold))
+    return margins

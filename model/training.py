@@ -1,6 +1,7 @@
 """Training on the statistical model"""
 
 import argparse
+import dataclasses
 import math
 import re
 import subprocess
@@ -33,8 +34,11 @@ SKEW_CASES = {
 LANE_CASE = "spread"
 
 SCALARS = ("vddq_v", "cscale", "termination_ohm", "input_cap_ff", "offset_sigma_mv", "setup_ps",
-           "hold_ps", "strobe_insertion_ps", "strobe_duty_error_ps", "dq_rise_delay_ps",
-           "dq_fall_delay_ps")
+           "hold_ps", "dq_rise_delay_ps", "dq_fall_delay_ps")
+STROBE_SCALARS = ("strobe_insertion_first_ps", "strobe_insertion_steady_ps", "strobe_duty_error_first_ps",
+                  "strobe_duty_error_steady_ps")
+APERTURES = ("setup_rise_ps", "hold_rise_ps", "setup_fall_ps", "hold_fall_ps")
+OPTIONAL = STROBE_SCALARS + APERTURES + ("dq_rise_fall_difference_ps",)
 TRAINER_KEYS = ("training_clocks", "strobe_code", "gate_cycle", "gate_half", "gate_tap",
                 "train_done", "train_timeout") + tuple(f"deskew_code_{bit}" for bit in range(BITS))
 
@@ -55,19 +59,23 @@ def number(text, where):
     return value
 
 
-def read_blocks(path):
+def read_blocks(path, strobe=True):
     """Read the block figures that the model bench measured at one corner.
 
     Scalars are lines 'name value'. Delay tables are lines 'strobe_delay code
     true_ps complement_ps' and 'deskew_delay ...'; the gate is 'gate_tap_ps'
     with 16 values, 'gate_window_ps low high' and, where the gate run gives
     them, the openings at the preamble's edges 'gate_preamble_ps low high'.
-    '#' starts a comment line.
+    The strobe path run gives 'strobe_run_code' and the insertions and duty
+    errors of the first and the later cycles at that code, which strobe=False
+    leaves out. Each sampler's own aperture and the data path's edges
+    ('dq_edge pad_ps rising delay_ps', rising 1 or 0) are optional. '#'
+    starts a comment line.
     """
     path = Path(path)
     if not path.is_file():
         raise TrainingError(f"block figures {path} not found")
-    blocks = {"strobe_delay": {}, "deskew_delay": {}}
+    blocks = {"strobe_delay": {}, "deskew_delay": {}, "dq_edges": []}
     for count, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         where = f"{path}:{count}"
@@ -81,7 +89,20 @@ def read_blocks(path):
             if code in blocks[key]:
                 raise TrainingError(f"{where}: {key} code {code} twice")
             blocks[key][code] = (number(values[1], where), number(values[2], where))
-        elif key in SCALARS or key in ("gate_tap_ps", "gate_window_ps", "gate_preamble_ps", "corner"):
+        elif key == "dq_edge":
+            if len(values) != 3 or values[1] not in ("0", "1"):
+                raise TrainingError(f"{where}: expected 'dq_edge pad_ps rising delay_ps' with rising 1 or 0")
+            delay = number(values[2], where)
+            if delay <= 0:
+                raise TrainingError(f"{where}: data path delay {delay} ps is not positive")
+            blocks["dq_edges"].append((number(values[0], where), values[1] == "1", delay))
+        elif key == "strobe_run_code":
+            if key in blocks:
+                raise TrainingError(f"{where}: {key} set twice")
+            if len(values) != 1 or not re.fullmatch(r"\d+", values[0]) or int(values[0]) >= STROBE_CODES:
+                raise TrainingError(f"{where}: expected one strobe code below {STROBE_CODES}")
+            blocks[key] = int(values[0])
+        elif key in SCALARS + OPTIONAL or key in ("gate_tap_ps", "gate_window_ps", "gate_preamble_ps", "corner"):
             if key in blocks:
                 raise TrainingError(f"{where}: {key} set twice")
             if key == "corner":
@@ -97,15 +118,24 @@ def read_blocks(path):
         else:
             raise TrainingError(f"{where}: unknown key {key!r}")
 
-    missing = [key for key in SCALARS + ("gate_tap_ps", "gate_window_ps") if key not in blocks]
+    required = SCALARS + ("gate_tap_ps", "gate_window_ps")
+    if strobe:
+        required += STROBE_SCALARS + ("strobe_run_code",)
+    missing = [key for key in required if key not in blocks]
     if missing:
         raise TrainingError(f"{path}: missing {', '.join(missing)}")
+    given = [key for key in APERTURES if key in blocks]
+    if given and len(given) != len(APERTURES):
+        raise TrainingError(f"{path}: sampler apertures {', '.join(given)} without the others")
     for key in ("vddq_v", "cscale", "termination_ohm"):
         if blocks[key] <= 0:
             raise TrainingError(f"{path}: {key} must be positive, got {blocks[key]}")
     for key in ("input_cap_ff", "offset_sigma_mv"):
         if blocks[key] < 0:
             raise TrainingError(f"{path}: {key} must not be negative, got {blocks[key]}")
+    directions = {rising for _, rising, _ in blocks["dq_edges"]}
+    if blocks["dq_edges"] and directions != {True, False}:
+        raise TrainingError(f"{path}: the data path edges need rising and falling edges")
     low, high = blocks["gate_window_ps"]
     if low > high:
         raise TrainingError(f"{path}: gate window {low} to {high} ps is empty")
@@ -114,6 +144,52 @@ def read_blocks(path):
     if blocks["gate_tap_ps"][0] != 0:
         raise TrainingError(f"{path}: gate tap 0 must be at 0 ps, got {blocks['gate_tap_ps'][0]}")
     return blocks
+
+
+def path_spread(blocks):
+    """Earliest and latest data path delay (ps) of rising and of falling
+    edges, from the edges where the path run gives them, else the means."""
+    edges = blocks["dq_edges"]
+    if not edges:
+        return ((blocks["dq_rise_delay_ps"],) * 2, (blocks["dq_fall_delay_ps"],) * 2)
+    rising = [delay for _, up, delay in edges if up]
+    falling = [delay for _, up, delay in edges if not up]
+    return (min(rising), max(rising)), (min(falling), max(falling))
+
+
+def apertures(blocks):
+    """Setup and hold (ps) of the rise and of the fall sampler."""
+    if "setup_rise_ps" in blocks:
+        return ((blocks["setup_rise_ps"], blocks["hold_rise_ps"]),
+                (blocks["setup_fall_ps"], blocks["hold_fall_ps"]))
+    return ((blocks["setup_ps"], blocks["hold_ps"]),) * 2
+
+
+def timing_inputs(blocks, strobe_ps, offset_s, insertion_estimate_ps=None):
+    """Sampling edge figures of the model in seconds.
+
+    The strobe path run measures its insertions at strobe_run_code, so the
+    nominal table's delay of that code (strobe_ps, relative to code 0) is
+    taken off to place every other code. Before that run, an estimate of the
+    code 0 insertion stands for both cycles and the duty errors are 0.
+    """
+    if insertion_estimate_ps is None:
+        code = blocks["strobe_run_code"]
+        insertion = (blocks["strobe_insertion_first_ps"] - strobe_ps[code],
+                     blocks["strobe_insertion_steady_ps"] - strobe_ps[code])
+        duty = (blocks["strobe_duty_error_first_ps"], blocks["strobe_duty_error_steady_ps"])
+    else:
+        insertion = (insertion_estimate_ps, insertion_estimate_ps)
+        duty = (0.0, 0.0)
+    rise, fall = path_spread(blocks)
+    rise_aperture, fall_aperture = apertures(blocks)
+    scale = 1e-12
+    return statistical.Timing(
+        insertion_first_s=insertion[0] * scale, insertion_steady_s=insertion[1] * scale,
+        duty_first_s=duty[0] * scale, duty_steady_s=duty[1] * scale,
+        rise_delay_s=tuple(value * scale for value in rise), fall_delay_s=tuple(value * scale for value in fall),
+        rise_aperture_s=tuple(value * scale for value in rise_aperture),
+        fall_aperture_s=tuple(value * scale for value in fall_aperture), offset_s=offset_s)
 
 
 def delay_table(measured, entries, codes, column):
@@ -153,7 +229,7 @@ def delay_table(measured, entries, codes, column):
 class LaneModel:
     """Pulse responses, eye and sampler figures of one corner."""
 
-    def __init__(self, blocks, parameters=None):
+    def __init__(self, blocks, parameters=None, insertion_estimate_ps=None):
         self.blocks = blocks
         capacitance = statistical.PAD_CAPACITANCE_F * blocks["cscale"] + blocks["input_cap_ff"] * 1e-15
         self.time, self.pulse = statistical.pulse_response(blocks["vddq_v"], blocks["termination_ohm"],
@@ -164,26 +240,32 @@ class LaneModel:
         self.eye = statistical.receiver_eye(self.time, self.pulse, self.vref)
         self.slew = statistical.edge_slew(self.time, self.pulse, self.vref)
         self.offset_s = OFFSET_SIGMAS * blocks["offset_sigma_mv"] * 1e-3 / self.slew
-
-    def sampler_arguments(self):
-        b = self.blocks
-        return dict(rise_delay_s=b["dq_rise_delay_ps"] * 1e-12, fall_delay_s=b["dq_fall_delay_ps"] * 1e-12,
-                    setup_s=b["setup_ps"] * 1e-12, hold_s=b["hold_ps"] * 1e-12, offset_s=self.offset_s,
-                    duty_error_s=b["strobe_duty_error_ps"] * 1e-12)
+        self.strobe_ps, _ = delay_table(blocks["strobe_delay"], STROBE_ENTRIES, STROBE_CODES, 0)
+        self.timing = timing_inputs(blocks, self.strobe_ps, self.offset_s, insertion_estimate_ps)
 
     def margin_1e12_ui(self):
-        """Width (UI) of the strobe positions that both samplers pass at the
-        target BER, with RJ and DJ, the sampler aperture and the offset."""
-        low, high = statistical.sampler_window(self.eye["ber_left_s"], self.eye["ber_right_s"],
-                                               **self.sampler_arguments())
+        """Width (UI) of the strobe positions that every sampling edge of both
+        samplers passes at the target BER, with RJ and DJ, each sampler's
+        aperture and the offset."""
+        low, high = statistical.sampler_window(self.eye["ber_left_s"], self.eye["ber_right_s"], self.timing)
         return (high - low) / statistical.UI_S
 
     def window(self, skew_ps):
         """Passing window (ps) of strobe_delay - deskew_delay for one bit."""
-        low, high = statistical.training_window(
-            self.time, self.pulse, self.pulse, self.vref, skew_ps * 1e-12,
-            self.blocks["strobe_insertion_ps"] * 1e-12, **self.sampler_arguments())
+        low, high = statistical.training_window(self.time, self.pulse, self.pulse, self.vref, skew_ps * 1e-12,
+                                                self.timing)
         return low * 1e12, high * 1e12
+
+    def lane_margins(self, skew_ps, position_ps):
+        """Setup and hold margins (ps) of the worse sampler for a burst of
+        random data, the strobe at position_ps. The eye is the interference
+        eye alone and the offset is left out, as in a transistor run."""
+        timing = dataclasses.replace(self.timing, offset_s=0.0)
+        margins = statistical.burst_margins(self.time, self.pulse, self.eye["isi_left_s"], self.eye["isi_right_s"],
+                                            skew_ps * 1e-12, position_ps * 1e-12, timing)
+        setup = min(value[0] for value in margins.values())
+        hold = min(value[1] for value in margins.values())
+        return setup * 1e12, hold * 1e12
 
     def bathtub(self, path, corner):
         eye = self.eye
@@ -224,6 +306,40 @@ def clipped_edges(windows_fs, strobe_fs, deskew_fs):
             if need > max(deskew_fs) or not 0 <= edge <= top or not 0 <= edge + need <= top:
                 clipped += 1
     return clipped
+
+
+# Strobe code of the path run
+
+def gated_delay(table, first_rise_s, vdd):
+    """Delay (s) from the first burst rise of the DQS pads to the gated
+    strobe's next rise, in a gate run's table. Only pad rises that go on to
+    half the peak within 100 ps count, because the pins released at 0 V
+    cross zero too."""
+    time = table["time"]
+    difference = table["v(dqs_t_pad)"] - table["v(dqs_c_pad)"]
+    peak = difference.max()
+    pads = []
+    for edge, direction in zip(*statistical.crossings(time, difference, 0.0)):
+        after = (time >= edge) & (time <= edge + 100e-12)
+        if direction > 0 and edge >= first_rise_s - CK_PERIOD_PS * 1e-12 and difference[after].max() >= peak / 2:
+            pads.append(edge)
+    if not pads:
+        raise TrainingError("gate run: the DQS pads never rise into a burst")
+    gated, directions = statistical.crossings(time, table["v(strobe_gated)"], vdd / 2)
+    gated = gated[(directions > 0) & (gated > pads[0])]
+    if gated.size == 0:
+        raise TrainingError("gate run: the gated strobe never rises after the first burst rise")
+    return float(gated[0] - pads[0])
+
+
+def predict_code(blocks, insertion_estimate_ps, parameters=None):
+    """Strobe code where the lane case should train: the latest window
+    centre of its bits, which the bit with deskew code 0 sets."""
+    model = LaneModel(blocks, parameters, insertion_estimate_ps=insertion_estimate_ps)
+    strobe_fs = [int(round(value * 1000)) for value in model.strobe_ps]
+    centre = max((low + high) / 2 for low, high in case_windows(model, SKEW_CASES[LANE_CASE]))
+    code = int(round(code_position(strobe_fs, centre)))
+    return min(max(code, 0), FINE_STEPS * STROBE_ENTRIES - 1)
 
 
 # Trainer runs
@@ -397,6 +513,25 @@ def evaluate(blocks, folder, vvp, parameters=None, say=print, pulse=None):
             f"largest difference {shape:.2f} % of the peak")
         figures.update(pulse_peak_error_pct=peak, pulse_shape_error_pct=shape)
 
+    timing = model.timing
+    (rise_early, rise_late), (fall_early, fall_late) = path_spread(blocks)
+    (setup_rise, hold_rise), (setup_fall, hold_fall) = apertures(blocks)
+    say(f"model {corner}: strobe run at code {blocks['strobe_run_code']}, insertion at code 0 "
+        f"{timing.insertion_first_s * 1e12:.1f} ps first cycle and {timing.insertion_steady_s * 1e12:.1f} ps later, "
+        f"duty error {timing.duty_first_s * 1e12:+.2f} and {timing.duty_steady_s * 1e12:+.2f} ps")
+    say(f"model {corner}: data path {rise_early:.1f} to {rise_late:.1f} ps rising and {fall_early:.1f} to "
+        f"{fall_late:.1f} ps falling ({'every edge' if blocks['dq_edges'] else 'means'}), "
+        f"setup and hold {setup_rise:.2f}/{hold_rise:.2f} ps rise sampler, {setup_fall:.2f}/{hold_fall:.2f} ps fall")
+    figures.update(strobe_run_code=blocks["strobe_run_code"],
+                   strobe_duty_error_first_ps=blocks["strobe_duty_error_first_ps"],
+                   strobe_duty_error_steady_ps=blocks["strobe_duty_error_steady_ps"],
+                   strobe_insertion_first_ps=blocks["strobe_insertion_first_ps"],
+                   strobe_insertion_steady_ps=blocks["strobe_insertion_steady_ps"],
+                   dq_delay_rise_min_ps=rise_early, dq_delay_rise_max_ps=rise_late,
+                   dq_delay_fall_min_ps=fall_early, dq_delay_fall_max_ps=fall_late,
+                   aperture_setup_rise_ps=setup_rise, aperture_hold_rise_ps=hold_rise,
+                   aperture_setup_fall_ps=setup_fall, aperture_hold_fall_ps=hold_fall)
+
     strobe, fine_entry = delay_table(blocks["strobe_delay"], STROBE_ENTRIES, STROBE_CODES, 0)
     complement, _ = delay_table(blocks["strobe_delay"], STROBE_ENTRIES, STROBE_CODES, 1)
     deskew, deskew_fine_entry = delay_table(blocks["deskew_delay"], DESKEW_ENTRIES, DESKEW_CODES, None)
@@ -443,8 +578,9 @@ def evaluate(blocks, folder, vvp, parameters=None, say=print, pulse=None):
         if name == LANE_CASE:
             lane = upward
             position = strobe_fs[upward["strobe_code"]] - deskew_fs[upward["deskew_code_0"]]
-            figures["setup_margin_ps_model"] = (position - windows[0][0]) / 1000
-            figures["hold_margin_ps_model"] = (windows[0][1] - position) / 1000
+            setup, hold = model.lane_margins(skews[0], position / 1000)
+            figures["setup_margin_ps_model"] = setup
+            figures["hold_margin_ps_model"] = hold
 
     # Give no training figure unless every case trained, so a failed case never reads as a pass
     if not failures:
@@ -469,6 +605,11 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="first pad edge to use (s)")
     parser.add_argument("--pulse", help="ngspice table of a one-bit pulse at the pad, to check the model")
     parser.add_argument("--pulse-start", type=float, default=0.0, help="start of that bit (s)")
+    parser.add_argument("--predict", action="store_true",
+                        help="print the strobe code to run the strobe path at, from block figures without it")
+    parser.add_argument("--gate-run", help="ngspice table of the gate run's timing read, with --predict")
+    parser.add_argument("--first-rise-ps", type=float, help="first DQS_t rise at the DRAM in that run (ps)")
+    parser.add_argument("--vdd", type=float, help="core supply (V)")
     arguments = parser.parse_args(argv)
 
     def say(text):
@@ -486,6 +627,27 @@ def main(argv=None):
         print(f"dq_rise_delay_ps = {rise * 1e12:.3f}")
         print(f"dq_fall_delay_ps = {fall * 1e12:.3f}")
         print(f"dq_edges = {edges}")
+        return 0
+    if arguments.predict:
+        if not (arguments.blocks and arguments.gate_run and arguments.first_rise_ps is not None and arguments.vdd):
+            parser.error("--predict needs --blocks, --gate-run, --first-rise-ps and --vdd")
+        try:
+            blocks = read_blocks(arguments.blocks, strobe=False)
+            table = load_waveforms(arguments.gate_run, ["time", "v(dqs_t_pad)", "v(dqs_c_pad)", "v(strobe_gated)"])
+            gated = gated_delay(table, arguments.first_rise_ps * 1e-12, arguments.vdd) * 1e12
+            line = blocks["strobe_delay"].get(0)
+            if line is None:
+                raise TrainingError(f"{arguments.blocks}: no strobe_delay at code 0")
+            estimate = gated + line[0]
+            code = predict_code(blocks, estimate)
+        except (TrainingError, statistical.EyeError, ValueError) as error:
+            say(f"model: {error}")
+            return 1
+        say(f"model: strobe insertion at code 0 estimated as {gated:.1f} ps from the pads to the gated strobe "
+            f"plus {line[0]:.1f} ps of the delay line, the driver left out")
+        say(f"model: the lane case's latest window centre lands at strobe code {code}")
+        print(f"strobe_insertion_estimate_ps = {estimate:.3f}")
+        print(f"strobe_run_code = {code}")
         return 0
     if not (arguments.blocks and arguments.folder and arguments.trainer):
         parser.error("--blocks, --folder and --trainer go together (or --path alone)")
@@ -521,11 +683,31 @@ def main(argv=None):
             ("strobe_chain_drift_ps", f"{figures['strobe_chain_drift_ps']:.2f}",
              "largest change of complement less true delay over the strobe codes"),
             ("setup_margin_ps_model", f"{figures.get('setup_margin_ps_model', math.nan):.2f}",
-             f"bit 0 of the {LANE_CASE} case, trained strobe to the early window edge, beyond the "
-             f"sampler setup, the 3-sigma offset and DJ/2"),
+             f"bit 0 of the {LANE_CASE} case at its trained codes, random data, worse sampler: every "
+             f"sampling edge to the interference eye's early edge through the latest data path delay, "
+             f"less that sampler's setup"),
             ("hold_margin_ps_model", f"{figures.get('hold_margin_ps_model', math.nan):.2f}",
-             f"bit 0 of the {LANE_CASE} case, trained strobe to the late window edge, beyond the "
-             f"sampler hold, the 3-sigma offset and DJ/2"),
+             f"bit 0 of the {LANE_CASE} case at its trained codes, random data, worse sampler: every "
+             f"sampling edge to the interference eye's late edge through the earliest data path delay, "
+             f"less that sampler's hold"),
+            ("strobe_run_code", f"{figures['strobe_run_code']}",
+             "strobe code of the strobe path run, predicted before training"),
+            ("strobe_insertion_first_ps", f"{figures['strobe_insertion_first_ps']:.2f}",
+             "strobe path run, first strobe cycle of a read, at strobe_run_code"),
+            ("strobe_insertion_steady_ps", f"{figures['strobe_insertion_steady_ps']:.2f}",
+             "strobe path run, later strobe cycles, at strobe_run_code"),
+            ("strobe_duty_error_first_ps", f"{figures['strobe_duty_error_first_ps']:.2f}",
+             "strobe path run, first strobe cycle, at strobe_run_code"),
+            ("strobe_duty_error_steady_ps", f"{figures['strobe_duty_error_steady_ps']:.2f}",
+             "strobe path run, later strobe cycles, at strobe_run_code"),
+            ("dq_delay_rise_min_ps", f"{figures['dq_delay_rise_min_ps']:.2f}", "earliest rising data path delay"),
+            ("dq_delay_rise_max_ps", f"{figures['dq_delay_rise_max_ps']:.2f}", "latest rising data path delay"),
+            ("dq_delay_fall_min_ps", f"{figures['dq_delay_fall_min_ps']:.2f}", "earliest falling data path delay"),
+            ("dq_delay_fall_max_ps", f"{figures['dq_delay_fall_max_ps']:.2f}", "latest falling data path delay"),
+            ("aperture_setup_rise_ps", f"{figures['aperture_setup_rise_ps']:.2f}", "rise sampler setup"),
+            ("aperture_hold_rise_ps", f"{figures['aperture_hold_rise_ps']:.2f}", "rise sampler hold"),
+            ("aperture_setup_fall_ps", f"{figures['aperture_setup_fall_ps']:.2f}", "fall sampler setup"),
+            ("aperture_hold_fall_ps", f"{figures['aperture_hold_fall_ps']:.2f}", "fall sampler hold"),
             ("pulse_peak_error_pct", f"{figures.get('pulse_peak_error_pct', math.nan):.2f}",
              "ngspice pulse at the pad with the transistor termination and receiver, against the model"),
             ("pulse_shape_error_pct", f"{figures.get('pulse_shape_error_pct', math.nan):.2f}",
