@@ -32,14 +32,15 @@ proc sampler_runs::steps {times start_high} {
     return "pwl([join $points { }])"
 }
 
-# Return the gate load of one fall sampler on the d and d_b of a bit
+# Return the gate load of the other phase's sampler on a d and d_b pair
 # Every sampler device whose gate is d or d_b is copied with its drain and source grounded.
-proc sampler_runs::fall_inputs {bit} {
+proc sampler_runs::input_pair {prefix d d_b} {
     set text [bench::read_file [file join $bench::root build cells sampler.spice]]
     set loads {}
+    set pins [dict create d $d d_b $d_b]
     foreach line [split $text "\n"] {
         if {[regexp {^(N\S+) \S+ (d|d_b) \S+ \S+ (\S+ .*?) delvtrand} $line -> name gate sizes]} {
-            lappend loads "Nfall_$name$bit 0 $gate$bit 0 0 $sizes"
+            lappend loads "N${prefix}_$name 0 [dict get $pins $gate] 0 0 $sizes"
         }
     }
     if {[llength $loads] != 2} {
@@ -50,14 +51,15 @@ proc sampler_runs::fall_inputs {bit} {
 
 # Write one aperture deck
 # The strobe comes from the strobe driver, itself driven on each phase by a 2-fin inverter that stands
-# in for the strobe delay line's last stage. The spine carries the byte's eight rise samplers, all under
-# test, so one run holds eight mismatch samples. The rest of the byte's clock load (the deserializer
-# replicas on strobe, the fall samplers and replicas on strobe_b) is made of strobe loads, each two
-# StrongARM clock inputs. Each bit's d and d_b come from the deskew line's own output stage
-# (delay_buffer, as dq_deskew draws it on out and out_b), driven by the bench's edges in place of the
-# line's chain. They also carry the fall sampler's input pair, and each q drives the transmission
-# gates of two deserializer flip-flops.
-proc sampler_runs::deck {run folder name seed mismatch bits clock_times data_times stop} {
+# in for the strobe delay line's last stage. The strobe spine carries the byte's eight rise samplers
+# and the strobe_b spine its eight fall samplers, all under test, so one run holds eight mismatch
+# samples of each. The rest of each phase's clock load (the deserializer replicas) is made of strobe
+# loads, each two StrongARM clock inputs. Each sampler's d and d_b come from the deskew line's own
+# output stage (delay_buffer, as dq_deskew draws it on out and out_b), driven by the bench's edges in
+# place of the line's chain, and carry the other phase's sampler input pair as on the real bit. The
+# fall samplers get their own data, half a period later, so both phases are swept in one run. Each q
+# drives the transmission gates of two deserializer flip-flops.
+proc sampler_runs::deck {run folder name seed mismatch bits clock_times data_times fall_times stop} {
     variable step
     set lines {}
     foreach line [split [bench::read_file [dict get $run header]] "\n"] {
@@ -91,31 +93,36 @@ xdriver strobe_delayed strobe_delayed_b strobe strobe_b vdd_dqs 0 strobe_driver
 cspine strobe 0 {10f*cscale}
 cspine_b strobe_b 0 {10f*cscale}
 
-* data source and its complement
+* data sources and their complements, one pair for each phase
 vdata data_source 0 [steps $data_times 0]
 vdata_b data_source_b 0 [steps $data_times 1]
+vdata_fall data_fall_source 0 [steps $fall_times 0]
+vdata_fall_b data_fall_source_b 0 [steps $fall_times 1]
 "
 
     # Load each phase with the rest of the byte, two StrongARM clock inputs a strobe load
     # Each load is its own instance, because ngspice ignores m on a subcircuit of OSDI devices.
-    for {set load 0} {$load < 8} {incr load} {
-        if {$load < 8 - $bits / 2} {
-            append text "xload$load strobe vdd_other 0 strobe_load\n"
-        }
+    for {set load 0} {$load < 8 - $bits / 2} {incr load} {
+        append text "xload$load strobe vdd_other 0 strobe_load\n"
         append text "xload_b$load strobe_b vdd_other 0 strobe_load\n"
     }
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        append text "
-* bit $bit: the deskew line's output stage, the fall sampler's input pair, the sampler and its load
-xoutput$bit data_source d$bit vdd 0 delay_buffer
-xoutput_b$bit data_source_b d_b$bit vdd 0 delay_buffer
-[fall_inputs $bit]
-xsampler$bit d$bit d_b$bit strobe q$bit vdd 0 sampler
-Nshift_p$bit master$bit 0 q$bit vdd pmos_rvt l=20n nfin=2 m=2
-Nshift_n$bit master$bit vdd q$bit 0 nmos_rvt l=20n nfin=2 m=2
-Nmaster_p$bit master_b$bit master$bit vdd vdd pmos_rvt l=20n nfin=1 m=2
-Nmaster_n$bit master_b$bit master$bit 0 0 nmos_rvt l=20n nfin=1 m=2
+    foreach {phase clock source prefix} {rise strobe data_source "" fall strobe_b data_fall_source fall_} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set d ${prefix}d$bit
+            set d_b ${prefix}d_b$bit
+            set q ${prefix}q$bit
+            append text "
+* $phase sampler $bit: the deskew line's output stage, the other phase's input pair, the sampler and its load
+x${prefix}output$bit $source $d vdd 0 delay_buffer
+x${prefix}output_b$bit ${source}_b $d_b vdd 0 delay_buffer
+[input_pair ${prefix}pair$bit $d $d_b]
+x${prefix}sampler$bit $d $d_b $clock $q vdd 0 sampler
+N${prefix}shift_p$bit ${prefix}master$bit 0 $q vdd pmos_rvt l=20n nfin=2 m=2
+N${prefix}shift_n$bit ${prefix}master$bit vdd $q 0 nmos_rvt l=20n nfin=2 m=2
+N${prefix}master_p$bit ${prefix}master_b$bit ${prefix}master$bit vdd vdd pmos_rvt l=20n nfin=1 m=2
+N${prefix}master_n$bit ${prefix}master_b$bit ${prefix}master$bit 0 0 nmos_rvt l=20n nfin=1 m=2
 "
+        }
     }
     append text "
 .control
@@ -123,13 +130,16 @@ set wr_singlescale
 set wr_vecnames
 tran [format %.3g $step] [format %.6g $stop] 0 [format %.3g $step] uic
 let clock = v(strobe)
+let clock_b = v(strobe_b)
 let source = v(data_source)
 let clock_source = v(clock_last)
+let clock_b_source = v(clock_last_b)
 "
-    set names {clock source clock_source}
+    set names {clock clock_b source clock_source clock_b_source}
     for {set bit 0} {$bit < $bits} {incr bit} {
         append text "let data$bit = v(d$bit) - v(d_b$bit)\nlet sampled$bit = v(q$bit)\n"
-        lappend names data$bit sampled$bit
+        append text "let data_fall$bit = v(fall_d$bit) - v(fall_d_b$bit)\nlet sampled_fall$bit = v(fall_q$bit)\n"
+        lappend names data$bit sampled$bit data_fall$bit sampled_fall$bit
     }
     append text "wrdata $name.txt $names\n.endc\n.end\n"
     receiver_runs::write [file join $folder $name.sp] $text
@@ -148,7 +158,8 @@ proc sampler_runs::calibrate {run folder} {
         lappend data_times [expr {$time + $period / 2}]
     }
     set stop [expr {$first_clock + 5 * $period + 100e-12}]
-    deck $run $folder calibration "" 0 $bits $clock_times $data_times $stop
+    set fall_times [lmap time $data_times {expr {$time + $period / 2}}]
+    deck $run $folder calibration "" 0 $bits $clock_times $data_times $fall_times $stop
     receiver_runs::simulate $folder calibration.sp 1
     set command [list python3 [file join $bench::root model receiver_measure.py] paths \
         [file join $folder calibration.txt] --vdd [dict get $run values vdd] \
@@ -166,7 +177,8 @@ proc sampler_runs::calibrate {run folder} {
     return $delays
 }
 
-# Return setup, hold and clock to q of the sampler, worst over both levels and the seeds
+# Return setup and hold of the rise and the fall samplers, setup_ps and hold_ps the worse of both,
+# and clock to q, each the worst over both levels and the seeds
 proc sampler_runs::aperture {run seeds} {
     variable period
     variable first_clock
@@ -188,6 +200,7 @@ proc sampler_runs::aperture {run seeds} {
     bench::say "sampler: path delays at nominal"
     set delays [calibrate $run $folder]
     set clock_delay [expr {[dict get $delays clock_ps] * 1e-12}]
+    set clock_b_delay [expr {[dict get $delays clock_b_ps] * 1e-12}]
     set rise_delay [expr {[dict get $delays data_rise_ps] * 1e-12}]
     set fall_delay [expr {[dict get $delays data_fall_ps] * 1e-12}]
 
@@ -228,7 +241,9 @@ proc sampler_runs::aperture {run seeds} {
         }
         incr cycle
     }
-    set stop [expr {$first_clock + [llength $cycles] * $period + 50e-12}]
+    # Move the fall samplers' data with their clock, half a period and the strobe_b difference later
+    set fall_times [lmap time $data_times {expr {$time + $period / 2 + $clock_b_delay - $clock_delay}}]
+    set stop [expr {$first_clock + [llength $cycles] * $period + $period / 2 + 50e-12}]
     set windows {}
     foreach {first last} [concat $setup_cycles $hold_cycles] {
         lappend windows [expr {$first_clock + ($first - 0.5) * $period}] [expr {$first_clock + ($last - 0.5) * $period}]
@@ -237,7 +252,7 @@ proc sampler_runs::aperture {run seeds} {
     set tables {}
     foreach seed $seeds {
         bench::say "sampler: aperture sweep, seed $seed"
-        deck $run $folder seed_$seed $seed 1 $bits $clock_times $data_times $stop
+        deck $run $folder seed_$seed $seed 1 $bits $clock_times $data_times $fall_times $stop
         receiver_runs::simulate $folder seed_$seed.sp 1
         lappend tables [file join $folder seed_$seed.txt]
     }
@@ -256,7 +271,7 @@ proc sampler_runs::aperture {run seeds} {
         }
         dict set figures $name $value
     }
-    foreach name {setup_ps hold_ps clock_to_q_ps} {
+    foreach name {setup_rise_ps hold_rise_ps setup_fall_ps hold_fall_ps setup_ps hold_ps clock_to_q_ps} {
         if {![dict exists $figures $name]} {
             bench::fail "sampler aperture measurement gave no $name"
         }

@@ -226,19 +226,34 @@ def report(arguments):
 
 # sampler paths and aperture
 
-def path_delays(path, vdd, start, limit=150e-12):
-    """Delays from the clock and data sources to the sampler pins."""
-    table = load_table(path)
+# Clock, data and output columns of the rise samplers (strobe) and the fall samplers (strobe_b)
+SIDES = {"rise": ("clock", "data", "sampled"), "fall": ("clock_b", "data_fall", "sampled_fall")}
+
+
+def clock_delay(table, vdd, start, limit, source_name, clock_name, path):
+    """Mean delay from each falling edge of a clock source to the next rise of its spine."""
     time = column(table, "time", path)
-    source_times, source_directions, _ = crossings(time, column(table, "clock_source", path), vdd / 2)
-    clock_times, clock_directions, _ = crossings(time, column(table, "clock", path), vdd / 2)
+    source_times, source_directions, _ = crossings(time, column(table, source_name, path), vdd / 2)
+    clock_times, clock_directions, _ = crossings(time, column(table, clock_name, path), vdd / 2)
     clock_rises = clock_times[clock_directions > 0]
     delays = []
     for when in source_times[(source_times > start) & (source_directions < 0)]:
         later = clock_rises[clock_rises > when]
         if len(later) == 0 or later[0] - when > limit:
-            raise MeasureError(f"no strobe rise within {limit * 1e12:.0f} ps of the clock source edge at {when * 1e12:.1f} ps")
+            raise MeasureError(f"no {clock_name} rise within {limit * 1e12:.0f} ps of the {source_name} edge "
+                               f"at {when * 1e12:.1f} ps")
         delays.append(later[0] - when)
+    if not delays:
+        raise MeasureError(f"{path}: no {source_name} edge after {start * 1e12:.1f} ps")
+    return float(np.mean(delays))
+
+
+def path_delays(path, vdd, start, limit=150e-12):
+    """Delays from the clock and data sources to the sampler pins, both strobe phases."""
+    table = load_table(path)
+    time = column(table, "time", path)
+    clock = clock_delay(table, vdd, start, limit, "clock_source", "clock", path)
+    clock_b = clock_delay(table, vdd, start, limit, "clock_b_source", "clock_b", path)
     data_times, data_directions, _ = crossings(time, column(table, "source", path), vdd / 2)
     pin_times, pin_directions, _ = crossings(time, column(table, "data0", path), 0.0)
     rise, fall = [], []
@@ -251,22 +266,23 @@ def path_delays(path, vdd, start, limit=150e-12):
         if pin_directions[later[0]] != direction:
             raise MeasureError(f"data at the sampler moved the wrong way after {when * 1e12:.1f} ps")
         (rise if direction > 0 else fall).append(pin_times[later[0]] - when)
-    if not delays or not rise or not fall:
-        raise MeasureError("the calibration run holds no clock edge or no data edge of each direction")
-    return {"clock_ps": float(np.mean(delays)) * 1e12, "data_rise_ps": float(np.mean(rise)) * 1e12,
+    if not rise or not fall:
+        raise MeasureError("the calibration run holds no data edge of each direction")
+    return {"clock_ps": clock * 1e12, "clock_b_ps": clock_b * 1e12, "data_rise_ps": float(np.mean(rise)) * 1e12,
             "data_fall_ps": float(np.mean(fall)) * 1e12}
 
 
-def sampler_points(table, vdd, period, window, kind, bit=0, path="table"):
+def sampler_points(table, vdd, period, window, kind, bit=0, path="table", side="rise"):
     """(offset, clock to q or None, level) of every decision of one sampler in the window.
 
     A clock edge with no data edge within 0.4 cycle restores the state between tests and is passed
     over. A decision whose q already holds the tested level (after a failed one) is counted as skipped.
     """
+    clock_name, data_name, sampled_name = SIDES[side]
     time = column(table, "time", path)
-    clock_times, clock_directions, _ = crossings(time, column(table, "clock", path), vdd / 2)
-    data_times, data_directions, _ = crossings(time, column(table, f"data{bit}", path), 0.0)
-    sampled = column(table, f"sampled{bit}", path)
+    clock_times, clock_directions, _ = crossings(time, column(table, clock_name, path), vdd / 2)
+    data_times, data_directions, _ = crossings(time, column(table, f"{data_name}{bit}", path), 0.0)
+    sampled = column(table, f"{sampled_name}{bit}", path)
     q_times, _, _ = crossings(time, sampled, vdd / 2)
     points, skipped = [], 0
     for when in clock_times[clock_directions > 0]:
@@ -320,34 +336,56 @@ def limit_offset(points, growth=0.1):
 
 
 def aperture(paths, bits, vdd, period, setup_window, hold_window, tests):
-    """Worst setup, hold and clock to q over both levels, the samplers of each run and the runs."""
-    figures = {"setup_ps": -math.inf, "hold_ps": -math.inf, "clock_to_q_ps": 0.0, "skipped": 0.0}
+    """Setup, hold and clock to q of the rise and the fall samplers, each the worst over both levels,
+    the samplers of each run and the runs, and the worse of both sides.
+
+    The fall samplers are clocked half a period after the rise samplers, so their windows are
+    the given ones moved by half a period.
+    """
+    figures = {}
     worst = -math.inf
-    samplers = [(path, load_table(path), bit) for path in paths for bit in range(bits)]
-    for path, table, bit in samplers:
-        limits = {}
-        for kind, window in (("setup", setup_window), ("hold", hold_window)):
-            points, skipped = sampler_points(table, vdd, period, window, kind, bit, path)
-            expected = tests[0 if kind == "setup" else 1]
-            if len(points) + skipped != expected:
-                raise MeasureError(f"{path}: sampler {bit} made {len(points) + skipped} {kind} decisions, the sweep holds {expected}")
-            figures["skipped"] += skipped
-            limits[kind] = -math.inf
-            for level in (0, 1):
-                chosen = [point for point in points if point[2] == level]
-                if not chosen:
-                    raise MeasureError(f"{path}: no {kind} decision of sampler {bit} to level {level}")
-                try:
-                    limit, nominal = limit_offset(chosen)
-                except MeasureError as error:
-                    raise MeasureError(f"{path}: sampler {bit}, {kind} to level {level}: {error}") from None
-                limits[kind] = max(limits[kind], limit * 1e12)
-                figures["clock_to_q_ps"] = max(figures["clock_to_q_ps"], nominal * 1e12)
-            figures[f"{kind}_ps"] = max(figures[f"{kind}_ps"], limits[kind])
-        worst = max(worst, limits["setup"] + limits["hold"])
+    clock_to_q = 0.0
+    skipped_total = 0
+    count = 0
+    tables = [(path, load_table(path)) for path in paths]
+    for side in SIDES:
+        shift = 0.0 if side == "rise" else period / 2
+        windows = {"setup": [edge + shift for edge in setup_window], "hold": [edge + shift for edge in hold_window]}
+        side_limits = {"setup": -math.inf, "hold": -math.inf}
+        for path, table in tables:
+            for bit in range(bits):
+                count += 1
+                limits = {}
+                for kind in ("setup", "hold"):
+                    points, skipped = sampler_points(table, vdd, period, windows[kind], kind, bit, path, side)
+                    expected = tests[0 if kind == "setup" else 1]
+                    if len(points) + skipped != expected:
+                        raise MeasureError(f"{path}: {side} sampler {bit} made {len(points) + skipped} {kind} "
+                                           f"decisions, the sweep holds {expected}")
+                    skipped_total += skipped
+                    limits[kind] = -math.inf
+                    for level in (0, 1):
+                        chosen = [point for point in points if point[2] == level]
+                        if not chosen:
+                            raise MeasureError(f"{path}: no {kind} decision of {side} sampler {bit} to level {level}")
+                        try:
+                            limit, nominal = limit_offset(chosen)
+                        except MeasureError as error:
+                            raise MeasureError(f"{path}: {side} sampler {bit}, {kind} to level {level}: "
+                                               f"{error}") from None
+                        limits[kind] = max(limits[kind], limit * 1e12)
+                        clock_to_q = max(clock_to_q, nominal * 1e12)
+                    side_limits[kind] = max(side_limits[kind], limits[kind])
+                worst = max(worst, limits["setup"] + limits["hold"])
+        figures[f"setup_{side}_ps"] = side_limits["setup"]
+        figures[f"hold_{side}_ps"] = side_limits["hold"]
+    figures["setup_ps"] = max(figures[f"setup_{side}_ps"] for side in SIDES)
+    figures["hold_ps"] = max(figures[f"hold_{side}_ps"] for side in SIDES)
+    figures["clock_to_q_ps"] = clock_to_q
+    figures["skipped"] = float(skipped_total)
     figures["aperture_ps"] = figures["setup_ps"] + figures["hold_ps"]
     figures["aperture_seed_ps"] = worst
-    figures["samplers"] = float(len(samplers))
+    figures["samplers"] = float(count)
     return figures
 
 

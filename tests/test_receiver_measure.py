@@ -324,27 +324,40 @@ def test_report_fails_on_missing_file(tmp_path, capsys):
 
 # sampler path delays
 def test_path_delays(tmp_path):
-    print("path delays of known edges")
+    print("path delays of known edges, strobe_b 7 ps slower than strobe")
     clock_edges = [300e-12 + 125e-12 * k for k in range(8)]
     time, clock_source = square(clock_edges, 0.0, 10e-12, 1400e-12, low=0.7)
     _, clock = square([edge + 45e-12 for edge in clock_edges], 0.7, 10e-12, 1400e-12)
+    _, clock_b_source = square(clock_edges, 0.7, 10e-12, 1400e-12)
+    _, clock_b = square([edge + 52e-12 for edge in clock_edges], 0.0, 10e-12, 1400e-12, low=0.7)
     data_edges = [360e-12 + 250e-12 * k for k in range(4)]
     _, source = square(data_edges, 0.7, 10e-12, 1400e-12)
     _, data = square(delayed(data_edges, 20e-12, 24e-12), 0.7, 10e-12, 1400e-12, low=-0.7)
-    write_table(tmp_path / "paths.txt", {"time": time, "clock": clock, "source": source,
-                                         "clock_source": clock_source, "data0": data})
+    columns = {"time": time, "clock": clock, "source": source, "clock_source": clock_source, "data0": data,
+               "clock_b": clock_b, "clock_b_source": clock_b_source}
+    write_table(tmp_path / "paths.txt", columns)
     delays = measure.path_delays(tmp_path / "paths.txt", 0.7, 200e-12)
     assert delays["clock_ps"] == pytest.approx(45, abs=0.1)
+    assert delays["clock_b_ps"] == pytest.approx(52, abs=0.1)
     assert delays["data_rise_ps"] == pytest.approx(20, abs=0.1)
     assert delays["data_fall_ps"] == pytest.approx(24, abs=0.1)
+    del columns["clock_b_source"]
+    write_table(tmp_path / "paths.txt", columns)
+    with pytest.raises(measure.MeasureError, match="clock_b_source"):
+        measure.path_delays(tmp_path / "paths.txt", 0.7, 200e-12)
 
 
 # sampler aperture
-def sampler_table(path, knees, nominal=(30e-12, 20e-12), leads=(24, 4, 3, 2, 1, 0, -1, -2, -3, -6),
-                  lags=(30, 12, 11, 10, 9, 8, 7, 6, 5, 2), drop=None):
-    """A sampler whose clock to q rises 1 ps per ps of offset below a knee and fails 5 ps below it.
+SIDE_COLUMNS = {"rise": ("clock", "data", "sampled", 0.0), "fall": ("clock_b", "data_fall", "sampled_fall", PERIOD / 2)}
 
-    knees maps (sampler, kind, level) to the knee offset in ps. Returns the windows and test counts.
+
+def sampler_table(path, knees, nominal=(30e-12, 20e-12), leads=(24, 4, 3, 2, 1, 0, -1, -2, -3, -6),
+                  lags=(30, 12, 11, 10, 9, 8, 7, 6, 5, 2), drop=None, sides=("rise", "fall")):
+    """Rise samplers on clock and fall samplers on clock_b, half a period later, with known knees.
+
+    Clock to q rises 1 ps per ps of offset below a knee and the decision fails 5 ps below it.
+    knees maps (side, sampler, kind, level) to the knee offset in ps. Returns the windows of the
+    rise samplers and the test counts.
     """
     first = 200e-12
     cycles = [[PERIOD / 2]] * 3
@@ -358,75 +371,118 @@ def sampler_table(path, knees, nominal=(30e-12, 20e-12), leads=(24, 4, 3, 2, 1, 
         cycles += [[-lag * 1e-12], [PERIOD / 2, -PERIOD / 2], [-lag * 1e-12], [PERIOD / 2, -PERIOD / 2]]
     hold_last = len(cycles)
     cycles += [[PERIOD / 2]]
-    clocks = [first + k * PERIOD for k in range(len(cycles))]
-    edges = sorted(clock - lead for clock, leads_here in zip(clocks, cycles) for lead in leads_here)
-    if drop is not None:
-        edges.remove(edges[drop])
-    length = first + len(cycles) * PERIOD + 100e-12
-    time, clock = square(sum(([c, c + PERIOD / 2] for c in clocks), []), 0.7, 10e-12, length, step=0.5e-12)
-    _, data = square(edges, 0.7, 10e-12, length, low=-0.7, step=0.5e-12)
-    columns = {"time": time, "clock": clock, "data0": data, "data1": data}
+    length = first + len(cycles) * PERIOD + PERIOD
     windows = [(first + (setup_first - 0.5) * PERIOD, first + (setup_last - 0.5) * PERIOD),
                (first + (hold_first - 0.5) * PERIOD, first + (hold_last - 0.5) * PERIOD)]
-    edges = np.array(edges)
-    for sampler in (0, 1):
-        level, q_edges = 0, []
-        for clock_time in clocks:
-            data_level = int(np.count_nonzero(edges <= clock_time) % 2)
-            near = edges[np.abs(edges - clock_time) < 0.4 * PERIOD]
-            captured, delay = data_level, None
-            if len(near) == 1:
-                kind = "setup" if windows[0][0] <= clock_time <= windows[0][1] else "hold"
-                before = int(np.count_nonzero(edges < near[0]) % 2)
-                after = 1 - before
-                offset = (clock_time - near[0]) if kind == "setup" else (near[0] - clock_time)
-                wanted = after if kind == "setup" else before
-                knee = knees[(sampler, kind, wanted)] * 1e-12
-                if offset >= knee:
-                    captured, delay = wanted, nominal[wanted]
-                elif offset > knee - 5e-12:
-                    captured, delay = wanted, nominal[wanted] + (knee - offset)
-                else:
-                    captured = 1 - wanted
-            if captured != level:
-                q_edges.append(clock_time + (delay if delay is not None else nominal[captured]))
-                level = captured
-        _, columns[f"sampled{sampler}"] = square(q_edges, 0.7, 10e-12, length, step=0.5e-12)
+    columns = {"time": np.arange(0, length, 0.5e-12)}
+    for side in sides:
+        clock_name, data_name, sampled_name, shift = SIDE_COLUMNS[side]
+        clocks = [first + shift + k * PERIOD for k in range(len(cycles))]
+        edges = sorted(clock - lead for clock, leads_here in zip(clocks, cycles) for lead in leads_here)
+        if drop is not None and side == "rise":
+            edges.remove(edges[drop])
+        _, columns[clock_name] = square(sum(([c, c + PERIOD / 2] for c in clocks), []), 0.7, 10e-12, length,
+                                        step=0.5e-12)
+        _, data = square(edges, 0.7, 10e-12, length, low=-0.7, step=0.5e-12)
+        columns[f"{data_name}0"] = data
+        columns[f"{data_name}1"] = data
+        setup_window = (windows[0][0] + shift, windows[0][1] + shift)
+        edges = np.array(edges)
+        for sampler in (0, 1):
+            level, q_edges = 0, []
+            for clock_time in clocks:
+                data_level = int(np.count_nonzero(edges <= clock_time) % 2)
+                near = edges[np.abs(edges - clock_time) < 0.4 * PERIOD]
+                captured, delay = data_level, None
+                if len(near) == 1:
+                    kind = "setup" if setup_window[0] <= clock_time <= setup_window[1] else "hold"
+                    before = int(np.count_nonzero(edges < near[0]) % 2)
+                    after = 1 - before
+                    offset = (clock_time - near[0]) if kind == "setup" else (near[0] - clock_time)
+                    wanted = after if kind == "setup" else before
+                    knee = knees[(side, sampler, kind, wanted)] * 1e-12
+                    if offset >= knee:
+                        captured, delay = wanted, nominal[wanted]
+                    elif offset > knee - 5e-12:
+                        captured, delay = wanted, nominal[wanted] + (knee - offset)
+                    else:
+                        captured = 1 - wanted
+                if captured != level:
+                    q_edges.append(clock_time + (delay if delay is not None else nominal[captured]))
+                    level = captured
+            _, columns[f"{sampled_name}{sampler}"] = square(q_edges, 0.7, 10e-12, length, step=0.5e-12)
     write_table(path, columns)
     return windows, (2 * len(leads), 2 * len(lags))
 
 
-def uniform_knees(setup, hold):
-    return {(sampler, kind, level): (setup if kind == "setup" else hold)
-            for sampler in (0, 1) for kind in ("setup", "hold") for level in (0, 1)}
+def uniform_knees(setup, hold, fall_setup=None, fall_hold=None):
+    fall_setup = setup if fall_setup is None else fall_setup
+    fall_hold = hold if fall_hold is None else fall_hold
+    knees = {}
+    for sampler in (0, 1):
+        for level in (0, 1):
+            knees[("rise", sampler, "setup", level)] = setup
+            knees[("rise", sampler, "hold", level)] = hold
+            knees[("fall", sampler, "setup", level)] = fall_setup
+            knees[("fall", sampler, "hold", level)] = fall_hold
+    return knees
 
 
 def test_aperture_known_answer(tmp_path):
-    print("aperture of a sampler with known knees")
+    print("aperture of rise and fall samplers with known knees")
     knees = uniform_knees(1, 9)
     windows, tests = sampler_table(tmp_path / "sampler.txt", knees)
     figures = measure.aperture([tmp_path / "sampler.txt"], 2, 0.7, PERIOD, windows[0], windows[1], tests)
     # 10 % of the 30 ps clock to q of level 0 is 3 ps, of the 20 ps one 2 ps, so level 1 limits
+    for side in ("rise", "fall"):
+        assert figures[f"setup_{side}_ps"] == pytest.approx(1 - 2, abs=0.05)
+        assert figures[f"hold_{side}_ps"] == pytest.approx(9 - 2, abs=0.05)
     assert figures["setup_ps"] == pytest.approx(1 - 2, abs=0.05)
     assert figures["hold_ps"] == pytest.approx(9 - 2, abs=0.05)
     assert figures["aperture_ps"] == pytest.approx(6, abs=0.1)
     assert figures["clock_to_q_ps"] == pytest.approx(30, abs=0.1)
-    assert figures["samplers"] == 2
+    assert figures["samplers"] == 4
 
 
-@pytest.mark.parametrize("worse", [(0, "setup", 0), (1, "setup", 1), (0, "hold", 1), (1, "hold", 0)])
+@pytest.mark.parametrize("worse", [("rise", 0, "setup", 0), ("fall", 1, "setup", 1), ("rise", 0, "hold", 1),
+                                   ("fall", 1, "hold", 0), ("fall", 0, "setup", 0), ("rise", 1, "hold", 0)])
 def test_aperture_takes_the_worst(tmp_path, worse):
-    print(f"one sampler, kind and level worse: {worse}")
+    print(f"one side, sampler, kind and level worse: {worse}")
     knees = uniform_knees(1, 9)
     knees[worse] += 2
     windows, tests = sampler_table(tmp_path / "sampler.txt", knees)
     figures = measure.aperture([tmp_path / "sampler.txt"], 2, 0.7, PERIOD, windows[0], windows[1], tests)
-    margin = 3 if worse[2] == 0 else 2
-    setup = max(1 - 2, 3 - margin) if worse[1] == "setup" else -1
-    hold = max(9 - 2, 11 - margin) if worse[1] == "hold" else 7
+    side, _, kind, level = worse
+    other = "fall" if side == "rise" else "rise"
+    margin = 3 if level == 0 else 2
+    setup = max(1 - 2, 3 - margin) if kind == "setup" else -1
+    hold = max(9 - 2, 11 - margin) if kind == "hold" else 7
+    assert figures[f"setup_{side}_ps"] == pytest.approx(setup, abs=0.05)
+    assert figures[f"hold_{side}_ps"] == pytest.approx(hold, abs=0.05)
+    assert figures[f"setup_{other}_ps"] == pytest.approx(-1, abs=0.05)
+    assert figures[f"hold_{other}_ps"] == pytest.approx(7, abs=0.05)
     assert figures["setup_ps"] == pytest.approx(setup, abs=0.05)
     assert figures["hold_ps"] == pytest.approx(hold, abs=0.05)
     assert figures["aperture_seed_ps"] == pytest.approx(setup + hold, abs=0.05)
+
+
+@pytest.mark.parametrize("rise_hold, fall_hold", [(9, 12), (12, 9)])
+def test_aperture_of_each_side_in_either_order(tmp_path, rise_hold, fall_hold):
+    print(f"rise samplers hold knee {rise_hold} ps, fall samplers {fall_hold} ps")
+    windows, tests = sampler_table(tmp_path / "sampler.txt", uniform_knees(1, rise_hold, 2, fall_hold))
+    figures = measure.aperture([tmp_path / "sampler.txt"], 2, 0.7, PERIOD, windows[0], windows[1], tests)
+    assert figures["hold_rise_ps"] == pytest.approx(rise_hold - 2, abs=0.05)
+    assert figures["hold_fall_ps"] == pytest.approx(fall_hold - 2, abs=0.05)
+    assert figures["setup_rise_ps"] == pytest.approx(-1, abs=0.05)
+    assert figures["setup_fall_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["hold_ps"] == pytest.approx(10, abs=0.05)
+    assert figures["setup_ps"] == pytest.approx(0, abs=0.05)
+
+
+def test_aperture_without_fall_samplers_fails(tmp_path):
+    windows, tests = sampler_table(tmp_path / "sampler.txt", uniform_knees(1, 9), sides=("rise",))
+    with pytest.raises(measure.MeasureError, match="no column clock_b"):
+        measure.aperture([tmp_path / "sampler.txt"], 2, 0.7, PERIOD, windows[0], windows[1], tests)
 
 
 def test_aperture_fails_on_a_missing_data_edge(tmp_path):
