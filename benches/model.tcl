@@ -26,7 +26,11 @@ namespace eval model {
     variable names {training_clocks centre_error_steps downward_error_steps gate_margin_ps
         margin_1e12_ui rj_ps dj_ps clipped_edges eye_width_ui_model eye_width_isi_ui_model
         eye_height_mv_model vref_v_model strobe_chain_drift_ps setup_margin_ps_model
-        hold_margin_ps_model pulse_peak_error_pct pulse_shape_error_pct}
+        hold_margin_ps_model pulse_peak_error_pct pulse_shape_error_pct strobe_run_code
+        strobe_insertion_first_ps strobe_insertion_steady_ps strobe_duty_error_first_ps
+        strobe_duty_error_steady_ps dq_delay_rise_min_ps dq_delay_rise_max_ps dq_delay_fall_min_ps
+        dq_delay_fall_max_ps aperture_setup_rise_ps aperture_hold_rise_ps aperture_setup_fall_ps
+        aperture_hold_fall_ps}
 }
 
 proc model::say {text} {
@@ -189,8 +193,8 @@ proc model::edge_lines {path} {
 # The lane case's centre is predicted from the eye, the data path and the
 # nominal delay table, with an insertion from the gate run's pads to the gated
 # strobe plus the line's own delay at code 0. The strobe driver is left out of
-# that sum, so the code lands a few steps above the trained one, where the
-# first-cycle error is the same to a fraction of a picosecond.
+# that sum, so the run's code lands a few steps above the trained one, and the
+# model prints both.
 proc model::strobe_code {run folder gate} {
     set placement [file join [dict get $run dir] gate_window placement.txt]
     if {![file exists $placement]} {

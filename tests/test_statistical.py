@@ -135,29 +135,75 @@ def test_garbled_bits_fail():
 
 # Sampler and training windows
 
+PS = 1e-12
+
+
+def timing(insertion=0.0, first=None, duty=0.0, duty_first=None, rise=(0.0, 0.0), fall=(0.0, 0.0),
+           aperture=(0.0, 0.0), fall_aperture=None, offset=0.0):
+    """A timing record in ps, the first cycle like the later ones unless given."""
+    return statistical.Timing(
+        insertion_first_s=(insertion if first is None else first) * PS, insertion_steady_s=insertion * PS,
+        duty_first_s=(duty if duty_first is None else duty_first) * PS, duty_steady_s=duty * PS,
+        rise_delay_s=tuple(value * PS for value in rise), fall_delay_s=tuple(value * PS for value in fall),
+        rise_aperture_s=tuple(value * PS for value in aperture),
+        fall_aperture_s=tuple(value * PS for value in (aperture if fall_aperture is None else fall_aperture)),
+        offset_s=offset * PS)
+
+
+def window(record):
+    low, high = statistical.sampler_window(50 * PS, 150 * PS, record)
+    return low / PS, high / PS
+
+
 def test_sampler_window_known_answer():
     print("eye 50..150 ps, paths 100/104 ps, setup 5, hold 12, offset 2, duty +3")
-    low, high = statistical.sampler_window(50e-12, 150e-12, 100e-12, 104e-12, 5e-12, 12e-12, 2e-12, 3e-12)
-    assert low == pytest.approx(50e-12 + 104e-12 + 5e-12 + 2e-12)
-    assert high == pytest.approx(150e-12 + 100e-12 - 12e-12 - 2e-12 - 3e-12)
+    low, high = window(timing(duty=3, rise=(100, 100), fall=(104, 104), aperture=(5, 12), offset=2))
+    assert low == pytest.approx(50 + 104 + 5 + 2)
+    assert high == pytest.approx(150 + 100 - 12 - 2 - 3)
 
 
 def test_sampler_window_takes_the_worse_path_in_either_order():
-    print("rise and fall path delays swapped give the same window")
-    first = statistical.sampler_window(50e-12, 150e-12, 100e-12, 104e-12, 5e-12, 12e-12, 0, 0)
-    second = statistical.sampler_window(50e-12, 150e-12, 104e-12, 100e-12, 5e-12, 12e-12, 0, 0)
+    print("rise and fall path delays swapped give the same window, and a duty error of either sign costs")
+    first = window(timing(rise=(100, 100), fall=(104, 104), aperture=(5, 12)))
+    second = window(timing(rise=(104, 104), fall=(100, 100), aperture=(5, 12)))
     assert first == pytest.approx(second)
-    early = statistical.sampler_window(50e-12, 150e-12, 100e-12, 100e-12, 5e-12, 12e-12, 0, -3e-12)
-    late = statistical.sampler_window(50e-12, 150e-12, 100e-12, 100e-12, 5e-12, 12e-12, 0, 3e-12)
-    assert early[0] == pytest.approx(first[0] - 4e-12 + 3e-12)
-    assert late[1] == pytest.approx(first[1] - 3e-12)
+    early = window(timing(duty=-3, rise=(100, 100), fall=(100, 100), aperture=(5, 12)))
+    late = window(timing(duty=3, rise=(100, 100), fall=(100, 100), aperture=(5, 12)))
+    assert early[0] == pytest.approx(first[0] - 4 + 3)
+    assert late[1] == pytest.approx(first[1] - 3)
 
 
-def training(skew=0.0, insertion=0.0, setup=0.0, hold=0.0, duty=0.0, rise=0.0, fall=0.0):
+def test_sampler_window_edge_spread():
+    print("rising delays 96..108 ps, falling 100..102 ps: latest sets the low edge, earliest the high")
+    for rise, fall in (((96, 108), (100, 102)), ((100, 102), (96, 108))):
+        low, high = window(timing(rise=rise, fall=fall))
+        assert (low, high) == pytest.approx((50 + 108, 150 + 96))
+    with pytest.raises(statistical.EyeError, match="earliest"):
+        timing(rise=(108, 96))
+
+
+def test_sampler_window_each_samplers_aperture():
+    print("the fall sampler's setup 9 ps and the rise sampler's hold 14 ps set the window, in both orders")
+    low, high = window(timing(aperture=(4, 14), fall_aperture=(9, 6)))
+    assert (low, high) == pytest.approx((59, 136))
+    low, high = window(timing(aperture=(9, 6), fall_aperture=(4, 14)))
+    assert (low, high) == pytest.approx((59, 136))
+
+
+def test_sampler_window_first_cycle_apart():
+    print("a first cycle 3 ps later with a duty error of -6 ps: the worse of the cycles sets each edge")
+    low, high = window(timing(first=3, duty=1, duty_first=-6))
+    assert low == pytest.approx(50 + 6 - 3)
+    assert high == pytest.approx(150 - 3)
+    low, high = window(timing(first=-3, duty=-1, duty_first=6))
+    assert low == pytest.approx(50 + 3)
+    assert high == pytest.approx(150 - 6 + 3)
+
+
+def training(skew=0.0, **options):
     time, pulse = square_pulse(0.2)
-    low, high = statistical.training_window(time, pulse, pulse, 0.1, skew, insertion, rise, fall, setup,
-                                            hold, 0.0, duty, dj_s=0.0)
-    return low * 1e12, high * 1e12
+    low, high = statistical.training_window(time, pulse, pulse, 0.1, skew * PS, timing(**options), dj_s=0.0)
+    return low / PS, high / PS
 
 
 def test_training_window_known_answer():
@@ -169,36 +215,83 @@ def test_training_window_known_answer():
 
 def test_training_window_skew_sign():
     print("DQ 20 ps late moves the window 20 ps later")
-    low, high = training(skew=20e-12)
-    assert (low, high) == pytest.approx((20.0, 145.0), abs=0.3)
+    assert training(skew=20) == pytest.approx((20.0, 145.0), abs=0.3)
 
 
 def test_training_window_setup_and_hold_not_swapped():
     print("setup 5 ps raises the low edge, hold 10 ps lowers the high edge")
-    assert training(setup=5e-12, hold=10e-12) == pytest.approx((5.0, 115.0), abs=0.3)
-    assert training(setup=10e-12, hold=5e-12) == pytest.approx((10.0, 120.0), abs=0.3)
+    assert training(aperture=(5, 10)) == pytest.approx((5.0, 115.0), abs=0.3)
+    assert training(aperture=(10, 5)) == pytest.approx((10.0, 120.0), abs=0.3)
+
+
+def test_training_window_each_samplers_aperture():
+    print("rise sampler 2/3 ps and fall sampler 7/9 ps, then swapped: the larger of each side")
+    assert training(aperture=(2, 3), fall_aperture=(7, 9)) == pytest.approx((7.0, 116.0), abs=0.3)
+    assert training(aperture=(7, 9), fall_aperture=(2, 3)) == pytest.approx((7.0, 116.0), abs=0.3)
 
 
 def test_training_window_insertion_and_duty():
     print("30 ps of strobe insertion moves the window 30 ps earlier; duty error cuts the top")
-    assert training(insertion=30e-12) == pytest.approx((-30.0, 95.0), abs=0.3)
-    assert training(duty=4e-12) == pytest.approx((0.0, 121.0), abs=0.3)
-    assert training(duty=-4e-12) == pytest.approx((4.0, 125.0), abs=0.3)
+    assert training(insertion=30) == pytest.approx((-30.0, 95.0), abs=0.3)
+    assert training(duty=4) == pytest.approx((0.0, 121.0), abs=0.3)
+    assert training(duty=-4) == pytest.approx((4.0, 125.0), abs=0.3)
+
+
+def test_training_window_first_cycle_apart():
+    print("the first cycle's own insertion and duty error, against the later cycles'")
+    assert training(first=5) == pytest.approx((0.0, 120.0), abs=0.3)
+    assert training(first=-5) == pytest.approx((5.0, 125.0), abs=0.3)
+    assert training(duty_first=6) == pytest.approx((0.0, 119.0), abs=0.3)
+    assert training(duty=6, duty_first=0) == pytest.approx((0.0, 119.0), abs=0.3)
 
 
 def test_training_window_path_delays_in_either_order():
     print("rise and fall path delays of 100 and 106 ps, both orders")
-    first = training(rise=100e-12, fall=106e-12)
-    second = training(rise=106e-12, fall=100e-12)
-    assert first == pytest.approx((106.0, 225.0), abs=0.3)
-    assert second == pytest.approx((106.0, 225.0), abs=0.3)
+    assert training(rise=(100, 100), fall=(106, 106)) == pytest.approx((106.0, 225.0), abs=0.3)
+    assert training(rise=(106, 106), fall=(100, 100)) == pytest.approx((106.0, 225.0), abs=0.3)
+
+
+def test_training_window_edge_spread():
+    print("every bit starts at its crossing's latest delay and ends at the next one's earliest")
+    assert training(rise=(98, 104), fall=(100, 101)) == pytest.approx((104.0, 223.0), abs=0.3)
+    assert training(rise=(100, 101), fall=(98, 104)) == pytest.approx((104.0, 223.0), abs=0.3)
 
 
 def test_training_window_runt_fails():
     print("a pattern that never crosses vref must fail")
     time, pulse = square_pulse(0.2)
     with pytest.raises(statistical.EyeError, match="crossings"):
-        statistical.training_window(time, pulse, pulse, 0.5, 0, 0, 0, 0, 0, 0, 0, 0)
+        statistical.training_window(time, pulse, pulse, 0.5, 0, timing())
+
+
+def burst(position=0.0, skew=0.0, **options):
+    time, pulse = square_pulse(0.2)
+    margins = statistical.burst_margins(time, pulse, 0.0, UI, skew * PS, position * PS, timing(**options))
+    return {name: (setup / PS, hold / PS) for name, (setup, hold) in margins.items()}
+
+
+def test_burst_margins_known_answer():
+    print("square pulses, eye over the whole UI, strobe 40 ps into the bit")
+    margins = burst(position=40)
+    assert margins["rise"] == pytest.approx((40.0, 85.0), abs=0.3)
+    assert margins["fall"] == pytest.approx((40.0, 85.0), abs=0.3)
+
+
+def test_burst_margins_sign_and_apertures():
+    print("DQ 10 ps late takes setup away; each sampler's own aperture comes off its own margins")
+    assert burst(position=40, skew=10)["rise"] == pytest.approx((30.0, 95.0), abs=0.3)
+    margins = burst(position=40, aperture=(3, 4), fall_aperture=(6, 8))
+    assert margins["rise"] == pytest.approx((37.0, 81.0), abs=0.3)
+    assert margins["fall"] == pytest.approx((34.0, 77.0), abs=0.3)
+
+
+def test_burst_margins_worst_edge_and_spread():
+    print("a first fall edge 7 ps late and a data path of 100..104 ps: the worst edge of each side")
+    margins = burst(position=40, duty_first=7, rise=(100, 104), fall=(101, 102))
+    assert margins["rise"] == pytest.approx((40.0 - 104, 85.0 + 100), abs=0.3)
+    assert margins["fall"] == pytest.approx((40.0 - 104, 85.0 + 100 - 7), abs=0.3)
+    margins = burst(position=40, duty=7, duty_first=-7)
+    assert margins["fall"] == pytest.approx((33.0, 78.0), abs=0.3)
 
 
 def prbs7(count, state=0x7F):

@@ -1,5 +1,8 @@
 """Training on the model tests"""
 
+import dataclasses
+import re
+
 import numpy as np
 import pytest
 
@@ -9,8 +12,9 @@ from model import case_file, statistical, training
 def block_lines(step=2.5, deskew_step=2.4, fine_entry=1):
     lines = ["# made by the test", "corner tt", "vddq_v 0.5", "cscale 1.0", "termination_ohm 40.4",
              "input_cap_ff 20", "offset_sigma_mv 5", "setup_ps 2.7", "hold_ps 15.5",
-             "strobe_insertion_ps 60", "strobe_duty_error_ps 1.0", "dq_rise_delay_ps 150",
-             "dq_fall_delay_ps 151"]
+             "dq_rise_delay_ps 150", "dq_fall_delay_ps 151", "strobe_run_code 0",
+             "strobe_insertion_first_ps 100", "strobe_insertion_steady_ps 100",
+             "strobe_duty_error_first_ps 1.0", "strobe_duty_error_steady_ps 1.0"]
     for entry in range(40):
         lines.append(f"strobe_delay {8 * entry} {40 + 8 * entry * step:.3f} {40.5 + 8 * entry * step:.3f}")
     for fine in range(1, 8):
@@ -58,6 +62,115 @@ def test_garbled_blocks_fail(tmp_path, edit, message):
     print(f"a garbled block file must fail with '{message}'")
     with pytest.raises(training.TrainingError, match=message):
         training.read_blocks(write_blocks(tmp_path, edit(block_lines())))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines + ["dq_edge 700 2 150"], "rising 1 or 0"),
+    (lambda lines: lines + ["dq_edge 700 1"], "rising 1 or 0"),
+    (lambda lines: lines + ["dq_edge 700 1 -3"], "not positive"),
+    (lambda lines: lines + ["dq_edge 700 1 150", "dq_edge 825 1 152"], "rising and falling"),
+    (lambda lines: lines + ["setup_rise_ps 3", "hold_rise_ps 4"], "without the others"),
+    (lambda lines: [l for l in lines if not l.startswith("strobe_run_code")], "missing strobe_run_code"),
+    (lambda lines: [l for l in lines if not l.startswith("strobe_duty_error_first")], "missing strobe_duty"),
+    (lambda lines: [l.replace("strobe_run_code 0", "strobe_run_code 512") for l in lines], "below 512"),
+    (lambda lines: [l.replace("strobe_run_code 0", "strobe_run_code 1.5") for l in lines], "below 512"),
+    (lambda lines: lines + ["strobe_run_code 3"], "twice"),
+])
+def test_garbled_timing_inputs_fail(tmp_path, edit, message):
+    print(f"garbled or missing timing inputs must fail with '{message}'")
+    with pytest.raises(training.TrainingError, match=message):
+        training.read_blocks(write_blocks(tmp_path, edit(block_lines())))
+
+
+def test_strobe_figures_optional_before_the_strobe_run(tmp_path):
+    print("the prediction reads the block file without the strobe run's figures")
+    lines = [line for line in block_lines() if not line.startswith(("strobe_run", "strobe_ins", "strobe_duty"))]
+    blocks = training.read_blocks(write_blocks(tmp_path, lines), strobe=False)
+    assert "strobe_run_code" not in blocks
+    with pytest.raises(training.TrainingError, match="missing"):
+        training.read_blocks(write_blocks(tmp_path, lines))
+
+
+def test_path_spread_and_apertures(tmp_path):
+    print("edges give the earliest and latest delay of each direction; without them, the means")
+    edges = ["dq_edge 700 1 149", "dq_edge 825 0 156", "dq_edge 950 1 158", "dq_edge 1200 0 151"]
+    blocks = training.read_blocks(write_blocks(tmp_path, block_lines() + edges))
+    assert training.path_spread(blocks) == ((149, 158), (151, 156))
+    assert training.apertures(blocks) == ((2.7, 15.5), (2.7, 15.5))
+    apertures = ["setup_rise_ps 3", "hold_rise_ps 14", "setup_fall_ps 5", "hold_fall_ps 11"]
+    blocks = training.read_blocks(write_blocks(tmp_path, block_lines() + apertures))
+    assert training.path_spread(blocks) == ((150, 150), (151, 151))
+    assert training.apertures(blocks) == ((3, 14), (5, 11))
+
+
+def test_timing_takes_the_run_code_off(tmp_path):
+    print("insertions measured at code 9 (22.5 ps of line) become 77.5 and 80.5 ps at code 0")
+    lines = [line.replace("strobe_run_code 0", "strobe_run_code 9")
+             .replace("strobe_insertion_steady_ps 100", "strobe_insertion_steady_ps 103")
+             .replace("strobe_duty_error_first_ps 1.0", "strobe_duty_error_first_ps -6.0") for line in block_lines()]
+    model = training.LaneModel(training.read_blocks(write_blocks(tmp_path, lines)))
+    timing = model.timing
+    assert timing.insertion_first_s == pytest.approx(77.5e-12)
+    assert timing.insertion_steady_s == pytest.approx(80.5e-12)
+    assert (timing.duty_first_s, timing.duty_steady_s) == pytest.approx((-6e-12, 1e-12))
+    print("a first cycle 3 ps early with a -6 ps duty error: its fall edge 9 ps early sets the low edge")
+    wide = training.LaneModel(training.read_blocks(write_blocks(tmp_path, block_lines()))).margin_1e12_ui()
+    assert model.margin_1e12_ui() == pytest.approx(wide - 9e-12 / statistical.UI_S, abs=0.002)
+
+
+def gate_table(tmp_path, gated_rise_s):
+    time = np.arange(0, 2e-9, 1e-12)
+
+    def step(at):
+        return 1 / (1 + np.exp(-(time - at) / 5e-12))
+    dqs_t = 0.25 * (step(1.0e-9) - step(1.125e-9) + step(1.25e-9) - step(1.375e-9))
+    dqs_c = 0.25 * (step(0.75e-9) - step(1.0e-9) + step(1.125e-9) - step(1.25e-9) + step(1.375e-9))
+    gated = 0.7 * (step(gated_rise_s) - step(gated_rise_s + 125e-12))
+    path = tmp_path / "placement.txt"
+    with open(path, "w") as handle:
+        handle.write("time v(dqs_t_pad) v(dqs_c_pad) v(strobe_gated)\n")
+        for row in zip(time, dqs_t, dqs_c, gated):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    return path
+
+
+def test_gated_delay_known_answer(tmp_path):
+    print("first burst rise at the pads at 1000 ps, gated strobe at 1210 ps: 210 ps")
+    table = training.load_waveforms(gate_table(tmp_path, 1.21e-9),
+                                    ["time", "v(dqs_t_pad)", "v(dqs_c_pad)", "v(strobe_gated)"])
+    assert training.gated_delay(table, 0.9e-9, 0.7) == pytest.approx(210e-12, abs=0.5e-12)
+    print("a gated strobe that never rises must fail")
+    table["v(strobe_gated)"] = np.zeros_like(table["time"])
+    with pytest.raises(training.TrainingError, match="never rises"):
+        training.gated_delay(table, 0.9e-9, 0.7)
+
+
+def test_predict_code_lands_where_training_does(tmp_path, monkeypatch):
+    print("with the run's own insertion, the predicted code is within a step of the trained one")
+    blocks = training.read_blocks(write_blocks(tmp_path, block_lines()))
+    monkeypatch.setattr(training, "run_trainer", ideal_trainer({name: 2000 for name in training.SKEW_CASES}))
+    _, lane, _ = training.evaluate(blocks, tmp_path / "run", "unused", say=lambda text: None)
+    model = training.LaneModel(blocks)
+    duty_free = dataclasses.replace(model.timing, duty_first_s=0.0, duty_steady_s=0.0)
+    monkeypatch.setattr(training, "timing_inputs", lambda *arguments: duty_free)
+    code = training.predict_code(blocks, 100.0)
+    assert abs(code - lane["strobe_code"]) <= 1
+    monkeypatch.undo()
+    print("20 ps more insertion moves the prediction 8 steps down")
+    assert training.predict_code(blocks, 80.0) - training.predict_code(blocks, 100.0) == pytest.approx(8, abs=1)
+
+
+def test_main_predict(tmp_path, capsys):
+    print("the prediction prints the estimate and the code, and fails without the gate run")
+    lines = [line for line in block_lines() if not line.startswith(("strobe_run", "strobe_ins", "strobe_duty"))]
+    path = write_blocks(tmp_path, lines)
+    arguments = ["--predict", "--blocks", str(path), "--first-rise-ps", "900", "--vdd", "0.7", "--gate-run"]
+    assert training.main(arguments + [str(gate_table(tmp_path, 1.21e-9))]) == 0
+    printed = capsys.readouterr().out
+    assert "strobe_insertion_estimate_ps = 250.000" in printed
+    assert re.search(r"^strobe_run_code = \d+$", printed, re.M)
+    assert training.main(arguments + [str(tmp_path / "none.txt")]) == 1
+    assert "missing simulation output" in capsys.readouterr().err
 
 
 def test_missing_blocks_file(tmp_path):
@@ -275,8 +388,15 @@ def test_evaluate_takes_the_worst_case(tmp_path, monkeypatch, order):
     assert 0.3 < figures["margin_1e12_ui"] < 0.8
     assert 0.75 < figures["eye_width_ui_model"] < figures["eye_width_isi_ui_model"] < 1.0
     assert lane["deskew_code_0"] > lane["deskew_code_7"]
-    assert figures["setup_margin_ps_model"] + figures["hold_margin_ps_model"] == pytest.approx(
-        (case_windows_width(tmp_path)), abs=0.01)
+    model = training.LaneModel(blocks)
+    print("lane margins: interference eye less the 1 ps path spread, both apertures and the 1 ps duty error,")
+    print("and up to 5 ps more where the strobe's own interference after the preamble moves an edge")
+    total = figures["setup_margin_ps_model"] + figures["hold_margin_ps_model"]
+    bound = model.eye["isi_width_s"] * 1e12 - 1 - 2.7 - 15.5 - 1
+    assert bound - 5 < total < bound + 0.5
+    assert abs(figures["setup_margin_ps_model"] - figures["hold_margin_ps_model"]) < 6
+    assert figures["strobe_run_code"] == 0
+    assert figures["dq_delay_rise_max_ps"] == 150 and figures["aperture_hold_fall_ps"] == 15.5
     case = case_file.read_case(tmp_path / "run" / "spread.case")
     lows = [low for low, _ in case["windows"]]
     assert lows == sorted(lows)
@@ -311,6 +431,10 @@ def test_main_prints_no_training_figure_after_a_timeout(tmp_path, monkeypatch, c
     assert code == 1
     assert "training_clocks" not in printed and "centre_error_steps" not in printed
     assert "eye_width_ui_model = " in printed
+    print("the inputs the model used are printed as figures")
+    for line in ("strobe_run_code = 0", "strobe_duty_error_first_ps = 1.00", "strobe_insertion_steady_ps = 100.00",
+                 "dq_delay_fall_max_ps = 151.00", "aperture_hold_fall_ps = 15.50"):
+        assert line in printed
 
 
 def test_main_fails_without_trainer(tmp_path, capsys):
