@@ -181,7 +181,10 @@ if {[info exists ::env(LANE_APERTURE)]} {
         dict set sampler_aperture $name $value
     }
     set aperture_source "development figures from LANE_APERTURE"
-} elseif {[info exists model_result] && [file exists $blocks_file] && [file mtime $blocks_file] >= $script_started} {
+} elseif {[info exists model_result]} {
+    if {![file exists $blocks_file] || [file mtime $blocks_file] < $script_started} {
+        bench::fail "the model wrote no block file $blocks_file in this run, so the samplers' own apertures are unknown"
+    }
     set text [bench::read_file $blocks_file]
     foreach name $lane::aperture_names {
         if {![regexp -line "^$name (\\S+)\$" $text -> value]} {
