@@ -8,7 +8,7 @@ set corner [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
 set run [bench::setup sampler $corner]
 bench::say "sampler: corner [dict get $run corner], folder [dict get $run dir]"
 
-# Sweep the byte's eight rise samplers at one seed
+# Sweep the byte's rise and fall samplers at one seed
 set figures [sampler_runs::aperture $run {1}]
 
 # Print the figures
