@@ -10,7 +10,10 @@ namespace eval sampler_runs {
     variable first_clock 600e-12
     variable warm_cycles 4
     variable gap_cycles 3
-    variable bits 8
+    # Samplers under test on each phase
+    # Four of each keep the run as costly as eight of one phase, because the fall samplers
+    # double the deck's devices: eight of each took 172 against 93 CPU s at ss.
+    variable bits 4
     variable step 1.5e-12
 
     # Data leads and lags over the sampling edge at the sampler pins (ps), largest first
@@ -51,10 +54,10 @@ proc sampler_runs::input_pair {prefix d d_b} {
 
 # Write one aperture deck
 # The strobe comes from the strobe driver, itself driven on each phase by a 2-fin inverter that stands
-# in for the strobe delay line's last stage. The strobe spine carries the byte's eight rise samplers
-# and the strobe_b spine its eight fall samplers, all under test, so one run holds eight mismatch
-# samples of each. The rest of each phase's clock load (the deserializer replicas) is made of strobe
-# loads, each two StrongARM clock inputs. Each sampler's d and d_b come from the deskew line's own
+# in for the strobe delay line's last stage. The strobe spine carries the rise samplers under test
+# and the strobe_b spine as many fall samplers, so one run holds that many mismatch samples of each
+# phase. The rest of each phase's eight samplers and its deserializer
+# replicas are made of strobe loads, each two StrongARM clock inputs. Each sampler's d and d_b come from the deskew line's own
 # output stage (delay_buffer, as dq_deskew draws it on out and out_b), driven by the bench's edges in
 # place of the line's chain, and carry the other phase's sampler input pair as on the real bit. The
 # fall samplers get their own data, half a period later, so both phases are swept in one run. Each q
