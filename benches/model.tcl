@@ -193,7 +193,7 @@ proc model::edge_lines {path} {
 # The lane case's centre is predicted from the eye, the data path and the
 # nominal delay table, with an insertion from the gate run's pads to the gated
 # strobe plus the line's own delay at code 0. The strobe driver is left out of
-# that sum, so the run's code lands a few steps above the trained one, and the
+# that sum, so the run's code lands several steps above the trained one, and the
 # model prints both.
 proc model::strobe_code {run folder gate} {
     set placement [file join [dict get $run dir] gate_window placement.txt]
