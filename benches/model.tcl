@@ -21,8 +21,6 @@ namespace eval model {
     variable strobe_entries 40
     variable deskew_entries 16
     variable fine_entry 1
-    variable first_bit_ps 700.0
-    variable pattern {0 1 0 0 1 1 0 1 1 1 0 0 0 1 0 1}
     variable names {training_clocks centre_error_steps downward_error_steps gate_margin_ps
         margin_1e12_ui rj_ps dj_ps clipped_edges eye_width_ui_model eye_width_isi_ui_model
         eye_height_mv_model vref_v_model strobe_chain_drift_ps setup_margin_ps_model

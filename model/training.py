@@ -445,35 +445,6 @@ def load_waveforms(path, names):
     return table
 
 
-def path_delays(time_s, pad_v, vref_v, out_v, out_b_v, start_s):
-    """Mean delays (s) of rising and falling edges from the pad's vref crossing
-    to the out/out_b crossing, pairing the n-th edges after start_s.
-
-    The path is longer than a UI, so edges are paired by count, and every
-    pair must agree in direction.
-    """
-    pad_times, pad_directions = statistical.crossings(time_s, pad_v - vref_v, 0.0)
-    out_times, out_directions = statistical.crossings(time_s, out_v - out_b_v, 0.0)
-    keep = pad_times >= start_s
-    pad_times, pad_directions = pad_times[keep], pad_directions[keep]
-    if pad_times.size < 2:
-        raise TrainingError(f"path delay: {pad_times.size} pad edges after {start_s * 1e12:.0f} ps")
-    keep = out_times > pad_times[0]
-    out_times, out_directions = out_times[keep], out_directions[keep]
-    if out_times.size != pad_times.size:
-        raise TrainingError(f"path delay: {pad_times.size} pad edges but {out_times.size} output edges")
-    if np.any(out_directions != pad_directions):
-        raise TrainingError("path delay: an output edge of the wrong direction (inverted or lost edge)")
-    delays = out_times - pad_times
-    if np.any(delays <= 0):
-        raise TrainingError("path delay: an output edge ahead of its pad edge")
-    rising = delays[pad_directions > 0]
-    falling = delays[pad_directions < 0]
-    if rising.size == 0 or falling.size == 0:
-        raise TrainingError("path delay: the pattern needs rising and falling edges")
-    return float(rising.mean()), float(falling.mean()), int(delays.size)
-
-
 def pulse_errors(model, time_s, pad_v, start_s):
     """Peak and largest difference (% of the model's peak) of a simulated
     one-bit pulse at the pad against the model's, the simulated bit starting
@@ -601,8 +572,6 @@ def main(argv=None):
     parser.add_argument("--blocks", help="block figures of the corner")
     parser.add_argument("--folder", help="run folder for the case files")
     parser.add_argument("--trainer", help="the trainer bench built by make logic-build")
-    parser.add_argument("--path", help="ngspice table of the DQ path run, to measure its delays")
-    parser.add_argument("--start", type=float, default=0.0, help="first pad edge to use (s)")
     parser.add_argument("--pulse", help="ngspice table of a one-bit pulse at the pad, to check the model")
     parser.add_argument("--pulse-start", type=float, default=0.0, help="start of that bit (s)")
     parser.add_argument("--predict", action="store_true",
@@ -615,19 +584,6 @@ def main(argv=None):
     def say(text):
         print(text, file=sys.stderr, flush=True)
 
-    if arguments.path:
-        try:
-            table = load_waveforms(arguments.path, ["time", "v(dq_pad)", "v(vref)", "v(sampler_d)",
-                                                    "v(sampler_d_b)"])
-            rise, fall, edges = path_delays(table["time"], table["v(dq_pad)"], table["v(vref)"],
-                                            table["v(sampler_d)"], table["v(sampler_d_b)"], arguments.start)
-        except TrainingError as error:
-            say(f"model: {error}")
-            return 1
-        print(f"dq_rise_delay_ps = {rise * 1e12:.3f}")
-        print(f"dq_fall_delay_ps = {fall * 1e12:.3f}")
-        print(f"dq_edges = {edges}")
-        return 0
     if arguments.predict:
         if not (arguments.blocks and arguments.gate_run and arguments.first_rise_ps is not None and arguments.vdd):
             parser.error("--predict needs --blocks, --gate-run, --first-rise-ps and --vdd")
@@ -650,7 +606,7 @@ def main(argv=None):
         print(f"strobe_run_code = {code}")
         return 0
     if not (arguments.blocks and arguments.folder and arguments.trainer):
-        parser.error("--blocks, --folder and --trainer go together (or --path alone)")
+        parser.error("--blocks, --folder and --trainer go together (or --predict)")
 
     try:
         blocks = read_blocks(arguments.blocks)

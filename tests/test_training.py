@@ -313,33 +313,6 @@ def edges(times, directions, delay_rise, delay_fall, span=2e-9):
     return time, pad, out
 
 
-def test_path_delays_known_answer():
-    print("edges every 125 ps, delayed 180 ps rising and 170 ps falling")
-    times = [200e-12 + 125e-12 * k for k in range(6)]
-    time, pad, out = edges(times, [1, -1, 1, -1, 1, -1], 180e-12, 170e-12)
-    rise, fall, count = training.path_delays(time, pad, 0.5, out, 1 - out, 0.0)
-    assert rise == pytest.approx(180e-12, abs=0.6e-12)
-    assert fall == pytest.approx(170e-12, abs=0.6e-12)
-    assert count == 6
-
-
-def test_path_delays_inverted_output_fails():
-    print("out and out_b swapped must fail")
-    times = [200e-12 + 125e-12 * k for k in range(6)]
-    time, pad, out = edges(times, [1, -1, 1, -1, 1, -1], 180e-12, 170e-12)
-    with pytest.raises(training.TrainingError, match="wrong direction"):
-        training.path_delays(time, pad, 0.5, 1 - out, out, 0.0)
-
-
-def test_path_delays_lost_edge_fails():
-    print("an output that stops toggling must fail")
-    times = [200e-12 + 125e-12 * k for k in range(6)]
-    time, pad, out = edges(times, [1, -1, 1, -1, 1, -1], 180e-12, 170e-12)
-    out[time > 700e-12] = out[np.searchsorted(time, 700e-12)]
-    with pytest.raises(training.TrainingError, match="output edges"):
-        training.path_delays(time, pad, 0.5, out, 1 - out, 0.0)
-
-
 def test_load_waveforms_garbled(tmp_path):
     print("a table with a garbled line or a missing column must fail")
     path = tmp_path / "t.txt"
