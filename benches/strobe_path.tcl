@@ -110,7 +110,8 @@ set idle [strobe_runs::measure [list idle --vdd $vdd --windows [join $idle_windo
 set late [strobe_runs::measure [list late --vdd $vdd --first-rise $second_rise --cycles 4 \
     --period $period --files {*}$late_files]]
 
-foreach name {strobe_duty_error_ps strobe_duty_error_mean_ps strobe_duty_error_after_first_ps
+foreach name {strobe_duty_error_ps strobe_duty_error_first_ps strobe_duty_error_steady_ps
+        strobe_duty_error_mean_ps
         receiver_share_ps gate_share_ps line_share_ps driver_share_ps
         insertion_ps strobe_rise_time_ps gate_lead_min_ps} {
     bench::figure $name [dict get $figures $name]

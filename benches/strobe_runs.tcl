@@ -382,7 +382,10 @@ proc strobe_runs::read_stop {first_rise cycles code} {
 
 
 # Insertion delay and strobe duty error at one code over the seeds
-# A seed 0 runs without mismatch. The reads carry two strobe cycles by default, which holds the
+# Returns insertion_ps and duty_error_ps over every cycle, and the same split into the first
+# cycle of the read (insertion_first_ps, duty_error_first_ps) and the later ones
+# (insertion_steady_ps, duty_error_steady_ps). Duty errors are the worst, sign kept, and
+# insertion delays the mean over the seeds. A seed 0 runs without mismatch. The reads carry two strobe cycles by default, which holds the
 # first cycle after the preamble, where the error is largest, at about half the cost of eight.
 proc strobe_runs::path {run seeds strobe_code {cycles 2}} {
     variable period
@@ -407,8 +410,16 @@ proc strobe_runs::path {run seeds strobe_code {cycles 2}} {
     run_all $folder $decks
     set figures [measure [list burst --vdd [dict get $run values vdd] --first-rise $first \
         --cycles $cycles --period $period --files {*}$files]]
-    return [dict create insertion_ps [dict get $figures insertion_ps] \
-        duty_error_ps [dict get $figures strobe_duty_error_ps]]
+    set found [dict create]
+    foreach {key name} {insertion_ps insertion_ps insertion_first_ps insertion_first_ps
+            insertion_steady_ps insertion_steady_ps duty_error_ps strobe_duty_error_ps
+            duty_error_first_ps strobe_duty_error_first_ps duty_error_steady_ps strobe_duty_error_steady_ps} {
+        if {![dict exists $figures $name]} {
+            bench::fail "strobe path: the measurement gave no $name"
+        }
+        dict set found $key [dict get $figures $name]
+    }
+    return $found
 }
 
 # Gate tap delays and the window of openings that let a read pass

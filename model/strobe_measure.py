@@ -49,6 +49,22 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def first_and_steady(reads, reduce=worst):
+    """One figure of the reads' first cycles and one of all later cycles.
+
+    reads holds one list of per-cycle values for each read, in cycle order, and every read
+    needs a second cycle for the steady figure.
+    """
+    if len(reads) == 0:
+        raise MeasureError("no read to split into first and steady cycles")
+    for values in reads:
+        if len(values) < 2:
+            raise MeasureError("a read has no cycle after its first")
+    first = [values[0] for values in reads]
+    steady = [value for values in reads for value in values[1:]]
+    return float(reduce(first)), float(reduce(steady))
+
+
 def read_start(table, vdd, start):
     """First rise of the gate output after a time, where the read's own edges begin."""
     found = crossings(table["time"], table["v(strobe_gated)"], vdd / 2, True)
@@ -84,14 +100,22 @@ def burst(table, vdd, first_rise, cycles, period):
     rises, rises_b = read_edges(table, vdd, start, cycles)
     errors = duty_errors(rises, rises_b, period / 2)
 
-    # Pair each differential pad rise with its strobe rise
+    # Pair each differential pad rise with its strobe rise through the gate output
+    # The line alone can hold an edge for more than four periods at its longest codes, so each
+    # strobe rise is paired with the gated rise of its own cycle and not bounded by the period.
     pads = differential_rises(time, table["v(dqs_t_pad)"] - table["v(dqs_c_pad)"])
     pads = pads[pads >= start]
     if pads.size != cycles:
         raise MeasureError(f"the pads cross {pads.size} times rising in the read, expected {cycles}")
+    gated = crossings(time, table["v(strobe_gated)"], vdd / 2, True)
+    gated = gated[gated >= read_start(table, vdd, start)][:cycles]
+    through_gate = gated - pads if gated.size == cycles else None
+    if through_gate is None or np.any(through_gate <= 0) or np.any(through_gate >= period):
+        raise MeasureError("a gated strobe rise is not paired with its pad edge")
+    through_line = rises - gated
+    if np.any(through_line <= 0) or np.ptp(through_line) >= period / 4:
+        raise MeasureError("a strobe rise is not paired with its gated rise")
     insertion = rises - pads
-    if np.any(insertion <= 0) or np.any(insertion >= period * 4):
-        raise MeasureError("a strobe rise is not paired with its pad edge")
 
     # Time the enable's arrival at the gate latch against the first received rise
     lead = gate_lead(table, vdd, start - period)
@@ -353,7 +377,7 @@ def main(argv=None):
             if args.first_rise is None:
                 raise MeasureError("burst needs --first-rise")
             every, insertion, leads, slews = [], [], [], []
-            by_edge = []
+            by_edge, by_cycle = [], []
             shares = {"receiver": [], "gate": [], "line": [], "driver": []}
             for path in args.files:
                 table = load(path)
@@ -364,24 +388,30 @@ def main(argv=None):
                     f"{name} {worst(values) * 1e12:+.2f} ps" for name, values in share.items()))
                 for name, values in share.items():
                     shares[name] += list(values)
+                first, steady = first_and_steady([errors])
                 print(f"{pathlib.Path(path).stem}: duty error mean {np.mean(errors) * 1e12:.2f} ps, "
-                      f"worst {worst(errors) * 1e12:.2f} ps, insertion "
-                      f"{np.mean(found['insertion']) * 1e12:.1f} ps, gate lead {found['gate_lead'] * 1e12:.1f} ps")
+                      f"worst {worst(errors) * 1e12:.2f} ps, first cycle {first * 1e12:.2f} ps, "
+                      f"steady {steady * 1e12:.2f} ps, insertion {np.mean(found['insertion']) * 1e12:.1f} ps, "
+                      f"gate lead {found['gate_lead'] * 1e12:.1f} ps")
                 every += errors
                 by_edge.append(errors)
                 insertion += found["insertion"]
+                by_cycle.append(found["insertion"])
                 leads.append(found["gate_lead"])
                 slews.append(found["rise_time"])
-            steady = [error for errors in by_edge for error in errors[1:]]
+            first, steady = first_and_steady(by_edge)
+            first_insertion, steady_insertion = first_and_steady(by_cycle, np.mean)
             print(f"strobe_duty_error_ps = {worst(every) * 1e12:.3f}")
+            print(f"strobe_duty_error_first_ps = {first * 1e12:.3f}")
+            print(f"strobe_duty_error_steady_ps = {steady * 1e12:.3f}")
             print(f"strobe_duty_error_mean_ps = {np.mean(every) * 1e12:.3f}")
             print(f"insertion_ps = {np.mean(insertion) * 1e12:.3f}")
+            print(f"insertion_first_ps = {first_insertion * 1e12:.3f}")
+            print(f"insertion_steady_ps = {steady_insertion * 1e12:.3f}")
             print(f"gate_lead_min_ps = {min(leads) * 1e12:.3f}")
             print(f"strobe_rise_time_ps = {max(slews) * 1e12:.3f}")
             for name, values in shares.items():
                 print(f"{name}_share_ps = {worst(values) * 1e12:.3f}")
-            if steady:
-                print(f"strobe_duty_error_after_first_ps = {worst(steady) * 1e12:.3f}")
         elif args.mode == "placement":
             if args.after is None or len(args.files) != 1:
                 raise MeasureError("placement needs --after and one file")

@@ -26,12 +26,16 @@ def trapezoid(time, rises, width, edge=20e-12, peak=VDD):
 
 
 def read_table(delay=100e-12, errors=None, cycles=8, extra_strobe=(), extra_strobe_b=(), stop=4000e-12,
-               arrival=None, first=FIRST):
-    """A read whose strobe_b rises half a period plus errors[k] after strobe rise k."""
+               arrival=None, first=FIRST, late=None):
+    """A read whose strobe_b rises half a period plus errors[k] after strobe rise k.
+
+    Strobe rise k comes delay plus late[k] after its pad edge.
+    """
     time = np.arange(0, stop, STEP)
     errors = [0.0] * cycles if errors is None else errors
+    late = [0.0] * cycles if late is None else late
     pad_rises = [first + 50e-12 + k * PERIOD for k in range(cycles)]
-    rises = [t + delay for t in pad_rises]
+    rises = [t + delay + extra for t, extra in zip(pad_rises, late)]
     rises_b = [r + PERIOD / 2 + e for r, e in zip(rises, errors)]
     pad_t = trapezoid(time, pad_rises, PERIOD / 2, peak=0.25)
     pad_c = trapezoid(time, [t + PERIOD / 2 for t in pad_rises[:-1]], PERIOD / 2, peak=0.25)
@@ -102,6 +106,58 @@ def test_extra_edge_in_read_fails():
     print("checking a false strobe edge after the burst")
     table = read_table(extra_strobe=[3500e-12])
     with pytest.raises(gate_measure.MeasureError, match="9 rising edges"):
+        strobe_measure.burst(table, VDD, FIRST, 8, PERIOD)
+
+
+def test_first_and_steady_worst_in_both_orders():
+    print("checking the first-cycle and steady worst over two reads, in both orders")
+    reads = [[-9e-12, -3e-12, -4e-12], [-5e-12, 6e-12, -2e-12]]
+    for order in (reads, reads[::-1]):
+        first, steady = strobe_measure.first_and_steady(order)
+        assert first == pytest.approx(-9e-12)
+        assert steady == pytest.approx(6e-12)
+    first, steady = strobe_measure.first_and_steady([[4e-12, 1e-12, -7e-12], [-2e-12, 3e-12, 1e-12]])
+    assert first == pytest.approx(4e-12)
+    assert steady == pytest.approx(-7e-12)
+
+
+def test_first_and_steady_mean():
+    first, steady = strobe_measure.first_and_steady([[110e-12, 100e-12, 100e-12], [130e-12, 100e-12, 102e-12]],
+                                                    np.mean)
+    assert first == pytest.approx(120e-12)
+    assert steady == pytest.approx(100.5e-12)
+
+
+def test_first_and_steady_refuses_short_reads():
+    print("checking that a read without a second cycle is refused")
+    with pytest.raises(gate_measure.MeasureError, match="no cycle after its first"):
+        strobe_measure.first_and_steady([[1e-12, 2e-12], [3e-12]])
+    with pytest.raises(gate_measure.MeasureError, match="no read"):
+        strobe_measure.first_and_steady([])
+
+
+def test_insertion_beyond_four_periods_is_paired():
+    print("checking a read whose strobe lags its pads by 1100 ps, the first rise 8 ps later")
+    table = read_table(delay=1100e-12, late=[8e-12] + [0.0] * 7, errors=[-8e-12] + [0.0] * 7, stop=5000e-12)
+    found = strobe_measure.burst(table, VDD, FIRST, 8, PERIOD)
+    assert found["insertion"][0] == pytest.approx(1108e-12, abs=0.2e-12)
+    assert found["insertion"][1:] == pytest.approx([1100e-12] * 7, abs=0.2e-12)
+    assert found["errors"][0] == pytest.approx(-8e-12, abs=0.2e-12)
+
+
+def test_gated_edge_a_period_late_fails():
+    print("checking a gate output that lags the pads by more than a period")
+    table = read_table(delay=600e-12)
+    table["v(strobe_gated)"] = trapezoid(table["time"], [FIRST + 50e-12 + 300e-12 + k * PERIOD for k in range(8)],
+                                         PERIOD / 2)
+    with pytest.raises(gate_measure.MeasureError, match="gated strobe rise is not paired"):
+        strobe_measure.burst(table, VDD, FIRST, 8, PERIOD)
+
+
+def test_strobe_rise_off_its_gated_rise_fails():
+    print("checking a strobe rise that leaves its gated rise a quarter period late")
+    table = read_table(late=[0.0] * 4 + [70e-12] + [0.0] * 3, errors=[0.0] * 4 + [-70e-12] + [0.0] * 3)
+    with pytest.raises(gate_measure.MeasureError, match="not paired with its gated rise"):
         strobe_measure.burst(table, VDD, FIRST, 8, PERIOD)
 
 
@@ -180,6 +236,10 @@ def test_command_line_burst_and_missing_file(tmp_path, capsys):
     output = capsys.readouterr().out
     assert code == 0
     assert "strobe_duty_error_ps = -4.0" in output
+    assert "strobe_duty_error_steady_ps = -4.0" in output
+    assert "strobe_duty_error_first_ps = 2.0" in output
+    assert "insertion_first_ps = 100.0" in output
+    assert "insertion_steady_ps = 100.0" in output
     code = strobe_measure.main(["burst", "--vdd", "0.7", "--first-rise", "1000",
                                 "--files", str(tmp_path / "c.txt")])
     assert code == 1
