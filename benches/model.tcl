@@ -113,25 +113,9 @@ proc model::pulse {run folder levels} {
     return [dict create path [file join $folder pulse.txt] start 300e-12]
 }
 
-# Strobe figures of one path run, first cycle apart from the later ones
-# A path run that gives no first and steady figures yet has its one duty
-# error and insertion used for both.
-proc model::strobe_cycles {strobe} {
-    set result {}
-    foreach {name fallback} {duty_error_first_ps duty_error_ps duty_error_steady_ps duty_error_ps
-            insertion_first_ps insertion_ps insertion_steady_ps insertion_ps} {
-        set key [expr {[dict exists $strobe $name] ? $name : $fallback}]
-        dict set result $name [dict get $strobe $key]
-    }
-    return $result
-}
-
-# Data path edges as block file lines, when the path run gives them
+# Data path edges as block file lines
 proc model::edge_lines {path} {
     set text ""
-    if {![dict exists $path edges]} {
-        return $text
-    }
     foreach edge [dict get $path edges] {
         if {[llength $edge] != 3} {
             bench::fail "model: DQ path edge '$edge' is not {pad_crossing_ps rising delay_ps}"
@@ -250,7 +234,7 @@ proc model::blocks {run folder} {
     set code [dict get $predicted strobe_run_code]
     say "$corner: strobe path at code $code, predicted from an insertion estimate of\
         [dict get $predicted strobe_insertion_estimate_ps] ps, seeds $strobe_seeds"
-    set strobe [strobe_cycles [strobe_runs::path $run $strobe_seeds $code]]
+    set strobe [strobe_runs::path $run $strobe_seeds $code]
     append text "strobe_run_code $code\n"
     foreach name {insertion_first_ps insertion_steady_ps duty_error_first_ps duty_error_steady_ps} {
         append text "strobe_$name [dict get $strobe $name]\n"
