@@ -54,45 +54,45 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 lab=b}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l30 lab=chain_b_n}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l31 lab=b_in}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 lab=vss}
-C {asap7/pfet.sym} 1600 0 0 0 {name=N9 model=pmos_rvt l=20n nfin=2 m=4 note="entry enable at the rail, on only at the selected stage"}
+C {asap7/pfet.sym} 1600 0 0 0 {name=N9 model=pmos_rvt l=20n nfin=2 m=4 note="entry input at the rail, same size as the chain so every entry matches"}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l33 lab=entry_a_p}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l34 lab=vdd}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l35 lab=select_b}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l35 lab=entry_a}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l36 lab=vdd}
-C {asap7/pfet.sym} 1800 0 0 0 {name=N10 model=pmos_rvt l=20n nfin=2 m=4 note="entry input, same size as the chain so every entry matches"}
+C {asap7/pfet.sym} 1800 0 0 0 {name=N10 model=pmos_rvt l=20n nfin=2 m=4 note="entry enable at the output, so the running entry nets stay off the nodes of every other stage"}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l37 lab=a}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l38 lab=entry_a_p}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l39 lab=entry_a}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l39 lab=select_b}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l40 lab=vdd}
-C {asap7/nfet.sym} 0 200 0 0 {name=N11 model=nmos_rvt l=20n nfin=2 m=4 note="entry enable at the rail, on only at the selected stage"}
+C {asap7/nfet.sym} 0 200 0 0 {name=N11 model=nmos_rvt l=20n nfin=2 m=4 note="entry input at the rail, same size as the chain so every entry matches"}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l41 lab=entry_a_n}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l42 lab=vss}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l43 lab=select}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l43 lab=entry_a}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l44 lab=vss}
-C {asap7/nfet.sym} 200 200 0 0 {name=N12 model=nmos_rvt l=20n nfin=2 m=4 note="entry input, same size as the chain so every entry matches"}
+C {asap7/nfet.sym} 200 200 0 0 {name=N12 model=nmos_rvt l=20n nfin=2 m=4 note="entry enable at the output, same as N10"}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l45 lab=a}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l46 lab=entry_a_n}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l47 lab=entry_a}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l47 lab=select}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l48 lab=vss}
-C {asap7/pfet.sym} 400 200 0 0 {name=N13 model=pmos_rvt l=20n nfin=2 m=4 note="entry enable, same as entry A"}
+C {asap7/pfet.sym} 400 200 0 0 {name=N13 model=pmos_rvt l=20n nfin=2 m=4 note="entry input, same as entry A"}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l49 lab=entry_b_p}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l50 lab=vdd}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l51 lab=select_b}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l51 lab=entry_b}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l52 lab=vdd}
-C {asap7/pfet.sym} 600 200 0 0 {name=N14 model=pmos_rvt l=20n nfin=2 m=4 note="entry input, same as entry A"}
+C {asap7/pfet.sym} 600 200 0 0 {name=N14 model=pmos_rvt l=20n nfin=2 m=4 note="entry enable, same as entry A"}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l53 lab=b}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l54 lab=entry_b_p}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l55 lab=entry_b}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l55 lab=select_b}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l56 lab=vdd}
-C {asap7/nfet.sym} 800 200 0 0 {name=N15 model=nmos_rvt l=20n nfin=2 m=4 note="entry enable, same as entry A"}
+C {asap7/nfet.sym} 800 200 0 0 {name=N15 model=nmos_rvt l=20n nfin=2 m=4 note="entry input, same as entry A"}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l57 lab=entry_b_n}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l59 lab=select}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l59 lab=entry_b}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l60 lab=vss}
-C {asap7/nfet.sym} 1000 200 0 0 {name=N16 model=nmos_rvt l=20n nfin=2 m=4 note="entry input, same as entry A"}
+C {asap7/nfet.sym} 1000 200 0 0 {name=N16 model=nmos_rvt l=20n nfin=2 m=4 note="entry enable, same as entry A"}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l61 lab=b}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l62 lab=entry_b_n}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l63 lab=entry_b}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l63 lab=select}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l64 lab=vss}
 C {asap7/pfet.sym} 1200 200 0 0 {name=N17 model=pmos_rvt l=20n nfin=1 m=4 note="cross-coupling, half the chain so it never stalls an edge"}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l65 lab=a}
