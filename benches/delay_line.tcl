@@ -38,7 +38,18 @@ set corner [dict get $run corner]
 # Sign-off takes four seeds, because eight cost about 10,000 CPU s a corner for both lines. --full takes eight.
 set seeds [expr {$full ? {1 2 3 4 5 6 7 8} : {1 2 3 4}}]
 if {$short} { set seeds {} }
-set parallel 7
+set jobs 7
+set parallel $jobs
+
+# Take fewer processes on a shared machine while designing
+# The decks stay those of sign-off, which keeps its own count, so the override is refused there.
+if {[info exists ::env(DELAY_JOBS)] && $::env(DELAY_JOBS) ne ""} {
+    if {[info exists ::env(SIGNOFF_HEADER)]} { bench::fail "DELAY_JOBS is for development runs, not for sign-off" }
+    if {![string is integer -strict $::env(DELAY_JOBS)] || $::env(DELAY_JOBS) < 1} {
+        bench::fail "DELAY_JOBS must be a positive integer, got '$::env(DELAY_JOBS)'"
+    }
+    set parallel $::env(DELAY_JOBS)
+}
 bench::say "delay_line: $line at $corner, wire factor $wire, in [dict get $run dir]"
 
 # Codes of each run
@@ -76,36 +87,52 @@ if {$short} {
     for {set code [expr {$last - 8}]} {$code <= $last} {incr code} { lappend nominal_codes $code }
     if {$last + 1 < $codes_total} { lappend nominal_codes [expr {$last + 1}] [expr {$codes_total - 1}] }
     set nominal_codes [lsort -integer -unique $nominal_codes]
-    set parallel 1
-    bench::say "delay_line: --short takes [llength $nominal_codes] codes at nominal in one run and no mismatch seeds"
+    set parallel [expr {min($parallel, 2)}]
+    bench::say "delay_line: --short takes [llength $nominal_codes] codes at nominal in one run beside the first-edge run, and no mismatch seeds"
 }
 
 # Split the nominal sweep into near-equal decks so that each batch of runs ends together
 set decks {}
-set chunks [expr {$full ? 3 * $parallel : ($short ? 1 : $parallel)}]
+set chunks [expr {$full ? 3 * $jobs : ($short ? 1 : $jobs)}]
 set size [expr {int(ceil([llength $nominal_codes] / double($chunks)))}]
 for {set index 0} {$index < [llength $nominal_codes]} {incr index $size} {
-    lappend decks [list nominal_[llength $decks] 0 [lrange $nominal_codes $index [expr {$index + $size - 1}]]]
+    lappend decks [list nominal_[llength $decks] 0 [lrange $nominal_codes $index [expr {$index + $size - 1}]] sweep]
 }
+
+# Split each seed of --full into decks of a few entries, so a run that is stopped early leaves whole decks
+set seed_chunks [expr {$full ? 4 : 1}]
+set size [expr {int(ceil([llength $seeded_codes] / double($seed_chunks)))}]
 foreach seed $seeds {
-    lappend decks [list seed$seed $seed $seeded_codes]
+    for {set index 0} {$index < [llength $seeded_codes]} {incr index $size} {
+        set name seed$seed[expr {$seed_chunks > 1 ? "_[expr {$index / $size}]" : ""}]
+        lappend decks [list $name $seed [lrange $seeded_codes $index [expr {$index + $size - 1}]] sweep]
+    }
 }
-bench::say "delay_line: [llength $nominal_codes] codes at nominal, [llength $seeded_codes] codes at each of [llength $seeds] seeds, [llength $decks] runs"
+
+# Add the first-edge run at nominal, which ends with the seeds' batch
+set first_codes [dict get $shape first_edge]
+lappend decks [list first_edge 0 $first_codes first_edge]
+bench::say "delay_line: [llength $nominal_codes] codes at nominal, [llength $seeded_codes] codes at each of [llength $seeds] seeds,\
+    first edge after idle at codes [join $first_codes {, }], [llength $decks] runs"
 
 # Write every deck, timed from the latency to the line's input
 lassign [delay_runs::latency $run [file join [dict get $run dir] latency] $line] lead base
 bench::say "delay_line: source to line input [format %.1f $lead] ps, code 0 [format %.1f $base] ps"
 set starts {}
 foreach deck $decks {
-    lassign $deck name seed codes
+    lassign $deck name seed codes kind
     set dir [file join [dict get $run dir] $name]
     file mkdir $dir
     file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
-    lassign [delay_runs::deck $run $dir $line $codes $seed $lead $base] start order
+    set schedule [expr {$kind eq "first_edge" ? [delay_runs::first_edge_schedule $codes] : {}}]
+    lassign [delay_runs::deck $run $dir $line $codes $seed $lead $base $schedule] start order
     dict set starts $name [list $start $order]
 }
 
-# Run the decks a few at a time
+# Run the decks a few at a time and measure each batch as it ends
+set nominal_tables {}
+set seeded_tables [dict create]
+set first_edge ""
 for {set index 0} {$index < [llength $decks]} {incr index $parallel} {
     set batch [lrange $decks $index [expr {$index + $parallel - 1}]]
     set dirs {}
@@ -117,18 +144,20 @@ for {set index 0} {$index < [llength $decks]} {incr index $parallel} {
     bench::say "delay_line: running [join $names {, }]"
     bench::ngspice_all $dirs line.sp
     bench::say "delay_line: finished [join $names {, }] at [format %.0f [bench::cpu_seconds]] CPU s"
-}
 
-# Measure every run
-set nominal_tables {}
-set seeded_tables {}
-foreach deck $decks {
-    lassign $deck name seed codes
-    set dir [file join [dict get $run dir] $name]
-    lassign [dict get $starts $name] start order
-    delay_runs::measure $run $dir $order $start
-    if {$seed == 0} { lappend nominal_tables [file join $dir line.table] } else { lappend seeded_tables [file join $dir line.table] }
-    bench::say "delay_line: measured $name, [llength $codes] codes end to end"
+    foreach deck $batch {
+        lassign $deck name seed codes kind
+        set dir [file join [dict get $run dir] $name]
+        lassign [dict get $starts $name] start order
+        if {$kind eq "first_edge"} {
+            set first_edge [delay_runs::first_edge_measure $run $dir $codes $start]
+            bench::say "delay_line: measured $name, first pulse after idle at [llength $codes] codes"
+            continue
+        }
+        delay_runs::measure $run $dir $order $start
+        if {$seed == 0} { lappend nominal_tables [file join $dir line.table] } else { dict lappend seeded_tables $seed [file join $dir line.table] }
+        bench::say "delay_line: measured $name, [llength $codes] codes end to end"
+    }
 }
 
 # Figures
@@ -137,10 +166,12 @@ foreach deck $decks {
 set required [expr {$full ? $codes_total : min($codes_total, ($entries + 1) * 8)}]
 set completeness [expr {$short ? {} : [list --codes $required]}]
 if {[catch {exec python3 [file join $delay_runs::root model delay_table.py] figures --nominal {*}$nominal_tables \
-        --seeded {*}$seeded_tables {*}$completeness --last [expr {$entries * 8 - 1}] 2>@stderr} result]} {
+        --seeded {*}[lmap seed [dict keys $seeded_tables] {join [dict get $seeded_tables $seed] ,}] {*}$completeness --last [expr {$entries * 8 - 1}] 2>@stderr} result]} {
     bench::fail "delay_table: $result"
 }
 puts $result
+if {$first_edge eq ""} { bench::fail "the first-edge run was not measured" }
+puts $first_edge
 bench::figure wire_factor $wire
 bench::figure codes_nominal [llength $nominal_codes]
 bench::figure codes_seeded [expr {[llength $seeded_codes] * [llength $seeds]}]

@@ -5,9 +5,12 @@ namespace eval delay_runs {
 
     # Entry points, code bits, code count and code 0 delay at ss of each line
     variable lines {
-        dqs_delay {entries 40 bits 9 codes 512 reference 98}
-        dq_deskew {entries 16 bits 7 codes 128 reference 93}
+        dqs_delay {entries 40 bits 9 codes 512 reference 98 first_edge {319 167 0}}
+        dq_deskew {entries 16 bits 7 codes 128 reference 93 first_edge {127 63 0}}
     }
+
+    # First-edge run: running pulses at each code, the input low for the idle time (ps), then the pulses after it
+    variable first_edge {before 2 after 3 idle 5000}
 
     # Pulse timing at ss with wire factor 1 (ps), where code 0 takes the reference delay, scaled
     # by the code 0 delay of the run
@@ -46,7 +49,10 @@ proc delay_runs::pwl {events} {
 }
 
 # Write one deck: a pulse for every code, the first one twice
-proc delay_runs::deck {run dir line codes seed lead base} {
+# A schedule given instead of codes lists its own pulses ({pulse code}), idle times ({idle ps}),
+# during which the input stays low and the code holds, and drains ({drain}), idle times long
+# enough for the last pulse to leave the line before the code changes.
+proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     variable root
     variable lines
     variable timing
@@ -59,37 +65,78 @@ proc delay_runs::deck {run dir line codes seed lead base} {
     set edge [dict get $timing edge]
     set period [expr {$width + $low}]
     set start [dict get $timing start]
+    if {[llength $schedule]} {
+        set codes {}
+        foreach item $schedule {
+            lassign $item kind value
+            if {$kind eq "pulse"} {
+                lappend codes $value
+            } elseif {$kind ne "drain" && ($kind ne "idle" || ![string is double -strict $value] || $value <= 0)} {
+                bench::fail "schedule item '$item' is none of {pulse code}, {idle ps} and {drain}"
+            }
+        }
+        if {![llength $codes] || [lindex $schedule 0 0] ne "pulse" || [lindex $schedule end 0] ne "pulse"} {
+            bench::fail "a schedule must begin and end with a pulse"
+        }
+    }
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code >= [dict get $shape codes]} {
             bench::fail "$line has no code '$code'"
         }
     }
-
-    # Input pulses in falling code order, the first code's pulse once more ahead as a preamble
-    # Every pulse then crosses only stages that the pulse before it has just crossed, as at a
-    # running strobe. A stage idle for nanoseconds is slower by about 0.3 ps, which in rising
-    # order would have added to every carry.
-    set codes [lsort -integer -decreasing -unique $codes]
     set entries [dict get $shape entries]
 
-    # Walk down a drop of more than one entry with filler pulses, so every pulse keeps the same period
-    set pulses [list [lindex $codes 0]]
-    set previous [expr {min([lindex $codes 0] / 8, $entries - 1)}]
-    foreach code $codes {
-        set entry [expr {min($code / 8, $entries - 1)}]
-        for {set filler [expr {$previous - 1}]} {$filler > $entry} {incr filler -1} {
-            lappend pulses [expr {$filler * 8 + $code % 8}]
+    # Slots of one period each, with a pulse or with the input held low
+    set pulses {}
+    set active {}
+    if {[llength $schedule]} {
+        foreach item $schedule {
+            lassign $item kind value
+            if {$kind eq "pulse"} {
+                lappend pulses $value
+                lappend active 1
+                continue
+            }
+            if {$kind eq "drain"} {
+                set value [expr {$lead + $width + (150 + min([lindex $pulses end] / 8, $entries - 1) * 25) * $scale}]
+            }
+            for {set blank 0} {$low + $blank * $period < $value} {incr blank} {
+                lappend pulses [lindex $pulses end]
+                lappend active 0
+            }
         }
-        lappend pulses $code
-        set previous $entry
+    } else {
+        # Input pulses in falling code order, the first code's pulse once more ahead as a preamble
+        # Every pulse then crosses only stages that the pulse before it has just crossed, as at a
+        # running strobe. A stage idle for nanoseconds is slower by about 0.3 ps, which in rising
+        # order would have added to every carry.
+        set codes [lsort -integer -decreasing -unique $codes]
+
+        # Walk down a drop of more than one entry with filler pulses, so every pulse keeps the same period
+        set pulses [list [lindex $codes 0]]
+        set previous [expr {min([lindex $codes 0] / 8, $entries - 1)}]
+        foreach code $codes {
+            set entry [expr {min($code / 8, $entries - 1)}]
+            for {set filler [expr {$previous - 1}]} {$filler > $entry} {incr filler -1} {
+                lappend pulses [expr {$filler * 8 + $code % 8}]
+            }
+            lappend pulses $code
+            set previous $entry
+        }
+        set active [lrepeat [llength $pulses] 1]
     }
 
+    # Give an idle slot the same source corners as a pulse, so the time steps around every pulse fall alike
     set events {0 0}
     set rises {}
     set rise $start
-    foreach code $pulses {
-        lappend rises $rise
-        lappend events $rise 0 [expr {$rise + $edge}] $vdd [expr {$rise + $width}] $vdd [expr {$rise + $width + $edge}] 0
+    foreach code $pulses on $active {
+        if {$on} {
+            lappend rises $rise
+            lappend events $rise 0 [expr {$rise + $edge}] $vdd [expr {$rise + $width}] $vdd [expr {$rise + $width + $edge}] 0
+        } else {
+            lappend events $rise 0 [expr {$rise + $edge}] 0 [expr {$rise + $width}] 0 [expr {$rise + $width + $edge}] 0
+        }
         set rise [expr {$rise + $period}]
     }
 
@@ -191,18 +238,28 @@ proc delay_runs::deck {run dir line codes seed lead base} {
     puts $handle "rusage"
     puts $handle ".endc\n.end"
     close $handle
-    return [list [expr {$start - [dict get $timing settle]}] [lrange $pulses 1 end]]
+    set order {}
+    foreach code $pulses on $active {
+        if {$on} { lappend order $code }
+    }
+    if {![llength $schedule]} { set order [lrange $order 1 end] }
+    return [list [expr {$start - [dict get $timing settle]}] $order]
 }
 
 # Node levels of a line with its input low, for a .ic line (path is the instance, as xslice.xstrobe_delay)
 proc delay_runs::idle {path line vdd} {
     variable lines
+    # Start the buffers' inner nodes at their idle levels too
+    # From 0 V an output buffer's inner node lets its output rise for a few picoseconds at the
+    # start, which a measurement that counts edges takes as the first pulse.
     if {$line eq "match_delay"} {
         set levels "v($path.start_a)=0 v($path.start_b)=$vdd"
+        append levels " v($path.xoutput.middle)=$vdd"
         set stages {1 10}
     } elseif {[dict exists $lines $line]} {
         set levels "v($path.start_a)=0 v($path.start_b)=$vdd v($path.fine_a)=$vdd v($path.fine_b)=0"
         append levels " v($path.entry_t)=0 v($path.entry_c)=$vdd"
+        append levels " v($path.xoutput.middle)=$vdd v($path.xoutput_b.middle)=0"
         set stages [list 0 [expr {[dict get $lines $line entries] - 1}]]
     } else {
         bench::fail "no idle levels for $line"
@@ -265,5 +322,34 @@ proc delay_runs::table {run line codes seed} {
     set measured [measure $run $dir $order $start]
     set result {}
     foreach code [lsort -integer -unique $codes] { dict set result $code [dict get $measured $code] }
+    return $result
+}
+
+# Schedule of the first-edge run, codes in falling order
+# Each code runs a few pulses, waits with the input low, then runs its pulses after idle. The
+# code is set before the idle time, so the first pulse after it enters at a stage whose disabled
+# tri-states have idled too.
+proc delay_runs::first_edge_schedule {codes} {
+    variable first_edge
+    set schedule {}
+    foreach code [lsort -integer -decreasing -unique $codes] {
+        if {[llength $schedule]} { lappend schedule drain }
+        for {set pulse 0} {$pulse < [dict get $first_edge before]} {incr pulse} { lappend schedule [list pulse $code] }
+        lappend schedule [list idle [dict get $first_edge idle]]
+        for {set pulse 0} {$pulse < [dict get $first_edge after]} {incr pulse} { lappend schedule [list pulse $code] }
+    }
+    return $schedule
+}
+
+# Measure the first-edge run: figure lines of the excess of the first pulse after idle
+proc delay_runs::first_edge_measure {run dir codes start} {
+    variable root
+    variable first_edge
+    set level [expr {[dict get $run values vdd] / 2.0}]
+    if {[catch {exec python3 [file join $root model delay_table.py] first-edge [file join $dir line.wave] \
+            --level $level --codes [join [lsort -integer -decreasing -unique $codes] ,] --start $start \
+            --before [dict get $first_edge before] --after [dict get $first_edge after] 2>@stderr} result]} {
+        bench::fail "delay_table on $dir: $result"
+    }
     return $result
 }

@@ -221,6 +221,18 @@ def figures(nominal, seeded=(), codes=None, fine=FINE_STEPS, last=None):
     if not ratios:
         raise TableError("no entry with a positive coarse step in the nominal table")
 
+    # Spread of the seeded carries about the nominal carry of the same code and edge
+    deviations = []
+    for table in seeded:
+        for code in sorted(table):
+            if code % fine != fine - 1 or code + 1 not in table or code not in nominal or code + 1 not in nominal:
+                continue
+            for edge in (0, 1):
+                seeded_carry = table[code + 1][edge] - table[code][edge]
+                deviations.append(seeded_carry - (nominal[code + 1][edge] - nominal[code][edge]))
+    if seeded and not deviations:
+        raise TableError("no seeded carry with its nominal carry")
+
     top = max(nominal)
     result = {
         "step_ps": max(steps),
@@ -231,9 +243,41 @@ def figures(nominal, seeded=(), codes=None, fine=FINE_STEPS, last=None):
         "fine_span_ratio_min": min(ratios),
         "fine_span_ratio_max": max(ratios),
     }
+    if deviations:
+        result["carry_sigma_ps"] = math.sqrt(sum(value * value for value in deviations) / len(deviations))
+        result["carries_seeded"] = len(deviations)
     if error is not None:
         result["saturation_error_ps"] = error
     return result
+
+
+# First edge after idle
+
+def first_edge_excess(delays, codes, before, after):
+    """Excess delay of the first pulse after idle over the steady pulse, per code, in ps.
+
+    The pulses come in groups, one per code in the given order: before
+    running pulses, the idle time, then after pulses. The first pulse after
+    idle is compared with the last pulse of its group on both the true and
+    the complement delay, and the difference of larger size is kept with its
+    sign. Also returns, per code, the change of the steady pulse across the
+    idle time, which shows whether the line was running steadily before it.
+    """
+    if before < 1 or after < 2:
+        raise TableError("first edge needs a running pulse before idle and two pulses after it")
+    group = before + after
+    if not codes or len(delays) != len(codes) * group:
+        raise TableError(f"{len(delays)} pulses for {len(codes)} codes of {group} pulses each")
+    excess, drift = {}, {}
+    for index, code in enumerate(codes):
+        if code in excess:
+            raise TableError(f"code {code} twice in the first-edge run")
+        pulses = delays[index * group:(index + 1) * group]
+        first, steady, running = pulses[before], pulses[-1], pulses[before - 1]
+        changes = [(first[edge] - steady[edge]) * 1e12 for edge in (0, 1)]
+        excess[code] = max(changes, key=abs)
+        drift[code] = max(((steady[edge] - running[edge]) * 1e12 for edge in (0, 1)), key=abs)
+    return excess, drift
 
 
 # Command line
@@ -248,10 +292,27 @@ def _delays(options):
 
 def _figures(options):
     nominal = merge([read_table(path) for path in options.nominal])
-    seeded = [read_table(path) for path in options.seeded]
+    seeded = [merge([read_table(path) for path in group.split(",")]) for group in options.seeded]
     result = figures(nominal, seeded, options.codes, options.fine, options.last)
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def _first_edge(options):
+    time, (vin, vout, vout_b) = read_waveform(options.waveform)
+    try:
+        codes = [int(code) for code in options.codes.split(",")]
+    except ValueError:
+        raise TableError(f"unreadable code list '{options.codes}'")
+    count = len(codes) * (options.before + options.after)
+    delays = pulse_delays(time, vin, vout, vout_b, options.level, count, options.start * 1e-12)
+    excess, drift = first_edge_excess(delays, codes, options.before, options.after)
+    for code in codes:
+        print(f"delay_table: code {code}, first pulse after idle {excess[code]:+.3f} ps, "
+              f"steady pulse moved {drift[code]:+.3f} ps over the idle time", file=sys.stderr)
+    print(f"first_edge_excess_ps = {max(excess.values(), key=abs):.4g}")
+    for code in codes:
+        print(f"first_edge_excess_code{code}_ps = {excess[code]:.4g}")
 
 
 def main(argv=None):
@@ -266,13 +327,20 @@ def main(argv=None):
     delays.add_argument("--skip", type=int, default=0, help="leading pulses to leave out of the table")
     result = commands.add_parser("figures", help="figures from nominal and seeded tables")
     result.add_argument("--nominal", nargs="+", required=True)
-    result.add_argument("--seeded", nargs="*", default=[])
+    result.add_argument("--seeded", nargs="*", default=[], help="one argument a seed, its tables joined by commas")
     result.add_argument("--codes", type=int)
     result.add_argument("--fine", type=int, default=FINE_STEPS)
     result.add_argument("--last", type=int, help="largest code that the decoder keeps; higher codes act as it")
+    first = commands.add_parser("first-edge", help="first pulse after idle against the steady pulse")
+    first.add_argument("waveform")
+    first.add_argument("--level", type=float, required=True)
+    first.add_argument("--codes", required=True, help="code of each group of pulses, in order")
+    first.add_argument("--start", type=float, default=0.0, help="ignore edges before this time (ps)")
+    first.add_argument("--before", type=int, required=True, help="running pulses before the idle time")
+    first.add_argument("--after", type=int, required=True, help="pulses after the idle time")
     options = parser.parse_args(argv)
     try:
-        {"delays": _delays, "figures": _figures}[options.command](options)
+        {"delays": _delays, "figures": _figures, "first-edge": _first_edge}[options.command](options)
     except TableError as error:
         print(f"delay_table: error: {error}", file=sys.stderr)
         return 1

@@ -306,3 +306,171 @@ def test_command_line_fails_on_missing_table(tmp_path):
                           "figures", "--nominal", str(tmp_path / "none.table")], capture_output=True, text=True)
     assert run.returncode == 1
     assert "cannot read table" in run.stderr
+
+
+# Seeded carry spread
+
+def shifted_carries(table, shifts):
+    """Copy of a table with the entries above each carry moved by the given ps."""
+    result = dict(table)
+    for carry, shift in shifts.items():
+        for code in range(carry + 1, max(table) + 1):
+            result[code] = (result[code][0] + shift, result[code][1] + shift)
+    return result
+
+
+def test_carry_sigma_known():
+    print("two seeds, every carry 0.5 ps off its nominal, one up and one down")
+    nominal = line()
+    up = shifted_carries(nominal, {7: 0.5})
+    up = {code: up[code] for code in (7, 8)}
+    down = shifted_carries(nominal, {7: -0.5})
+    down = {code: down[code] for code in (7, 8)}
+    result = figures(nominal, [up, down], codes=32)
+    assert result["carry_sigma_ps"] == pytest.approx(0.5)
+    assert result["carries_seeded"] == 4
+
+
+def test_carry_sigma_scales_with_the_spread():
+    print("one carry 1.0 ps off, two on nominal")
+    nominal = line()
+    seeded = shifted_carries(nominal, {15: 1.0})
+    result = figures(nominal, [seeded], codes=32)
+    assert result["carry_sigma_ps"] == pytest.approx((2 * 1.0 / 6) ** 0.5)
+
+
+def test_no_carry_sigma_without_seeds():
+    assert "carry_sigma_ps" not in figures(line(), codes=32)
+
+
+def test_seeded_carry_without_nominal_fails():
+    print("seeded carry 15 to 16 where the nominal table has neither code")
+    nominal = line()
+    seeded = {code: nominal[code] for code in (15, 16)}
+    del nominal[15], nominal[16]
+    with pytest.raises(TableError, match="no seeded carry with its nominal carry"):
+        figures(nominal, [seeded])
+
+
+# First pulse after idle
+
+def groups(codes, first, before=2, after=3, steady=(150e-12, 160e-12)):
+    """Delays of the first-edge run: steady pulses with the first one after idle moved by first[code] ps."""
+    delays = []
+    for code in codes:
+        delays += [steady] * before
+        delays.append((steady[0] + first[code][0] * 1e-12, steady[1] + first[code][1] * 1e-12))
+        delays += [steady] * (after - 1)
+    return delays
+
+
+@pytest.mark.parametrize("order", [(319, 167, 0), (0, 167, 319)])
+def test_first_edge_keeps_the_largest_excess(order):
+    print(f"codes in order {order}: +0.8 ps true at 319, -1.2 ps complement at 167, none at 0")
+    first = {319: (0.8, 0.3), 167: (0.1, -1.2), 0: (0.0, 0.0)}
+    excess, drift = delay_table.first_edge_excess(groups(order, first), list(order), 2, 3)
+    assert excess[319] == pytest.approx(0.8)
+    assert excess[167] == pytest.approx(-1.2)
+    assert excess[0] == pytest.approx(0.0)
+    assert max(excess.values(), key=abs) == pytest.approx(-1.2)
+    assert all(value == pytest.approx(0.0) for value in drift.values())
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_first_edge_on_either_delay(edge):
+    print(f"first pulse 2 ps late on delay {edge} only")
+    late = (2.0, 0.0) if edge == 0 else (0.0, 2.0)
+    excess, _ = delay_table.first_edge_excess(groups([5], {5: late}), [5], 2, 3)
+    assert excess[5] == pytest.approx(2.0)
+
+
+def test_first_edge_compares_with_the_last_pulse():
+    print("steady pulse 0.4 ps later after idle than before it")
+    delays = groups([9], {9: (1.0, 1.0)})
+    delays[-1] = (delays[-1][0] + 0.4e-12, delays[-1][1] + 0.4e-12)
+    delays[-2] = delays[-1]
+    excess, drift = delay_table.first_edge_excess(delays, [9], 2, 3)
+    assert excess[9] == pytest.approx(0.6)
+    assert drift[9] == pytest.approx(0.4)
+
+
+def test_first_edge_needs_every_pulse():
+    with pytest.raises(TableError, match="9 pulses for 2 codes of 5 pulses each"):
+        delay_table.first_edge_excess(groups([1, 2], {1: (0, 0), 2: (0, 0)})[:9], [1, 2], 2, 3)
+
+
+def test_first_edge_needs_a_steady_pulse():
+    with pytest.raises(TableError, match="two pulses after it"):
+        delay_table.first_edge_excess(groups([1], {1: (0, 0)}, after=1), [1], 2, 1)
+
+
+def test_first_edge_code_twice_fails():
+    with pytest.raises(TableError, match="code 4 twice"):
+        delay_table.first_edge_excess(groups([4, 4], {4: (0, 0)}), [4, 4], 2, 3)
+
+
+def first_edge_file(tmp_path, codes, first):
+    delays = groups(codes, first, before=1, after=2)
+    time, vin, vout, vout_b = train(delays, period=400e-12)
+    path = tmp_path / "first.wave"
+    with open(path, "w") as handle:
+        for row in zip(time, vin, vout, vout_b):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    return path
+
+
+def run_first_edge(path, codes):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"), "first-edge", str(path),
+                           "--level", str(LEVEL), "--codes", codes, "--start", "250", "--before", "1", "--after", "2"],
+                          capture_output=True, text=True)
+
+
+def test_command_line_first_edge(tmp_path):
+    print("first-edge figures from a waveform file")
+    path = first_edge_file(tmp_path, [127, 0], {127: (0.0, 3.0), 0: (-0.5, 0.2)})
+    run = run_first_edge(path, "127,0")
+    assert run.returncode == 0, run.stderr
+    lines = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(lines["first_edge_excess_ps"]) == pytest.approx(3.0, abs=0.05)
+    assert float(lines["first_edge_excess_code127_ps"]) == pytest.approx(3.0, abs=0.05)
+    assert float(lines["first_edge_excess_code0_ps"]) == pytest.approx(-0.5, abs=0.05)
+
+
+def test_command_line_first_edge_fails_on_a_short_run(tmp_path):
+    path = first_edge_file(tmp_path, [127], {127: (0.0, 0.0)})
+    run = run_first_edge(path, "127,0")
+    assert run.returncode == 1
+    assert "3 found, 6 expected" in run.stderr
+
+
+def test_command_line_first_edge_fails_on_garbled_codes(tmp_path):
+    path = first_edge_file(tmp_path, [127], {127: (0.0, 0.0)})
+    run = run_first_edge(path, "127,x")
+    assert run.returncode == 1
+    assert "unreadable code list" in run.stderr
+
+
+def test_command_line_first_edge_fails_on_missing_waveform(tmp_path):
+    run = run_first_edge(tmp_path / "none.wave", "0")
+    assert run.returncode == 1
+    assert "cannot read waveform" in run.stderr
+
+
+def test_command_line_joins_the_tables_of_one_seed(tmp_path):
+    print("one seed in two tables, its carry 15 to 16 across them")
+    nominal = line()
+    seeded = shifted_carries(nominal, {15: -3.0})
+    low = write(tmp_path / "low.table", {code: seeded[code] for code in range(0, 16)})
+    high = write(tmp_path / "high.table", {code: seeded[code] for code in range(16, 32)})
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"), "figures",
+                          "--nominal", write(tmp_path / "nominal.table", nominal), "--seeded", f"{low},{high}",
+                          "--codes", "32"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    lines = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert int(lines["reversals"]) == 1
+    assert float(lines["carry_min_ps"]) == pytest.approx(-1.0)
+    overlap = subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"), "figures",
+                              "--nominal", write(tmp_path / "nominal.table", nominal), "--seeded", f"{low},{low}"],
+                             capture_output=True, text=True)
+    assert overlap.returncode == 1
+    assert "measured twice" in overlap.stderr
