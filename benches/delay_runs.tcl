@@ -258,6 +258,7 @@ proc delay_runs::idle {path line vdd} {
         set stages {1 10}
     } elseif {[dict exists $lines $line]} {
         set levels "v($path.start_a)=0 v($path.start_b)=$vdd v($path.fine_a)=$vdd v($path.fine_b)=0"
+        append levels " v($path.spare_a)=$vdd v($path.spare_b)=0"
         append levels " v($path.entry_t)=0 v($path.entry_c)=$vdd"
         append levels " v($path.xoutput.middle)=$vdd v($path.xoutput_b.middle)=0"
         set stages [list 0 [expr {[dict get $lines $line entries] - 1}]]

@@ -57,10 +57,15 @@ xselect39 high4_b low7_b select39 select39_b vdd vss entry_select
 * split into two complementary chains
 xinput in start_a start_b vdd vss delay_input
 
-* fine stage, 3 stages in parallel against seven unit loads
+* fine stage against seven unit loads
+* Three stages drive both fine nodes, a fourth drives fine_a alone and the pull-up half of a fifth
+* (select and select_b low, entries high) drives fine_b alone. The complement's fine steps are
+* the larger ones, and four whole stages would leave the true carries near 3.4 ps at ss.
 xfine0 start_a start_b vss vss vss vdd fine_a fine_b vdd vss delay_stage
 xfine1 start_a start_b vss vss vss vdd fine_a fine_b vdd vss delay_stage
 xfine2 start_a start_b vss vss vss vdd fine_a fine_b vdd vss delay_stage
+xfine3 start_a start_b vss vss vss vdd fine_a spare_b vdd vss delay_stage
+xfine4 start_a start_b vdd vdd vss vss spare_a fine_b vdd vss delay_stage
 
 * fine loads, binary weighted 1, 2 and 4 units
 xload0 fine_a fine_b fine_select0 fine_select0_b vdd vss fine_load
