@@ -3,7 +3,9 @@
 namespace eval delay_runs {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Entry points, code bits, code count and code 0 delay at ss of each line
+    # Entry points, code bits, code count, code 0 delay at ss and first-edge codes of each line
+    # The strobe's middle first-edge code lies where training lands (about 145 to 190 over the
+    # corners) with every fine load switched in.
     variable lines {
         dqs_delay {entries 40 bits 9 codes 512 reference 98 first_edge {319 167 0}}
         dq_deskew {entries 16 bits 7 codes 128 reference 93 first_edge {127 63 0}}
