@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=load_a}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=select}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
-C {asap7/pfet.sym} 600 0 0 0 {name=N4 model=pmos_rvt l=20n nfin=2 m=4 note="load gate of the stage type, 2 fins, so seven loads span 0.80 to 0.86 of a coarse step against the fine stage"}
+C {asap7/pfet.sym} 600 0 0 0 {name=N4 model=pmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=dump_a}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=load_a}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {asap7/nfet.sym} 800 0 0 0 {name=N5 model=nmos_rvt l=20n nfin=2 m=4 note="load gate of the stage type, 2 fins, so seven loads span 0.80 to 0.86 of a coarse step against the fine stage"}
+C {asap7/nfet.sym} 800 0 0 0 {name=N5 model=nmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=dump_a}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=load_a}
@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 lab=load_b}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l31 lab=select_b}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 lab=vss}
-C {asap7/pfet.sym} 1600 0 0 0 {name=N9 model=pmos_rvt l=20n nfin=2 m=4 note="load gate of the stage type, 2 fins, so seven loads span 0.80 to 0.86 of a coarse step against the fine stage"}
+C {asap7/pfet.sym} 1600 0 0 0 {name=N9 model=pmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l33 lab=dump_b}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l35 lab=load_b}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l36 lab=vdd}
-C {asap7/nfet.sym} 1800 0 0 0 {name=N10 model=nmos_rvt l=20n nfin=2 m=4 note="load gate of the stage type, 2 fins, so seven loads span 0.80 to 0.86 of a coarse step against the fine stage"}
+C {asap7/nfet.sym} 1800 0 0 0 {name=N10 model=nmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l37 lab=dump_b}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l39 lab=load_b}
