@@ -91,9 +91,9 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 -0.4900V  -1.2081e-02A  -9.7440e-03A  -1.5087e-02A
 -0.4655V  -1.1490e-02A  -9.2677e-03A  -1.4348e-02A
 -0.4410V  -1.0897e-02A  -8.7896e-03A  -1.3607e-02A
--0.4165V  -1.0302e-02A  -8.3097e-03A  -1.2864e-02A
+-0.4165V  -1.0303e-02A  -8.3097e-03A  -1.2864e-02A
 -0.3920V  -9.7058e-03A  -7.8283e-03A  -1.2119e-02A
--0.3675V  -9.1073e-03A  -7.3453e-03A  -1.1371e-02A
+-0.3675V  -9.1072e-03A  -7.3453e-03A  -1.1371e-02A
 -0.3430V  -8.5070e-03A  -6.8608e-03A  -1.0621e-02A
 -0.3185V  -7.9052e-03A  -6.3751e-03A  -9.8695e-03A
 -0.2940V  -7.3019e-03A  -5.8881e-03A  -9.1163e-03A
@@ -226,10 +226,10 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 0.5145V  -2.2896e-11A  -6.3897e-11A  -1.2998e-11A
 0.5390V  -2.8130e-11A  -7.7197e-11A  -1.5941e-11A
 0.5635V  -3.5890e-11A  -9.3947e-11A  -1.8691e-11A
-0.5880V  -4.5616e-11A  -1.1474e-10A  -2.3527e-11A
+0.5880V  -4.5616e-11A  -1.1460e-10A  -2.3527e-11A
 0.6125V  -5.8611e-11A  -1.2975e-10A  -3.1241e-11A
 0.6370V  -6.9669e-11A  -1.4144e-10A  -4.1441e-11A
-0.6615V  -7.7686e-11A  -1.5969e-10A  -5.1677e-11A
+0.6615V  -7.7686e-11A  -1.5969e-10A  -5.1676e-11A
 0.6860V  -9.0100e-11A  -1.7203e-10A  -5.9259e-11A
 0.7105V  -1.0176e-10A  -1.7837e-10A  -6.7790e-11A
 0.7350V  -1.0910e-10A  -1.7981e-10A  -8.0195e-11A
@@ -244,25 +244,25 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 0.9555V  -7.7695e-11A  -1.0827e-10A  -7.5649e-11A
 0.9800V  -7.1486e-11A  -9.9489e-11A  -7.0083e-11A
 1.0045V  -6.5566e-11A  -9.1274e-11A  -6.4593e-11A
-1.0290V  -5.9994e-11A  -8.3662e-11A  -5.9299e-11A
-1.0535V  -5.4832e-11A  -7.6667e-11A  -5.4283e-11A
-1.0780V  -5.0075e-11A  -7.0282e-11A  -4.9593e-11A
-1.1025V  -4.5736e-11A  -6.4487e-11A  -4.5259e-11A
-1.1270V  -4.1798e-11A  -5.9254e-11A  -4.1288e-11A
-1.1515V  -3.8242e-11A  -5.4549e-11A  -3.7683e-11A
-1.1760V  -3.5054e-11A  -5.0338e-11A  -3.4421e-11A
-1.2005V  -3.2198e-11A  -4.6581e-11A  -3.1489e-11A
-1.2250V  -2.9666e-11A  -4.3244e-11A  -2.8860e-11A
-1.2495V  -2.7410e-11A  -4.0292e-11A  -2.6525e-11A
-1.2740V  -2.5425e-11A  -3.7691e-11A  -2.4456e-11A
-1.2985V  -2.3675e-11A  -3.5409e-11A  -2.2623e-11A
-1.3230V  -2.2136e-11A  -3.3420e-11A  -2.1009e-11A
-1.3475V  -2.0802e-11A  -3.1699e-11A  -1.9593e-11A
-1.3720V  -1.9638e-11A  -3.0223e-11A  -1.8355e-11A
-1.3965V  -1.8642e-11A  -2.8973e-11A  -1.7283e-11A
+1.0290V  -6.0001e-11A  -8.3662e-11A  -5.9299e-11A
+1.0535V  -5.4834e-11A  -7.6667e-11A  -5.4283e-11A
+1.0780V  -5.0070e-11A  -7.0282e-11A  -4.9596e-11A
+1.1025V  -4.5732e-11A  -6.4487e-11A  -4.5262e-11A
+1.1270V  -4.1790e-11A  -5.9254e-11A  -4.1293e-11A
+1.1515V  -3.8237e-11A  -5.4549e-11A  -3.7683e-11A
+1.1760V  -3.5048e-11A  -5.0338e-11A  -3.4421e-11A
+1.2005V  -3.2204e-11A  -4.6581e-11A  -3.1489e-11A
+1.2250V  -2.9660e-11A  -4.3244e-11A  -2.8866e-11A
+1.2495V  -2.7415e-11A  -4.0292e-11A  -2.6530e-11A
+1.2740V  -2.5421e-11A  -3.7691e-11A  -2.4456e-11A
+1.2985V  -2.3674e-11A  -3.5409e-11A  -2.2623e-11A
+1.3230V  -2.2140e-11A  -3.3420e-11A  -2.1006e-11A
+1.3475V  -2.0800e-11A  -3.1699e-11A  -1.9593e-11A
+1.3720V  -1.9638e-11A  -3.0223e-11A  -1.8357e-11A
+1.3965V  -1.8642e-11A  -2.8973e-11A  -1.7282e-11A
 1.4210V  -1.7793e-11A  -2.7933e-11A  -1.6359e-11A
-1.4455V  -1.7084e-11A  -2.7089e-11A  -1.5570e-11A
-1.4700V  -1.6499e-11A  -2.6430e-11A  -1.4904e-11A
+1.4455V  -1.7081e-11A  -2.7089e-11A  -1.5570e-11A
+1.4700V  -1.6496e-11A  -2.6430e-11A  -1.4904e-11A
 |
 |------------------------------------------------------------------------------
 [Model]  venra_dq_odt_off
@@ -284,22 +284,22 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 | pad voltage  I(typ)  I(min)  I(max)
 -0.7350V  -8.9040e-03A  -7.1973e-03A  -1.1294e-02A
 -0.7105V  -8.3934e-03A  -6.7936e-03A  -1.0645e-02A
--0.6860V  -7.8853e-03A  -6.3920e-03A  -9.9985e-03A
+-0.6860V  -7.8852e-03A  -6.3920e-03A  -9.9985e-03A
 -0.6615V  -7.3796e-03A  -5.9928e-03A  -9.3554e-03A
 -0.6370V  -6.8772e-03A  -5.5963e-03A  -8.7162e-03A
 -0.6125V  -6.3783e-03A  -5.2029e-03A  -8.0815e-03A
--0.5880V  -5.8834e-03A  -4.8130e-03A  -7.4518e-03A
+-0.5880V  -5.8835e-03A  -4.8130e-03A  -7.4518e-03A
 -0.5635V  -5.3932e-03A  -4.4272e-03A  -6.8280e-03A
--0.5390V  -4.9085e-03A  -4.0460e-03A  -6.2110e-03A
--0.5145V  -4.4301e-03A  -3.6701e-03A  -5.6017e-03A
--0.4900V  -3.9588e-03A  -3.3004e-03A  -5.0017e-03A
+-0.5390V  -4.9084e-03A  -4.0460e-03A  -6.2110e-03A
+-0.5145V  -4.4301e-03A  -3.6701e-03A  -5.6019e-03A
+-0.4900V  -3.9588e-03A  -3.3004e-03A  -5.0019e-03A
 -0.4655V  -3.4965e-03A  -2.9380e-03A  -4.4129e-03A
--0.4410V  -3.0445e-03A  -2.5841e-03A  -3.8369e-03A
--0.4165V  -2.6056e-03A  -2.2403e-03A  -3.2767e-03A
--0.3920V  -2.1814e-03A  -1.9086e-03A  -2.7354e-03A
--0.3675V  -1.7768e-03A  -1.5916e-03A  -2.2186e-03A
--0.3430V  -1.3965e-03A  -1.2923e-03A  -1.7323e-03A
--0.3185V  -1.0471e-03A  -1.0148e-03A  -1.2857e-03A
+-0.4410V  -3.0446e-03A  -2.5841e-03A  -3.8369e-03A
+-0.4165V  -2.6053e-03A  -2.2403e-03A  -3.2767e-03A
+-0.3920V  -2.1817e-03A  -1.9086e-03A  -2.7357e-03A
+-0.3675V  -1.7773e-03A  -1.5916e-03A  -2.2189e-03A
+-0.3430V  -1.3965e-03A  -1.2923e-03A  -1.7326e-03A
+-0.3185V  -1.0474e-03A  -1.0148e-03A  -1.2857e-03A
 -0.2940V  -7.3764e-04A  -7.6388e-04A  -8.8991e-04A
 -0.2695V  -4.7740e-04A  -5.4590e-04A  -5.5972e-04A
 -0.2450V  -2.7723e-04A  -3.6511e-04A  -3.1013e-04A
@@ -312,11 +312,11 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 -0.0735V  -6.0569e-07A  -3.5543e-06A  -3.6896e-07A
 -0.0490V  -2.1212e-07A  -1.4766e-06A  -1.1951e-07A
 -0.0245V  -6.0009e-08A  -4.8075e-07A  -3.1676e-08A
-0.0000V  -1.0116e-19A  5.9898e-18A  -5.8647e-22A
+0.0000V  -1.1564e-21A  5.9898e-18A  -5.8647e-22A
 0.0245V  2.3566e-08A  2.3030e-07A  1.1412e-08A
 0.0490V  3.2845e-08A  3.4022e-07A  1.5577e-08A
-0.0735V  3.7020e-08A  3.9532e-07A  1.7414e-08A
-0.0980V  3.9340e-08A  4.2607e-07A  1.8451e-08A
+0.0735V  3.7020e-08A  3.9497e-07A  1.7414e-08A
+0.0980V  3.9340e-08A  4.2596e-07A  1.8451e-08A
 0.1225V  4.0933e-08A  4.4575e-07A  1.9195e-08A
 0.1470V  4.2237e-08A  4.6036e-07A  1.9829e-08A
 0.1715V  4.3415e-08A  4.7251e-07A  2.0419e-08A
@@ -342,18 +342,18 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 0.6615V  6.8407e-08A  6.6363e-07A  3.5939e-08A
 0.6860V  6.9972e-08A  6.7369e-07A  3.7055e-08A
 0.7105V  7.1571e-08A  6.8386e-07A  3.8203e-08A
-0.7350V  7.3203e-08A  6.9413e-07A  3.9383e-08A
-0.7595V  7.4869e-08A  7.0451e-07A  4.0592e-08A
+0.7350V  7.3204e-08A  6.9413e-07A  3.9383e-08A
+0.7595V  7.4869e-08A  7.0452e-07A  4.0592e-08A
 0.7840V  7.6566e-08A  7.1501e-07A  4.1831e-08A
-0.8085V  7.8295e-08A  7.2562e-07A  4.3097e-08A
+0.8085V  7.8296e-08A  7.2562e-07A  4.3097e-08A
 0.8330V  8.0057e-08A  7.3635e-07A  4.4390e-08A
 0.8575V  8.1850e-08A  7.4720e-07A  4.5710e-08A
 0.8820V  8.3674e-08A  7.5817e-07A  4.7056e-08A
-0.9065V  8.5530e-08A  7.6926e-07A  4.8427e-08A
+0.9065V  8.5531e-08A  7.6926e-07A  4.8427e-08A
 0.9310V  8.7419e-08A  7.8048e-07A  4.9823e-08A
 0.9555V  8.9340e-08A  7.9183e-07A  5.1245e-08A
 0.9800V  9.1295e-08A  8.0331e-07A  5.2692e-08A
-1.0045V  9.3284e-08A  8.1493e-07A  5.4165e-08A
+1.0045V  9.3285e-08A  8.1493e-07A  5.4165e-08A
 1.0290V  9.5309e-08A  8.2668e-07A  5.5664e-08A
 1.0535V  9.7372e-08A  8.3859e-07A  5.7192e-08A
 1.0780V  9.9473e-08A  8.5064e-07A  5.8748e-08A
@@ -366,7 +366,7 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 1.2495V  1.1553e-07A  9.3970e-07A  7.0650e-08A
 1.2740V  1.1806e-07A  9.5320e-07A  7.2539e-08A
 1.2985V  1.2069e-07A  9.6693e-07A  7.4491e-08A
-1.3230V  1.2340e-07A  9.8091e-07A  7.6515e-08A
+1.3230V  1.2340e-07A  9.8092e-07A  7.6515e-08A
 1.3475V  1.2621e-07A  9.9517e-07A  7.8621e-08A
 1.3720V  1.2914e-07A  1.0097e-06A  8.0819e-08A
 1.3965V  1.3220e-07A  1.0246e-06A  8.3124e-08A
@@ -430,10 +430,10 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 0.5145V  -2.2896e-11A  -6.3897e-11A  -1.2998e-11A
 0.5390V  -2.8130e-11A  -7.7197e-11A  -1.5941e-11A
 0.5635V  -3.5890e-11A  -9.3947e-11A  -1.8691e-11A
-0.5880V  -4.5616e-11A  -1.1474e-10A  -2.3527e-11A
+0.5880V  -4.5616e-11A  -1.1460e-10A  -2.3527e-11A
 0.6125V  -5.8611e-11A  -1.2975e-10A  -3.1241e-11A
 0.6370V  -6.9669e-11A  -1.4144e-10A  -4.1441e-11A
-0.6615V  -7.7686e-11A  -1.5969e-10A  -5.1677e-11A
+0.6615V  -7.7686e-11A  -1.5969e-10A  -5.1676e-11A
 0.6860V  -9.0100e-11A  -1.7203e-10A  -5.9259e-11A
 0.7105V  -1.0176e-10A  -1.7837e-10A  -6.7790e-11A
 0.7350V  -1.0910e-10A  -1.7981e-10A  -8.0195e-11A
@@ -448,25 +448,25 @@ Vinh  1.2523e-01V  1.3359e-01V  1.1680e-01V
 0.9555V  -7.7695e-11A  -1.0827e-10A  -7.5649e-11A
 0.9800V  -7.1486e-11A  -9.9489e-11A  -7.0083e-11A
 1.0045V  -6.5566e-11A  -9.1274e-11A  -6.4593e-11A
-1.0290V  -5.9994e-11A  -8.3662e-11A  -5.9299e-11A
-1.0535V  -5.4832e-11A  -7.6667e-11A  -5.4283e-11A
-1.0780V  -5.0075e-11A  -7.0282e-11A  -4.9593e-11A
-1.1025V  -4.5736e-11A  -6.4487e-11A  -4.5259e-11A
-1.1270V  -4.1798e-11A  -5.9254e-11A  -4.1288e-11A
-1.1515V  -3.8242e-11A  -5.4549e-11A  -3.7683e-11A
-1.1760V  -3.5054e-11A  -5.0338e-11A  -3.4421e-11A
-1.2005V  -3.2198e-11A  -4.6581e-11A  -3.1489e-11A
-1.2250V  -2.9666e-11A  -4.3244e-11A  -2.8860e-11A
-1.2495V  -2.7410e-11A  -4.0292e-11A  -2.6525e-11A
-1.2740V  -2.5425e-11A  -3.7691e-11A  -2.4456e-11A
-1.2985V  -2.3675e-11A  -3.5409e-11A  -2.2623e-11A
-1.3230V  -2.2136e-11A  -3.3420e-11A  -2.1009e-11A
-1.3475V  -2.0802e-11A  -3.1699e-11A  -1.9593e-11A
-1.3720V  -1.9638e-11A  -3.0223e-11A  -1.8355e-11A
-1.3965V  -1.8642e-11A  -2.8973e-11A  -1.7283e-11A
+1.0290V  -6.0001e-11A  -8.3662e-11A  -5.9299e-11A
+1.0535V  -5.4834e-11A  -7.6667e-11A  -5.4283e-11A
+1.0780V  -5.0070e-11A  -7.0282e-11A  -4.9596e-11A
+1.1025V  -4.5732e-11A  -6.4487e-11A  -4.5262e-11A
+1.1270V  -4.1790e-11A  -5.9254e-11A  -4.1293e-11A
+1.1515V  -3.8237e-11A  -5.4549e-11A  -3.7683e-11A
+1.1760V  -3.5048e-11A  -5.0338e-11A  -3.4421e-11A
+1.2005V  -3.2204e-11A  -4.6581e-11A  -3.1489e-11A
+1.2250V  -2.9660e-11A  -4.3244e-11A  -2.8866e-11A
+1.2495V  -2.7415e-11A  -4.0292e-11A  -2.6530e-11A
+1.2740V  -2.5421e-11A  -3.7691e-11A  -2.4456e-11A
+1.2985V  -2.3674e-11A  -3.5409e-11A  -2.2623e-11A
+1.3230V  -2.2140e-11A  -3.3420e-11A  -2.1006e-11A
+1.3475V  -2.0800e-11A  -3.1699e-11A  -1.9593e-11A
+1.3720V  -1.9638e-11A  -3.0223e-11A  -1.8357e-11A
+1.3965V  -1.8642e-11A  -2.8973e-11A  -1.7282e-11A
 1.4210V  -1.7793e-11A  -2.7933e-11A  -1.6359e-11A
-1.4455V  -1.7084e-11A  -2.7089e-11A  -1.5570e-11A
-1.4700V  -1.6499e-11A  -2.6430e-11A  -1.4904e-11A
+1.4455V  -1.7081e-11A  -2.7089e-11A  -1.5570e-11A
+1.4700V  -1.6496e-11A  -2.6430e-11A  -1.4904e-11A
 |
 |------------------------------------------------------------------------------
 [Model]  venra_dqs_odt40
@@ -499,9 +499,9 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 -0.4900V  -1.2081e-02A  -9.7440e-03A  -1.5087e-02A
 -0.4655V  -1.1490e-02A  -9.2677e-03A  -1.4348e-02A
 -0.4410V  -1.0897e-02A  -8.7896e-03A  -1.3607e-02A
--0.4165V  -1.0302e-02A  -8.3097e-03A  -1.2864e-02A
+-0.4165V  -1.0303e-02A  -8.3097e-03A  -1.2864e-02A
 -0.3920V  -9.7058e-03A  -7.8283e-03A  -1.2119e-02A
--0.3675V  -9.1073e-03A  -7.3453e-03A  -1.1371e-02A
+-0.3675V  -9.1072e-03A  -7.3453e-03A  -1.1371e-02A
 -0.3430V  -8.5070e-03A  -6.8608e-03A  -1.0621e-02A
 -0.3185V  -7.9052e-03A  -6.3751e-03A  -9.8695e-03A
 -0.2940V  -7.3019e-03A  -5.8881e-03A  -9.1163e-03A
@@ -634,10 +634,10 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 0.5145V  -2.2896e-11A  -6.3899e-11A  -1.2998e-11A
 0.5390V  -2.8130e-11A  -7.7198e-11A  -1.5941e-11A
 0.5635V  -3.5890e-11A  -9.3948e-11A  -1.8691e-11A
-0.5880V  -4.5616e-11A  -1.1474e-10A  -2.3527e-11A
+0.5880V  -4.5616e-11A  -1.1460e-10A  -2.3527e-11A
 0.6125V  -5.8611e-11A  -1.2975e-10A  -3.1241e-11A
 0.6370V  -6.9669e-11A  -1.4144e-10A  -4.1441e-11A
-0.6615V  -7.7686e-11A  -1.5969e-10A  -5.1677e-11A
+0.6615V  -7.7686e-11A  -1.5969e-10A  -5.1676e-11A
 0.6860V  -9.0100e-11A  -1.7203e-10A  -5.9259e-11A
 0.7105V  -1.0176e-10A  -1.7837e-10A  -6.7790e-11A
 0.7350V  -1.0910e-10A  -1.7981e-10A  -8.0195e-11A
@@ -652,25 +652,25 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 0.9555V  -7.7695e-11A  -1.0827e-10A  -7.5649e-11A
 0.9800V  -7.1486e-11A  -9.9488e-11A  -7.0083e-11A
 1.0045V  -6.5566e-11A  -9.1273e-11A  -6.4593e-11A
-1.0290V  -5.9994e-11A  -8.3661e-11A  -5.9299e-11A
-1.0535V  -5.4831e-11A  -7.6666e-11A  -5.4283e-11A
-1.0780V  -5.0075e-11A  -7.0281e-11A  -4.9593e-11A
-1.1025V  -4.5736e-11A  -6.4486e-11A  -4.5259e-11A
-1.1270V  -4.1798e-11A  -5.9253e-11A  -4.1288e-11A
-1.1515V  -3.8242e-11A  -5.4549e-11A  -3.7683e-11A
-1.1760V  -3.5054e-11A  -5.0337e-11A  -3.4421e-11A
-1.2005V  -3.2198e-11A  -4.6581e-11A  -3.1489e-11A
-1.2250V  -2.9666e-11A  -4.3244e-11A  -2.8860e-11A
-1.2495V  -2.7410e-11A  -4.0292e-11A  -2.6525e-11A
-1.2740V  -2.5425e-11A  -3.7690e-11A  -2.4456e-11A
-1.2985V  -2.3675e-11A  -3.5409e-11A  -2.2623e-11A
-1.3230V  -2.2136e-11A  -3.3420e-11A  -2.1009e-11A
-1.3475V  -2.0802e-11A  -3.1699e-11A  -1.9593e-11A
-1.3720V  -1.9638e-11A  -3.0223e-11A  -1.8355e-11A
-1.3965V  -1.8642e-11A  -2.8973e-11A  -1.7283e-11A
+1.0290V  -6.0001e-11A  -8.3661e-11A  -5.9299e-11A
+1.0535V  -5.4834e-11A  -7.6666e-11A  -5.4283e-11A
+1.0780V  -5.0070e-11A  -7.0281e-11A  -4.9596e-11A
+1.1025V  -4.5732e-11A  -6.4486e-11A  -4.5262e-11A
+1.1270V  -4.1790e-11A  -5.9253e-11A  -4.1293e-11A
+1.1515V  -3.8237e-11A  -5.4549e-11A  -3.7683e-11A
+1.1760V  -3.5048e-11A  -5.0337e-11A  -3.4421e-11A
+1.2005V  -3.2204e-11A  -4.6581e-11A  -3.1489e-11A
+1.2250V  -2.9660e-11A  -4.3244e-11A  -2.8866e-11A
+1.2495V  -2.7415e-11A  -4.0292e-11A  -2.6530e-11A
+1.2740V  -2.5421e-11A  -3.7690e-11A  -2.4456e-11A
+1.2985V  -2.3674e-11A  -3.5409e-11A  -2.2623e-11A
+1.3230V  -2.2140e-11A  -3.3420e-11A  -2.1006e-11A
+1.3475V  -2.0800e-11A  -3.1699e-11A  -1.9593e-11A
+1.3720V  -1.9638e-11A  -3.0223e-11A  -1.8357e-11A
+1.3965V  -1.8642e-11A  -2.8973e-11A  -1.7282e-11A
 1.4210V  -1.7793e-11A  -2.7933e-11A  -1.6359e-11A
-1.4455V  -1.7084e-11A  -2.7089e-11A  -1.5570e-11A
-1.4700V  -1.6499e-11A  -2.6430e-11A  -1.4904e-11A
+1.4455V  -1.7081e-11A  -2.7089e-11A  -1.5570e-11A
+1.4700V  -1.6496e-11A  -2.6430e-11A  -1.4904e-11A
 |
 |------------------------------------------------------------------------------
 [Model]  venra_dqs_odt_off
@@ -692,22 +692,22 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 | pad voltage  I(typ)  I(min)  I(max)
 -0.7350V  -8.9040e-03A  -7.1973e-03A  -1.1294e-02A
 -0.7105V  -8.3934e-03A  -6.7936e-03A  -1.0645e-02A
--0.6860V  -7.8853e-03A  -6.3920e-03A  -9.9985e-03A
+-0.6860V  -7.8852e-03A  -6.3920e-03A  -9.9985e-03A
 -0.6615V  -7.3796e-03A  -5.9928e-03A  -9.3554e-03A
 -0.6370V  -6.8772e-03A  -5.5963e-03A  -8.7162e-03A
 -0.6125V  -6.3783e-03A  -5.2029e-03A  -8.0815e-03A
--0.5880V  -5.8834e-03A  -4.8130e-03A  -7.4518e-03A
+-0.5880V  -5.8835e-03A  -4.8130e-03A  -7.4518e-03A
 -0.5635V  -5.3932e-03A  -4.4272e-03A  -6.8280e-03A
--0.5390V  -4.9085e-03A  -4.0460e-03A  -6.2110e-03A
--0.5145V  -4.4301e-03A  -3.6701e-03A  -5.6017e-03A
--0.4900V  -3.9588e-03A  -3.3004e-03A  -5.0017e-03A
+-0.5390V  -4.9084e-03A  -4.0460e-03A  -6.2110e-03A
+-0.5145V  -4.4301e-03A  -3.6701e-03A  -5.6019e-03A
+-0.4900V  -3.9588e-03A  -3.3004e-03A  -5.0019e-03A
 -0.4655V  -3.4965e-03A  -2.9380e-03A  -4.4129e-03A
--0.4410V  -3.0445e-03A  -2.5841e-03A  -3.8369e-03A
--0.4165V  -2.6056e-03A  -2.2403e-03A  -3.2767e-03A
--0.3920V  -2.1814e-03A  -1.9086e-03A  -2.7354e-03A
--0.3675V  -1.7768e-03A  -1.5916e-03A  -2.2186e-03A
--0.3430V  -1.3965e-03A  -1.2923e-03A  -1.7323e-03A
--0.3185V  -1.0471e-03A  -1.0148e-03A  -1.2857e-03A
+-0.4410V  -3.0446e-03A  -2.5841e-03A  -3.8369e-03A
+-0.4165V  -2.6053e-03A  -2.2403e-03A  -3.2767e-03A
+-0.3920V  -2.1817e-03A  -1.9086e-03A  -2.7357e-03A
+-0.3675V  -1.7773e-03A  -1.5916e-03A  -2.2189e-03A
+-0.3430V  -1.3965e-03A  -1.2923e-03A  -1.7326e-03A
+-0.3185V  -1.0474e-03A  -1.0148e-03A  -1.2857e-03A
 -0.2940V  -7.3764e-04A  -7.6388e-04A  -8.8991e-04A
 -0.2695V  -4.7740e-04A  -5.4590e-04A  -5.5972e-04A
 -0.2450V  -2.7723e-04A  -3.6511e-04A  -3.1013e-04A
@@ -720,11 +720,11 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 -0.0735V  -6.0569e-07A  -3.5543e-06A  -3.6896e-07A
 -0.0490V  -2.1212e-07A  -1.4766e-06A  -1.1951e-07A
 -0.0245V  -6.0009e-08A  -4.8075e-07A  -3.1676e-08A
-0.0000V  -1.1564e-21A  5.9898e-18A  -5.8647e-22A
+0.0000V  -1.0116e-19A  5.9898e-18A  -5.8564e-22A
 0.0245V  2.3566e-08A  2.3030e-07A  1.1412e-08A
 0.0490V  3.2845e-08A  3.4022e-07A  1.5577e-08A
-0.0735V  3.7020e-08A  3.9532e-07A  1.7414e-08A
-0.0980V  3.9340e-08A  4.2607e-07A  1.8451e-08A
+0.0735V  3.7020e-08A  3.9497e-07A  1.7414e-08A
+0.0980V  3.9340e-08A  4.2596e-07A  1.8451e-08A
 0.1225V  4.0933e-08A  4.4575e-07A  1.9195e-08A
 0.1470V  4.2237e-08A  4.6036e-07A  1.9829e-08A
 0.1715V  4.3415e-08A  4.7251e-07A  2.0419e-08A
@@ -735,7 +735,7 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 0.2940V  4.8888e-08A  5.2208e-07A  2.3334e-08A
 0.3185V  4.9995e-08A  5.3131e-07A  2.3958e-08A
 0.3430V  5.1120e-08A  5.4048e-07A  2.4605e-08A
-0.3675V  5.2266e-08A  5.4964e-07A  2.5277e-08A
+0.3675V  5.2266e-08A  5.4965e-07A  2.5277e-08A
 0.3920V  5.3438e-08A  5.5881e-07A  2.5977e-08A
 0.4165V  5.4636e-08A  5.6801e-07A  2.6707e-08A
 0.4410V  5.5863e-08A  5.7724e-07A  2.7471e-08A
@@ -750,18 +750,18 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 0.6615V  6.8407e-08A  6.6363e-07A  3.5939e-08A
 0.6860V  6.9972e-08A  6.7369e-07A  3.7055e-08A
 0.7105V  7.1571e-08A  6.8386e-07A  3.8203e-08A
-0.7350V  7.3204e-08A  6.9413e-07A  3.9383e-08A
+0.7350V  7.3203e-08A  6.9413e-07A  3.9383e-08A
 0.7595V  7.4869e-08A  7.0451e-07A  4.0592e-08A
 0.7840V  7.6566e-08A  7.1501e-07A  4.1830e-08A
-0.8085V  7.8296e-08A  7.2562e-07A  4.3097e-08A
+0.8085V  7.8295e-08A  7.2562e-07A  4.3097e-08A
 0.8330V  8.0057e-08A  7.3635e-07A  4.4390e-08A
 0.8575V  8.1850e-08A  7.4720e-07A  4.5710e-08A
 0.8820V  8.3674e-08A  7.5817e-07A  4.7056e-08A
-0.9065V  8.5531e-08A  7.6926e-07A  4.8427e-08A
+0.9065V  8.5530e-08A  7.6926e-07A  4.8427e-08A
 0.9310V  8.7419e-08A  7.8048e-07A  4.9823e-08A
 0.9555V  8.9340e-08A  7.9183e-07A  5.1245e-08A
 0.9800V  9.1295e-08A  8.0331e-07A  5.2692e-08A
-1.0045V  9.3285e-08A  8.1493e-07A  5.4165e-08A
+1.0045V  9.3284e-08A  8.1493e-07A  5.4165e-08A
 1.0290V  9.5309e-08A  8.2668e-07A  5.5665e-08A
 1.0535V  9.7372e-08A  8.3859e-07A  5.7192e-08A
 1.0780V  9.9473e-08A  8.5064e-07A  5.8749e-08A
@@ -838,10 +838,10 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 0.5145V  -2.2896e-11A  -6.3899e-11A  -1.2998e-11A
 0.5390V  -2.8130e-11A  -7.7198e-11A  -1.5941e-11A
 0.5635V  -3.5890e-11A  -9.3948e-11A  -1.8691e-11A
-0.5880V  -4.5616e-11A  -1.1474e-10A  -2.3527e-11A
+0.5880V  -4.5616e-11A  -1.1460e-10A  -2.3527e-11A
 0.6125V  -5.8611e-11A  -1.2975e-10A  -3.1241e-11A
 0.6370V  -6.9669e-11A  -1.4144e-10A  -4.1441e-11A
-0.6615V  -7.7686e-11A  -1.5969e-10A  -5.1677e-11A
+0.6615V  -7.7686e-11A  -1.5969e-10A  -5.1676e-11A
 0.6860V  -9.0100e-11A  -1.7203e-10A  -5.9259e-11A
 0.7105V  -1.0176e-10A  -1.7837e-10A  -6.7790e-11A
 0.7350V  -1.0910e-10A  -1.7981e-10A  -8.0195e-11A
@@ -856,24 +856,24 @@ Vinh  1.2502e-01V  1.3324e-01V  1.1659e-01V
 0.9555V  -7.7695e-11A  -1.0827e-10A  -7.5649e-11A
 0.9800V  -7.1486e-11A  -9.9488e-11A  -7.0083e-11A
 1.0045V  -6.5566e-11A  -9.1273e-11A  -6.4593e-11A
-1.0290V  -5.9994e-11A  -8.3661e-11A  -5.9299e-11A
-1.0535V  -5.4831e-11A  -7.6666e-11A  -5.4283e-11A
-1.0780V  -5.0075e-11A  -7.0281e-11A  -4.9593e-11A
-1.1025V  -4.5736e-11A  -6.4486e-11A  -4.5259e-11A
-1.1270V  -4.1798e-11A  -5.9253e-11A  -4.1288e-11A
-1.1515V  -3.8242e-11A  -5.4549e-11A  -3.7683e-11A
-1.1760V  -3.5054e-11A  -5.0337e-11A  -3.4421e-11A
-1.2005V  -3.2198e-11A  -4.6581e-11A  -3.1489e-11A
-1.2250V  -2.9666e-11A  -4.3244e-11A  -2.8860e-11A
-1.2495V  -2.7410e-11A  -4.0292e-11A  -2.6525e-11A
-1.2740V  -2.5425e-11A  -3.7690e-11A  -2.4456e-11A
-1.2985V  -2.3675e-11A  -3.5409e-11A  -2.2623e-11A
-1.3230V  -2.2136e-11A  -3.3420e-11A  -2.1009e-11A
-1.3475V  -2.0802e-11A  -3.1699e-11A  -1.9593e-11A
-1.3720V  -1.9638e-11A  -3.0223e-11A  -1.8355e-11A
-1.3965V  -1.8642e-11A  -2.8973e-11A  -1.7283e-11A
+1.0290V  -6.0001e-11A  -8.3661e-11A  -5.9299e-11A
+1.0535V  -5.4834e-11A  -7.6666e-11A  -5.4283e-11A
+1.0780V  -5.0070e-11A  -7.0281e-11A  -4.9596e-11A
+1.1025V  -4.5732e-11A  -6.4486e-11A  -4.5262e-11A
+1.1270V  -4.1790e-11A  -5.9253e-11A  -4.1293e-11A
+1.1515V  -3.8237e-11A  -5.4549e-11A  -3.7683e-11A
+1.1760V  -3.5048e-11A  -5.0337e-11A  -3.4421e-11A
+1.2005V  -3.2204e-11A  -4.6581e-11A  -3.1489e-11A
+1.2250V  -2.9660e-11A  -4.3244e-11A  -2.8866e-11A
+1.2495V  -2.7415e-11A  -4.0292e-11A  -2.6530e-11A
+1.2740V  -2.5421e-11A  -3.7690e-11A  -2.4456e-11A
+1.2985V  -2.3674e-11A  -3.5409e-11A  -2.2623e-11A
+1.3230V  -2.2140e-11A  -3.3420e-11A  -2.1006e-11A
+1.3475V  -2.0800e-11A  -3.1699e-11A  -1.9593e-11A
+1.3720V  -1.9638e-11A  -3.0223e-11A  -1.8357e-11A
+1.3965V  -1.8642e-11A  -2.8973e-11A  -1.7282e-11A
 1.4210V  -1.7793e-11A  -2.7933e-11A  -1.6359e-11A
-1.4455V  -1.7084e-11A  -2.7089e-11A  -1.5570e-11A
-1.4700V  -1.6499e-11A  -2.6430e-11A  -1.4904e-11A
+1.4455V  -1.7081e-11A  -2.7089e-11A  -1.5570e-11A
+1.4700V  -1.6496e-11A  -2.6430e-11A  -1.4904e-11A
 |
 [End]
