@@ -296,3 +296,113 @@ seen in a run or worked by hand, with the change that the slice now carries.
      - breaks the strobe path
      - Tri-state stages beside an entry tri-state, never two drivers on.
      - ``benches/delay_line.tcl`` at every code
+
+Review of the trained lane
+--------------------------
+
+The trained lane's tables, the strobe path's netlists and the model were read
+again at a design review, and the revised plan once more. Each row below is a
+case seen in a run or worked by hand, with the change that the slice now
+carries. Figures are from the clean-clone sign-off run named in the README
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Every chain tri-state had its input device at the rail and its enable
+       device at the output, so its middle node drifted while a stage idled
+       and the first pulse of a read crossed the line late (6.8 ps at ss at
+       code 111, 18.5 ps at code 319).
+     - set hold_margin at ss
+     - The chain tri-states have their enable devices at the rails. The
+       entry tri-states keep theirs at the output, because with their input
+       devices at the output the switching entry nets coupled into every
+       stage node (``doc/failures.md``).
+     - ``benches/delay_line.tcl`` prints first_edge_excess_ps, the first
+       pulse after 5 ns of idle against the steady pulse at three codes of
+       each line (FIRST_EDGE); the lane's strobe_duty_error_first_ps
+   * - T2
+     - delay_input drove the true chain through two inverters and the
+       complement through one: a steady duty error of -4.5, -3.7 and -1.7 ps
+       at ss, tt and ff.
+     - a fixed skew of both samplers
+     - A matched split: two inverters on the true side, a pass gate and an
+       inverter on the complement side, the first inverter n-heavy so the
+       line's own rise-fall skew cancels.
+     - ``benches/strobe_path.tcl`` prints strobe_duty_error_steady_ps apart
+       from strobe_duty_error_first_ps (STEADY); budget 1 ps missed over
+       seeds, on ``signoff/pending``
+   * - T3
+     - Every lane read was led by 8 PRBS bits. After an idle period bit 0
+       rises 7.2 ps later at the pad at ss.
+     - the lane never ran the read that fails hold_margin
+     - Reads 1 and 3 of the lane start from an idle DQ (the DRAM driver off
+       until the preamble, DQ at 0 V through the termination), reads 0 and
+       2 stay seamless with their history.
+     - the lane prints the margins of each start (setup_margin_idle_ps,
+       hold_margin_idle_ps, setup_margin_seamless_ps,
+       hold_margin_seamless_ps), and the rows take the worse
+   * - T4
+     - The model took the strobe duty error at code 0 for every cycle and
+       the data path as a mean rise-fall difference, so its trained strobe
+       sat 6.9 to 9.7 ps off the transistors' centre.
+     - margin lost at every corner
+     - The model's strobe run is made at the code where the lane case is
+       predicted to train, with the first cycle apart, and the data path
+       enters edge by edge from the data-path run on its real neighbours.
+     - the lane's centre_offset_ps (CENTRE)
+   * - T5
+     - margin_1e12_ui used the same code-0 inputs, and the README's model eye
+       labelled interference only included the DJ.
+     - a stretch figure overstated
+     - The estimate takes the inputs of T4. The README names both model
+       eyes as the model prints them.
+     - model.margin_1e12_ui at every corner
+   * - T6
+     - The data path delayed rising and falling data differently by 11.6 ps
+       at tt and 17.5 ps at ss.
+     - the largest single loss of eye width
+     - The receiver has two matched second stages, and DQ runs
+       differentially through the match delay and the deskew line.
+     - ``benches/data_path.tcl`` prints rise_fall_difference_ps on the real
+       neighbours; the lane prints data_rise_fall_difference_ps (DATA)
+   * - T7
+     - The lane subtracted the rise samplers' aperture from both samplers.
+     - a margin could be overstated
+     - The aperture run puts four fall samplers on the strobe_b spine beside
+       four rise samplers, and each sampler's margins take its own setup and
+       hold.
+     - sampler_setup_rise_ps, sampler_hold_rise_ps, sampler_setup_fall_ps
+       and sampler_hold_fall_ps in the lane
+   * - T8
+     - Entry tri-states at 16 instances would take the nominal carry to
+       6.1 ps at ss.
+     - would miss strobe_step
+     - Not used. The chain and entry tri-states and the fine load gates are
+       drawn as eight 1-fin instances in place of four 2-fin ones, which
+       keeps every load and delay and divides each threshold shift by
+       sqrt 8.
+     - carry_sigma_ps of ``benches/delay_line.tcl`` (SIGMA)
+   * - V1
+     - A split with the same number of inverting stages on both sides makes
+       out and out_b rise together.
+     - breaks the strobe path
+     - One side inverts twice, the other through a pass gate and one
+       inverter.
+     - ``benches/strobe_path.tcl`` and the lane's per-sampler margins
+   * - V2
+     - The fine stage is built from the same cell, so it got faster too: three
+       fine stages against seven loads spanned 1.05 to 1.08 coarse steps.
+     - every carry reversed at nominal
+     - A fourth fine stage on fine_a and the pull-up half of a fifth on
+       fine_b (span 0.80 to 0.86 with the old split, at wire factors 1
+       and 2).
+     - fine_span_ratio_min and fine_span_ratio_max of
+       ``benches/delay_line.tcl`` at both wire factors

@@ -34,6 +34,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Supply-difference deck stopped at ff_passive_high.** The first crossed-corner run of the receiver bench stopped in the operating point of one supply-difference case ("timestep too small" on the enable node), and the case failed alone as well. The supply-difference decks skip the operating-point iteration (`.option noopiter`) and start from their initial conditions. KLU fixed that case but broke two others. At ss the figures agree with the old decks to six digits.
 
+**Rise and fall through the DQ path 22.5 ps apart.** One receiver output split into two chains by one inverter on one side and two on the other delayed rising data by 22.5 ps more than falling data at ss (15.3 ps at tt, 11.8 ps at ff) from the pad to the sampler inputs (`tclsh benches/data_path.tcl CORNER` on the earlier cells). The receiver now has a mirrored copy of its second stage with its own output inverter, and the two outputs run differentially through the match delay and the deskew line, each entering its chain through one inverter of a matched pair (delay_input_pair). Each stage's own rise-fall asymmetry then cancels at the d and d_b crossing: 0.69, 2.13 and 2.03 ps at ss, tt and ff. A 1:1 copy of the second stage took the receiver to 0.258 pJ/bit at tt, so both second stages mirror at 1:2 (0.193 pJ/bit, offset 3.6 mV sigma at ss). Removing the splitter's extra inversion shortened the path by 10.8 ps at ff, and two more match stages overshot by 10.3 ps, so the match delay has 11 stages with its outputs taken crossed.
+
 ## Sampler, strobe driver and deserializer
 
 **Operating point fails at ff.** With many latches in one deck, the ff operating point failed with "timestep too small". The decks start from a supply ramp with `uic`, and so does the lane.
@@ -112,6 +114,16 @@ Each failure met while building the slice, with its cause and fix.
 
 **Seeded reversals at tt and ff.** The carry from code 263 to 264 (entry 32 to 33, true chain) at seed 2 read -0.06 ps at tt in the sign-off run and -0.12 ps at ff with 1 ps steps, against nominal carries of about 1 ps. With mismatch switched on one device group at a time (seed 2, tt, entries 28 to 38), the entry tri-states carry about 86 % of the carry's variance (0.54 ps of the 0.58 ps sd on the true chain), because each carry compares two of them, and of that the enable devices 0.32 ps and the input devices 0.25 ps. Raising the entry tri-states from 4 to 16 instances would bring the tt sigma near 0.34 ps, at the cost of drain load on every stage node, and has not been tried. Moving the fine span ratio instead cannot help: the ss carry must stay below about 3.1 ps for the 5 ps step and the tt carry above about 1.9 ps for three sigma, a ratio of 0.82 to 0.83 at every corner with no margin. It is open, attempt 2 of 3.
 
+**Entry tri-states with their input devices at the output.** Moving the enable devices to the rails in every tri-state of the stage, the entry tri-states included, put each unselected stage's entry input device on its output node. The entry nets switch with every strobe edge, and through those devices' gate-drain capacitance they coupled into every stage node of the line. At ss at wire factor 2 the stage delay rose to about 18.5 ps, a pulse lost 1.3 to 1.8 ps of high time a stage, pulses entering at stage 39 never reached the output, the steady duty share of the line at code 319 went from -1.6 to -8.7 ps, and dq_deskew reversed at nominal. Only the chain tri-states have their enable devices at the rails now. The entry tri-states keep theirs at the output, so a disabled entry is isolated from the node, and the first-edge run measures what the selected entry stage adds after idle (0.78 ps at ss at most).
+
+**Fine span above one coarse step after the faster stage.** With the chain enables at the rails the coarse step fell to 15.3 ps at ss at wire factor 2, and three fine stages against seven loads spanned 1.05 to 1.08 steps, which reversed every nominal carry (-0.6 to -2.0 ps). Four whole fine stages left the true carries at 3.0 to 3.5 ps, and a fourth stage on fine_a alone 1.7 to 2.5 ps. A fourth stage on fine_a and the pull-up half of a fifth on fine_b give a span of 0.80 to 0.86 and nominal carries of 2.3 to 2.7 ps at ss at both wire factors, except the carry into entry 1 of the complement chain (3.2 to 3.3 ps), whose entry 0 step is 16.1 ps (`tclsh benches/delay_line.tcl dqs_delay ss`, helper runs at wire factors 1 and 2).
+
+**Carry sigma 0.77 ps with the chain enables at the rails.** The first 4-seed runs of the changed line at ss at wire factor 2 gave a carry sigma of 0.775 ps (dqs_delay, 312 seeded carries) and 0.762 ps (dq_deskew, 120), against about 0.6 ps before, and the largest seeded carries took both step rows past 5 ps (5.21 and 5.29 ps) with no reversal. About 0.3 ps of it is an offset of each seed's fine span and about 0.72 ps varies from entry to entry. With a spread of 5.1 ps between the smallest and largest seeded carry, no nominal carry meets both the 5 ps step and monotonicity. The chain and entry tri-states and the fine load gates are now drawn as eight 1-fin instances instead of four 2-fin ones: the same fins, so the same load, drive and nominal delays (the --short runs at ss agree to 0.0001 ps), with the threshold shift of each device divided by the square root of 8 instead of 4.
+
+**First-edge runs lost their last pulse.** The first draft of the first-edge run changed the code after each group of pulses while the group's last pulse was still in the line (13 of 15 output edges). An idle period before each code change lets the last pulse leave the line first.
+
+**Deskew latency from a start-up glitch.** From `uic` with the output buffers' inner nodes at 0 V, the match delay's output rose for a few picoseconds at t = 0, and the `rise=2` measure of the deskew latency run took it as an edge (lead -28.7 ps, "no lead delay"). `delay_runs::idle` now sets the buffers' inner nodes too.
+
 ## Lane
 
 **No operating point for the whole lane.** The first lane deck spent three minutes in gmin and source stepping and failed, because the cross-coupled delay chains and the latches have no unique operating point. The lane starts from a 100 ps supply ramp with `uic`.
@@ -140,6 +152,12 @@ Each failure met while building the slice, with its cause and fix.
 
 **Wire-factor-1 run timed out.** `make wire-loads` ran the whole sign-off at wire factor 1 while the crossed-corner, deserializer and IBIS runs and the start of the clean-clone CI shared the 8 cores (load average 35 to 50). The model bench ran past its limit of 60 minutes at every corner, dqs_delay past 120 minutes at ff and the lane past 150 minutes at ff, so those items have no figure in that record. Every figure that the run did produce agrees exactly with the clean-clone CI run of 4fe4217, which ran the same cells and benches at wire factor 1, and doc/wire_loads.md takes the rest from there. The time limits are wall time, so the target must run on an otherwise idle machine.
 
+**Development lane path stopped.** `tclsh benches/lane.tcl --codes` and LANE_CODES stopped with "invalid command name delay_runs::idle", because only model.tcl sourced delay_runs.tcl. The lane sources what its deck uses, and a test runs the argument path with a stand-in ngspice.
+
+**Eight fall samplers doubled the aperture run.** Adding eight fall samplers on the strobe_b spine beside the eight rise samplers took the aperture run from 86.8 to 172.1 CPU s at ss. The run holds four samplers of each phase (92.9 CPU s), four mismatch samples a phase at its one seed.
+
+**Hold from an idle DQ.** With the earlier data path and strobe split, the rise hold at ss fell to 23.09 ps on the first bit of a read that starts from an idle DQ, against 33.28 ps from a seamless start (development codes, `LANE_CODES=... tclsh benches/lane.tcl ss`): bit 0 rises 7.1 ps later at the pad after idle and 7.7 ps later at the sampler input. The differential data path, the matched split and the stage with its chain enables at the rails recover it.
+
 ## Strobe path
 
 **Strobe duty error 8 to 19 ps against a 4 ps budget.** With the sampler clocks taken from rising edges of the two chains, the time from a strobe rise to the next strobe_b rise, less T/2, is -19.2 ps at ss at its worst (code 319, first cycle of a read), -8.1 ps after the first cycle, and -11.2 and -8.5 ps at tt and ff at one seed (`tclsh benches/strobe_path.tcl CORNER`). The gate and the driver add about 1 ps each. The receiver's first pulse after the preamble comes out 4.8 to 7.8 ps short at ss, most of it already at the pads, whose first differential pulse is 5.0 ps short (120.0 ps) from the preamble's interference; the receiver takes about 2.8 ps from it, as from later pulses. The delay line's complement chain is about 2.3 ps faster than its true chain at ss, because delay_input puts one more inverter on the true side, and its first edge after an idle period at code 319 is about 10 ps off the later ones. Attempts: a symmetric gate (-5.7 to about +0.5 ps), a redrawn driver (1.65 to 1.33 ps of spread), and a gate placed 130 to 155 ps ahead of the first edge.
@@ -152,6 +170,10 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 
 **Start-up edges counted as strobe edges.** The delay line settles from its initial conditions for about 500 ps at codes 160 and 319. The read's edges are counted from the gate output's first rise, and the idle runs use code 0.
 
+**Steady duty error of the split.** delay_input drove the true chain through two inverters and the complement through one, which left -4.5, -3.7 and -1.7 ps of steady duty error at ss, tt and ff. A pass gate sized to match the first inverter on the complement side matched the two edges in time but still left about -3 ps, because the line itself skews rise against fall. The true side's first inverter is n-heavy (1-fin p at m = 4, 1-fin n at m = 7), which brings the nominal steady error to -2.0 to +1.2 ps over codes 0 to 319 at every corner (`tclsh benches/strobe_path.tcl CORNER`). Over seeds 1 to 4 at ss at code 160 it spreads from -2.8 to +5.8 ps, and the receiver's share decays slowly after the first pulse (-7.1, -2.5 and -1.3 ps in cycles 1, 2 and 8 at ss without mismatch), so the 1 ps budget is missed (attempt 3 of 3).
+
+**Pairing check rejected long insertions.** At ss at wire factor 2 the strobe-path bench stopped with "a strobe rise is not paired with its pad edge" past code 160: the check rejected any insertion of four periods (1,000 ps) or more, and code 319 came to about 1,006 ps on the first cycle with the stage of that time. Each strobe rise is now paired with the gated rise of its own cycle, which must follow its pad edge by less than one period, and the line delay must agree within T/4 over the read. With it every code measures at ss at wire factor 2.
+
 ## Model
 
 **Eye centre at the left edge.** With a flat margin the argmax picked the first open phase, so the error-rate opening started at a closed point. The centre is the middle of the open run of the deterministic eye.
@@ -163,6 +185,8 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 **Centre error from uneven fine steps.** The strobe line's fine steps within one entry range from 1.30 to 1.74 ps at tt, so the middle of a window in codes differs from its middle in time by up to a step. The model measures centre_error_steps in time, against the middle of the common window's delays.
 
 **Centre 1.07 steps off at ff.** In the clean-clone sign-off run of this release the all_m20 case at ff trained to strobe code 104, while the middle of its common window in time lies at code 105.07. The passing codes run from 70 to 139, the trainer rounds their middle (104.5) down, and both window edges are quantised to a code (the high edge falls 1.3 ps inside code 139, the low edge 0.3 ps inside code 70). Each of these can cost half a step, and the uneven fine steps at ff (0.89 to 1.44 ps) take the sum past one step. It is open.
+
+**Strobe run code predicted high.** The model runs its strobe path at the code where the lane case is predicted to train, from the pads-to-gate delay and the line's code-0 delay, with the strobe driver left out. The driver's 43 ps put the prediction about 10 codes above the trained code at ss (123 against 113). The strobe's duty error varies slowly with the code, and both codes are printed.
 
 ## Logic
 
