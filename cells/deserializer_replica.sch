@@ -120,13 +120,33 @@ C {devices/lab_pin.sym} 4220 0 0 0 {name=l84 lab=vss}
 C {asap7/pfet.sym} 4400 0 0 0 {name=N22p model=pmos_rvt l=20n nfin=4 note="second buffer: 4 fins drive eight flip-flop clock inputs"}
 C {devices/lab_pin.sym} 4420 30 0 0 {name=l85 lab=out}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l86 lab=vdd}
-C {devices/lab_pin.sym} 4380 0 0 0 {name=l87 lab=raw_b}
+C {devices/lab_pin.sym} 4380 0 0 0 {name=l87 lab=delay_b}
 C {devices/lab_pin.sym} 4420 0 0 0 {name=l88 lab=vdd}
 C {asap7/nfet.sym} 4600 0 0 0 {name=N22n model=nmos_rvt l=20n nfin=4 note="second buffer: 4 fins drive eight flip-flop clock inputs"}
 C {devices/lab_pin.sym} 4620 -30 0 0 {name=l89 lab=out}
 C {devices/lab_pin.sym} 4620 30 0 0 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 4580 0 0 0 {name=l91 lab=raw_b}
+C {devices/lab_pin.sym} 4580 0 0 0 {name=l91 lab=delay_b}
 C {devices/lab_pin.sym} 4620 0 0 0 {name=l92 lab=vss}
+C {asap7/pfet.sym} 4800 0 0 0 {name=N21p model=pmos_rvt l=20n nfin=1 note="capture delay: 1 fin, so the shift flip-flops clock after the sampler's slower falling q"}
+C {devices/lab_pin.sym} 4820 30 0 0 {name=l117 lab=delay_a}
+C {devices/lab_pin.sym} 4820 -30 0 0 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l119 lab=raw_b}
+C {devices/lab_pin.sym} 4820 0 0 0 {name=l120 lab=vdd}
+C {asap7/nfet.sym} 5000 0 0 0 {name=N21n model=nmos_rvt l=20n nfin=1 note="capture delay: 1 fin, same as N21p"}
+C {devices/lab_pin.sym} 5020 -30 0 0 {name=l121 lab=delay_a}
+C {devices/lab_pin.sym} 5020 30 0 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 4980 0 0 0 {name=l123 lab=raw_b}
+C {devices/lab_pin.sym} 5020 0 0 0 {name=l124 lab=vss}
+C {asap7/pfet.sym} 5200 0 0 0 {name=N23p model=pmos_rvt l=20n nfin=1 note="capture delay: 1 fin into the 4-fin buffer"}
+C {devices/lab_pin.sym} 5220 30 0 0 {name=l125 lab=delay_b}
+C {devices/lab_pin.sym} 5220 -30 0 0 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 5180 0 0 0 {name=l127 lab=delay_a}
+C {devices/lab_pin.sym} 5220 0 0 0 {name=l128 lab=vdd}
+C {asap7/nfet.sym} 5400 0 0 0 {name=N23n model=nmos_rvt l=20n nfin=1 note="capture delay: 1 fin, same as N23p"}
+C {devices/lab_pin.sym} 5420 -30 0 0 {name=l129 lab=delay_b}
+C {devices/lab_pin.sym} 5420 30 0 0 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 5380 0 0 0 {name=l131 lab=delay_a}
+C {devices/lab_pin.sym} 5420 0 0 0 {name=l132 lab=vss}
 T {wire estimate on every local net} 0 240 0 0 0.2 0.2 {}
 C {asap7/wire_cap.sym} 0 300 0 0 {name=C1 factor=wire_sampler}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l93 lab=clock}
@@ -164,3 +184,9 @@ C {devices/lab_pin.sym} 1000 330 0 0 {name=l114 lab=vss}
 C {asap7/wire_cap.sym} 1100 300 0 0 {name=C12 factor=wire_sampler}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l115 lab=raw_b}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l116 lab=vss}
+C {asap7/wire_cap.sym} 1200 300 0 0 {name=C13 factor=wire_sampler}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=l133 lab=delay_a}
+C {devices/lab_pin.sym} 1200 330 0 0 {name=l134 lab=vss}
+C {asap7/wire_cap.sym} 1300 300 0 0 {name=C14 factor=wire_sampler}
+C {devices/lab_pin.sym} 1300 270 0 0 {name=l135 lab=delay_b}
+C {devices/lab_pin.sym} 1300 330 0 0 {name=l136 lab=vss}
