@@ -327,7 +327,8 @@ unless a row names another run.
        stage node (``doc/failures.md``).
      - ``benches/delay_line.tcl`` prints first_edge_excess_ps, the first
        pulse after 5 ns of idle against the steady pulse at three codes of
-       each line (FIRST_EDGE); the lane's strobe_duty_error_first_ps
+       each line: 0.37, 0.73 and 0.24 ps at tt, ss and ff for dqs_delay, 0.37,
+       0.69 and 0.21 ps for dq_deskew; the lane's strobe_duty_error_first_ps
    * - T2
      - delay_input drove the true chain through two inverters and the
        complement through one: a steady duty error of -4.5, -3.7 and -1.7 ps
@@ -337,8 +338,8 @@ unless a row names another run.
        inverter on the complement side, the first inverter n-heavy so the
        line's own rise-fall skew cancels.
      - ``benches/strobe_path.tcl`` prints strobe_duty_error_steady_ps apart
-       from strobe_duty_error_first_ps (STEADY); budget 1 ps missed over
-       seeds, on ``signoff/pending``
+       from strobe_duty_error_first_ps; the lane's steady error is 2.74,
+       2.33 and 2.58 ps, so the 1 ps budget is missed (``signoff/pending``)
    * - T3
      - Every lane read was led by 8 PRBS bits. After an idle period bit 0
        rises 7.2 ps later at the pad at ss.
@@ -357,7 +358,8 @@ unless a row names another run.
      - The model's strobe run is made at the code where the lane case is
        predicted to train, with the first cycle apart, and the data path
        enters edge by edge from the data-path run on its real neighbours.
-     - the lane's centre_offset_ps (CENTRE)
+     - the lane's centre_offset_ps: -0.49, 0.31 and 1.35 ps at tt, ss
+       and ff
    * - T5
      - margin_1e12_ui used the same code-0 inputs, and the README's model eye
        labelled interference only included the DJ.
@@ -372,7 +374,9 @@ unless a row names another run.
      - The receiver has two matched second stages, and DQ runs
        differentially through the match delay and the deskew line.
      - ``benches/data_path.tcl`` prints rise_fall_difference_ps on the real
-       neighbours; the lane prints data_rise_fall_difference_ps (DATA)
+       neighbours (2.13, 0.69 and 2.03 ps at tt, ss and ff); the lane prints
+       data_rise_fall_difference_ps (-2.18, -4.94 and -0.99 ps, the ss
+       figure on ``signoff/pending``)
    * - T7
      - The lane subtracted the rise samplers' aperture from both samplers.
      - a margin could be overstated
@@ -389,7 +393,9 @@ unless a row names another run.
        drawn as eight 1-fin instances in place of four 2-fin ones, which
        keeps every load and delay and divides each threshold shift by
        sqrt 8.
-     - carry_sigma_ps of ``benches/delay_line.tcl`` (SIGMA)
+     - carry_sigma_ps of ``benches/delay_line.tcl``: 0.39, 0.58 and
+       0.28 ps at tt, ss and ff (0.775 ps at ss with four 2-fin
+       instances); strobe_monotonic still misses at ss (attempt 3 of 3)
    * - V1
      - A split with the same number of inverting stages on both sides makes
        out and out_b rise together.

@@ -33,23 +33,28 @@ word is valid before word_clock rises and holds for most of the 1 ns word period
 | word setup to word_clock (ps) | 43.5 | 67.7 | 29.8 |
 | word hold after word_clock (ps) | 950 | 922 | 966 |
 
+These rows were made before the deserializer's replica clock was delayed by two inverters (commit cf6e6fa), which moves the word register's clock and word_clock alike. The lane's own word timing after that change is in the README.
+
 ## Block figures
 
 Each figure is from the schematic and was made by the bench named beside it at that corner, with the cells of this release (`tclsh benches/BENCH.tcl CORNER`, outside sign-off). The receiver and sampler rows are from the tt, ss and ff runs of `make crossed-corners` at wire factor 2 (doc/crossed_corners.csv). The gate and strobe-path rows are from earlier runs at wire factor 1; the gate's cells carry no wire factor.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| DQ receiver delay (ps) | 21.6 | 27.4 | 17.8 | `receiver.tcl` |
-| DQ receiver duty-cycle error (ps) | 1.60 | 0.26 | 1.91 | `receiver.tcl` |
-| DQ receiver offset, 8 seeds (mV sigma) | 2.95 | 3.28 | 2.88 | `receiver.tcl` |
-| DQ receiver energy with its bias share (pJ/bit) | 0.191 | 0.137 | 0.282 | `receiver.tcl` |
+| DQ receiver delay (ps) | 21.4 | 27.1 | 17.8 (earlier cell) | `receiver.tcl` |
+| DQ receiver duty-cycle error (ps) | 0.68 | 1.31 | 1.91 (earlier cell) | `receiver.tcl` |
+| DQ receiver offset, 8 seeds (mV sigma) | 3.17 | 3.63 | 2.88 (earlier cell) | `receiver.tcl` |
+| DQ receiver energy with its bias share (pJ/bit) | 0.193 | 0.140 | 0.282 (earlier cell) | `receiver.tcl` |
+| DQ path rise less fall delay, pad to sampler input, 16-bit pattern (ps) | 2.13 | 0.69 | 2.03 | `data_path.tcl` |
+| DQ path delay spread over the pattern's edges (ps) | 6.9 | 7.9 | 5.8 | `data_path.tcl` |
 | DQS receiver high-time error, nominal plus 6 sigma over the slew (ps) | 1.44 | 1.80 | 1.50 | `receiver.tcl` |
 | DQS receiver outputs high with both pads at 0 V, 8 seeds | 0 | 0 | 0 | `receiver.tcl` |
 | DQS receiver idle threshold with the gate closed, smallest / mean of 8 seeds (mV) | 27.8 / 38.3 | 39.8 / 50.2 | 25.7 / 36.1 | `receiver.tcl` |
 | DQS receiver offset, 8 seeds (mV sigma) | 3.56 | 3.84 | 3.46 | `receiver.tcl` |
 | Termination at 0.1 V (ohm) | 40.4 | 50.3 | 32.3 | `receiver.tcl` |
-| Sampler setup / hold, 8 samplers (ps) | -1.71 / 10.10 | -1.59 / 15.08 | -1.18 / 7.50 | `sampler.tcl` |
-| Sampler aperture, worst setup plus worst hold (ps) | 8.39 | 13.48 | 6.32 | `sampler.tcl` |
+| Sampler setup / hold, 4 rise samplers (ps) | -1.87 / 10.12 | -2.11 / 15.00 | -1.54 / 7.38 | `sampler_runs::aperture` in the model bench of the clean-clone sign-off run |
+| Sampler setup / hold, 4 fall samplers on the strobe_b spine (ps) | -1.57 / 9.86 | -1.59 / 14.09 | -1.44 / 7.29 | the same run |
+| Sampler aperture, worst setup plus worst hold, rise samplers (ps) | 8.25 | 12.89 | 5.84 | the same run |
 | Sampler clock to q (ps) | 32.4 | 47.1 | 24.1 | `sampler.tcl` |
 | Gate's own high-time error (ps) | +0.36 | +0.69 | +0.28 | `dqs_gate.tcl` |
 | Gate half step (ps) | 124.8 | 124.0 | 125.4 | `dqs_gate.tcl` |
@@ -57,11 +62,13 @@ Each figure is from the schematic and was made by the bench named beside it at t
 | Last gated falling edge against the ungated one (ps) | 0.06 | 0.16 | 0.07 | `dqs_gate.tcl` |
 | Forced close after the tapped close (ps) | 191.6 | 299.9 | 150.8 | `dqs_gate.tcl` |
 | Gate passing window, openings on the 20 ps trial grid (ps) | 224.6 to 404.6 | 176.4 to 316.4 | 252.3 to 432.3 | `strobe_runs::gate` in the model bench of the clean-clone sign-off run (blocks.txt) |
-| Strobe duty error, worst (ps) | -11.2 (1 seed) | -19.2 (8 seeds) | -8.5 (1 seed) | `strobe_path.tcl` |
-| Strobe duty error after the first cycle of a read (ps) | -2.75 | -8.08 | -2.24 | `strobe_path.tcl` |
+| Strobe duty error, first cycle of a read, nominal, codes 0 / 160 / 319 (ps) | -5.82 / -5.20 / -4.12 | -7.01 / -6.55 / -6.11 | -4.66 / -4.40 / -4.32 | `strobe_path.tcl` |
+| Strobe duty error after the first cycle, nominal, codes 0 / 160 / 319 (ps) | -1.28 / +0.87 / +1.15 | -1.99 / -1.24 / +0.92 | -1.20 / -0.68 / +0.97 | `strobe_path.tcl` |
+| Strobe duty error at code 160, worst of the seeds, first cycle / later (ps) | -6.67 / -2.08 (seed 1) | -7.66 / +5.76 (seeds 1 to 4) | -5.62 / -1.77 (seed 1) | `strobe_path.tcl --seeds=...` |
+| Strobe insertion at codes 0 / 160 / 319 (ps) | 137.6 / 359.5 / 583.4 | 189.8 / 497.9 / 808.9 | 107.6 / 282.1 / 458.2 | `strobe_path.tcl` |
 | Strobe driver input capacitance (fF) | 0.42 | | | `cells/strobe_driver.sch`, 5 fins |
 
-The dqs_gate.tcl and strobe_path.tcl rows were made before the DQS receiver's idle current was cut to 4/26 of its tail and were not rerun after it. In the strobe runs that the model calls (code 0, seeds 1 to 4, tt and ss) that change moved the strobe insertion delay by 0.2 to 0.5 ps and the worst duty error by 0.55 ps or less. The receiver rows were rerun with the final cell. The idle threshold is the difference of DQS_t over DQS_c at which the receiver output leaves its low idle level while the gate is closed. The strobe path bench at tt and ff ran one seed, because its first runs there stopped on a time step, and the decks that failed were rerun by hand at a 2 ps step. The delay-line figures at every corner are in the sign-off report (rows strobe_step, strobe_monotonic, strobe_range, deskew_step and deskew_range) and in the README.
+The strobe_path.tcl rows are from runs at wire factor 2 on the matched split, before the delay-stage tri-states and fine loads were drawn as eight 1-fin instances (the same nominal delays). The dqs_gate.tcl rows were made before the DQS receiver's idle current was cut to 4/26 of its tail and were not rerun. The DQ receiver rows at tt and ss are from runs on the receiver with two second stages; its ff rows are from the earlier cell. The data_path.tcl rows are the receiver, match delay and deskew line at code 0 on their real neighbours (DRAM driver, channel, termination, both samplers, the strobe driver with its spine and the other bits' loads). The idle threshold is the difference of DQS_t over DQS_c at which the receiver output leaves its low idle level while the gate is closed. The delay-line figures at every corner are in the sign-off report (rows strobe_step, strobe_monotonic, strobe_range, deskew_step and deskew_range) and in the README.
 
 ## Statistical model
 
@@ -80,9 +87,10 @@ The bathtub is written to `model/bathtub.txt` in the run folder.
 
 ## Known limits of this release
 
-- The strobe duty error (strobe rise to the next strobe_b rise, less T/2) is up to 17.7 ps at ss in the lane's reads (19 ps in the strobe-path bench at wire factor 1) against a 4 ps budget, mostly on the first cycle of a read, where the strobe's first differential pulse at the pads is already about 5 ps short from the preamble's interference, and from the delay line's first edge after an idle period.
-- The delay lines' seeded carry sigma is about 0.6 ps against a 0.5 ps aim, mostly from the two entry tri-states that each carry compares, so a carry near 1 ps nominal can reverse at a seed. Sign-off runs the seeded carries at 4 seeds (8 with `make delay-full`).
-- The trainer rounds the middle of the passing codes down, and both window edges are quantised to a code, so its strobe centre can land up to about one step from the middle of the common window. At wire factor 2 the worst is 0.713 steps (ff), at wire factor 1 it was 1.071 steps in one skew case at ff.
+- The steady strobe duty error (strobe rise to the next strobe_b rise, less T/2, after the first cycle of a read) is 2.3 to 2.7 ps in the lane's reads and up to 5.8 ps over seeds at ss, against a 1 ps budget. The DQS receiver recovers slowly from the first pulse of a read, whose own error is 3.0 to 4.7 ps in the lane.
+- The strobe line's seeded carry sigma is 0.58 ps at ss, and 4 of its 312 seeded carries reverse at ss (smallest -0.28 ps). Sign-off runs the seeded carries at 4 seeds (8 with `make delay-full`).
+- In the lane's PRBS reads at ss the data path delays falling data 4.9 ps more than rising data from the receiver input to the sampler input, against a 4 ps budget. The data-path bench's 16-bit pattern gives 0.7 ps.
+- The trainer rounds the middle of the passing codes down, and both window edges are quantised to a code, so its strobe centre can land up to about one step from the middle of the common window (0.881 steps at ff in the sign-off run).
 - The sign-off benches cost more CPU than their budgets, so CI takes longer than 30 minutes on 8 cores.
 - gate_open drives only this bit's deserializer in the lane deck. The strobe spine carries the other seven bits' sampler and replica clock loads (cells/strobe_load.sch).
 

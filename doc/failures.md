@@ -56,6 +56,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Strobe driver rebuilt as two buffers.** The sampler clocks are now made from rising edges only, so the driver is two identical four-stage buffers (in to strobe, in_b to strobe_b) with a 0.42 fF input (5 fins). Redrawing its first stages as parallel 1- and 2-fin instances cut its own spread at ss from 1.65 to 1.33 ps.
 
+**Rise samplers' falling q taken late at ff.** In the clean-clone sign-off run of 1145a89 the ff lane read 6 of 128 bits wrong, each a 0 of the rise samplers' stream after a 1, with every sampling margin above 51 ps. With the sampler's q and the deserializer's capture clock probed (`LANE_CODES=... tclsh benches/lane.tcl ff`, two reads), q rose 13 ps after the strobe but fell 23 ps after it, and the replica clock (sample_rise) came 25.4 ps after the strobe, so q stood at about 0.29 V when the shift flip-flop took it. Two 1-fin inverters in the replica's output path clock the shift and word flip-flops later. The next change of q comes a strobe period later, so the hold side keeps about 200 ps.
+
 **Deserializer bench stopped at ff on ideal pad sources.** With the bench on its real neighbours, the DQS receiver that sits on gate_open was first fed from ideal sources on its pads, and the ff run stopped with "timestep too small" on them. The pads are now driven through 40 ohm and 200 fF, as the DRAM driver and the pad capacitance are in the slice.
 
 ## DQS gate
