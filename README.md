@@ -17,13 +17,13 @@ Both delay lines are entry-point lines. The signal enters two cross-coupled comp
 
 ## Results
 
-Every figure is from the schematic (transistors, no layout) or, where marked, from the statistical model, and was made by `signoff run signoff/venra.toml` in the clean-clone CI run of 1145a89, with the wire loads of the delay lines and samplers doubled (wire factor 2), as sign-off always runs. That run ended in SIGNOFF FAIL, because the ff lane read 6 of its 128 bits wrong: the rise sampler's q fell only about 2 ps before the deserializer's replica clock took it (q rises 13 ps and falls 23 ps after the strobe at ff, and the replica clocks at 25.4 ps), so six 1-to-0 changes of the rise samplers' stream were taken late. Every sampling margin at ff was above 51 ps. Commit cf6e6fa delays the replica clock by two more inverters. With it four ff lane reads (development codes equal to the trained codes of that run, `LANE_CODES=... tclsh benches/lane.tcl ff`) gave the figures in the ff column marked (fix) below, and the whole sign-off of that commit is the next CI run. Everything else that failed stands on `signoff/pending`, which gives SIGNOFF OPEN at best: the slice is not signed off, because only SIGNOFF PASS is.
+Every figure is from the schematic (transistors, no layout) or, where marked, from the statistical model, and was made by `signoff run signoff/venra.toml` in the clean-clone CI run of 1145a89, with the wire loads of the delay lines and samplers doubled (wire factor 2), as sign-off always runs. That run ended in SIGNOFF FAIL, because the ff lane read 6 of its 128 bits wrong: the rise sampler's q fell only about 2 ps before the deserializer's replica clock took it (q rises 13 ps and falls 23 ps after the strobe at ff, and the replica clocks at 25.4 ps), so six 1-to-0 changes of the rise samplers' stream were taken late. Every sampling margin at ff was above 51 ps. Commit cf6e6fa delays the replica clock by two more inverters, which moves it to 38.6 ps after the strobe at ff and leaves 15.3 ps between the latest falling q and its capture. With it four ff lane reads (development codes equal to the trained codes of that run, `LANE_CODES=... tclsh benches/lane.tcl ff`) read all 128 bits right, with setup and hold margins of 52.1 and 51.2 ps, and two reads each at tt and ss read their 64 bits right. The four added devices draw their own mismatch, so every device after them in the lane deck (the gate, the strobe line and the driver among them) draws new values at seed 1: in those runs the first-cycle strobe duty error is -7.12, -8.08 and -5.84 ps at tt, ss and ff. The whole sign-off of that commit has not been run yet. Everything else that failed stands on `signoff/pending`, which gives SIGNOFF OPEN at best: the slice is not signed off, because only SIGNOFF PASS is.
 
 The lane trains first at every corner: the model bench's block runs feed the statistical model, the trainer RTL runs on it in Icarus for seven skew cases, and the transistor lane then carries 128 PRBS7 bits (seed 0x7f, four reads of two bursts, mismatch on at seed 1) with the codes trained for bit 0 of the spread case (DQ 40 ps early). Reads 0 and 2 are seamless, each led by the 8 bits before it in the stream. Reads 1 and 3 start from an idle DQ (the DRAM driver off, DQ at 0 V through the termination, until the driver turns on driving low with the preamble). Each margin row takes the worse start and the worse sampler, and every cycle of every read counts, the first one after idle too. No row is shown met on hand-set codes.
 
 | Row (figure) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 errors (lane.errors) | 0 | 0 | 0 | 6; FIX_ERRORS (fix) | missed at ff in the run, see above |
+| PRBS7 errors (lane.errors) | 0 | 0 | 0 | 6; 0 (fix) | missed at ff in the run, 0 after the fix |
 | Bits compared (lane.bits) | 127 or more | 128 | 128 | 128 | met |
 | Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.898 | 0.871 | 0.897 | met |
 | Setup margin, worse start and sampler (lane.setup_margin_ps) | 25 ps or more | 52.6 | 47.7 | 51.2 | met |
