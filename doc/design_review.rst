@@ -338,8 +338,8 @@ unless a row names another run.
        inverter on the complement side, the first inverter n-heavy so the
        line's own rise-fall skew cancels.
      - ``benches/strobe_path.tcl`` prints strobe_duty_error_steady_ps apart
-       from strobe_duty_error_first_ps; the lane's steady error is 2.74,
-       2.33 and 2.58 ps, so the 1 ps budget is missed (``signoff/pending``)
+       from strobe_duty_error_first_ps; the lane's steady error is -2.56,
+       -2.67 and -1.67 ps, so the 1 ps budget is missed (``signoff/pending``)
    * - T3
      - Every lane read was led by 8 PRBS bits. After an idle period bit 0
        rises 7.2 ps later at the pad at ss.
@@ -358,7 +358,7 @@ unless a row names another run.
      - The model's strobe run is made at the code where the lane case is
        predicted to train, with the first cycle apart, and the data path
        enters edge by edge from the data-path run on its real neighbours.
-     - the lane's centre_offset_ps: -0.49, 0.31 and 1.35 ps at tt, ss
+     - the lane's centre_offset_ps: 0.07, 1.93 and 0.51 ps at tt, ss
        and ff
    * - T5
      - margin_1e12_ui used the same code-0 inputs, and the README's model eye
@@ -375,7 +375,7 @@ unless a row names another run.
        differentially through the match delay and the deskew line.
      - ``benches/data_path.tcl`` prints rise_fall_difference_ps on the real
        neighbours (2.13, 0.69 and 2.03 ps at tt, ss and ff); the lane prints
-       data_rise_fall_difference_ps (-2.18, -4.94 and -0.99 ps, the ss
+       data_rise_fall_difference_ps (-2.18, -4.95 and -0.99 ps, the ss
        figure on ``signoff/pending``)
    * - T7
      - The lane subtracted the rise samplers' aperture from both samplers.
