@@ -68,6 +68,8 @@ Figures the lane and the block benches print beside the rows, from the same run:
 
 The budgets in that table are the plan's. The strobe duty error of the first cycle (4 ps) and of the later cycles (1 ps), the data path's rise-fall difference in the lane's PRBS reads at ss (4 ps) and the carry sigma at ss (0.5 ps) are missed and stand on `signoff/pending`. The lane runs mismatch at seed 1, and the four devices added to the replica moved the draws of every device after them in the deck, the strobe path's among them: in the run of 1145a89 the same strobe duty errors were -3.67, -4.66 and -2.99 ps on the first cycle and 2.74, 2.33 and 2.58 ps later. The data path bench on the same neighbours, whose 16-bit pattern holds no idle start, gives 2.13, 0.69 and 2.03 ps (`tclsh benches/data_path.tcl CORNER`). The model's eye width is compared with the transistors' without jitter, because the transistor run has none, and its height with the 6 ps DJ, as the model prints it.
 
+Read from the ss waveforms of all four reads of that run, the strobe's duty error (strobe rise to the next strobe_b rise, less T/2) is -8.0 to -8.1 ps on the first cycle, -2.6 to -2.7 ps on the second and then decays to -1.1 ps by the last, in the seamless and the idle-start reads alike, and the strobe is high for 114.5 ps on the first cycle against 121.4 ps at the end: the DQS receiver's slow recovery from the first pulse after the preamble. gate_open rises 165 ps before the first gated strobe rise, inside the one-cycle preamble, and falls 46 ps after the last gated falling edge, with 16 gated rises and 16 strobe rises in every read (strobe_b, which idles high, rises once more after the burst). The preamble itself and the DQ pad of the idle-start reads around the driver's turn-on were not plotted.
+
 CPU seconds of each bench in that run (8 cores shared by every bench at every corner at once):
 
 | Bench | tt | ss | ff |
