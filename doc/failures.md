@@ -237,3 +237,33 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 **Entry decoder truth table.** An operating point at every code needed gmin stepping (about 1 s a point), and a DC sweep driven by behavioural sources stopped with "timestep too small" after 41 to 64 of 512 codes. A transient with 5 to 20 ps steps stopped at code_limit's nodes. The bench runs the codes in Gray order as a transient at the corner's own step through 1 kohm code resistors, with slots long enough for an entry change (up to 121 ps at ss), and reads every level at the end of its slot and 5 ps before it. A procedure named `delay_runs::split` hid Tcl's own `split` inside the namespace and stopped the bench at its first deck; it is now `deck_codes`.
 
 **Block runs shared between the lane and the model bench.** The lane runs the model's block runs again at its corner before training (about 430 CPU s at ss, 715 at ff in the run of 266a758). A store keyed by every input, shared by the benches of one sign-off run, read the same figures and saved 370 CPU s at ss, but it was not taken, because each bench must make its own results.
+
+## Open rows
+
+Each row that still stands on `signoff/pending` is listed here with the attempts made on it, why it is out of reach in this release, and its best figure. Unless a row says otherwise, the figures are from the clean-clone sign-off run of e89223a at wire factor 2.
+
+**strobe_monotonic (dqs_delay.reversals, 0).** Attempt 1 was a tap tree with a buffer on every chain node, which reversed 3, 4 and 1 seeded carries at tt, ss and ff (Tree branch mismatch reversed carries). Attempt 2 was the entry-point line, with no reversal in 312 seeded carries at ss at 8 seeds and wire factor 1, and 1 at ss at wire factor 2 (the run of 61cb24c). Attempt 3 put the chain enables at the rails, resized the fine stage and drew the tri-states and fine loads as eight 1-fin instances, which gives 4 reversals at ss (smallest carry -0.292 ps) and none at tt and ff, with a seeded carry sigma of 0.578 ps at ss. A line without reversals at 4 seeds needs every nominal carry at least about three sigma (1.8 ps) above zero while the largest seeded step stays under 5 ps, so the nominal carry must sit between about 1.8 and 3.1 ps at every corner. The fine span moves from 0.83 to 0.95 of a coarse step over corners and seeds, which spreads the nominal carries at ss over 0.81 to 2.55 ps, so no sizing of the fine stage meets both. Best figure: 0 reversals at tt and ff and 1 at ss at wire factor 2 (61cb24c), 4 at ss today.
+
+**strobe_duty_budget (steady duty error 1 ps, first cycle 4 ps).** Attempt 1 made the gate symmetric and redrew the driver (the gate's own error from -5.7 to about +0.5 ps, the driver's spread from 1.65 to 1.33 ps). Attempt 2 cut the DQS receiver's idle current to 4/26 of its tail. Attempt 3 matched the split into the two chains with a pass gate and an n-heavy first inverter (steady error -2.0 to +1.2 ps nominal over every code). The rest comes from the DQS receiver, whose first pulse after the preamble is short and whose recovery is slow (-7.1, -2.5 and -1.3 ps in cycles 1, 2 and 8 at ss without mismatch), and from mismatch along the strobe path (-2.8 to +5.8 ps over four seeds at ss at code 160). Meeting 1 ps needs a receiver that recovers within a cycle or both strobe polarities carried through two gated paths, a new strobe path. Best figure: steady -2.32, -2.51 and -1.63 ps at tt, ss and ff, first cycle -7.18, -8.04 and -5.79 ps in the lane.
+
+**gate_window_trials.** The gate runs find the passing window with one-cycle trial reads, and their forced close pulls gate_open low at ss while pulse 0 is still high, so the window's early side depends on the load on gate_open. Attempt 1, a 16-fin idle switch, cut pulse 0 and moved the window's high side from 240 to 160 ps of lead. Attempt 2, an NMOS that steers the idle current to ground, released the receiver within 0.3 ps but slowed gate_open as much as it gained. A third attempt, trial reads of two cycles as the lane's reads are, has not been made, because it lengthens every gate run of the model and the lane. The trained gate still lands 9.6 ps inside the window at ss (gate_in_preamble is met at every corner).
+
+**strobe_step_stretch_3ps (stretch row, 3 ps at ss).** The step row of 5 ps is met at every corner. The stretch row gates nothing. Attempt 1, the entry-point line, gave 4.01 ps at ss at wire factor 1 and 4.69 ps at factor 2. Attempt 2, the chain enables at the rails with a fourth fine stage and half of a fifth, and attempt 3, the eight 1-fin instances, brought it to 3.09 ps. The largest step at ss is a seeded carry, about the nominal carry plus three sigma of 0.58 ps, so 3 ps needs a lower carry sigma, which means larger entry tri-states and more load on every stage node. Best figure: 3.09 ps at ss.
+
+**sampler_aperture_budget (12 ps of setup plus hold).** Attempt 1 moved the tail, input pair and cross-coupled NMOS to low-threshold devices (hold from 21 to 25 ps down to 15.5 ps at tt). Attempt 2 removed the stack-node precharge and resized the latch and tail (9.82 ps at ss at wire factor 1). Attempt 3 drew the pair, tail and latch as 1- and 2-fin instances with m (1.2 ps less spread between samplers). At wire factor 2 the aperture at ss is 12.89 ps for the rise samplers and 12.50 ps for the fall samplers, because the doubled wire load on the regeneration nodes adds about 3.6 ps of hold. A faster sampler needs more current or larger devices, which loads the strobe spine that the driver must keep within its duty and skew figures. Best figure: 12.50 ps (fall samplers) at ss at wire factor 2, 9.82 ps at factor 1. The lane subtracts each sampler's own figures, and the setup and hold rows are met.
+
+**centre_offset_budget (2 ps at ss).** Attempt 1 ran the model's strobe path at the predicted code and its data path edge by edge, which took the offset between the model's sampling point and the transistors' from -9.7 to 1.9 ps at ss. The merged spine loads and idle stages then moved the lane's sampling point by 0.08 ps, to 2.01 ps. The model runs its strobe path at the code it predicts before training (130 at ss against a trained 112), and the strobe's duty error and insertion change slowly with the code. No second or third attempt has been made in this release. Best figure: 1.93 ps at ss (the run of 266a758), 2.01 ps today, 0.07 and 0.55 ps at tt and ff.
+
+**data_path_rise_fall_lane (4 ps).** Attempt 1 made the DQ path differential from two matched receiver second stages (from 22.5 ps at ss to 0.69 ps in the data-path bench's 16-bit pattern). In the lane's PRBS reads, whose idle starts and long runs move the slope at the receiver input, the difference is -2.19, -4.96 and -0.99 ps at tt, ss and ff. No second or third attempt has been made in this release. Best figure: -4.96 ps at ss in the lane, 0.69 ps in the data-path bench.
+
+**delay_line_seeds, delay_full_sigma.** Sign-off runs the delay lines' seeded carries at 4 seeds, not 8, so that CI ends within its cut-off. `make delay-full` runs every code at 8 seeds (over 10,000 CPU s for dqs_delay alone) and has not been run on the line with the chain enables at the rails.
+
+**delay_line_cpu, lane_cpu, ci_wall_time.** Attempt 1 set abstol, KLU and merged parallel copies with m (a 16-bit read from 401 to 270 CPU s). Attempt 2 merged the stages that never switch in the nominal and lane decks and split each dqs_delay seed by entry range (the sign-off from 20,503 to 14,948 CPU s). Attempt 3, a store of the block runs shared by the lane and the model bench, saved 370 CPU s at ss but was not taken, because each bench must make its own results. About 91 % of a lane's CPU is spent loading BSIM-CMG devices, so the cost follows the device count and the simulated time. The seeded delay-line decks keep every stage that switches and every draw, and the ff lane (block runs, then four reads at 1 ps steps) sets CI's critical path. Best figures: dqs_delay 1,887 to 2,648 CPU s a corner, dq_deskew 607 to 892, lane 1,107 to 1,796, CI 2,046 s of wall time.
+
+**block_bench_neighbours.** The deserializer and data-path benches run on their real neighbours. The receiver, sampler, gate, strobe-path and dqs_delay benches still drive or load some ports with stand-ins, which the row lists. The lane, which the margin rows read, has every block on its real neighbours.
+
+**word_load_estimate.** The deserializer bench loads each word bit with the kit's BUFx2 on a 1 fF route and sixteen flip-flop inputs, and word_clock with a BUFx4 and 22 inputs, an estimate until the logic is placed beside the slice.
+
+**write_path.** The write path, centred the same way, is a later part of the interface and is not built.
+
+**wire_load_study_stale, crossed_corners_stale.** doc/wire_loads.md and doc/crossed_corners.md were made before the chain, split, data-path and instance changes. `make wire-loads` reruns the whole sign-off at wire factor 1 (about 15,000 CPU s) and has not been rerun on this release's cells, nor has `make crossed-corners`.
