@@ -116,9 +116,15 @@ lint:
 	@mkdir -p build/logic
 	yosys -q -e '.*' -l build/logic/lint_yosys.log -p "read_slang -Weverything -Werror $(LOGIC_RTL); synth -top venra_logic"
 
-# Committed plots
+# Committed plots, the release ones from the sign-off results in RUN
+RUN ?= build/signoff/venra/spec
+RUN_NAME ?= sign-off run in $(RUN)
 plots:
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
+	$(PYTHON) -m doc.plots.sampler_eye --run $(RUN) --corner ss --name "$(RUN_NAME)" --out doc/sampler_eye_ss.png
+	$(PYTHON) -m doc.plots.bathtub --run $(RUN) --corners ss,tt,ff --name "$(RUN_NAME)" --out doc/bathtub.png
+	$(PYTHON) -m doc.plots.training_trace --run $(RUN) --corner ss --name "$(RUN_NAME)" --out doc/training_trace_ss.png
+	$(PYTHON) -m doc.plots.skew_margins --run $(RUN) --corners ss,tt,ff --name "$(RUN_NAME)" --out doc/skew_margins.png
 
 # Sign-off
 pending:
