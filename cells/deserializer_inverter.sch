@@ -4,26 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {Small inverter} -40 -360 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -300 -280 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -300 -260 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} -300 -240 0 0 {name=p4 lab=vss}
-T {inverter} 0 -160 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 0 0 0 {name=N1p model=pmos_rvt l=20n nfin=1 note="one fin: drives one or two flip-flop inputs"}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=out}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=in}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {asap7/nfet.sym} 200 0 0 0 {name=N1n model=nmos_rvt l=20n nfin=1 note="one fin: drives one or two flip-flop inputs"}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=out}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l7 lab=in}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {wire estimate on every local net} 0 240 0 0 0.2 0.2 {}
-C {asap7/wire_cap.sym} 0 300 0 0 {name=C1 factor=1}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l9 lab=in}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l10 lab=vss}
-C {asap7/wire_cap.sym} 100 300 0 0 {name=C2 factor=1}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l11 lab=out}
-C {devices/lab_pin.sym} 100 330 0 0 {name=l12 lab=vss}
+T {Small inverter} -160 -200 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -160 0 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 200 0 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -160 -100 0 1 {name=p3 lab=vdd}
+C {devices/iopin.sym} -160 100 0 1 {name=p4 lab=vss}
+T {inverter} -20 -140 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 -40 0 0 {name=N1p model=pmos_rvt l=20n nfin=1 note="one fin: drives one or two flip-flop inputs"}
+C {asap7/nfet.sym} 0 40 0 0 {name=N1n model=nmos_rvt l=20n nfin=1 note="one fin: drives one or two flip-flop inputs"}
+T {wire estimate on every local net} -160 120 0 0 0.2 0.2 {}
+C {asap7/wire_cap.sym} -100 70 0 0 {name=C1 factor=1}
+C {asap7/wire_cap.sym} 140 70 0 0 {name=C2 factor=1}
+N -160 -100 20 -100 {lab=vdd}
+N -160 100 -100 100 {lab=vss}
+N -100 100 20 100 {lab=vss}
+N 20 100 140 100 {lab=vss}
+N 20 -70 20 -100 {lab=vdd}
+N 20 70 20 100 {lab=vss}
+N -160 0 -100 0 {lab=in}
+N -100 0 -50 0 {lab=in}
+N -20 -40 -50 -40 {lab=in}
+N -50 -40 -50 0 {lab=in}
+N -50 0 -50 40 {lab=in}
+N -50 40 -20 40 {lab=in}
+N -100 0 -100 40 {lab=in}
+N 20 -10 20 0 {lab=out}
+N 20 0 20 10 {lab=out}
+N 20 0 140 0 {lab=out}
+N 140 0 200 0 {lab=out}
+N 140 0 140 40 {lab=out}
+C {devices/lab_pin.sym} 20 -40 2 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 40 2 0 {name=l2 sig_type=std_logic lab=vss}
