@@ -4,71 +4,129 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -420 0 0 {name=p1 lab=node_a}
-C {devices/iopin.sym} -300 -400 0 0 {name=p2 lab=node_b}
-C {devices/ipin.sym} -300 -380 0 0 {name=p3 lab=select}
-C {devices/ipin.sym} -300 -360 0 0 {name=p4 lab=select_b}
-C {devices/iopin.sym} -300 -340 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -300 -320 0 0 {name=p6 lab=vss}
-C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_rvt l=20n nfin=1 m=4 note="switch, one fin keeps its diffusion small"}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=load_a}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=node_a}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=select}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {asap7/pfet.sym} 200 0 0 0 {name=N2 model=pmos_rvt l=20n nfin=1 m=4 note="switch, pairs with the NMOS"}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=load_a}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=node_a}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l7 lab=select_b}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {asap7/pfet.sym} 400 0 0 0 {name=N3 model=pmos_rvt l=20n nfin=1 m=4 note="holds the idle load at the node's idle level (high)"}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=load_a}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=select}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
-C {asap7/pfet.sym} 600 0 0 0 {name=N4 model=pmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=dump_a}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=load_a}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {asap7/nfet.sym} 800 0 0 0 {name=N5 model=nmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=dump_a}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=load_a}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {asap7/nfet.sym} 1000 0 0 0 {name=N6 model=nmos_rvt l=20n nfin=1 m=4 note="switch, one fin keeps its diffusion small"}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=load_b}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l22 lab=node_b}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l23 lab=select}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
-C {asap7/pfet.sym} 1200 0 0 0 {name=N7 model=pmos_rvt l=20n nfin=1 m=4 note="switch, pairs with the NMOS"}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l25 lab=load_b}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l26 lab=node_b}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l27 lab=select_b}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 lab=vdd}
-C {asap7/nfet.sym} 1400 0 0 0 {name=N8 model=nmos_rvt l=20n nfin=1 m=4 note="holds the idle load at the node's idle level (low)"}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 lab=load_b}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l31 lab=select_b}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 lab=vss}
-C {asap7/pfet.sym} 1600 0 0 0 {name=N9 model=pmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l33 lab=dump_b}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l34 lab=vdd}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l35 lab=load_b}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l36 lab=vdd}
-C {asap7/nfet.sym} 1800 0 0 0 {name=N10 model=nmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l37 lab=dump_b}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l39 lab=load_b}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l40 lab=vss}
-C {asap7/wire_cap.sym} 0 400 0 0 {name=C1 factor=wire_delay}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l41 lab=load_a}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l42 lab=vss}
-C {asap7/wire_cap.sym} 100 400 0 0 {name=C2 factor=wire_delay}
-C {devices/lab_pin.sym} 100 370 0 0 {name=l43 lab=load_b}
-C {devices/lab_pin.sym} 100 430 0 0 {name=l44 lab=vss}
-C {asap7/wire_cap.sym} 200 400 0 0 {name=C3 factor=wire_delay}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l45 lab=dump_a}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l46 lab=vss}
-C {asap7/wire_cap.sym} 300 400 0 0 {name=C4 factor=wire_delay}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l47 lab=dump_b}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l48 lab=vss}
+N 330 -100 300 -100 {lab=node_a}
+N 300 -100 300 0 {lab=node_a}
+N 300 0 300 100 {lab=node_a}
+N 300 100 330 100 {lab=node_a}
+N 390 -100 420 -100 {lab=load_a}
+N 420 -100 420 0 {lab=load_a}
+N 420 0 420 100 {lab=load_a}
+N 420 100 390 100 {lab=load_a}
+N 360 -100 360 -20 {lab=vdd}
+N 360 100 360 20 {lab=vss}
+N 40 0 300 0 {lab=node_a}
+N 420 0 480 0 {lab=load_a}
+N 480 0 600 0 {lab=load_a}
+N 600 0 680 0 {lab=load_a}
+N 680 0 760 0 {lab=load_a}
+N 600 -50 600 0 {lab=load_a}
+N 600 -110 600 -200 {lab=vdd}
+N 600 -80 620 -80 {lab=vdd}
+N 560 -80 520 -80 {lab=select}
+N 680 0 680 30 {lab=load_a}
+N 680 90 680 200 {lab=vss}
+N 820 -60 840 -60 {lab=vdd}
+N 820 60 840 60 {lab=vss}
+N 820 -90 820 -200 {lab=vdd}
+N 820 90 820 200 {lab=vss}
+N 820 -30 820 0 {lab=dump_a}
+N 820 0 820 30 {lab=dump_a}
+N 780 -60 760 -60 {lab=load_a}
+N 760 -60 760 0 {lab=load_a}
+N 760 0 760 60 {lab=load_a}
+N 760 60 780 60 {lab=load_a}
+N 820 0 920 0 {lab=dump_a}
+N 920 0 960 0 {lab=dump_a}
+N 960 0 960 30 {lab=dump_a}
+N 960 90 960 200 {lab=vss}
+N 330 380 300 380 {lab=node_b}
+N 300 380 300 480 {lab=node_b}
+N 300 480 300 580 {lab=node_b}
+N 300 580 330 580 {lab=node_b}
+N 390 380 420 380 {lab=load_b}
+N 420 380 420 480 {lab=load_b}
+N 420 480 420 580 {lab=load_b}
+N 420 580 390 580 {lab=load_b}
+N 360 380 360 460 {lab=vdd}
+N 360 580 360 500 {lab=vss}
+N 40 480 300 480 {lab=node_b}
+N 420 480 480 480 {lab=load_b}
+N 480 480 600 480 {lab=load_b}
+N 600 480 680 480 {lab=load_b}
+N 680 480 760 480 {lab=load_b}
+N 600 530 600 480 {lab=load_b}
+N 600 590 600 680 {lab=vss}
+N 600 560 620 560 {lab=vss}
+N 560 560 520 560 {lab=select_b}
+N 680 480 680 510 {lab=load_b}
+N 680 570 680 680 {lab=vss}
+N 820 420 840 420 {lab=vdd}
+N 820 540 840 540 {lab=vss}
+N 820 390 820 280 {lab=vdd}
+N 820 570 820 680 {lab=vss}
+N 820 450 820 480 {lab=dump_b}
+N 820 480 820 510 {lab=dump_b}
+N 780 420 760 420 {lab=load_b}
+N 760 420 760 480 {lab=load_b}
+N 760 480 760 540 {lab=load_b}
+N 760 540 780 540 {lab=load_b}
+N 820 480 920 480 {lab=dump_b}
+N 920 480 960 480 {lab=dump_b}
+N 960 480 960 510 {lab=dump_b}
+N 960 570 960 680 {lab=vss}
+N 40 180 360 180 {lab=select}
+N 360 180 360 140 {lab=select}
+N 40 300 360 300 {lab=select_b}
+N 360 300 360 340 {lab=select_b}
+N 360 -140 360 -160 {lab=select_b}
+N 360 620 360 640 {lab=select}
+N 40 -200 600 -200 {lab=vdd}
+N 600 -200 820 -200 {lab=vdd}
+N 640 200 680 200 {lab=vss}
+N 680 200 820 200 {lab=vss}
+N 820 200 960 200 {lab=vss}
+N 640 280 820 280 {lab=vdd}
+N 40 680 600 680 {lab=vss}
+N 600 680 680 680 {lab=vss}
+N 680 680 820 680 {lab=vss}
+N 820 680 960 680 {lab=vss}
+C {devices/iopin.sym} 40 0 0 1 {name=p1 lab=node_a}
+C {devices/iopin.sym} 40 480 0 1 {name=p2 lab=node_b}
+C {devices/ipin.sym} 40 180 0 0 {name=p3 lab=select}
+C {devices/ipin.sym} 40 300 0 0 {name=p4 lab=select_b}
+C {devices/iopin.sym} 40 -200 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} 40 680 0 1 {name=p6 lab=vss}
+C {asap7/nfet.sym} 360 120 1 1 {name=N1 model=nmos_rvt l=20n nfin=1 m=4 note="switch, one fin keeps its diffusion small"}
+C {asap7/pfet.sym} 360 -120 3 1 {name=N2 model=pmos_rvt l=20n nfin=1 m=4 note="switch, pairs with the NMOS"}
+C {asap7/pfet.sym} 580 -80 0 0 {name=N3 model=pmos_rvt l=20n nfin=1 m=4 note="holds the idle load at the node's idle level (high)"}
+C {asap7/pfet.sym} 800 -60 0 0 {name=N4 model=pmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
+C {asap7/nfet.sym} 800 60 0 0 {name=N5 model=nmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
+C {asap7/nfet.sym} 360 600 1 1 {name=N6 model=nmos_rvt l=20n nfin=1 m=4 note="switch, one fin keeps its diffusion small"}
+C {asap7/pfet.sym} 360 360 3 1 {name=N7 model=pmos_rvt l=20n nfin=1 m=4 note="switch, pairs with the NMOS"}
+C {asap7/nfet.sym} 580 560 0 0 {name=N8 model=nmos_rvt l=20n nfin=1 m=4 note="holds the idle load at the node's idle level (low)"}
+C {asap7/pfet.sym} 800 420 0 0 {name=N9 model=pmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
+C {asap7/nfet.sym} 800 540 0 0 {name=N10 model=nmos_rvt l=20n nfin=1 m=8 note="load gate of the stage type, drawn as the stage devices are, so seven loads span about 0.85 of a coarse step"}
+C {asap7/wire_cap.sym} 680 60 0 0 {name=C1 factor=wire_delay}
+C {asap7/wire_cap.sym} 680 540 0 0 {name=C2 factor=wire_delay}
+C {asap7/wire_cap.sym} 960 60 0 0 {name=C3 factor=wire_delay}
+C {asap7/wire_cap.sym} 960 540 0 0 {name=C4 factor=wire_delay}
+C {devices/lab_pin.sym} 360 -20 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 360 20 0 0 {name=l2 lab=vss}
+C {devices/lab_wire.sym} 480 0 0 0 {name=l3 lab=load_a}
+C {devices/lab_pin.sym} 620 -80 0 1 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 520 -80 0 0 {name=l5 lab=select}
+C {devices/lab_pin.sym} 840 -60 0 1 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 840 60 0 1 {name=l7 lab=vss}
+C {devices/lab_wire.sym} 920 0 0 0 {name=l8 lab=dump_a}
+C {devices/lab_pin.sym} 360 460 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 360 500 0 0 {name=l10 lab=vss}
+C {devices/lab_wire.sym} 480 480 0 0 {name=l11 lab=load_b}
+C {devices/lab_pin.sym} 620 560 0 1 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 520 560 0 0 {name=l13 lab=select_b}
+C {devices/lab_pin.sym} 840 420 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 840 540 0 1 {name=l15 lab=vss}
+C {devices/lab_wire.sym} 920 480 0 0 {name=l16 lab=dump_b}
+C {devices/lab_pin.sym} 360 -160 0 0 {name=l17 lab=select_b}
+C {devices/lab_pin.sym} 360 640 0 0 {name=l18 lab=select}
+C {devices/lab_pin.sym} 640 200 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 640 280 0 0 {name=l20 lab=vdd}
