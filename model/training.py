@@ -369,11 +369,12 @@ def parse_trainer(text):
     return found
 
 
-def run_trainer(vvp, case_path, downward):
+def run_trainer(vvp, case_path, downward, trace=False):
     vvp = Path(vvp)
     if not vvp.is_file():
         raise TrainingError(f"{vvp} is missing (make logic-build)")
-    command = ["vvp", "-n", str(vvp), f"+case={case_path}"] + (["+down"] if downward else [])
+    command = (["vvp", "-n", str(vvp), f"+case={case_path}"] + (["+down"] if downward else [])
+               + (["+trace"] if trace else []))
     try:
         run = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
@@ -534,7 +535,8 @@ def evaluate(blocks, folder, vvp, parameters=None, say=print, pulse=None):
         say(f"model {corner}: case {name}, windows (ps) "
             + " ".join(f"{low / 1000:.1f}..{high / 1000:.1f}" for low, high in windows))
 
-        upward = run_trainer(vvp, path, False)
+        # Keep every read of the lane case for the training trace
+        upward = run_trainer(vvp, path, False, trace=name == LANE_CASE)
         downward = run_trainer(vvp, path, True)
         for direction, result in (("upward", upward), ("downward", downward)):
             say(f"model {corner}: case {name} {direction}: {result['training_clocks']} clocks, "

@@ -60,8 +60,10 @@ module tb_train #(
       burst = read_burst(code, deskew_code);
 
       if (trace)
-        $display("read %0d at clock %0d: strobe %0d, gate %0d %0d %0d (%0d fs, %s), pattern %b", reads, clock_count,
-                 code, gate_cycle, gate_half, gate_tap, opening, gate_passes(opening) ? "whole" : "one word",
+        $display("read %0d at clock %0d: strobe %0d, deskew %0d %0d %0d %0d %0d %0d %0d %0d, gate %0d %0d %0d (%0d fs, %s), pattern %b",
+                 reads, clock_count, code, deskew_code[0], deskew_code[1], deskew_code[2], deskew_code[3],
+                 deskew_code[4], deskew_code[5], deskew_code[6], deskew_code[7],
+                 gate_cycle, gate_half, gate_tap, opening, gate_passes(opening) ? "whole" : "one word",
                  {burst[7] == PATTERN, burst[6] == PATTERN, burst[5] == PATTERN, burst[4] == PATTERN,
                   burst[3] == PATTERN, burst[2] == PATTERN, burst[1] == PATTERN, burst[0] == PATTERN});
 

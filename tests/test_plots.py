@@ -356,12 +356,67 @@ def test_trace_garbled(tmp_path, case, log, message):
         training_trace.trained(run_files.read_case(tmp_path / "case"), run_files.read_trainer_log(tmp_path / "log"))
 
 
+def read_line(number, strobe, deskew, passes, whole=True):
+    pattern = "".join("1" if passed else "0" for passed in reversed(passes))
+    return (f"read {number} at clock {12 * number}: strobe {strobe}, deskew {' '.join(map(str, deskew))}, "
+            f"gate 0 1 2 (186040 fs, {'   whole' if whole else 'one word'}), pattern {pattern}")
+
+
+def sweep_reads():
+    # Codes 48 and 80 at deskew 0, 80 at the trained codes, one gate read and one frame read
+    return [read_line(1, 0, [0] * 8, [False] * 8, whole=False),
+            read_line(2, 48, [0] * 8, [False] * 8),
+            read_line(3, 80, [0] * 8, [True] * 8),
+            read_line(4, 80, DESKEW, [True] * 8),
+            read_line(5, 80, [code + 1 for code in DESKEW], [True] * 8)]
+
+
+def test_trace_reads_known(tmp_path):
+    print("reading the trainer's reads and drawing the sweep and trained ones")
+    (tmp_path / "log").write_text("\n".join(sweep_reads()) + "\n" + log_text(80, DESKEW, 64, 104))
+    reads = run_files.read_trainer_reads(tmp_path / "log")
+    assert [read["strobe"] for read in reads] == [0, 48, 80, 80, 80]
+    assert reads[3]["deskew"] == DESKEW and not reads[0]["whole"]
+    (tmp_path / "case").write_text(case_text(WINDOWS))
+    shown = training_trace.shown_reads(reads, run_files.read_case(tmp_path / "case"), DESKEW)
+    assert [(band, read["read"]) for band, read in shown] == [("untrained", 2), ("untrained", 3), ("aligned", 4)]
+
+
+def test_trace_reads_bit_order(tmp_path):
+    print("reading a pattern whose last character is bit 0")
+    passes = [True] + [False] * 7
+    (tmp_path / "log").write_text(read_line(1, 50, [0] * 8, passes) + "\n")
+    assert run_files.read_trainer_reads(tmp_path / "log")[0]["passes"] == passes
+
+
+def test_trace_read_disagrees(tmp_path):
+    print("refusing a read that the case file does not give")
+    lines = sweep_reads()
+    lines[2] = read_line(3, 80, [0] * 8, [True] * 7 + [False])
+    (tmp_path / "log").write_text("\n".join(lines) + "\n")
+    (tmp_path / "case").write_text(case_text(WINDOWS))
+    with pytest.raises(RunError, match="read 3 at strobe code 80"):
+        training_trace.shown_reads(run_files.read_trainer_reads(tmp_path / "log"),
+                                   run_files.read_case(tmp_path / "case"), DESKEW)
+
+
+@pytest.mark.parametrize("text, message", [
+    (log_text(80, DESKEW, 64, 104), "without \\+trace"),
+    (read_line(1, 48, [0] * 8, [False] * 8).replace("pattern 00000000", "pattern 0000000"), "unparsed read line"),
+    (read_line(2, 48, [0] * 8, [False] * 8), "not numbered")])
+def test_trace_reads_garbled(tmp_path, text, message):
+    print(f"refusing trainer reads: {message}")
+    (tmp_path / "log").write_text(text + "\n")
+    with pytest.raises(RunError, match=message):
+        run_files.read_trainer_reads(tmp_path / "log")
+
+
 def test_trace_plot_and_missing(tmp_path, capsys):
     print("plotting a training trace, then refusing a missing log")
     folder = tmp_path / "model" / "ss" / "model"
     folder.mkdir(parents=True)
     (folder / "spread.case").write_text(case_text(WINDOWS))
-    (folder / "spread.log").write_text(log_text(80, DESKEW, 64, 104))
+    (folder / "spread.log").write_text("\n".join(sweep_reads()) + "\n" + log_text(80, DESKEW, 64, 104))
     out = tmp_path / "trace.png"
     assert training_trace.main(["--run", str(tmp_path), "--name", "test run", "--out", str(out)]) == 0
     assert out.stat().st_size > 1000

@@ -273,3 +273,29 @@ def read_trainer_log(path):
         raise RunError(f"{path} has no case verdict, so the run was cut short")
     found["verdict"] = verdict
     return found
+
+
+READ_LINE = re.compile(r"^read (\d+) at clock (\d+): strobe (\d+), deskew ((?:\d+ ){7}\d+), "
+                       r"gate \d+ \d+ \d+ \(-?\d+ fs, +(whole|one word)\), pattern ([01]{8})$")
+
+
+def read_trainer_reads(path):
+    """Every read of a trainer run with +trace: strobe code, deskew codes,
+    whether the gate passed, and the pass of each bit (bit 0 first)."""
+    reads = []
+    for count, line in enumerate(text_of(path).splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("read "):
+            continue
+        match = READ_LINE.match(line)
+        if not match:
+            raise RunError(f"{path}:{count}: unparsed read line {line!r}")
+        number, clock, strobe, deskew, gate, pattern = match.groups()
+        reads.append({"read": int(number), "clock": int(clock), "strobe": int(strobe),
+                      "deskew": [int(code) for code in deskew.split()], "whole": gate == "whole",
+                      "passes": [character == "1" for character in reversed(pattern)]})
+    if not reads:
+        raise RunError(f"{path} holds no read lines: the trainer ran without +trace")
+    if [read["read"] for read in reads] != list(range(1, len(reads) + 1)):
+        raise RunError(f"{path}: the reads are not numbered 1 to {len(reads)} in order")
+    return reads

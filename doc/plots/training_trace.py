@@ -59,7 +59,37 @@ def collect(run, corner, case_name=LANE_CASE):
     case = run_files.read_case(folder / f"{case_name}.case")
     log = run_files.read_trainer_log(folder / f"{case_name}.log")
     untrained, aligned, window = trained(case, log)
-    return {"case": case, "log": log, "untrained": untrained, "aligned": aligned, "window": window}
+    reads = run_files.read_trainer_reads(folder / f"{case_name}.log")
+    shown = shown_reads(reads, case, [log[f"deskew_code_{bit}"] for bit in range(BITS)])
+    return {"case": case, "log": log, "untrained": untrained, "aligned": aligned, "window": window,
+            "reads": reads, "shown": shown}
+
+
+def shown_reads(reads, case, trained_codes):
+    """Reads of the window sweep (every deskew code 0) and of the trained
+    deskew codes, each checked bit by bit against the testbench's rule.
+
+    Gate reads and the centring frames (deskew codes moved together) are
+    left out of the drawing but counted.
+    """
+    shown = []
+    for read in reads:
+        if not read["whole"]:
+            continue
+        if read["deskew"] == [0] * BITS:
+            band = "untrained"
+        elif read["deskew"] == trained_codes:
+            band = "aligned"
+        else:
+            continue
+        rule = passes(case, read["deskew"])[:, read["strobe"]] if read["strobe"] <= TOP_CODE else [False] * BITS
+        if list(rule) != read["passes"]:
+            raise RunError(f"read {read['read']} at strobe code {read['strobe']}: the trainer saw "
+                           f"{read['passes']}, the case file gives {list(rule)}")
+        shown.append((band, read))
+    if not shown:
+        raise RunError("no read of the window sweep or at the trained deskew codes")
+    return shown
 
 
 def runs(row):
@@ -88,6 +118,14 @@ def plot(data, corner, case_name, name, out):
         axis.text(max(ends, default=0) + 2, bit - 0.25, f"deskew code {log[f'deskew_code_{bit}']}", va="center",
                   fontsize=7.5)
 
+    # Mark the trainer's own reads on both bands
+    for band, read in data["shown"]:
+        offset = 0.25 if band == "untrained" else -0.25
+        for bit, passed in enumerate(read["passes"]):
+            axis.plot(read["strobe"], bit + offset, marker="o" if passed else "x", markersize=3.5,
+                      color="black" if passed else "tab:red", markerfacecolor="white" if passed else None,
+                      markeredgewidth=0.8, linestyle="none")
+
     # Mark the common window and the chosen centre
     axis.axvspan(low - 0.5, high + 0.5, color="tab:green", alpha=0.15, linewidth=0)
     axis.axvline(log["strobe_code"], color="tab:red", linewidth=1.5)
@@ -96,7 +134,7 @@ def plot(data, corner, case_name, name, out):
 
     last = max(max(start + length for start, length in runs(row)) for row in data["aligned"] if row.any())
     axis.set_xlim(0, min(TOP_CODE + 1, last + 70))
-    axis.set_ylim(-0.7, BITS + 1.2)
+    axis.set_ylim(-0.7, BITS + 1.9)
     axis.set_yticks(range(BITS))
     axis.set_xlabel("strobe code (tap x 8 + fine)")
     axis.set_ylabel("DQ bit")
@@ -104,12 +142,14 @@ def plot(data, corner, case_name, name, out):
     legend = [Patch(color="lightsteelblue", label="passes at deskew code 0 (window sweep)"),
               Patch(color="tab:blue", label="passes at the trained deskew code"),
               Patch(color="tab:green", alpha=0.15, label=f"common window, codes {low} to {high}"),
-              Line2D([], [], color="tab:red", label=f"trained centre (offset {log['strobe_code'] - (low + high) / 2:+.1f} steps)")]
+              Line2D([], [], color="tab:red", label=f"trained centre (offset {log['strobe_code'] - (low + high) / 2:+.1f} steps)"),
+              Line2D([], [], marker="o", color="black", markerfacecolor="white", linestyle="none", label="trainer read, bit passed"),
+              Line2D([], [], marker="x", color="tab:red", linestyle="none", label="trainer read, bit failed")]
     axis.legend(handles=legend, loc="upper left", ncol=2, fontsize=7.5)
     axis.set_title(f"Training on the statistical model at {corner}, {case_name} skew case (the lane's codes), {name}\n"
-                   f"pass of each bit from the case file's windows and delay tables by the testbench's rule, "
-                   f"codes from the trainer log\n{log['training_clocks']} clocks, {log['verdict']}; "
-                   f"the trainer's own reads are not logged", fontsize=8.5)
+                   f"bars: each bit's pass by the testbench's rule; markers: {len(data['shown'])} of "
+                   f"{len(data['reads'])} trainer reads (gate and frame reads left out)\n"
+                   f"{log['training_clocks']} clocks, {log['verdict']}", fontsize=8.5)
     figure.tight_layout()
     png.save(figure, out)
     plt.close(figure)
@@ -134,6 +174,7 @@ def main(argv=None):
         after = runs(data["aligned"][bit])
         print(f"training_trace: bit {bit}, deskew code 0 passes {describe(before)}, "
               f"deskew code {log[f'deskew_code_{bit}']} passes {describe(after)}")
+    print(f"training_trace: {len(data['reads'])} reads, {len(data['shown'])} drawn, each as the case file gives it")
     print(f"training_trace: common window {data['window'][0]} to {data['window'][1]}, "
           f"strobe code {log['strobe_code']}")
     plot(data, arguments.corner, arguments.case, arguments.name, arguments.out)
