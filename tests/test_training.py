@@ -350,7 +350,7 @@ def test_load_waveforms_garbled(tmp_path):
 
 def ideal_trainer(clocks):
     """A trainer that centres exactly, taking clocks[case name] clocks."""
-    def run(vvp, path, downward):
+    def run(vvp, path, downward, trace=False):
         case = case_file.read_case(path)
         strobe = np.array(case["strobe_delay_fs"])
         deskew = np.array(case["deskew_delay_fs"])
