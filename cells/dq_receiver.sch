@@ -4,141 +4,252 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=in}
-C {devices/ipin.sym} -400 -180 0 0 {name=p2 lab=vref}
-C {devices/opin.sym} -400 -160 0 0 {name=p3 lab=out}
-C {devices/opin.sym} -400 -150 0 0 {name=p7 lab=out_b}
-C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=bias_p}
-C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
-C {asap7/pfet.sym} 0 -300 0 0 {name=N1 model=pmos_rvt l=20n nfin=4 m=26 note="tail, 52x the bias diode"}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l1 lab=tail}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=bias_p}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
-C {asap7/pfet.sym} -150 -150 0 0 {name=N2 model=pmos_lvt l=20n nfin=2 m=96 note="input pair, 96 instances a side hold the pair to 2.2 mV sigma; lvt keeps tail headroom with the gates near 0 V"}
-C {devices/lab_pin.sym} -130 -120 0 0 {name=l5 lab=left}
-C {devices/lab_pin.sym} -170 -150 0 0 {name=l6 lab=in}
-C {devices/lab_pin.sym} -130 -180 0 0 {name=l7 lab=tail}
-C {devices/lab_pin.sym} -130 -150 0 0 {name=l8 lab=vdd}
-C {asap7/pfet.sym} 150 -150 0 0 {name=N3 model=pmos_lvt l=20n nfin=2 m=96 note="input pair, matched to N2"}
-C {devices/lab_pin.sym} 170 -120 0 0 {name=l9 lab=right}
-C {devices/lab_pin.sym} 130 -150 0 0 {name=l10 lab=vref}
-C {devices/lab_pin.sym} 170 -180 0 0 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 170 -150 0 0 {name=l12 lab=vdd}
-C {asap7/nfet.sym} -300 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=1 m=96 note="1-fin diode load, 96 instances; low gm/I so its mismatch adds less to the offset"}
-C {devices/lab_pin.sym} -280 -30 0 0 {name=l13 lab=left}
-C {devices/lab_pin.sym} -320 0 0 0 {name=l14 lab=left}
-C {devices/lab_pin.sym} -280 30 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} -280 0 0 0 {name=l16 lab=vss}
-C {asap7/nfet.sym} 300 0 0 0 {name=N5 model=nmos_lvt l=20n nfin=1 m=96 note="1-fin diode load, matched to N4"}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l17 lab=right}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l18 lab=right}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l20 lab=vss}
-C {asap7/nfet.sym} -150 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=1 m=66 note="cross-coupled at 0.69 of the diode for gain without hysteresis"}
-C {devices/lab_pin.sym} -130 -30 0 0 {name=l21 lab=left}
-C {devices/lab_pin.sym} -170 0 0 0 {name=l22 lab=right}
-C {devices/lab_pin.sym} -130 30 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} -130 0 0 0 {name=l24 lab=vss}
-C {asap7/nfet.sym} 150 0 0 0 {name=N7 model=nmos_lvt l=20n nfin=1 m=66 note="cross-coupled, matched to N6"}
-C {devices/lab_pin.sym} 170 -30 0 0 {name=l25 lab=right}
-C {devices/lab_pin.sym} 130 0 0 0 {name=l26 lab=left}
-C {devices/lab_pin.sym} 170 30 0 0 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 170 0 0 0 {name=l28 lab=vss}
-C {asap7/nfet.sym} 500 0 0 0 {name=N8 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the left diode, so the two second stages together draw what one 1:1 stage did"}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l29 lab=mirror}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l30 lab=left}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l32 lab=vss}
-C {asap7/pfet.sym} 500 -150 0 0 {name=N9 model=pmos_lvt l=20n nfin=1 m=48 note="mirror diode, sized with N8"}
-C {devices/lab_pin.sym} 520 -120 0 0 {name=l33 lab=mirror}
-C {devices/lab_pin.sym} 480 -150 0 0 {name=l34 lab=mirror}
-C {devices/lab_pin.sym} 520 -180 0 0 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 520 -150 0 0 {name=l36 lab=vdd}
-C {asap7/pfet.sym} 700 -150 0 0 {name=N10 model=pmos_lvt l=20n nfin=1 m=48 note="1:1 with N9, pulls stage up"}
-C {devices/lab_pin.sym} 720 -120 0 0 {name=l37 lab=stage}
-C {devices/lab_pin.sym} 680 -150 0 0 {name=l38 lab=mirror}
-C {devices/lab_pin.sym} 720 -180 0 0 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 720 -150 0 0 {name=l40 lab=vdd}
-C {asap7/nfet.sym} 700 0 0 0 {name=N11 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the right diode, pulls stage down"}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l41 lab=stage}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l42 lab=right}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l44 lab=vss}
-C {asap7/pfet.sym} 900 -150 0 0 {name=N12 model=pmos_rvt l=20n nfin=4 note="output inverter, drives one 32-fin match delay input"}
-C {devices/lab_pin.sym} 920 -120 0 0 {name=l45 lab=out}
-C {devices/lab_pin.sym} 880 -150 0 0 {name=l46 lab=stage}
-C {devices/lab_pin.sym} 920 -180 0 0 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 920 -150 0 0 {name=l48 lab=vdd}
-C {asap7/nfet.sym} 900 0 0 0 {name=N13 model=nmos_rvt l=20n nfin=8 note="2x the PMOS so it trips early on the slower rising stage edge, which holds the duty-cycle error under 1 ps"}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l49 lab=out}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l50 lab=stage}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l52 lab=vss}
-C {asap7/wire_cap.sym} 0 200 0 0 {name=C1 factor=1}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l53 lab=in}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l54 lab=vss}
-C {asap7/wire_cap.sym} 100 200 0 0 {name=C2 factor=1}
-C {devices/lab_pin.sym} 100 170 0 0 {name=l55 lab=vref}
-C {devices/lab_pin.sym} 100 230 0 0 {name=l56 lab=vss}
-C {asap7/wire_cap.sym} 200 200 0 0 {name=C3 factor=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l57 lab=bias_p}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l58 lab=vss}
-C {asap7/wire_cap.sym} 300 200 0 0 {name=C4 factor=1}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l59 lab=tail}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l60 lab=vss}
-C {asap7/wire_cap.sym} 400 200 0 0 {name=C5 factor=1}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l61 lab=left}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l62 lab=vss}
-C {asap7/wire_cap.sym} 500 200 0 0 {name=C6 factor=1}
-C {devices/lab_pin.sym} 500 170 0 0 {name=l63 lab=right}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l64 lab=vss}
-C {asap7/wire_cap.sym} 600 200 0 0 {name=C7 factor=1}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l65 lab=mirror}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l66 lab=vss}
-C {asap7/wire_cap.sym} 700 200 0 0 {name=C8 factor=1}
-C {devices/lab_pin.sym} 700 170 0 0 {name=l67 lab=stage}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l68 lab=vss}
-C {asap7/wire_cap.sym} 800 200 0 0 {name=C9 factor=1}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l69 lab=out}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l70 lab=vss}
-C {asap7/nfet.sym} 1100 0 0 0 {name=N14 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the right diode, the complement of N8"}
-C {devices/lab_pin.sym} 1120 -30 0 0 {name=l71 lab=mirror_b}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l72 lab=right}
-C {devices/lab_pin.sym} 1120 30 0 0 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l74 lab=vss}
-C {asap7/pfet.sym} 1100 -150 0 0 {name=N15 model=pmos_lvt l=20n nfin=1 m=48 note="mirror diode, matched to N9"}
-C {devices/lab_pin.sym} 1120 -120 0 0 {name=l75 lab=mirror_b}
-C {devices/lab_pin.sym} 1080 -150 0 0 {name=l76 lab=mirror_b}
-C {devices/lab_pin.sym} 1120 -180 0 0 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 1120 -150 0 0 {name=l78 lab=vdd}
-C {asap7/pfet.sym} 1300 -150 0 0 {name=N16 model=pmos_lvt l=20n nfin=1 m=48 note="1:1 with N15, pulls stage_b up"}
-C {devices/lab_pin.sym} 1320 -120 0 0 {name=l79 lab=stage_b}
-C {devices/lab_pin.sym} 1280 -150 0 0 {name=l80 lab=mirror_b}
-C {devices/lab_pin.sym} 1320 -180 0 0 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 1320 -150 0 0 {name=l82 lab=vdd}
-C {asap7/nfet.sym} 1300 0 0 0 {name=N17 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the left diode, pulls stage_b down"}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l83 lab=stage_b}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l84 lab=left}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1320 0 0 0 {name=l86 lab=vss}
-C {asap7/pfet.sym} 1500 -150 0 0 {name=N18 model=pmos_rvt l=20n nfin=4 note="output inverter, matched to N12"}
-C {devices/lab_pin.sym} 1520 -120 0 0 {name=l87 lab=out_b}
-C {devices/lab_pin.sym} 1480 -150 0 0 {name=l88 lab=stage_b}
-C {devices/lab_pin.sym} 1520 -180 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 1520 -150 0 0 {name=l90 lab=vdd}
-C {asap7/nfet.sym} 1500 0 0 0 {name=N19 model=nmos_rvt l=20n nfin=8 note="matched to N13"}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l91 lab=out_b}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l92 lab=stage_b}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l93 lab=vss}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l94 lab=vss}
-C {asap7/wire_cap.sym} 900 200 0 0 {name=C10 factor=1}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l95 lab=mirror_b}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l96 lab=vss}
-C {asap7/wire_cap.sym} 1000 200 0 0 {name=C11 factor=1}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=l97 lab=stage_b}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l98 lab=vss}
-C {asap7/wire_cap.sym} 1100 200 0 0 {name=C12 factor=1}
-C {devices/lab_pin.sym} 1100 170 0 0 {name=l99 lab=out_b}
-C {devices/lab_pin.sym} 1100 230 0 0 {name=l100 lab=vss}
+C {devices/ipin.sym} -600 -160 0 0 {name=p1 lab=in}
+C {devices/ipin.sym} -600 -410 0 0 {name=p2 lab=vref}
+C {devices/opin.sym} 2000 -300 0 0 {name=p3 lab=out}
+C {devices/opin.sym} 2000 -40 0 0 {name=p7 lab=out_b}
+C {devices/ipin.sym} -600 -370 0 0 {name=p4 lab=bias_p}
+C {devices/iopin.sym} -600 -440 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -600 220 0 1 {name=p6 lab=vss}
+C {asap7/pfet.sym} -20 -300 0 0 {name=N1 model=pmos_rvt l=20n nfin=4 m=26 note="tail, 52x the bias diode"}
+C {asap7/pfet.sym} -150 -160 0 0 {name=N2 model=pmos_lvt l=20n nfin=2 m=96 note="input pair, 96 instances a side hold the pair to 2.2 mV sigma; lvt keeps tail headroom with the gates near 0 V"}
+C {asap7/pfet.sym} 150 -160 0 1 {name=N3 model=pmos_lvt l=20n nfin=2 m=96 note="input pair, matched to N2"}
+C {asap7/nfet.sym} -300 60 0 0 {name=N4 model=nmos_lvt l=20n nfin=1 m=96 note="1-fin diode load, 96 instances; low gm/I so its mismatch adds less to the offset"}
+C {asap7/nfet.sym} 300 60 0 1 {name=N5 model=nmos_lvt l=20n nfin=1 m=96 note="1-fin diode load, matched to N4"}
+C {asap7/nfet.sym} -110 60 0 1 {name=N6 model=nmos_lvt l=20n nfin=1 m=66 note="cross-coupled at 0.69 of the diode for gain without hysteresis"}
+C {asap7/nfet.sym} 110 60 0 0 {name=N7 model=nmos_lvt l=20n nfin=1 m=66 note="cross-coupled, matched to N6"}
+C {asap7/nfet.sym} 520 60 0 0 {name=N8 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the left diode, so the two second stages together draw what one 1:1 stage did"}
+C {asap7/pfet.sym} 560 -160 0 1 {name=N9 model=pmos_lvt l=20n nfin=1 m=48 note="mirror diode, sized with N8"}
+C {asap7/pfet.sym} 760 -160 0 0 {name=N10 model=pmos_lvt l=20n nfin=1 m=48 note="1:1 with N9, pulls stage up"}
+C {asap7/nfet.sym} 760 60 0 0 {name=N11 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the right diode, pulls stage down"}
+C {asap7/pfet.sym} 1040 -100 0 0 {name=N12 model=pmos_rvt l=20n nfin=4 note="output inverter, drives one 32-fin match delay input"}
+C {asap7/nfet.sym} 1040 20 0 0 {name=N13 model=nmos_rvt l=20n nfin=8 note="2x the PMOS so it trips early on the slower rising stage edge, which holds the duty-cycle error under 1 ps"}
+C {asap7/wire_cap.sym} -500 -100 0 0 {name=C1 factor=1}
+C {asap7/wire_cap.sym} 280 -270 0 0 {name=C2 factor=1}
+C {asap7/wire_cap.sym} -500 -310 0 0 {name=C3 factor=1}
+C {asap7/wire_cap.sym} 0 -170 0 0 {name=C4 factor=1}
+C {asap7/wire_cap.sym} -420 60 0 0 {name=C5 factor=1}
+C {asap7/wire_cap.sym} 400 60 0 0 {name=C6 factor=1}
+C {asap7/wire_cap.sym} 600 -40 0 0 {name=C7 factor=1}
+C {asap7/wire_cap.sym} 880 20 0 0 {name=C8 factor=1}
+C {asap7/wire_cap.sym} 1900 -240 0 0 {name=C9 factor=1}
+C {asap7/nfet.sym} 1240 60 0 0 {name=N14 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the right diode, the complement of N8"}
+C {asap7/pfet.sym} 1280 -160 0 1 {name=N15 model=pmos_lvt l=20n nfin=1 m=48 note="mirror diode, matched to N9"}
+C {asap7/pfet.sym} 1480 -160 0 0 {name=N16 model=pmos_lvt l=20n nfin=1 m=48 note="1:1 with N15, pulls stage_b up"}
+C {asap7/nfet.sym} 1480 60 0 0 {name=N17 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the left diode, pulls stage_b down"}
+C {asap7/pfet.sym} 1760 -100 0 0 {name=N18 model=pmos_rvt l=20n nfin=4 note="output inverter, matched to N12"}
+C {asap7/nfet.sym} 1760 20 0 0 {name=N19 model=nmos_rvt l=20n nfin=8 note="matched to N13"}
+C {asap7/wire_cap.sym} 1320 -40 0 0 {name=C10 factor=1}
+C {asap7/wire_cap.sym} 1600 20 0 0 {name=C11 factor=1}
+C {asap7/wire_cap.sym} 1900 20 0 0 {name=C12 factor=1}
+C {devices/lab_wire.sym} 80 -230 0 0 {name=l1 lab=tail}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -110 -160 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 110 -160 0 0 {name=l4 lab=vdd}
+C {devices/lab_wire.sym} -220 0 0 0 {name=l5 lab=left}
+C {devices/lab_wire.sym} 220 0 0 0 {name=l6 lab=right}
+C {devices/lab_pin.sym} -260 60 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} -150 60 0 0 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 150 60 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 260 60 0 0 {name=l10 lab=vss}
+C {devices/lab_wire.sym} 680 -160 0 0 {name=l11 lab=mirror}
+C {devices/lab_pin.sym} 600 0 0 1 {name=l12 lab=vss}
+C {devices/lab_wire.sym} 940 -40 0 0 {name=l13 lab=stage}
+C {devices/lab_pin.sym} 1100 -40 0 1 {name=l14 lab=out}
+C {devices/lab_pin.sym} 520 -160 0 0 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 800 -160 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 560 60 0 1 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 800 60 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 1080 -100 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1080 20 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 480 60 0 0 {name=l21 lab=left}
+C {devices/lab_wire.sym} 1400 -160 0 0 {name=l22 lab=mirror_b}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l23 lab=vss}
+C {devices/lab_wire.sym} 1660 -40 0 0 {name=l24 lab=stage_b}
+C {devices/lab_pin.sym} 1240 -160 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1520 -160 0 1 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 1280 60 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1520 60 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 1800 -100 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 1800 20 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1200 60 0 0 {name=l31 lab=right}
+C {devices/lab_pin.sym} 1440 60 0 0 {name=l32 lab=left}
+C {devices/lab_pin.sym} 1900 -200 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 280 -230 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} -500 -270 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 0 -130 0 1 {name=l36 lab=vss}
+N -600 -440 0 -440 {lab=vdd}
+N 0 -440 540 -440 {lab=vdd}
+N 540 -440 780 -440 {lab=vdd}
+N 780 -440 1060 -440 {lab=vdd}
+N 1060 -440 1260 -440 {lab=vdd}
+N 1260 -440 1500 -440 {lab=vdd}
+N 1500 -440 1780 -440 {lab=vdd}
+N -600 220 -500 220 {lab=vss}
+N -500 220 -420 220 {lab=vss}
+N -420 220 -280 220 {lab=vss}
+N -280 220 -130 220 {lab=vss}
+N -130 220 130 220 {lab=vss}
+N 130 220 280 220 {lab=vss}
+N 280 220 400 220 {lab=vss}
+N 400 220 540 220 {lab=vss}
+N 540 220 780 220 {lab=vss}
+N 780 220 880 220 {lab=vss}
+N 880 220 1060 220 {lab=vss}
+N 1060 220 1260 220 {lab=vss}
+N 1260 220 1500 220 {lab=vss}
+N 1500 220 1600 220 {lab=vss}
+N 1600 220 1780 220 {lab=vss}
+N 1780 220 1900 220 {lab=vss}
+N 0 -440 0 -330 {lab=vdd}
+N 0 -270 0 -230 {lab=tail}
+N -130 -190 -130 -230 {lab=tail}
+N -130 -230 0 -230 {lab=tail}
+N 0 -230 80 -230 {lab=tail}
+N 80 -230 130 -230 {lab=tail}
+N 130 -230 130 -190 {lab=tail}
+N -600 -370 -500 -370 {lab=bias_p}
+N -500 -370 -60 -370 {lab=bias_p}
+N -60 -370 -60 -300 {lab=bias_p}
+N -60 -300 -40 -300 {lab=bias_p}
+N -600 -410 200 -410 {lab=vref}
+N 200 -410 200 -300 {lab=vref}
+N 200 -300 200 -160 {lab=vref}
+N 200 -160 170 -160 {lab=vref}
+N -600 -160 -500 -160 {lab=in}
+N -500 -160 -170 -160 {lab=in}
+N 0 -300 20 -300 {lab=vdd}
+N -130 -160 -110 -160 {lab=vdd}
+N 130 -160 110 -160 {lab=vdd}
+N -130 -130 -130 -40 {lab=left}
+N -130 -40 -130 0 {lab=left}
+N -130 0 -130 30 {lab=left}
+N -130 0 -220 0 {lab=left}
+N -220 0 -280 0 {lab=left}
+N -280 0 -340 0 {lab=left}
+N -340 0 -420 0 {lab=left}
+N -280 30 -280 0 {lab=left}
+N -320 60 -340 60 {lab=left}
+N -340 60 -340 0 {lab=left}
+N 130 -130 130 -60 {lab=right}
+N 130 -60 130 0 {lab=right}
+N 130 0 130 30 {lab=right}
+N 130 0 220 0 {lab=right}
+N 220 0 280 0 {lab=right}
+N 280 0 340 0 {lab=right}
+N 340 0 400 0 {lab=right}
+N 400 0 440 0 {lab=right}
+N 280 30 280 0 {lab=right}
+N 320 60 340 60 {lab=right}
+N 340 60 340 0 {lab=right}
+N -90 60 -70 60 {lab=right}
+N -70 60 -70 -60 {lab=right}
+N -70 -60 130 -60 {lab=right}
+N 90 60 70 60 {lab=left}
+N 70 60 70 -40 {lab=left}
+N 70 -40 -130 -40 {lab=left}
+N -280 90 -280 220 {lab=vss}
+N 280 90 280 220 {lab=vss}
+N -130 90 -130 220 {lab=vss}
+N 130 90 130 220 {lab=vss}
+N -280 60 -260 60 {lab=vss}
+N -130 60 -150 60 {lab=vss}
+N 130 60 150 60 {lab=vss}
+N 280 60 260 60 {lab=vss}
+N 540 -440 540 -190 {lab=vdd}
+N 780 -440 780 -190 {lab=vdd}
+N 540 -130 540 -100 {lab=mirror}
+N 540 -100 540 30 {lab=mirror}
+N 580 -160 620 -160 {lab=mirror}
+N 620 -160 680 -160 {lab=mirror}
+N 680 -160 740 -160 {lab=mirror}
+N 540 -100 600 -100 {lab=mirror}
+N 600 -100 620 -100 {lab=mirror}
+N 620 -100 620 -160 {lab=mirror}
+N 600 -100 600 -70 {lab=mirror}
+N 600 -10 600 0 {lab=vss}
+N 540 90 540 220 {lab=vss}
+N 780 90 780 220 {lab=vss}
+N 780 -130 780 -40 {lab=stage}
+N 780 -40 780 30 {lab=stage}
+N 780 -40 880 -40 {lab=stage}
+N 880 -40 940 -40 {lab=stage}
+N 940 -40 980 -40 {lab=stage}
+N 880 -40 880 -10 {lab=stage}
+N 880 50 880 220 {lab=vss}
+N 1020 -100 980 -100 {lab=stage}
+N 980 -100 980 -40 {lab=stage}
+N 980 -40 980 20 {lab=stage}
+N 980 20 1020 20 {lab=stage}
+N 1060 -70 1060 -40 {lab=out}
+N 1060 -40 1060 -10 {lab=out}
+N 1060 -440 1060 -130 {lab=vdd}
+N 1060 50 1060 220 {lab=vss}
+N 1060 -40 1100 -40 {lab=out}
+N 540 -160 520 -160 {lab=vdd}
+N 780 -160 800 -160 {lab=vdd}
+N 540 60 560 60 {lab=vss}
+N 780 60 800 60 {lab=vss}
+N 1060 -100 1080 -100 {lab=vdd}
+N 1060 20 1080 20 {lab=vss}
+N 500 60 480 60 {lab=left}
+N 440 0 440 150 {lab=right}
+N 440 150 700 150 {lab=right}
+N 700 150 700 60 {lab=right}
+N 700 60 740 60 {lab=right}
+N 1260 -440 1260 -190 {lab=vdd}
+N 1500 -440 1500 -190 {lab=vdd}
+N 1260 -130 1260 -100 {lab=mirror_b}
+N 1260 -100 1260 30 {lab=mirror_b}
+N 1300 -160 1340 -160 {lab=mirror_b}
+N 1340 -160 1400 -160 {lab=mirror_b}
+N 1400 -160 1460 -160 {lab=mirror_b}
+N 1260 -100 1320 -100 {lab=mirror_b}
+N 1320 -100 1340 -100 {lab=mirror_b}
+N 1340 -100 1340 -160 {lab=mirror_b}
+N 1320 -100 1320 -70 {lab=mirror_b}
+N 1320 -10 1320 0 {lab=vss}
+N 1260 90 1260 220 {lab=vss}
+N 1500 90 1500 220 {lab=vss}
+N 1500 -130 1500 -40 {lab=stage_b}
+N 1500 -40 1500 30 {lab=stage_b}
+N 1500 -40 1600 -40 {lab=stage_b}
+N 1600 -40 1660 -40 {lab=stage_b}
+N 1660 -40 1700 -40 {lab=stage_b}
+N 1600 -40 1600 -10 {lab=stage_b}
+N 1600 50 1600 220 {lab=vss}
+N 1740 -100 1700 -100 {lab=stage_b}
+N 1700 -100 1700 -40 {lab=stage_b}
+N 1700 -40 1700 20 {lab=stage_b}
+N 1700 20 1740 20 {lab=stage_b}
+N 1780 -70 1780 -40 {lab=out_b}
+N 1780 -40 1780 -10 {lab=out_b}
+N 1780 -440 1780 -130 {lab=vdd}
+N 1780 50 1780 220 {lab=vss}
+N 1780 -40 1900 -40 {lab=out_b}
+N 1900 -40 2000 -40 {lab=out_b}
+N 1900 -40 1900 -10 {lab=out_b}
+N 1900 50 1900 220 {lab=vss}
+N 1260 -160 1240 -160 {lab=vdd}
+N 1500 -160 1520 -160 {lab=vdd}
+N 1260 60 1280 60 {lab=vss}
+N 1500 60 1520 60 {lab=vss}
+N 1780 -100 1800 -100 {lab=vdd}
+N 1780 20 1800 20 {lab=vss}
+N 1220 60 1200 60 {lab=right}
+N 1460 60 1440 60 {lab=left}
+N 2000 -300 1900 -300 {lab=out}
+N 1900 -300 1900 -270 {lab=out}
+N 1900 -210 1900 -200 {lab=vss}
+N -500 -160 -500 -130 {lab=in}
+N -500 -70 -500 220 {lab=vss}
+N 200 -300 280 -300 {lab=vref}
+N 280 -240 280 -230 {lab=vss}
+N -500 -370 -500 -340 {lab=bias_p}
+N -500 -280 -500 -270 {lab=vss}
+N 0 -230 0 -200 {lab=tail}
+N 0 -140 0 -130 {lab=vss}
+N -420 0 -420 30 {lab=left}
+N -420 90 -420 220 {lab=vss}
+N 400 0 400 30 {lab=right}
+N 400 90 400 220 {lab=vss}
