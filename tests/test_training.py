@@ -398,7 +398,7 @@ def test_evaluate_takes_the_worst_case(tmp_path, monkeypatch, order):
 
 def test_evaluate_reports_a_timeout(tmp_path, monkeypatch):
     print("a normal case that times out is reported")
-    def timeout(vvp, path, downward):
+    def timeout(vvp, path, downward, trace=False):
         found = result(0, [0] * 8)
         found.update(training_clocks=4000, train_done=0, train_timeout=1, verdict="fail (timeout)")
         return found
@@ -413,7 +413,7 @@ def test_evaluate_reports_a_timeout(tmp_path, monkeypatch):
 
 def test_main_prints_no_training_figure_after_a_timeout(tmp_path, monkeypatch, capsys):
     print("a timed-out case leaves the training figures out and fails the run")
-    def timeout(vvp, path, downward):
+    def timeout(vvp, path, downward, trace=False):
         found = result(0, [0] * 8)
         found.update(training_clocks=194, train_done=0, train_timeout=1, verdict="fail (timeout)")
         return found
