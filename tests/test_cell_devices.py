@@ -39,3 +39,27 @@ def test_listing_refuses_a_file_without_subcircuit(tmp_path):
 def test_listing_refuses_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         device_lines(tmp_path / "none.spice")
+
+
+def drawing_counts(text):
+    """Wires, devices and net-label pins of an xschem schematic."""
+    lines = text.splitlines()
+    wires = sum(line.startswith("N ") for line in lines)
+    devices = sum(line.startswith("C {asap7/") for line in lines)
+    labels = sum(line.startswith("C {devices/lab_pin.sym}") for line in lines)
+    return wires, devices, labels
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_is_drawn_with_wires(cell):
+    # A grid of devices joined only by labels has no wire and four labels a device
+    wires, devices, labels = drawing_counts((ROOT / "cells" / f"{cell}.sch").read_text())
+    assert devices > 0
+    assert wires >= devices
+    assert labels <= wires / 2
+
+
+def test_drawing_counts_catch_a_label_grid():
+    grid = "\n".join(["C {asap7/nfet.sym} 0 0 0 0 {name=N1}"]
+                     + ["C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=a}"] * 4)
+    assert drawing_counts(grid) == (0, 1, 4)
