@@ -87,7 +87,7 @@ proc data_path_runs::edges {run folder levels} {
 
     deck $run $folder $levels
     bench::ngspice $folder data_path.sp
-    if {[catch {exec python3 [file join $root model data_path_measure.py] \
+    if {[catch {exec python3 [file join $root measure data_path_measure.py] \
             --waves [file join $folder data_path.txt] --bits [join $pattern {}] \
             --first-bit-ps $first_bit_ps --ui-ps $stimulus::ui_ps 2>@ stderr} output]} {
         bench::fail "data path measurement: $output"

@@ -174,7 +174,7 @@ for {set index 0} {$index < [llength $decks]} {incr index $parallel} {
 # decode to its fine 7, so they are checked against that code and left out of the steps.
 set required [expr {$full ? $codes_total : min($codes_total, ($entries + 1) * 8)}]
 set completeness [expr {$short ? {} : [list --codes $required]}]
-if {[catch {exec python3 [file join $delay_runs::root model delay_table.py] figures --nominal {*}$nominal_tables \
+if {[catch {exec python3 [file join $delay_runs::root measure delay_table.py] figures --nominal {*}$nominal_tables \
         --seeded {*}[lmap seed [dict keys $seeded_tables] {join [dict get $seeded_tables $seed] ,}] {*}$completeness --last [expr {$entries * 8 - 1}] 2>@stderr} result]} {
     bench::fail "delay_table: $result"
 }

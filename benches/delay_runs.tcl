@@ -425,7 +425,7 @@ proc delay_runs::measure {run dir codes start} {
     variable root
     set level [expr {[dict get $run values vdd] / 2.0}]
     set table [file join $dir line.table]
-    if {[catch {exec python3 [file join $root model delay_table.py] delays [file join $dir line.wave] $table \
+    if {[catch {exec python3 [file join $root measure delay_table.py] delays [file join $dir line.wave] $table \
             --level $level --codes [join $codes ,] --start $start --skip 1 2>@stderr} message]} {
         bench::fail "delay_table on $dir: $message"
     }
@@ -485,7 +485,7 @@ proc delay_runs::first_edge_measure {run runs codes} {
         lappend waves [file join $dir line.wave]
         lappend starts $start
     }
-    if {[catch {exec python3 [file join $root model delay_table.py] first-edge {*}$waves \
+    if {[catch {exec python3 [file join $root measure delay_table.py] first-edge {*}$waves \
             --level $level --codes [join $codes ,] --start [join $starts ,] \
             --before [dict get $first_edge before] --after [dict get $first_edge after] 2>@stderr} result]} {
         bench::fail "delay_table on the first-edge runs: $result"

@@ -264,7 +264,7 @@ foreach {name delay} $cases {
     }
 
     set table [file join $folder deserializer.txt]
-    if {[catch {exec python3 [file join $root model word_check.py] words $table --vdd $vdd --start $start --bits [join $bits ""]} output]} {
+    if {[catch {exec python3 [file join $root measure word_check.py] words $table --vdd $vdd --start $start --bits [join $bits ""]} output]} {
         bench::fail "$name word check: $output"
     }
     set figures {}

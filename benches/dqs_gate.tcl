@@ -193,7 +193,7 @@ bench::say "dqs_gate: [llength $schedule] reads in one run, [llength $capture_of
 strobe_runs::run_all $folder {sweep.sp capture.sp}
 
 # Judge every read
-set command [list python3 [file join $root model gate_measure.py] --data $folder --vdd $vdd \
+set command [list python3 [file join $root measure gate_measure.py] --data $folder --vdd $vdd \
     --cycles $cycles --capture-offsets=[join $capture_offsets ,]]
 if {[catch {exec {*}$command 2>@1} report]} {
     puts stderr $report

@@ -141,7 +141,7 @@ bench::ngspice_all $dirs decoder.sp
 set total 0
 foreach line [dict keys $names] dir $dirs {
     set shape [dict get $delay_runs::lines $line]
-    if {[catch {exec python3 [file join $delay_runs::root model entry_decoder.py] \
+    if {[catch {exec python3 [file join $delay_runs::root measure entry_decoder.py] \
             [file join $dir decoder.wave] [file join $dir slots] --names [join [dict get $names $line] ,] \
             --entries [dict get $shape entries] --codes [dict get $shape codes] --vdd [dict get $run values vdd] \
             --settle [dict get $entry_decoder::timing settle] --prefix $line 2>@stderr} result]} {

@@ -295,7 +295,7 @@ bench::ngspice $dir compare.sp
 bench::figure compare_cpu_s [format %.1f [bench::cpu_seconds]]
 
 # Measure the largest difference over the whole run
-set output [ibis::python [file join $root model ibis_compare.py] --waves [file join $dir waves.txt] \
+set output [ibis::python [file join $root measure ibis_compare.py] --waves [file join $dir waves.txt] \
     --pins dq dqs_t dqs_c]
 set figures {}
 foreach line [split $output \n] {

@@ -487,7 +487,7 @@ foreach key {strobe_code deskew_code gate_cycle gate_half gate_tap} {
 }
 puts "lane codes from: $code_source"
 puts "receiver eye: v(dq_pad) against v(vref); sampler eye: v(xslice.sampler_d) against v(xslice.sampler_d_b)"
-set command [list python3 -m model.lane_measure {*}$reads_given --vdd $vdd \
+set command [list python3 -m measure.lane_measure {*}$reads_given --vdd $vdd \
     --first-bit [expr {($lane::first_driven_ps + $lane::skew_ps) * 1e-12}] \
     --history $lane::history --trailing $lane::trailing]
 foreach name $lane::aperture_names {

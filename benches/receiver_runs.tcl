@@ -312,7 +312,7 @@ proc receiver_runs::figures {run seeds} {
 
     # Charge the DQ receiver an eighth of its bias, which serves the byte's eight DQ receivers, and
     # the DQS receiver the whole of its own
-    set command [list python3 [file join $bench::root model receiver_measure.py] \
+    set command [list python3 [file join $bench::root measure receiver_measure.py] \
         --transient [file join $folder transient.txt] \
         --termination [file join $folder termination.txt] \
         --capacitance [file join $folder capacitance.txt] \
@@ -466,7 +466,7 @@ proc receiver_runs::supply_difference {run differences} {
         bench::say "receiver: [llength $cases] bursts at supply differences[expr {$is_shared ? ", DQS receiver on the DQ bias" : ""}]"
         set timing [supply_deck $run $folder $name $cases $is_shared]
         simulate $folder $name.sp [llength $cases]
-        set command [list python3 [file join $bench::root model supply_difference.py] \
+        set command [list python3 [file join $bench::root measure supply_difference.py] \
             --reference zero --start [expr {[dict get $timing burst_start] - 10e-12}] \
             --stop [expr {[dict get $timing burst_stop] + 10e-12}] --max-delay 100e-12]
         if {$prefix ne ""} {

@@ -164,7 +164,7 @@ proc sampler_runs::calibrate {run folder} {
     set fall_times [lmap time $data_times {expr {$time + $period / 2}}]
     deck $run $folder calibration "" 0 $bits $clock_times $data_times $fall_times $stop
     receiver_runs::simulate $folder calibration.sp 1
-    set command [list python3 [file join $bench::root model receiver_measure.py] paths \
+    set command [list python3 [file join $bench::root measure receiver_measure.py] paths \
         [file join $folder calibration.txt] --vdd [dict get $run values vdd] \
         --start [expr {$first_clock + 2 * $period}]]
     if {[catch {exec {*}$command 2>@ stderr} output]} {
@@ -260,7 +260,7 @@ proc sampler_runs::aperture {run seeds} {
         lappend tables [file join $folder seed_$seed.txt]
     }
 
-    set command [list python3 [file join $bench::root model receiver_measure.py] aperture {*}$tables \
+    set command [list python3 [file join $bench::root measure receiver_measure.py] aperture {*}$tables \
         --bits $bits --vdd [dict get $run values vdd] --period $period \
         --tests [expr {2 * [llength $setup_leads]}] [expr {2 * [llength $hold_lags]}] \
         --setup-window {*}[lrange $windows 0 1] --hold-window {*}[lrange $windows 2 3]]

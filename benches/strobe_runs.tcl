@@ -307,7 +307,7 @@ proc strobe_runs::run_all {folder decks {slots 2}} {
 # Run the measurement and return its figures as a dict
 proc strobe_runs::measure {arguments} {
     variable root
-    set command [list python3 [file join $root model strobe_measure.py] {*}$arguments]
+    set command [list python3 [file join $root measure strobe_measure.py] {*}$arguments]
     if {[catch {exec {*}$command 2>@1} report]} {
         puts stderr $report
         bench::fail "strobe path: measurement failed"

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 import delay_table  # noqa: E402
 from delay_table import TableError, figures, pulse_delays  # noqa: E402
@@ -111,7 +111,7 @@ def test_command_line_delays(tmp_path):
         for row in zip(time, vin, vout, vout_b):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
     table = tmp_path / "line.table"
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"), "delays", str(path),
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "delay_table.py"), "delays", str(path),
                           str(table), "--level", str(LEVEL), "--codes", "7,8", "--start", "250"],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
@@ -294,7 +294,7 @@ def test_missing_file_fails():
 def test_command_line_figures(tmp_path):
     print("figures from the command line")
     nominal = write(tmp_path / "nominal.table", line())
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"),
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "delay_table.py"),
                           "figures", "--nominal", nominal, "--codes", "32"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "step_ps = 2" in run.stdout
@@ -302,7 +302,7 @@ def test_command_line_figures(tmp_path):
 
 
 def test_command_line_fails_on_missing_table(tmp_path):
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"),
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "delay_table.py"),
                           "figures", "--nominal", str(tmp_path / "none.table")], capture_output=True, text=True)
     assert run.returncode == 1
     assert "cannot read table" in run.stderr
@@ -421,7 +421,7 @@ def first_edge_file(tmp_path, codes, first):
 
 def run_first_edge(path, codes, start="250"):
     paths = [str(item) for item in path] if isinstance(path, list) else [str(path)]
-    return subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"), "first-edge", *paths,
+    return subprocess.run([sys.executable, os.path.join(ROOT, "measure", "delay_table.py"), "first-edge", *paths,
                            "--level", str(LEVEL), "--codes", codes, "--start", start, "--before", "1", "--after", "2"],
                           capture_output=True, text=True)
 
@@ -490,14 +490,14 @@ def test_command_line_joins_the_tables_of_one_seed(tmp_path):
     seeded = shifted_carries(nominal, {15: -3.0})
     low = write(tmp_path / "low.table", {code: seeded[code] for code in range(0, 16)})
     high = write(tmp_path / "high.table", {code: seeded[code] for code in range(16, 32)})
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"), "figures",
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "delay_table.py"), "figures",
                           "--nominal", write(tmp_path / "nominal.table", nominal), "--seeded", f"{low},{high}",
                           "--codes", "32"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     lines = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert int(lines["reversals"]) == 1
     assert float(lines["carry_min_ps"]) == pytest.approx(-1.0)
-    overlap = subprocess.run([sys.executable, os.path.join(ROOT, "model", "delay_table.py"), "figures",
+    overlap = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "delay_table.py"), "figures",
                               "--nominal", write(tmp_path / "nominal.table", nominal), "--seeded", f"{low},{low}"],
                              capture_output=True, text=True)
     assert overlap.returncode == 1

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 import entry_decoder  # noqa: E402
 from entry_decoder import DecoderError, check, expected  # noqa: E402

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import ibis_compare
+from measure import ibis_compare
 
 UI = 125e-12
 RAMP = 31.25e-12

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import lane_measure as lm
+from measure import lane_measure as lm
 
 UI = 125e-12
 
