@@ -160,32 +160,6 @@ proc crossed::write_results {path rows} {
     file rename -force $path.new $path
 }
 
-# Write the header and cell netlist of a corner, as bench::setup does
-proc crossed::corner_files {dir corner values} {
-    variable root
-    file mkdir $dir
-    set header [file join $dir header.spice]
-    set handle [open $header w]
-    puts $handle "* $corner"
-    puts $handle ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_[dict get $values process].pm"
-    puts $handle ".temp [dict get $values temp]"
-    foreach key {vdd rscale cscale vddq} {
-        puts $handle ".param $key=[dict get $values $key]"
-    }
-    close $handle
-    set cells [lsort [glob -nocomplain -directory [file join $root build cells] *.spice]]
-    if {![llength $cells]} {
-        bench::fail "no cell netlists in build/cells (run make cells)"
-    }
-    set netlist [file join $dir cells.spice]
-    set handle [open $netlist w]
-    foreach cell $cells {
-        puts $handle ".include $cell"
-    }
-    close $handle
-    return [list $header $netlist]
-}
-
 # Paths of the files of one run
 proc crossed::run_files {bench corner} {
     variable root
@@ -203,12 +177,11 @@ proc crossed::run_files {bench corner} {
 proc crossed::start {bench corner} {
     variable root
     variable benches
-    set values [dict merge $bench::corners $bench::crossings]
-    set values [dict get $values $corner]
+    set values [bench::corner_values $corner]
     set base [file join $root build crossed_corners $bench $corner]
     file delete -force $base
     set dir [file join $base run]
-    lassign [corner_files $dir $corner $values] header netlist
+    lassign [bench::corner_files $dir $corner $values] header netlist
     set ::env(SIGNOFF_CORNER) $corner
     set ::env(SIGNOFF_DIR) $dir
     set ::env(SIGNOFF_HEADER) $header
@@ -293,11 +266,8 @@ foreach argument $argv {
         bench::fail "unknown argument '$argument' (--benches=a,b --corners=c,d --slots=N --order=bench|corner --results=FILE --collect)"
     }
 }
-set known [dict merge $bench::corners $bench::crossings]
 foreach corner $corner_names {
-    if {![dict exists $known $corner]} {
-        bench::fail "unknown corner '$corner' ([join [dict keys $known] {, }])"
-    }
+    bench::corner_values $corner
 }
 foreach name $bench_names {
     if {![dict exists $crossed::benches $name]} {
@@ -310,14 +280,8 @@ foreach name $bench_names {
 if {$slots < 1} {
     bench::fail "--slots must be at least 1"
 }
-foreach tool {tclsh ngspice python3} {
-    if {[auto_execok $tool] eq ""} {
-        bench::fail "missing tool: $tool"
-    }
-}
-if {![info exists ::env(PDK_ROOT)]} {
-    bench::fail "PDK_ROOT is not set"
-}
+bench::tools {tclsh ngspice python3}
+bench::pdk_root
 bench::wire WIRE_DELAY
 bench::wire WIRE_SAMPLER
 

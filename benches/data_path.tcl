@@ -7,7 +7,7 @@ set corner [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
 set run [bench::setup data_path $corner]
 set folder [file join [dict get $run dir] data_path]
 file mkdir $folder
-file copy -force [file join [dict get $run dir] .spiceinit] $folder
+bench::spiceinit $folder
 bench::say "data_path: corner [dict get $run corner], folder $folder"
 
 # Measure the DQ levels, then the path at deskew code 0

@@ -82,7 +82,7 @@ proc data_path_runs::edges {run folder levels} {
     variable pattern
     variable first_bit_ps
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    bench::spiceinit $folder
     file delete -force [file join $folder data_path.txt]
 
     deck $run $folder $levels

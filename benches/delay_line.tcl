@@ -23,10 +23,8 @@ if {![dict exists $delay_runs::lines $line]} {
     bench::fail "usage: delay_line.tcl dqs_delay|dq_deskew ?corner? ?--full|--short?"
 }
 if {$full && $short} { bench::fail "--full and --short exclude each other" }
-foreach tool {ngspice python3} {
-    if {[auto_execok $tool] eq ""} { bench::fail "missing tool: $tool" }
-}
-if {![info exists ::env(PDK_ROOT)]} { bench::fail "PDK_ROOT is not set" }
+bench::tools {ngspice python3}
+bench::pdk_root
 
 set shape [dict get $delay_runs::lines $line]
 set entries [dict get $shape entries]
@@ -133,7 +131,7 @@ foreach deck $decks {
     lassign $deck name seed codes kind
     set dir [file join [dict get $run dir] $name]
     file mkdir $dir
-    file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
+    bench::spiceinit $dir
     set schedule [expr {$kind eq "first_edge" ? [delay_runs::first_edge_schedule $codes] : {}}]
     lassign [delay_runs::deck $run $dir $line $codes $seed $lead $base $schedule] start order
     dict set starts $name [list $start $order]
@@ -152,7 +150,7 @@ for {set index 0} {$index < [llength $decks]} {incr index $parallel} {
         lappend names [lindex $deck 0]
     }
     bench::say "delay_line: running [join $names {, }]"
-    bench::ngspice_all $dirs line.sp
+    bench::ngspice_runs [lmap dir $dirs {list $dir line.sp}]
     bench::say "delay_line: finished [join $names {, }] at [format %.0f [bench::cpu_seconds]] CPU s"
 
     foreach deck $batch {
@@ -178,9 +176,9 @@ if {[catch {exec python3 [file join $delay_runs::root measure delay_table.py] fi
         --seeded {*}[lmap seed [dict keys $seeded_tables] {join [dict get $seeded_tables $seed] ,}] {*}$completeness --last [expr {$entries * 8 - 1}] 2>@stderr} result]} {
     bench::fail "delay_table: $result"
 }
-puts $result
+bench::print $result
 if {[llength $first_edge_dirs] != 2 * [llength $first_codes]} { bench::fail "the first-edge runs did not all end" }
-puts [delay_runs::first_edge_measure $run $first_edge_dirs $first_codes]
+bench::print [delay_runs::first_edge_measure $run $first_edge_dirs $first_codes]
 bench::say "delay_line: measured the first pulse after idle at [llength $first_codes] codes"
 bench::figure wire_factor $wire
 bench::figure codes_nominal [llength $nominal_codes]

@@ -26,26 +26,6 @@ namespace eval delay_runs {
     variable timing {width 80 low 120 fine_change 45 entry_change 70 edge 25 start 200 settle 60}
 }
 
-# Header of the corner without its seed option
-# ngspice keeps the first seed option it reads, so a seed in the header would make every
-# seeded run alike.
-proc delay_runs::header {run} {
-    set path [file join [dict get $run dir] header_noseed.spice]
-    if {[file exists $path]} { return $path }
-    set text ""
-    foreach line [split [bench::read_file [dict get $run header]] "\n"] {
-        if {[regexp -nocase {^\s*\.options?\s} $line]} {
-            regsub -all -nocase {\mseed\s*=\s*\S+} $line "" line
-            if {[string trim [string tolower $line]] in {.option .options}} { continue }
-        }
-        append text "$line\n"
-    }
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 proc delay_runs::pwl {events} {
     set text ""
     foreach {time value} $events { append text " [format %.3fp $time] [format %.4g $value]" }
@@ -188,7 +168,7 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
 
     set handle [open [file join $dir line.sp] w]
     puts $handle "* $line testbench"
-    puts $handle ".include [header $run]"
+    puts $handle ".include [bench::seedless_header $run]"
     if {$seed > 0} { puts $handle ".option seed=$seed" }
     puts $handle ".param mismatch=[expr {$seed > 0 ? 1 : 0}] wire_delay=$wire wire_sampler=[bench::wire WIRE_SAMPLER]"
     puts $handle ".include [dict get $run netlist]"
@@ -406,7 +386,7 @@ proc delay_runs::cut_codes {codes limit cost} {
 # only sets its stop time.
 proc delay_runs::latency {run dir line} {
     file mkdir $dir
-    file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
+    bench::spiceinit $dir
     set guess [expr {[dict get $delay_runs::lines $line reference] * (1 + 0.4 * ([bench::wire WIRE_DELAY] - 1))}]
     deck $run $dir $line {0} 0 400 $guess
     set log [bench::ngspice $dir line.sp]
@@ -446,7 +426,7 @@ proc delay_runs::table {run line codes seed} {
     lassign [latency $run [file join $folder ${line}_latency] $line] lead code0
     set dir [file join $folder ${line}_seed$seed]
     file mkdir $dir
-    file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
+    bench::spiceinit $dir
     lassign [deck $run $dir $line $codes $seed $lead $code0] start order
     bench::say "delay_runs: $line, [llength $order] pulses for [llength [lsort -unique $codes]] codes, seed $seed"
     bench::ngspice $dir line.sp

@@ -5,9 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] deserializer_stages.tcl]
 set wire_delay [bench::wire WIRE_DELAY]
 set wire_sampler [bench::wire WIRE_SAMPLER]
-if {![info exists env(PDK_ROOT)]} {
-    bench::fail "PDK_ROOT is not set"
-}
+bench::pdk_root
 set run [bench::setup deserializer [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
 set corner [dict get $run corner]
 set dir [dict get $run dir]
@@ -231,14 +229,14 @@ set folders {}
 foreach {name delay} $cases {
     set folder [file join $dir $name]
     file mkdir $folder
-    file copy -force [file join $dir .spiceinit] $folder
+    bench::spiceinit $folder
     file delete -force [file join $folder deserializer.txt]
     dict set plans $name [deck $folder $delay]
     lappend folders $folder
 }
 bench::say "deserializer: running late and early at $corner"
 set cpu_start [bench::cpu_seconds]
-bench::ngspice_all $folders deserializer.sp
+bench::ngspice_runs [lmap folder $folders {list $folder deserializer.sp}]
 set cpu [expr {[bench::cpu_seconds] - $cpu_start}]
 
 # Check the words and print

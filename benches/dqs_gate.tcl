@@ -146,7 +146,7 @@ wrdata [file join $folder sweep.txt] v(ck) v(strobe_in) v(strobe_out) v(gate_ope
 .endc
 .end
 "
-strobe_runs::write [file join $folder sweep.sp] $text
+bench::write_file [file join $folder sweep.sp] $text
 set handle [open [file join $folder schedule.txt] w]
 puts $handle "# read half tap capture_ps first_rise_ps kind"
 foreach entry $schedule {
@@ -186,7 +186,7 @@ wrdata [file join $folder capture.txt] v(ck) v(read_enable) v(enable_rise)
 .endc
 .end
 "
-strobe_runs::write [file join $folder capture.sp] $text
+bench::write_file [file join $folder capture.sp] $text
 
 # Run both decks
 bench::say "dqs_gate: [llength $schedule] reads in one run, [llength $capture_offsets] capture trials in another"
@@ -196,8 +196,8 @@ strobe_runs::run_all $folder {sweep.sp capture.sp}
 set command [list python3 [file join $root measure gate_measure.py] --data $folder --vdd $vdd \
     --cycles $cycles --capture-offsets=[join $capture_offsets ,]]
 if {[catch {exec {*}$command 2>@1} report]} {
-    puts stderr $report
+    bench::say $report
     bench::fail "measurement failed"
 }
-puts $report
+bench::print $report
 bench::cost [bench::cpu_seconds]

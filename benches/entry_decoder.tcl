@@ -33,10 +33,7 @@ proc entry_decoder::deck {run dir line} {
     set vdd [dict get $run values vdd]
     set shape [dict get $delay_runs::lines $line]
     set entries [dict get $shape entries]
-    if {![regexp {7nm_(SS|TT|FF)\.pm} [bench::read_file [dict get $run header]] -> process]} {
-        bench::fail "no ASAP7 process in [dict get $run header]"
-    }
-    set slot [dict get $slots $process $line]
+    set slot [dict get $slots [bench::process [dict get $run header]] $line]
 
     # Take the decoding instances from the line's netlist
     set pins {}
@@ -118,9 +115,7 @@ proc entry_decoder::deck {run dir line} {
 }
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
-foreach tool {ngspice python3} {
-    if {[auto_execok $tool] eq ""} { bench::fail "missing tool: $tool" }
-}
+bench::tools {ngspice python3}
 set run [bench::setup entry_decoder $corner]
 bench::say "entry_decoder: corner [dict get $run corner], folder [dict get $run dir]"
 
@@ -130,12 +125,12 @@ set names [dict create]
 foreach line {dqs_delay dq_deskew} {
     set dir [file join [dict get $run dir] $line]
     file mkdir $dir
-    file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
+    bench::spiceinit $dir
     dict set names $line [entry_decoder::deck $run $dir $line]
     lappend dirs $dir
 }
 bench::say "entry_decoder: running [join [dict keys $names] {, }]"
-bench::ngspice_all $dirs decoder.sp
+bench::ngspice_runs [lmap dir $dirs {list $dir decoder.sp}]
 
 # Read every code's selects
 set total 0
@@ -147,7 +142,7 @@ foreach line [dict keys $names] dir $dirs {
             --settle [dict get $entry_decoder::timing settle] --prefix $line 2>@stderr} result]} {
         bench::fail "entry_decoder on $line: $result"
     }
-    puts $result
+    bench::print $result
     if {![regexp -line "^${line}_wrong_codes = (\\d+)$" $result -> wrong]} { bench::fail "no count of wrong codes for $line" }
     incr total $wrong
     bench::say "entry_decoder: $line read at [dict get $shape codes] codes"

@@ -53,12 +53,7 @@ proc ibis::python {args} {
 # Return the deck head: header, cells and options
 proc ibis::head {title} {
     global run wire_delay wire_sampler
-    set text "* $title\n"
-    foreach line [split [bench::read_file [dict get $run header]] \n] {
-        if {![regexp -nocase {^\s*\.option.*\mseed\s*=} $line]} {
-            append text "$line\n"
-        }
-    }
+    set text "* $title\n[bench::header_text [dict get $run header]]\n"
     append text ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler\n"
     append text ".include [dict get $run netlist]\n"
     return $text
@@ -204,8 +199,8 @@ bench::figure sweep_cpu_s [format %.1f [bench::cpu_seconds]]
 set values [dict merge [dict get $run values] [dict create vref $vref]]
 if {[info exists ::env(SIGNOFF_PROCESS)]} {
     set process $::env(SIGNOFF_PROCESS)
-} elseif {![regexp {7nm_(\w+)\.pm} [bench::read_file [dict get $run header]] -> process]} {
-    bench::fail "the header names no ASAP7 model file"
+} else {
+    set process [bench::process [dict get $run header]]
 }
 dict set values process $process
 set pairs {}

@@ -76,30 +76,7 @@ set mismatch [expr {[info exists ::env(LANE_MISMATCH)] ? $::env(LANE_MISMATCH) :
 set wire_delay [bench::wire WIRE_DELAY]
 set wire_sampler [bench::wire WIRE_SAMPLER]
 
-# Copy the header without its seed
-# ngspice keeps the first seed option it reads, so a seed in the header would
-# override the lane's own. A mismatch parameter there is dropped for the same reason.
-proc lane::header_copy {source target} {
-    set kept {}
-    foreach line [split [bench::read_file $source] \n] {
-        if {[regexp -nocase {^\s*\.options?\s} $line]} {
-            regsub -all -nocase {\mseed\s*=\s*\S+} $line "" line
-            if {[regexp -nocase {^\s*\.options?\s*$} $line]} {
-                continue
-            }
-        }
-        if {[regexp -nocase {^\s*\.param\s+mismatch\s*=} $line]} {
-            continue
-        }
-        lappend kept $line
-    }
-    set handle [open $target w]
-    puts $handle [join $kept \n]
-    close $handle
-}
-
-set header [file join $dir lane_header.spice]
-lane::header_copy [dict get $run header] $header
+set header [bench::seedless_header $run]
 
 # Take a 1 ps step on the fast models
 # At 2 ps two ff reads stopped with "timestep too small" where the DQ receiver output fell to its
@@ -165,7 +142,7 @@ if {$development_codes ne ""} {
         lappend model_arguments $option [dict get $model_result $name]
     }
     set code_source "trained on the model, spread skew case bit 0"
-    puts [dict get $model_result lines]
+    bench::print [dict get $model_result lines]
 }
 bench::say "lane $corner: strobe code [dict get $codes strobe_code], deskew code [dict get $codes deskew_code],\
     gate cycle [dict get $codes gate_cycle] half [dict get $codes gate_half] tap [dict get $codes gate_tap] ($code_source)"
@@ -436,7 +413,7 @@ for {set index 0} {$index < $reads} {incr index} {
     set folder [file join $dir read$index]
     file mkdir $folder
     file delete -force [file join $folder lane.txt] [file join $folder lane.log]
-    file copy -force [file join $dir .spiceinit] $folder
+    bench::spiceinit $folder
     set driven [prbs7_read $lane::prbs_seed $count $index $lane::history $lane::trailing]
     set start [lane::start $index]
     if {$start eq "idle"} {
@@ -455,15 +432,9 @@ bench::say "lane $corner: [expr {$reads * $count}] PRBS7 bits (seed $lane::prbs_
     the even reads seamless after $lane::history history bits from [format %.0f $lane::first_driven_ps] ps,\
     the odd ones from an idle DQ driven from [format %.0f $lane::idle_enable_ps] ps, read_enable in ck cycle $read_cycle, DQ skew $lane::skew_ps ps, [expr {$mismatch ? "mismatch seed $lane::seed" : "mismatch off"}],\
     [format %.1f [expr {$stop_ps / 1000.0}]] ns a read, $jobs at once"
-set list [join $folders \n]
-set status [catch {exec sh -c "printf '%s\\n' \"\$1\" | xargs -P $jobs -I DIR sh -c 'cd DIR && ngspice -b lane.sp > lane.log 2>&1'" sh $list} message]
+set status [bench::ngspice_runs [lmap folder $folders {list $folder lane.sp}] $jobs]
 foreach folder $folders {
-    set log [file join $folder lane.log]
-    if {![file exists $log]} {
-        bench::fail "ngspice left no log in $folder"
-    }
-    set text [bench::read_file $log]
-    bench::check_log $log $text
+    set text [bench::read_file [file join $folder lane.log]]
     if {![file exists [file join $folder lane.txt]]} {
         bench::fail "ngspice wrote no waveform table in $folder"
     }
@@ -478,15 +449,15 @@ foreach folder $folders {
     bench::say "lane $corner: [file tail $folder] done, solver $solver, analysis $read_cpu s, $iterations iterations over $points time points"
 }
 if {$status} {
-    bench::fail "a lane read failed: $message"
+    bench::fail "a lane read failed"
 }
 
 # Figures
 foreach key {strobe_code deskew_code gate_cycle gate_half gate_tap} {
     bench::figure $key [dict get $codes $key]
 }
-puts "lane codes from: $code_source"
-puts "receiver eye: v(dq_pad) against v(vref); sampler eye: v(xslice.sampler_d) against v(xslice.sampler_d_b)"
+bench::print "lane codes from: $code_source"
+bench::print "receiver eye: v(dq_pad) against v(vref); sampler eye: v(xslice.sampler_d) against v(xslice.sampler_d_b)"
 set command [list python3 -m measure.lane_measure {*}$reads_given --vdd $vdd \
     --first-bit [expr {($lane::first_driven_ps + $lane::skew_ps) * 1e-12}] \
     --history $lane::history --trailing $lane::trailing]
@@ -495,8 +466,8 @@ foreach name $lane::aperture_names {
 }
 lappend command {*}$model_arguments
 if {[catch {exec {*}$command 2>@ stderr} output]} {
-    puts $output
+    bench::print $output
     bench::fail "lane measurement failed"
 }
-puts $output
+bench::print $output
 bench::cost [expr {[bench::cpu_seconds] - $started}]

@@ -28,20 +28,12 @@ proc logic::matches {patterns name} {
     return 0
 }
 
-proc logic::need {tools} {
-    foreach tool $tools {
-        if {[auto_execok $tool] eq ""} {
-            bench::fail "missing tool: $tool"
-        }
-    }
-}
-
 # Compile both testbenches into dir, from the RTL or from a netlist
 proc logic::build {dir {netlist ""}} {
     variable root
     variable sources
     variable benches
-    need {iverilog vvp}
+    bench::tools {iverilog vvp}
     file mkdir $dir
     set suffix [expr {$netlist eq "" ? "" : "_gates"}]
     set design [expr {$netlist eq "" ? [lmap file $sources {file join $root $file}] : [list $netlist]}]
@@ -67,7 +59,7 @@ proc logic::build {dir {netlist ""}} {
 proc logic::synthesise {dir} {
     variable root
     variable sources
-    need yosys
+    bench::tools yosys
     set netlist [file join $dir venra_logic_synth.v]
     set log [file join $dir synth.log]
     file delete -force $netlist

@@ -35,12 +35,6 @@ proc model::say {text} {
     bench::say "model: $text"
 }
 
-proc model::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Start a deck with the corner and the cells
 proc model::deck_top {run title blocks} {
     variable root
@@ -64,7 +58,7 @@ proc model::levels {run folder} {
     append text "xterm high_pad term_enable term_return termination\nvterm term_return 0 0\n"
     append text "xbias bias_p vdd 0 receiver_bias\n"
     append text ".control\nop\nprint v(high_pad) i(vterm) v(bias_p)\n.endc\n.end\n"
-    write [file join $folder levels.sp] $text
+    bench::write_file [file join $folder levels.sp] $text
     set log [bench::ngspice $folder levels.sp 0]
     foreach {name pattern} {high {v\(high_pad\)} current {i\(vterm\)} bias {v\(bias_p\)}} {
         if {![regexp -line "^$pattern = (\[-+0-9.eE\]+)" $log -> value]} {
@@ -108,7 +102,7 @@ proc model::pulse {run folder levels} {
     append text "xload received received_b load_a load_b vdd 0 delay_input_pair\n"
     append text ".control\ntran 0.25p 2500p 0 1p uic\nset wr_singlescale\nset wr_vecnames\nlinearize\n"
     append text "wrdata pulse.txt v(dq_pad)\n.endc\n.end\n"
-    write [file join $folder pulse.sp] $text
+    bench::write_file [file join $folder pulse.sp] $text
     bench::ngspice $folder pulse.sp
     return [dict create path [file join $folder pulse.txt] start 300e-12]
 }
@@ -132,7 +126,7 @@ proc model::side_by_side {folder parts {slots 4}} {
         set request [file join $folder part_$name.request]
         set result [file join $folder part_$name.result]
         file delete -force $result
-        write $request $command
+        bench::write_file $request $command
         lappend requests "$request $result"
     }
     set script [file join $root benches model.tcl]
@@ -274,7 +268,7 @@ proc model::blocks {run folder} {
     if {[dict exists $gate preamble_low_ps] && [dict exists $gate preamble_high_ps]} {
         append text "gate_preamble_ps [dict get $gate preamble_low_ps] [dict get $gate preamble_high_ps]\n"
     }
-    write [file join $folder blocks_before_strobe.txt] $text
+    bench::write_file [file join $folder blocks_before_strobe.txt] $text
 
     # Run the strobe path where the lane case should train
     set predicted [strobe_code $run $folder $gate]
@@ -286,7 +280,7 @@ proc model::blocks {run folder} {
     foreach name {insertion_first_ps insertion_steady_ps duty_error_first_ps duty_error_steady_ps} {
         append text "strobe_$name [dict get $strobe $name]\n"
     }
-    write [file join $folder blocks.txt] $text
+    bench::write_file [file join $folder blocks.txt] $text
     say "$corner: block runs took [format %.0f [expr {[bench::cpu_seconds] - $started}]] CPU s"
     return [dict create blocks [file join $folder blocks.txt] pulse $pulse]
 }
@@ -301,7 +295,7 @@ proc model::run {run} {
     cd $root
     set folder [file normalize [file join [dict get $run dir] model]]
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    bench::spiceinit $folder
     set trainer [file join $root build logic tb_train.vvp]
     if {![file exists $trainer]} {
         bench::fail "model: $trainer is missing (make logic-build)"
@@ -321,7 +315,7 @@ proc model::run {run} {
         }
     }
     if {$status} {
-        puts $output
+        bench::print $output
         bench::fail "model: the statistical model or the trainer failed"
     }
     foreach name $names {
@@ -339,7 +333,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv option request result
     cd $model::root
     set value [uplevel #0 [bench::read_file $request]]
-    model::write $result $value
+    bench::write_file $result $value
     exit 0
 }
 
@@ -349,6 +343,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     cd $model::root
     set started [bench::cpu_seconds]
     set result [model::run $run]
-    puts [dict get $result lines]
+    bench::print [dict get $result lines]
     bench::cost [expr {[bench::cpu_seconds] - $started}]
 }

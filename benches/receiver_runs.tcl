@@ -11,23 +11,9 @@ namespace eval receiver_runs {
     variable tail_bits 6
 }
 
-# Write a text file
-proc receiver_runs::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Return the header without any seed, then the cells
-# ngspice keeps the first seed it reads, so a seed left in the header would make every seed alike.
 proc receiver_runs::top {run title mismatch seed {options {}}} {
-    set lines {}
-    foreach line [split [bench::read_file [dict get $run header]] "\n"] {
-        if {![regexp -nocase {^\s*\.option.*\mseed\s*=} $line]} {
-            lappend lines $line
-        }
-    }
-    set text "* $title\n[join $lines \n]\n"
+    set text "* $title\n[bench::header_text [dict get $run header]]\n"
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
     }
@@ -35,42 +21,6 @@ proc receiver_runs::top {run title mismatch seed {options {}}} {
     append text ".include [dict get $run netlist]\n"
     append text ".option abstol=1e-10 $options\n"
     return $text
-}
-
-# Run one deck and fail on any sign of a bad run
-# A singular matrix met while an operating point is sought is allowed, because ngspice then steps
-# gmin or the sources to a solution, and the seeded sweeps meet one at some seeds and corners. Any
-# other singular matrix fails the run, and every analysis must finish with its data rows.
-proc receiver_runs::simulate {folder deck analyses} {
-    set log [file rootname $deck].log
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"}]} {
-        bench::fail "ngspice failed on $deck: see [file join $folder $log]"
-    }
-    set text [bench::read_file [file join $folder $log]]
-    foreach pattern {{[Aa]bort} {[Ee]rror[: ]} {[Tt]imestep too small} {simulation interrupted}} {
-        if {[regexp -line -- $pattern $text line]} {
-            bench::fail "ngspice: '[string trim $line]' (see [file join $folder $log])"
-        }
-    }
-
-    # Check that each singular matrix lies inside the steps or just ahead of them
-    set lines [lsearch -all -inline -not -regexp [split $text "\n"] {^\s*$}]
-    set stepping 0
-    foreach line $lines index [lsearch -all -regexp $lines .*] {
-        if {[regexp {Starting .*stepping} $line]} {
-            set stepping 1
-        } elseif {[regexp {stepping (completed|failed)} $line]} {
-            set stepping 0
-        } elseif {[regexp {singular matrix} $line] && !$stepping} {
-            set next [lsearch -start $index -not -inline -regexp $lines {singular matrix}]
-            if {![regexp {Starting .*stepping} $next]} {
-                bench::fail "ngspice: '[string trim $line]' outside an operating point (see [file join $folder $log])"
-            }
-        }
-    }
-    if {[regexp -all {No\. of Data Rows} $text] != $analyses} {
-        bench::fail "ngspice finished fewer than $analyses analyses (see [file join $folder $log])"
-    }
 }
 
 # Return a PWL of 0 and 1 bits with the DRAM driver's edges
@@ -232,7 +182,7 @@ wrdata capacitance.txt capacitance
 .endc
 .end
 "
-    write [file join $folder nominal.sp] $text
+    bench::write_file [file join $folder nominal.sp] $text
     return [dict create burst_start $burst_start burst_stop $burst_stop stop $stop \
         bits $bits cycles [expr {$bits / 2}]]
 }
@@ -285,7 +235,7 @@ wrdata idle_$seed.txt dqs_in dqs_ref dqs_out
 .endc
 .end
 "
-    write [file join $folder seed_$seed.sp] $text
+    bench::write_file [file join $folder seed_$seed.sp] $text
 }
 
 # Run the receiver decks and return their figures
@@ -296,18 +246,18 @@ proc receiver_runs::figures {run seeds} {
     }
     set folder [file join [dict get $run dir] receiver]
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    bench::spiceinit $folder
     foreach path [glob -nocomplain -directory $folder *.txt] {
         file delete $path
     }
 
     bench::say "receiver: nominal burst, termination and input capacitance"
     set timing [nominal_deck $run $folder]
-    simulate $folder nominal.sp 3
+    bench::ngspice $folder nominal.sp 3 1
     foreach seed $seeds {
         bench::say "receiver: offsets and idle level, seed $seed"
         seed_deck $run $folder $seed
-        simulate $folder seed_$seed.sp 2
+        bench::ngspice $folder seed_$seed.sp 2 1
     }
 
     # Charge the DQ receiver an eighth of its bias, which serves the byte's eight DQ receivers, and
@@ -423,7 +373,7 @@ wrdata ${name}_$label.txt dq_in dq_out dqs_in dqs_out dq_tail dqs_tail
 "
     }
     append text ".endc\n.end\n"
-    write [file join $folder $name.sp] $text
+    bench::write_file [file join $folder $name.sp] $text
     return [dict create burst_start $burst_start burst_stop $burst_stop]
 }
 
@@ -437,7 +387,7 @@ proc receiver_runs::supply_difference {run differences} {
     }
     set folder [file join [dict get $run dir] receiver_supply]
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    bench::spiceinit $folder
     foreach path [glob -nocomplain -directory $folder *.txt] {
         file delete $path
     }
@@ -465,7 +415,7 @@ proc receiver_runs::supply_difference {run differences} {
     foreach {name cases is_shared prefix} [list supply $own 0 "" shared $shared 1 shared_] {
         bench::say "receiver: [llength $cases] bursts at supply differences[expr {$is_shared ? ", DQS receiver on the DQ bias" : ""}]"
         set timing [supply_deck $run $folder $name $cases $is_shared]
-        simulate $folder $name.sp [llength $cases]
+        bench::ngspice $folder $name.sp [llength $cases] 1
         set command [list python3 [file join $bench::root measure supply_difference.py] \
             --reference zero --start [expr {[dict get $timing burst_start] - 10e-12}] \
             --stop [expr {[dict get $timing burst_stop] + 10e-12}] --max-delay 100e-12]

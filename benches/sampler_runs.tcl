@@ -64,13 +64,7 @@ proc sampler_runs::input_pair {prefix d d_b} {
 # drives the transmission gates of two deserializer flip-flops.
 proc sampler_runs::deck {run folder name seed mismatch bits clock_times data_times fall_times stop} {
     variable step
-    set lines {}
-    foreach line [split [bench::read_file [dict get $run header]] "\n"] {
-        if {![regexp -nocase {^\s*\.option.*\mseed\s*=} $line]} {
-            lappend lines $line
-        }
-    }
-    set text "* Sampler aperture, $name\n[join $lines \n]\n"
+    set text "* Sampler aperture, $name\n[bench::header_text [dict get $run header]]\n"
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
     }
@@ -145,7 +139,7 @@ let clock_b_source = v(clock_last_b)
         lappend names data$bit sampled$bit data_fall$bit sampled_fall$bit
     }
     append text "wrdata $name.txt $names\n.endc\n.end\n"
-    receiver_runs::write [file join $folder $name.sp] $text
+    bench::write_file [file join $folder $name.sp] $text
 }
 
 # Measure the path delays from the sources to the sampler pins, at nominal
@@ -163,7 +157,7 @@ proc sampler_runs::calibrate {run folder} {
     set stop [expr {$first_clock + 5 * $period + 100e-12}]
     set fall_times [lmap time $data_times {expr {$time + $period / 2}}]
     deck $run $folder calibration "" 0 $bits $clock_times $data_times $fall_times $stop
-    receiver_runs::simulate $folder calibration.sp 1
+    bench::ngspice $folder calibration.sp 1 1
     set command [list python3 [file join $bench::root measure receiver_measure.py] paths \
         [file join $folder calibration.txt] --vdd [dict get $run values vdd] \
         --start [expr {$first_clock + 2 * $period}]]
@@ -195,7 +189,7 @@ proc sampler_runs::aperture {run seeds} {
     }
     set folder [file join [dict get $run dir] sampler]
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    bench::spiceinit $folder
     foreach path [glob -nocomplain -directory $folder *.txt] {
         file delete $path
     }
@@ -256,7 +250,7 @@ proc sampler_runs::aperture {run seeds} {
     foreach seed $seeds {
         bench::say "sampler: aperture sweep, seed $seed"
         deck $run $folder seed_$seed $seed 1 $bits $clock_times $data_times $fall_times $stop
-        receiver_runs::simulate $folder seed_$seed.sp 1
+        bench::ngspice $folder seed_$seed.sp 1 1
         lappend tables [file join $folder seed_$seed.txt]
     }
 

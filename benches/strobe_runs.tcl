@@ -18,18 +18,11 @@ namespace eval strobe_runs {
         strobe_delayed strobe_delayed_b strobe strobe_b xgate.enable_tap_b}
 }
 
-# Write a text file
-proc strobe_runs::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Make a run folder with the run's own ngspice start-up file
 proc strobe_runs::folder {run name} {
     set folder [file join [dict get $run dir] $name]
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] [file join $folder .spiceinit]
+    bench::spiceinit $folder
     return $folder
 }
 
@@ -72,17 +65,10 @@ if {![namespace exists ::merged_line]} {
 }
 
 # Return the header without its seed, the cells and the blocks
-# ngspice keeps the first seed it reads, so a seed left in the header would make every seed alike.
 # line_file is the strobe delay line's file, spice/dqs_delay.sp unless given.
 proc strobe_runs::top {run title seed {line_file ""}} {
     variable root
-    set lines {}
-    foreach line [split [bench::read_file [dict get $run header]] "\n"] {
-        if {![regexp -nocase {^\s*\.option.*\mseed\s*=} $line]} {
-            lappend lines $line
-        }
-    }
-    set text "* $title\n[join $lines \n]\n"
+    set text "* $title\n[bench::header_text [dict get $run header]]\n"
     if {$seed > 0} {
         append text ".option seed=$seed\n.param mismatch=1 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     } else {
@@ -106,7 +92,7 @@ proc strobe_runs::bias_point {run folder} {
     set text [top $run "Receiver bias operating point" 0]
     append text "vdd vdd 0 {vdd}\nxbias bias_p vdd 0 receiver_bias\n"
     append text ".control\nop\nprint v(bias_p)\n.endc\n.end\n"
-    write [file join $folder bias.sp] $text
+    bench::write_file [file join $folder bias.sp] $text
     set log [bench::ngspice $folder bias.sp 0]
     if {![regexp -line {^v\(bias_p\) = ([-+0-9.eE]+)} $log -> bias]} {
         bench::fail "strobe path: no bias operating point in [file join $folder bias.log]"
@@ -280,28 +266,13 @@ wrdata $data [join $vectors { }]
 .endc
 .end
 "
-    write [file join $folder $name.sp] $text
+    bench::write_file [file join $folder $name.sp] $text
     return $name.sp
 }
 
 # Run decks two at a time, or slots at a time
 proc strobe_runs::run_all {folder decks {slots 2}} {
-    for {set first 0} {$first < [llength $decks]} {incr first $slots} {
-        set batch [lrange $decks $first [expr {$first + $slots - 1}]]
-        set jobs {}
-        foreach deck $batch {
-            set log [file rootname $deck].log
-            lappend jobs "(cd '$folder' && ngspice -b '$deck' > '$log' 2>&1)"
-        }
-        catch {exec sh -c "[join $jobs { & }] & wait"}
-        foreach deck $batch {
-            set log [file join $folder [file rootname $deck].log]
-            if {![file exists $log]} {
-                bench::fail "strobe path: ngspice left no log for $deck"
-            }
-            bench::check_log $log [bench::read_file $log]
-        }
-    }
+    bench::ngspice_runs [lmap deck $decks {list $folder $deck}] $slots
 }
 
 # Run the measurement and return its figures as a dict
@@ -309,7 +280,7 @@ proc strobe_runs::measure {arguments} {
     variable root
     set command [list python3 [file join $root measure strobe_measure.py] {*}$arguments]
     if {[catch {exec {*}$command 2>@1} report]} {
-        puts stderr $report
+        bench::say $report
         bench::fail "strobe path: measurement failed"
     }
     set figures [dict create]
@@ -471,7 +442,7 @@ proc strobe_runs::gate {run} {
     set stop [expr {[lindex $reads end] + 2 * $period}]
     set deck [path_deck $run $folder window $bias [options reads $reads enables $enables cycles 1 \
         stop_ps $stop stages gate data window.txt]]
-    write [file join $folder schedule.txt] "[join $schedule \n]\n"
+    bench::write_file [file join $folder schedule.txt] "[join $schedule \n]\n"
     run_all $folder [list $deck]
     set figures [measure [list window --vdd [dict get $run values vdd] \
         --schedule [file join $folder schedule.txt] --files [file join $folder window.txt]]]
