@@ -4,7 +4,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here stimulus.tcl]
-source [file join $here receiver_runs.tcl]
 
 namespace eval ibis {
     # The IBIS tables must reach -Vcc and 2 Vcc at the highest supply of the specification
@@ -50,44 +49,17 @@ proc ibis::python {args} {
     return $output
 }
 
-# Return the deck head: header, cells and options
+# Return the testbench deck of one run
+proc ibis::testbench {name} {
+    return [file join $bench::root spice testbench ibis_$name.sp]
+}
+
+# Return the deck head: header and cells
 proc ibis::head {title} {
     global run wire_delay wire_sampler
     set text "* $title\n[bench::header_text [dict get $run header]]\n"
     append text ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler\n"
     append text ".include [dict get $run netlist]\n"
-    return $text
-}
-
-# Return the gate latch that loads a DQS receiver output, with its own internal nodes
-proc ibis::gate_load {name output} {
-    global run
-    set load [receiver_runs::gate_load $run $output supply]
-    set nodes [lmap node [lrange $load 1 end-1] {regsub {^gate_} $node gate_${name}_}]
-    return "xload_$name [join $nodes { }] [lindex $load end]\n"
-}
-
-# Return one pad as the slice builds it: pad capacitance, termination and receiver input
-# The receiver outputs drive their real next stages: the match delay's input stage for DQ and
-# the gate latch for DQS. The receiver input hangs on the pad through its own 0 V source so
-# that its current can be told from the termination's.
-proc ibis::pad {name kind enable vref} {
-    set text "cpad_$name $name 0 {200f*cscale}\n"
-    append text "xterm_$name $name $enable 0 termination\n"
-    append text "vreceiver_$name $name in_$name 0\n"
-    switch -- $kind {
-        dq {
-            append text "xreceiver_$name in_$name $vref out_$name out_b_$name bias_p supply 0 dq_receiver\n"
-            append text "xload_$name out_$name out_b_$name load_a_$name load_b_$name supply 0 delay_input_pair\n"
-        }
-        dqs {
-            append text "xreceiver_$name in_$name $vref out_$name gate_open bias_p supply 0 dqs_receiver\n"
-            append text [ibis::gate_load $name out_$name]
-        }
-        default {
-            bench::fail "unknown pad kind $kind"
-        }
-    }
     return $text
 }
 
@@ -102,20 +74,11 @@ proc ibis::ramp_source {high} {
 }
 
 # Find the DQ levels at the pad and place the reference at their middle
-# The DRAM driver drives high and low through the channel into the termination, as in the lane.
-set handle [open [file join $dir levels.sp] w]
-puts $handle [ibis::head "Venra IBIS levels, corner $corner"]
-puts $handle ".include [file join $root spice channel.sp]"
-puts $handle "venable enable 0 {vdd}"
-foreach level {high low} value [list {vddq} 0] {
-    puts $handle "v$level ${level}_source 0 $value"
-    puts $handle "r$level ${level}_source ${level}_dram $stimulus::dram_ohm"
-    puts $handle "xchannel_$level ${level}_dram ${level}_pad channel"
-    puts $handle "c$level ${level}_pad 0 {200f*cscale}"
-    puts $handle "xterm_$level ${level}_pad enable 0 termination"
-}
-puts $handle ".control\nop\nprint v(high_pad) v(low_pad)\n.endc\n.end"
-close $handle
+bench::write_file [file join $dir levels.sp] "[ibis::head "Venra IBIS levels, corner $corner"]
+.include [file join $root spice channel.sp]
+.include [ibis::testbench levels]
+.end
+"
 set log [bench::ngspice $dir levels.sp 0]
 foreach name {high_pad low_pad} {
     if {![regexp -line "^v\\($name\\) = (\[-+0-9.eE\]+)" $log -> value]} {
@@ -128,40 +91,20 @@ bench::figure dq_high_v [format %.4f $point(high_pad)]
 bench::figure vref_v [format %.4f $vref]
 
 # Sweep the pads: I-V, receiver thresholds, AC admittance, then a rise and a fall for C_comp
-# Every pad hangs on the swept node through its own 0 V source. The termination is on at the
-# dq_on and dqs_on pads and off at the others, and DQS_c sits at the reference.
-set pads {dq_on dq enable dq_off dq disable dqs_on dqs enable dqs_off dqs disable}
-set text [ibis::head "Venra IBIS sweeps, corner $corner"]
-append text "
-vsupply supply 0 {vdd}
-venable enable_source 0 {vdd}
-renable enable_source enable $stimulus::controller_ohm
-vdisable disable_source 0 0
-rdisable disable_source disable $stimulus::controller_ohm
-vgate gate_open 0 {vdd}
-xbias bias_p supply 0 receiver_bias
-vvref vref_source 0 [format %.6f $vref]
-rvref vref_source vref 500
-cvref vref 0 1p
+set pads {dq_on dq_off dqs_on dqs_off}
+bench::write_file [file join $dir sweep_sources.sp] "vvref vref_source 0 [format %.6f $vref]
 vsweep sweep 0 dc [format %.6f $vref] ac 1 [ibis::ramp_source $point(high_pad)]
 "
-foreach {name kind enable} $pads {
-    append text "vpad_$name sweep $name 0\n"
-    append text [ibis::pad $name $kind $enable vref]
-}
+set text "[ibis::head "Venra IBIS sweeps, corner $corner"]\n.include [ibis::testbench sweeps]\n"
 set span [expr {$ibis::threshold_span / 2.0}]
-# Allow 500 iterations a sweep point, because at ff the threshold sweep stopped on the bias
-# node at the default 50 where the receivers switch.
-append text "
-.option abstol=1e-10 itl2=500
-.control
+append text ".control
 set wr_singlescale
 set wr_vecnames
 dc vsweep $ibis::sweep_low $ibis::sweep_high $ibis::sweep_step
 let pad = v(sweep)
 "
 set vectors {pad}
-foreach {name kind enable} $pads {
+foreach name $pads {
     append text "let ${name}_total = i(vpad_$name)\nlet ${name}_receiver = i(vreceiver_$name)\n"
     lappend vectors ${name}_total ${name}_receiver
 }
@@ -174,7 +117,7 @@ wrdata threshold.txt pad dq_out dqs_out
 ac lin 1 $ibis::frequency $ibis::frequency
 "
 set vectors {}
-foreach {name kind enable} $pads {
+foreach name $pads {
     append text "let ${name}_cap = imag(i(vpad_$name)) / (2 * pi * real(frequency))\n"
     lappend vectors ${name}_cap
 }
@@ -183,7 +126,7 @@ tran 0.1p [format %.4f [expr {4 * $ibis::hold_ps + 2 * [stimulus::ramp_ps]}]]p 0
 let pad = v(sweep)
 "
 set vectors {pad}
-foreach {name kind enable} $pads {
+foreach name $pads {
     append text "let ${name}_total = i(vpad_$name)\n"
     lappend vectors ${name}_total
 }
@@ -237,39 +180,15 @@ set bits [prbs7 $ibis::prbs_seed $ibis::bits]
 set bursts [expr {($ibis::bits + 15) / 16}]
 set start_ps [expr {$ibis::lead_ps + 2 * $stimulus::ui_ps}]
 set stop_ps [expr {$start_ps + 16 * $bursts * $stimulus::ui_ps + $ibis::tail_ps}]
-set text [ibis::head "Venra IBIS against transistor pads, corner $corner"]
-append text ".include [file join $root spice channel.sp]\n.include $models\n"
-append text "
-vsupply supply 0 {vdd}
-venable enable_source 0 {vdd}
-renable enable_source enable $stimulus::controller_ohm
-vgate gate_open 0 {vdd}
-xbias bias_p supply 0 receiver_bias
-vvref vref_source 0 [format %.6f $vref]
-rvref vref_source vref 500
-cvref vref 0 1p
-"
 foreach model {transistor ibis} {
-    append text "\n* $model pins\n"
+    set text [expr {$model eq "transistor" ? "vvref vref_source 0 [format %.6f $vref]\n" : ""}]
     append text "[dq_driver dq_$model dq_${model}_dram $bits $start_ps $vddq 0]\n"
     append text "[dqs_driver dqs_t_$model dqs_c_$model dqs_t_${model}_dram dqs_c_${model}_dram $bursts $start_ps $vddq]\n"
-    foreach pin {dq dqs_t dqs_c} {
-        append text "xchannel_${pin}_$model ${pin}_${model}_dram ${pin}_$model channel\n"
-    }
+    bench::write_file [file join $dir pins_$model.sp] $text
 }
-append text [ibis::pad dq_transistor dq enable vref]
-foreach pin {dqs_t dqs_c} {
-    append text "cpad_$pin ${pin}_transistor 0 {200f*cscale}\n"
-    append text "xterm_$pin ${pin}_transistor enable 0 termination\n"
-}
-append text "xreceiver_dqs dqs_t_transistor dqs_c_transistor out_dqs gate_open bias_p supply 0 dqs_receiver\n"
-append text [ibis::gate_load dqs out_dqs]
-foreach {pin subcircuit} {dq ibis_dq dqs_t ibis_dqs dqs_c ibis_dqs} {
-    append text "xibis_$pin ${pin}_ibis supply $subcircuit\n"
-}
-append text "
-.option method=trap abstol=1e-10
-.control
+set text [ibis::head "Venra IBIS against transistor pads, corner $corner"]
+append text ".include [file join $root spice channel.sp]\n.include $models\n.include [ibis::testbench compare]\n"
+append text ".control
 set wr_singlescale
 set wr_vecnames
 tran 0.5p ${stop_ps}p 0 ${ibis::max_step_ps}p
