@@ -35,31 +35,21 @@ proc data_path_runs::deck {run folder levels} {
     append text ".include $deskew_file\n"
     append text ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     append text ".option method=trap abstol=1e-10 klu\n"
-    append text "vdd vdd 0 {vdd}\n"
-    append text "vref_source vref_source 0 $vref\nrref vref_source vref 500\ncref vref 0 1p\n"
-
-    # DRAM driver, channel, pad and termination
-    append text "[dq_driver dq dq_dram $pattern $first_bit_ps $vddq 0]\n"
-    append text "xchannel dq_dram dq_pad channel\ncpad dq_pad 0 {200f*cscale}\n"
-    append text "[code_source term_enable term_enable $vdd]\n"
-    append text "xterm dq_pad term_enable 0 termination\n"
-
-    # Receiver, match delay and deskew at code 0
-    append text "xbias bias_p vdd 0 receiver_bias\n"
-    append text "xreceiver dq_pad vref received received_b bias_p vdd 0 dq_receiver\n"
-    append text "xmatch received received_b matched matched_b vdd 0 match_delay\n"
-    set code_nodes {deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6}
-    append text "[code_bus deskew_code $code_nodes 0 $vdd]\n"
-    append text "xdeskew matched matched_b sampler_d sampler_d_b [join $code_nodes { }] vdd 0 dq_deskew\n"
-
-    # Samplers on the strobe driver, its spine and the other seven bits' loads
-    append text "xsampler_rise sampler_d sampler_d_b strobe q_rise vdd 0 sampler\n"
-    append text "xsampler_fall sampler_d sampler_d_b strobe_b q_fall vdd 0 sampler\n"
-    append text "[clock_source clock clock 160 $vdd]\n[clock_source clock_b clock_b 285 $vdd]\n"
-    append text "xdriver clock clock_b strobe strobe_b vdd 0 strobe_driver\n"
-    append text "cspine strobe 0 {10f*cscale}\ncspine_b strobe_b 0 {10f*cscale}\n"
     append text "[merged_line::copies [dict get $run netlist] strobe_load 7]\n"
-    append text "xload_rise strobe vdd 0 strobe_load_copies7\nxload_fall strobe_b vdd 0 strobe_load_copies7\n"
+    append text ".include [file join $root spice testbench data_path.sp]\n"
+
+    # Write the sources, a library section each
+    set code_nodes {deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6}
+    set sections [list reference "vref_source vref_source 0 $vref" \
+        dram [dq_driver dq dq_dram $pattern $first_bit_ps $vddq 0] \
+        termination [code_source term_enable term_enable $vdd] \
+        deskew_code [code_bus deskew_code $code_nodes 0 $vdd] \
+        strobe "[clock_source clock clock 160 $vdd]\n[clock_source clock_b clock_b 285 $vdd]"]
+    set sources ""
+    foreach {name lines} $sections {
+        append sources ".lib $name\n$lines\n.endl\n"
+    }
+    bench::write_file [file join $folder data_path_sources.sp] $sources
 
     # Start every chain at its idle level
     set idle "v(vdd)=$vdd v(vref)=$vref v(bias_p)=[dict get $levels bias_v]"
@@ -69,9 +59,7 @@ proc data_path_runs::deck {run folder levels} {
 
     append text ".control\ntran 1p ${stop_ps}p 0 2p uic\nset wr_singlescale\nset wr_vecnames\nlinearize\n"
     append text "wrdata data_path.txt v(dq_pad) v(vref) v(sampler_d) v(sampler_d_b)\n.endc\n.end\n"
-    set handle [open [file join $folder data_path.sp] w]
-    puts -nonewline $handle $text
-    close $handle
+    bench::write_file [file join $folder data_path.sp] $text
 }
 
 # Run the path and return its delays from the pad's vref crossing to the sampler input crossing

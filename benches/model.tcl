@@ -47,17 +47,12 @@ proc model::deck_top {run title blocks} {
 }
 
 # Measure the DQ high level, the termination and the bias point
-# The DRAM drives vddq through the channel into the termination alone, and
-# the termination current returns through a 0 V source.
 proc model::levels {run folder} {
+    variable root
     set text [deck_top $run "* DQ levels, corner [dict get $run corner]" {channel}]
-    append text "vdd vdd 0 {vdd}\n"
-    append text "vhigh high_source 0 {vddq}\nrhigh high_source high_dram $stimulus::dram_ohm\n"
-    append text "xchannel high_dram high_pad channel\n"
-    append text "[code_source term_enable term_enable [dict get $run values vdd]]\n"
-    append text "xterm high_pad term_enable term_return termination\nvterm term_return 0 0\n"
-    append text "xbias bias_p vdd 0 receiver_bias\n"
-    append text ".control\nop\nprint v(high_pad) i(vterm) v(bias_p)\n.endc\n.end\n"
+    bench::write_file [file join $folder levels_sources.sp] \
+        "[code_source term_enable term_enable [dict get $run values vdd]]\n"
+    append text ".include [file join $root spice testbench model_levels.sp]\n.end\n"
     bench::write_file [file join $folder levels.sp] $text
     set log [bench::ngspice $folder levels.sp 0]
     foreach {name pattern} {high {v\(high_pad\)} current {i\(vterm\)} bias {v\(bias_p\)}} {
@@ -84,24 +79,17 @@ proc model::dq_path {run folder levels} {
 }
 
 # Simulate one DQ bit at the pad to check the model's pulse
-# The pad carries the real termination and the receiver, which the match
-# delay's input pair loads.
 proc model::pulse {run folder levels} {
+    variable root
     set vdd [dict get $run values vdd]
     set vref [expr {[dict get $levels high_v] / 2.0}]
     set text [deck_top $run "* DQ pulse at the pad, corner [dict get $run corner]" {channel}]
-    append text "vdd vdd 0 {vdd}\n"
-    append text "vref_source vref_source 0 $vref\nrref vref_source vref 500\ncref vref 0 1p\n"
+    set sources ".lib reference\nvref_source vref_source 0 $vref\n.endl\n"
+    append sources ".lib dram\n[dq_driver dq dq_dram {1} 300 [dict get $run values vddq] 0]\n.endl\n"
+    append sources ".lib termination\n[code_source term_enable term_enable $vdd]\n.endl\n"
+    bench::write_file [file join $folder pulse_sources.sp] $sources
     append text ".ic v(vdd)=$vdd v(vref)=$vref v(bias_p)=[dict get $levels bias_v]\n"
-    append text "[dq_driver dq dq_dram {1} 300 [dict get $run values vddq] 0]\n"
-    append text "xchannel dq_dram dq_pad channel\ncpad dq_pad 0 {200f*cscale}\n"
-    append text "[code_source term_enable term_enable $vdd]\n"
-    append text "xterm dq_pad term_enable 0 termination\n"
-    append text "xbias bias_p vdd 0 receiver_bias\n"
-    append text "xreceiver dq_pad vref received received_b bias_p vdd 0 dq_receiver\n"
-    append text "xload received received_b load_a load_b vdd 0 delay_input_pair\n"
-    append text ".control\ntran 0.25p 2500p 0 1p uic\nset wr_singlescale\nset wr_vecnames\nlinearize\n"
-    append text "wrdata pulse.txt v(dq_pad)\n.endc\n.end\n"
+    append text ".include [file join $root spice testbench model_pulse.sp]\n.end\n"
     bench::write_file [file join $folder pulse.sp] $text
     bench::ngspice $folder pulse.sp
     return [dict create path [file join $folder pulse.txt] start 300e-12]

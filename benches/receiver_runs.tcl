@@ -41,33 +41,6 @@ proc receiver_runs::pwl {bits high} {
     return "pwl([join $points { }])"
 }
 
-# Return the gate latch as a load on the DQS receiver output
-# Its ports are read from the netlist so that the load follows the gate cell as it stands. The gate
-# is held open, so strobe_in sees the same devices as inside a burst.
-proc receiver_runs::gate_load {run strobe supply} {
-    set text [bench::read_file [file join $bench::root build cells gate_latch.spice]]
-    if {![regexp -line {^\*\.PININFO (.*)$} $text -> pins]} {
-        bench::fail "gate_latch.spice has no PININFO line"
-    }
-    set nodes {}
-    foreach pin $pins {
-        lassign [split $pin :] name direction
-        switch -glob -- "$name:$direction" {
-            strobe_in:* { lappend nodes $strobe }
-            vdd:* { lappend nodes $supply }
-            vss:* { lappend nodes 0 }
-            enable_b:I { lappend nodes 0 }
-            *_b:I { lappend nodes $supply }
-            *:I { lappend nodes 0 }
-            default { lappend nodes gate_$name }
-        }
-    }
-    if {[lsearch $nodes $strobe] < 0} {
-        bench::fail "gate_latch has no strobe_in port"
-    }
-    return "xgate_load $nodes gate_latch"
-}
-
 # Return the DQ and DQS bit streams of one burst and its timing
 proc receiver_runs::streams {} {
     variable unit
@@ -105,60 +78,28 @@ proc receiver_runs::streams {} {
         burst_start $burst_start burst_stop $burst_stop stop $stop bits $burst_bits]
 }
 
+# Return the path of a testbench deck
+proc receiver_runs::testbench {name} {
+    return [file join $bench::root spice testbench $name.sp]
+}
+
+# Write the burst sources of a deck, a library section each: the DQ, DQS_t and DQS_c drivers and the gate input
+proc receiver_runs::burst_sources {folder streams} {
+    set text ".lib dq\nvdq_drive dq_source 0 [pwl [dict get $streams dq] {vddq}]\n.endl\n"
+    append text ".lib dqs_t\nvt_drive t_source 0 [pwl [dict get $streams strobe_t] {vddq}]\n.endl\n"
+    append text ".lib dqs_c\nvc_drive c_source 0 [pwl [dict get $streams strobe_c] {vddq}]\n.endl\n"
+    append text ".lib gate\nvgate gate_source 0 [dict get $streams gate]\n.endl\n"
+    bench::write_file [file join $folder burst_sources.sp] $text
+}
+
 # Write the nominal deck: burst transient, termination I-V and input capacitance
 proc receiver_runs::nominal_deck {run folder} {
-    set vddq [dict get $run values vddq]
-    set vdd [dict get $run values vdd]
     set streams [streams]
     dict with streams {}
 
+    burst_sources $folder $streams
     set text [top $run "Receiver bursts, termination and input capacitance" 0 ""]
-    append text "
-vdq dq_supply 0 {vdd}
-vdqs dqs_supply 0 {vdd}
-vbias bias_supply 0 {vdd}
-vlogic logic 0 {vdd}
-renable logic enable 1k
-xbias bias_p bias_supply 0 receiver_bias
-
-* DQ from the 40 ohm DRAM driver into its pad, loaded by the match delay's input pair
-vdq_drive dq_source 0 [pwl $dq {vddq}]
-rdq_drive dq_source dq_pad 40
-cdq_pad dq_pad 0 {200f*cscale}
-xdq_termination dq_pad enable 0 termination
-vvref vref_source 0 {vddq/4}
-rvref vref_source vref 500
-cvref vref 0 1p
-xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
-xmatch dq_out dq_out_b match_a match_b logic 0 delay_input_pair
-
-* DQS pair: idle, preamble, burst, postamble, released
-vt_drive t_source 0 [pwl $strobe_t {vddq}]
-rt_drive t_source dqs_t_pad 40
-ct_pad dqs_t_pad 0 {200f*cscale}
-xt_termination dqs_t_pad enable 0 termination
-vc_drive c_source 0 [pwl $strobe_c {vddq}]
-rc_drive c_source dqs_c_pad 40
-cc_pad dqs_c_pad 0 {200f*cscale}
-xc_termination dqs_c_pad enable 0 termination
-xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p dqs_supply 0 dqs_receiver
-[gate_load $run dqs_out logic]
-
-* gate_open through a 2-fin inverter, as the gate latch drives it
-vgate gate_source 0 $gate
-Ngate_p gate_open gate_source logic logic pmos_rvt l=20n nfin=2
-Ngate_n gate_open gate_source 0 0 nmos_rvt l=20n nfin=2
-
-* termination I-V on its own pad
-vterm_pad term_pad 0 0
-xterm term_pad enable 0 termination
-
-* input capacitance of a second DQ pad at mid-swing: termination and receiver, no pad model
-vcap cap_pad 0 dc {vddq/4} ac 1
-xcap_termination cap_pad enable 0 termination
-xcap cap_pad vref cap_out cap_out_b bias_p dq_supply 0 dq_receiver
-xcap_match cap_out cap_out_b cap_a cap_b logic 0 delay_input_pair
-
+    append text ".include [testbench receiver_bursts]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -194,26 +135,9 @@ wrdata capacitance.txt capacitance
 proc receiver_runs::seed_deck {run folder seed} {
     set vddq [dict get $run values vddq]
     set level [expr {$vddq / 4}]
+    bench::write_file [file join $folder offset_sources.sp] "vlevel level 0 $level\nvsweep sweep 0 $level\n"
     set text [top $run "Receiver offsets and idle level, seed $seed" 1 $seed]
-    append text "
-vdq dq_supply 0 {vdd}
-vdqs dqs_supply 0 {vdd}
-vbias bias_supply 0 {vdd}
-vlogic logic 0 {vdd}
-xbias bias_p bias_supply 0 receiver_bias
-vlevel level 0 $level
-vsweep sweep 0 $level
-
-rdq_drive sweep dq_pad 40
-rvref level vref 500
-xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
-
-rt_drive sweep dqs_t_pad 40
-rc_drive level dqs_c_pad 40
-xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p dqs_supply 0 dqs_receiver
-vgate gate_source 0 {vdd}
-rgate gate_source gate_open 1k
-
+    append text ".include [testbench receiver_offsets]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -316,41 +240,8 @@ proc receiver_runs::supply_deck {run folder name cases shared} {
     dict with streams {}
     # Skip the first Newton solve of each operating point, which failed at ff_passive_high and dqs_m35
     set text [top $run "Receivers at supply differences[expr {$shared ? ", DQS receiver on the DQ bias" : ""}]" 0 "" noopiter]
-    set dqs_bias [expr {$shared ? "bias_dq" : "bias_dqs"}]
-    append text "
-vdq dq_supply 0 {vdd}
-vdqs dqs_supply 0 {vdd}
-vlogic logic 0 {vdd}
-renable logic enable 1k
-xbias_dq bias_dq dq_supply 0 receiver_bias
-[expr {$shared ? "" : "xbias_dqs bias_dqs dqs_supply 0 receiver_bias"}]
-
-* DQ path on vdd_dq
-vdq_drive dq_source 0 [pwl $dq {vddq}]
-rdq_drive dq_source dq_pad 40
-cdq_pad dq_pad 0 {200f*cscale}
-xdq_termination dq_pad enable 0 termination
-vvref vref_source 0 {vddq/4}
-rvref vref_source vref 500
-cvref vref 0 1p
-xdq dq_pad vref dq_out dq_out_b bias_dq dq_supply 0 dq_receiver
-xmatch dq_out dq_out_b match_a match_b dq_supply 0 delay_input_pair
-
-* DQS path on vdd_dqs
-vt_drive t_source 0 [pwl $strobe_t {vddq}]
-rt_drive t_source dqs_t_pad 40
-ct_pad dqs_t_pad 0 {200f*cscale}
-xt_termination dqs_t_pad enable 0 termination
-vc_drive c_source 0 [pwl $strobe_c {vddq}]
-rc_drive c_source dqs_c_pad 40
-cc_pad dqs_c_pad 0 {200f*cscale}
-xc_termination dqs_c_pad enable 0 termination
-xdqs dqs_t_pad dqs_c_pad dqs_out gate_open $dqs_bias dqs_supply 0 dqs_receiver
-[gate_load $run dqs_out dqs_supply]
-vgate gate_source 0 $gate
-Ngate_p gate_open gate_source dqs_supply dqs_supply pmos_rvt l=20n nfin=2
-Ngate_n gate_open gate_source 0 0 nmos_rvt l=20n nfin=2
-"
+    burst_sources $folder $streams
+    append text ".include [testbench [expr {$shared ? "receiver_supply_shared" : "receiver_supply"}]]\n"
     lassign [tail_device dq_receiver xdq] dq_tail dq_m
     lassign [tail_device dqs_receiver xdqs] dqs_tail dqs_m
     append text ".control

@@ -35,35 +35,14 @@ proc sampler_runs::steps {times start_high} {
     return "pwl([join $points { }])"
 }
 
-# Return the gate load of the other phase's sampler on a d and d_b pair
-# Every sampler device whose gate is d or d_b is copied with its drain and source grounded.
-proc sampler_runs::input_pair {prefix d d_b} {
-    set text [bench::read_file [file join $bench::root build cells sampler.spice]]
-    set loads {}
-    set pins [dict create d $d d_b $d_b]
-    foreach line [split $text "\n"] {
-        if {[regexp {^(N\S+) \S+ (d|d_b) \S+ \S+ (\S+ .*?) delvtrand} $line -> name gate sizes]} {
-            lappend loads "N${prefix}_$name 0 [dict get $pins $gate] 0 0 $sizes"
-        }
-    }
-    if {[llength $loads] != 2} {
-        bench::fail "the sampler netlist has [llength $loads] devices on d and d_b, expected 2"
-    }
-    return [join $loads "\n"]
-}
-
-# Write one aperture deck
-# The strobe comes from the strobe driver, itself driven on each phase by a 2-fin inverter that stands
-# in for the strobe delay line's last stage. The strobe spine carries the rise samplers under test
-# and the strobe_b spine as many fall samplers, so one run holds that many mismatch samples of each
-# phase. The rest of each phase's eight samplers and its deserializer
-# replicas are made of strobe loads, each two StrongARM clock inputs. Each sampler's d and d_b come from the deskew line's own
-# output stage (delay_buffer, as dq_deskew draws it on out and out_b), driven by the bench's edges in
-# place of the line's chain, and carry the other phase's sampler input pair as on the real bit. The
-# fall samplers get their own data, half a period later, so both phases are swept in one run. Each q
-# drives the transmission gates of two deserializer flip-flops.
+# Write one aperture deck on the testbench of four samplers a phase
+# One run holds four mismatch samples of each phase, and the fall samplers' data comes half a period
+# after the rise samplers', so both phases are swept in one run.
 proc sampler_runs::deck {run folder name seed mismatch bits clock_times data_times fall_times stop} {
     variable step
+    if {$bits != 4} {
+        bench::fail "the sampler testbench holds 4 samplers a phase, not $bits"
+    }
     set text "* Sampler aperture, $name\n[bench::header_text [dict get $run header]]\n"
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
@@ -72,57 +51,16 @@ proc sampler_runs::deck {run folder name seed mismatch bits clock_times data_tim
     append text ".include [dict get $run netlist]\n"
     append text ".option abstol=1e-10 method=trap\n"
 
-    # The supplies ramp from zero with uic, because the latches have no unique operating point.
     set falls [lmap time $clock_times {expr {$time + $receiver_runs::unit}}]
-    append text "
-vdd vdd 0 pwl(0 0 20p {vdd})
-vdqs vdd_dqs 0 pwl(0 0 20p {vdd})
-vother vdd_other 0 pwl(0 0 20p {vdd})
-
-* strobe: a complementary pair into the strobe driver, as the two chains of the delay line give it
-vclock clock_last 0 [steps [concat $clock_times $falls] 1]
-vclock_b clock_last_b 0 [steps [concat $clock_times $falls] 0]
-Nlast_p strobe_delayed clock_last vdd_dqs vdd_dqs pmos_rvt l=20n nfin=2
-Nlast_n strobe_delayed clock_last 0 0 nmos_rvt l=20n nfin=2
-Nlast_b_p strobe_delayed_b clock_last_b vdd_dqs vdd_dqs pmos_rvt l=20n nfin=2
-Nlast_b_n strobe_delayed_b clock_last_b 0 0 nmos_rvt l=20n nfin=2
-xdriver strobe_delayed strobe_delayed_b strobe strobe_b vdd_dqs 0 strobe_driver
-cspine strobe 0 {10f*cscale}
-cspine_b strobe_b 0 {10f*cscale}
-
-* data sources and their complements, one pair for each phase
-vdata data_source 0 [steps $data_times 0]
-vdata_b data_source_b 0 [steps $data_times 1]
-vdata_fall data_fall_source 0 [steps $fall_times 0]
-vdata_fall_b data_fall_source_b 0 [steps $fall_times 1]
-"
-
-    # Load each phase with the rest of the byte, two StrongARM clock inputs a strobe load
-    # Each load is its own instance, because ngspice ignores m on a subcircuit of OSDI devices.
-    for {set load 0} {$load < 8 - $bits / 2} {incr load} {
-        append text "xload$load strobe vdd_other 0 strobe_load\n"
-        append text "xload_b$load strobe_b vdd_other 0 strobe_load\n"
-    }
-    foreach {phase clock source prefix} {rise strobe data_source "" fall strobe_b data_fall_source fall_} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set d ${prefix}d$bit
-            set d_b ${prefix}d_b$bit
-            set q ${prefix}q$bit
-            append text "
-* $phase sampler $bit: the deskew line's output stage, the other phase's input pair, the sampler and its load
-x${prefix}output$bit $source $d vdd 0 delay_buffer
-x${prefix}output_b$bit ${source}_b $d_b vdd 0 delay_buffer
-[input_pair ${prefix}pair$bit $d $d_b]
-x${prefix}sampler$bit $d $d_b $clock $q vdd 0 sampler
-N${prefix}shift_p$bit ${prefix}master$bit 0 $q vdd pmos_rvt l=20n nfin=2 m=2
-N${prefix}shift_n$bit ${prefix}master$bit vdd $q 0 nmos_rvt l=20n nfin=2 m=2
-N${prefix}master_p$bit ${prefix}master_b$bit ${prefix}master$bit vdd vdd pmos_rvt l=20n nfin=1 m=2
-N${prefix}master_n$bit ${prefix}master_b$bit ${prefix}master$bit 0 0 nmos_rvt l=20n nfin=1 m=2
-"
-        }
-    }
-    append text "
-.control
+    set sources "vclock clock_last 0 [steps [concat $clock_times $falls] 1]\n"
+    append sources "vclock_b clock_last_b 0 [steps [concat $clock_times $falls] 0]\n"
+    bench::write_file [file join $folder strobe_sources.sp] $sources
+    set sources "vdata data_source 0 [steps $data_times 0]\nvdata_b data_source_b 0 [steps $data_times 1]\n"
+    append sources "vdata_fall data_fall_source 0 [steps $fall_times 0]\n"
+    append sources "vdata_fall_b data_fall_source_b 0 [steps $fall_times 1]\n"
+    bench::write_file [file join $folder data_sources.sp] $sources
+    append text ".include [file join $bench::root spice testbench sampler_aperture.sp]\n"
+    append text ".control
 set wr_singlescale
 set wr_vecnames
 tran [format %.3g $step] [format %.6g $stop] 0 [format %.3g $step] uic

@@ -1,0 +1,25 @@
+* DQ pulse at the pad testbench
+* One DQ bit reaches the pad with its real termination and the receiver, which the match delay's
+* input pair loads. pulse_sources.sp is written for each run with a section for the reference,
+* the DRAM driver and the termination enable.
+
+vdd vdd 0 {vdd}
+.lib pulse_sources.sp reference
+rref vref_source vref 500
+cref vref 0 1p
+.lib pulse_sources.sp dram
+xchannel dq_dram dq_pad channel
+cpad dq_pad 0 {200f*cscale}
+.lib pulse_sources.sp termination
+xterm dq_pad term_enable 0 termination
+xbias bias_p vdd 0 receiver_bias
+xreceiver dq_pad vref received received_b bias_p vdd 0 dq_receiver
+xload received received_b load_a load_b vdd 0 delay_input_pair
+
+.control
+tran 0.25p 2500p 0 1p uic
+set wr_singlescale
+set wr_vecnames
+linearize
+wrdata pulse.txt v(dq_pad)
+.endc

@@ -1,0 +1,21 @@
+* Receiver offsets and idle level testbench
+* Both receivers are swept at DC. The loads are left out because they change no DC level and their
+* cross-coupled nodes slow the sweep. offset_sources.sp is written for each run with the level
+* source at a quarter of vddq and the swept source.
+
+vdq dq_supply 0 {vdd}
+vdqs dqs_supply 0 {vdd}
+vbias bias_supply 0 {vdd}
+vlogic logic 0 {vdd}
+xbias bias_p bias_supply 0 receiver_bias
+.include offset_sources.sp
+
+rdq_drive sweep dq_pad 40
+rvref level vref 500
+xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
+
+rt_drive sweep dqs_t_pad 40
+rc_drive level dqs_c_pad 40
+xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p dqs_supply 0 dqs_receiver
+vgate gate_source 0 {vdd}
+rgate gate_source gate_open 1k
