@@ -102,42 +102,25 @@ foreach entry $schedule {
     set last_tap $tap
 }
 
-# Write the sweep deck
-# The gate sits between the DQS receiver, driven through its pads, and the delay line's input
-# stage, which is all of the delay line that strobe_out drives.
-set text [strobe_runs::top $run "DQS gate sweep, corner $corner" 0]
-append text "
-* Supplies
-vdd_gate vdd_gate 0 {vdd}
-vdd_dqs vdd_dqs 0 {vdd}
-.ic v(vdd_gate)=$vdd v(vdd_dqs)=$vdd v(bias_p)=$bias
-
-* DRAM strobe, pads, termination and receiver
+# Write the sweep deck and its sources
+set sources ".lib dram
 [stimulus::pwl_source dqs_t dqs_t_pad [stimulus::points dqs_gate 0 $true_steps] $stimulus::dram_ohm]
 [stimulus::pwl_source dqs_c dqs_c_pad [stimulus::points dqs_gate 0 $complement_steps] $stimulus::dram_ohm]
-cpad_t dqs_t_pad 0 {200f*cscale}
-cpad_c dqs_c_pad 0 {200f*cscale}
-xterm_t dqs_t_pad term_enable 0 termination
-xterm_c dqs_c_pad term_enable 0 termination
-xbias bias_p vdd_dqs 0 receiver_bias
-xreceiver dqs_t_pad dqs_c_pad strobe_in gate_open bias_p vdd_dqs 0 dqs_receiver
-
-* Controller
+.endl
+.lib controller
 [clock_source ck ck $strobe_runs::ck_first_rise_ps $vdd]
 [code_source read_enable read_enable 0 $enable_changes]
 [code_source term_enable term_enable $vdd]
 [code_source half half 0 $half_changes]
 "
 for {set bit 0} {$bit < 4} {incr bit} {
-    append text "[code_source tap$bit tap$bit 0 [dict get $tap_changes $bit]]\n"
+    append sources "[code_source tap$bit tap$bit 0 [dict get $tap_changes $bit]]\n"
 }
-append text "
-* Gate and its loads
-xgate strobe_in ck read_enable half tap0 tap1 tap2 tap3 strobe_out gate_open vdd_gate 0 dqs_gate
-xload strobe_out load_a load_b vdd_dqs 0 delay_input
-xpulse gate_open clear vdd_dqs 0 deserializer_pulse
+bench::write_file [file join $folder sweep_sources.sp] "$sources.endl\n"
+set text [strobe_runs::top $run "DQS gate sweep, corner $corner" 0]
+append text ".ic v(vdd_gate)=$vdd v(vdd_dqs)=$vdd v(bias_p)=$bias
 [strobe_runs::gate_idle xgate $vdd]
-
+.include [strobe_runs::testbench dqs_gate_sweep]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -166,18 +149,9 @@ foreach offset $capture_offsets {
     }
     incr k
 }
+bench::write_file [file join $folder capture_sources.sp] "vread read_source 0 pwl([join $points { }])\n"
 set text [strobe_runs::top $run "DQS gate read_enable capture, corner $corner" 0]
-append text "
-vgate vdd_gate 0 {vdd}
-vck ck_source 0 pulse(0 {vdd} 112.5p 25p 25p 100p 250p)
-rck ck_source ck {100*rscale}
-xclock ck ck_rise ck_fall vdd_gate 0 gate_clock
-xrise read_enable ck_rise 0 enable_rise vdd_gate 0 flip_flop
-xfall enable_rise ck_fall 0 enable_fall vdd_gate 0 flip_flop
-xhalf enable_rise enable_fall 0 enable_half_b vdd_gate 0 gate_mux
-xpair enable_half_b stage_1 vdd_gate 0 gate_delay_pair
-vread read_source 0 pwl([join $points { }])
-rread read_source read_enable {100*rscale}
+append text ".include [strobe_runs::testbench dqs_gate_capture]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -190,7 +164,7 @@ bench::write_file [file join $folder capture.sp] $text
 
 # Run both decks
 bench::say "dqs_gate: [llength $schedule] reads in one run, [llength $capture_offsets] capture trials in another"
-strobe_runs::run_all $folder {sweep.sp capture.sp}
+bench::ngspice_runs [list [list $folder sweep.sp] [list $folder capture.sp]]
 
 # Judge every read
 set command [list python3 [file join $root measure gate_measure.py] --data $folder --vdd $vdd \

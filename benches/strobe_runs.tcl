@@ -12,7 +12,6 @@ namespace eval strobe_runs {
     variable launch_ps 40.0
     variable timing_cycle 1
     variable max_step 2p
-    variable spine_ff 10
     variable other_bits 7
     variable nodes {dqs_t_pad dqs_c_pad strobe_received strobe_gated gate_open
         strobe_delayed strobe_delayed_b strobe strobe_b xgate.enable_tap_b}
@@ -90,8 +89,7 @@ proc strobe_runs::top {run title seed {line_file ""}} {
 # The path starts from initial conditions, and the bias filter takes nanoseconds to settle.
 proc strobe_runs::bias_point {run folder} {
     set text [top $run "Receiver bias operating point" 0]
-    append text "vdd vdd 0 {vdd}\nxbias bias_p vdd 0 receiver_bias\n"
-    append text ".control\nop\nprint v(bias_p)\n.endc\n.end\n"
+    append text ".include [testbench receiver_bias_point]\n.end\n"
     bench::write_file [file join $folder bias.sp] $text
     set log [bench::ngspice $folder bias.sp 0]
     if {![regexp -line {^v\(bias_p\) = ([-+0-9.eE]+)} $log -> bias]} {
@@ -144,113 +142,70 @@ proc strobe_runs::dqs_sources {first_rises cycles high} {
         [stimulus::pwl_source dqs_c dqs_c_dram [stimulus::points strobe_runs 0 $complement_steps] $ohm]] \n]
 }
 
-# Write one deck of the whole strobe path
+# Write one deck of the whole strobe path in a folder of its own
 # options: seed, code, half, tap, reads (first DQS_t rise of each read at the DRAM, ps),
 # enables (the ck cycle that launches each read_enable), cycles, stop_ps, max_step, data
 # (output file name), stages (all, or gate to end at the delay line's input stage) and
-# vectors (extra nodes)
+# vectors (extra nodes). The deck's sources file has one name in every deck, so the decks that
+# run side by side each take a folder under folder, named after the deck.
 proc strobe_runs::path_deck {run folder name bias options} {
     variable period
     variable ck_first_rise_ps
     variable launch_ps
-    variable spine_ff
     variable other_bits
     variable nodes
     set vdd [dict get $run values vdd]
     set vddq [dict get $run values vddq]
     set seed [dict get $options seed]
     set cycles [dict get $options cycles]
+    set gate_only [expr {[dict get $options stages] eq "gate"}]
+    set deck_folder [file join $folder $name]
+    bench::spiceinit $deck_folder
 
     # Merge the line's idle stages at this deck's code
     set line_file ""
-    if {[dict get $options stages] ne "gate"} {
+    if {!$gate_only} {
         lassign [merged_line::write [dict get $run netlist] dqs_delay [dict get $options code] $folder] line_file
     }
 
     set text [top $run "Strobe path, $name" $seed $line_file]
-    append text "
-* Supplies
-vdd_dqs vdd_dqs 0 {vdd}
-vdd_other vdd_other 0 {vdd}
-.ic v(vdd_dqs)=$vdd v(vdd_other)=$vdd v(bias_p)=$bias
-"
-
-    # DRAM strobe through the channels
-    append text "\n* DRAM strobe and channels\n"
-    if {[llength [dict get $options reads]]} {
-        append text "[dqs_sources [dict get $options reads] $cycles $vddq]\n"
+    if {!$gate_only} {
+        append text "[merged_line::copies [dict get $run netlist] strobe_load $other_bits]\n"
     }
-    append text "xchannel_t dqs_t_dram dqs_t_pad channel\nxchannel_c dqs_c_dram dqs_c_pad channel\n"
+    append text ".ic v(vdd_dqs)=$vdd v(vdd_other)=$vdd v(bias_p)=$bias\n"
+    append text "[gate_idle xgate $vdd]\n"
+    append text ".include [testbench [expr {$gate_only ? "strobe_gate" : "strobe_path"}]]\n"
 
-    # Pads, termination and receiver
-    append text "
-* Pads, termination and receiver
-cpad_t dqs_t_pad 0 {200f*cscale}
-cpad_c dqs_c_pad 0 {200f*cscale}
-xterm_t dqs_t_pad term_enable 0 termination
-xterm_c dqs_c_pad term_enable 0 termination
-xbias bias_p vdd_dqs 0 receiver_bias
-xreceiver dqs_t_pad dqs_c_pad strobe_received gate_open bias_p vdd_dqs 0 dqs_receiver
-"
-
-    # Controller: ck, read_enable and the static codes
-    append text "\n* Controller\n"
-    append text "[clock_source ck ck $ck_first_rise_ps $vdd]\n"
+    # Write the DRAM strobe and the controller: ck, read_enable and the static codes
+    set sources ".lib dram\n"
+    if {[llength [dict get $options reads]]} {
+        append sources "[dqs_sources [dict get $options reads] $cycles $vddq]\n"
+    }
+    append sources ".endl\n.lib controller\n[clock_source ck ck $ck_first_rise_ps $vdd]\n"
     set changes {}
     foreach cycle [dict get $options enables] {
         set launch [expr {$ck_first_rise_ps + $cycle * $period + $launch_ps}]
         lappend changes [list $launch $vdd] [list [expr {$launch + $cycles * $period}] 0]
     }
-    append text "[code_source read_enable read_enable 0 $changes]\n"
-    append text "[code_source term_enable term_enable $vdd]\n"
-    append text "[code_source half half [expr {[dict get $options half] * $vdd}]]\n"
-    append text "[code_bus gate_tap {tap0 tap1 tap2 tap3} [dict get $options tap] $vdd]\n"
+    append sources "[code_source read_enable read_enable 0 $changes]\n"
+    append sources "[code_source term_enable term_enable $vdd]\n"
+    append sources "[code_source half half [expr {[dict get $options half] * $vdd}]]\n"
+    append sources "[code_bus gate_tap {tap0 tap1 tap2 tap3} [dict get $options tap] $vdd]\n"
     set code_nodes {}
     for {set bit 0} {$bit < 9} {incr bit} {lappend code_nodes code$bit}
-    append text "[code_bus strobe_code $code_nodes [dict get $options code] $vdd]\n"
+    append sources "[code_bus strobe_code $code_nodes [dict get $options code] $vdd]\n.endl\n"
+    bench::write_file [file join $deck_folder strobe_sources.sp] $sources
 
-    # Gate and its loads
-    append text "
-* Gate
-xgate strobe_received ck read_enable half tap0 tap1 tap2 tap3 strobe_gated gate_open vdd_dqs 0 dqs_gate
-xpulse gate_open clear vdd_dqs 0 deserializer_pulse
-"
-    append text "[gate_idle xgate $vdd]\n"
+    # Probe the gate, or the whole path
     set vectors {}
     foreach node [dict get $options vectors] {lappend vectors v($node)}
-    if {[dict get $options stages] eq "gate"} {
-        append text "xload strobe_gated load_a load_b vdd_dqs 0 delay_input\n"
+    if {$gate_only} {
         foreach node {dqs_t_pad dqs_c_pad strobe_received strobe_gated gate_open xgate.enable_tap_b} {
             lappend vectors v($node)
         }
-        return [finish_deck $run $folder $name $text $options $vectors]
+    } else {
+        foreach node $nodes {lappend vectors v($node)}
     }
-
-    # Delay line and strobe driver
-    append text "xdelay strobe_gated strobe_delayed strobe_delayed_b [join $code_nodes { }] vdd_dqs 0 dqs_delay\n"
-    append text "xdriver strobe_delayed strobe_delayed_b strobe strobe_b vdd_dqs 0 strobe_driver\n"
-
-    # This bit's samplers and deserializer loads, then the spine and the other bits
-    append text "
-* Samplers and deserializer inputs of this bit
-vdata data 0 {vdd}
-rdata data sampler_d 1k
-rdata_b sampler_d_b 0 1k
-xsampler_rise sampler_d sampler_d_b strobe q_rise vdd_dqs 0 sampler
-xsampler_fall sampler_d sampler_d_b strobe_b q_fall vdd_dqs 0 sampler
-xreplica_rise strobe sample_rise vdd_dqs 0 deserializer_replica
-xreplica_fall strobe_b sample_fall vdd_dqs 0 deserializer_replica
-
-* Spine and the other bits
-cspine strobe 0 {${spine_ff}f*cscale}
-cspine_b strobe_b 0 {${spine_ff}f*cscale}
-"
-    # The loads come last, so their draws leave every other device's unchanged
-    append text "[merged_line::copies [dict get $run netlist] strobe_load $other_bits]\n"
-    append text "xload_rise strobe vdd_other 0 strobe_load_copies$other_bits\n"
-    append text "xload_fall strobe_b vdd_other 0 strobe_load_copies$other_bits\n"
-
-    foreach node $nodes {lappend vectors v($node)}
     return [finish_deck $run $folder $name $text $options $vectors]
 }
 
@@ -266,13 +221,19 @@ wrdata $data [join $vectors { }]
 .endc
 .end
 "
-    bench::write_file [file join $folder $name.sp] $text
+    bench::write_file [file join $folder $name $name.sp] $text
     return $name.sp
 }
 
-# Run decks two at a time, or slots at a time
+# Run decks two at a time, or slots at a time, each in its own folder
 proc strobe_runs::run_all {folder decks {slots 2}} {
-    bench::ngspice_runs [lmap deck $decks {list $folder $deck}] $slots
+    bench::ngspice_runs [lmap deck $decks {list [file join $folder [file rootname $deck]] $deck}] $slots
+}
+
+# Return the path of a testbench deck
+proc strobe_runs::testbench {name} {
+    variable root
+    return [file join $root spice testbench $name.sp]
 }
 
 # Run the measurement and return its figures as a dict
