@@ -33,7 +33,6 @@ set unit 125e-12
 set edge 25e-12
 set preamble 1.0e-9
 set driver_delay 45e-12
-set source_ohm 1000
 
 # Write the logic's input cells from the kit's standard-cell netlist
 # The logic takes every word bit and word_first through the port buffer that the flow places
@@ -66,25 +65,10 @@ proc steps {changes start} {
     return "pwl([join $points { }])"
 }
 
-# Write one deck for a strobe delay
-# The supplies ramp from zero with uic, because the operating point of many latches fails to converge at ff.
+# Write one deck for a strobe delay and its sources
 proc deck {folder delay} {
-    global run wire_delay wire_sampler root bits period unit edge preamble driver_delay source_ohm logic_cells
+    global run wire_delay wire_sampler root bits period unit edge preamble driver_delay logic_cells
     set first [expr {$preamble + $period}]
-    set handle [open [file join $folder deserializer.sp] w]
-    puts $handle "* Deserializer with the strobe [expr {round($delay * 1e12)}] ps late"
-    puts $handle ".include [dict get $run header]"
-    puts $handle ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
-    puts $handle ".include [dict get $run netlist]"
-    puts $handle ".include [file join $root spice deserializer.sp]"
-    puts $handle ".include $logic_cells"
-    puts $handle "
-* supplies
-vdq vdd_dq 0 pwl(0 0 20p {vdd})
-vsampler vdd_sampler 0 pwl(0 0 20p {vdd})
-vdqs vdd_dqs 0 pwl(0 0 20p {vdd})
-vother vdd_other 0 pwl(0 0 20p {vdd})
-vbench vdd 0 pwl(0 0 20p {vdd})"
 
     # Drive the strobe through the delay line's last stage and output stages
     # The last stage inverts each chain, so chain a gets the strobe's complement and chain b the strobe.
@@ -93,23 +77,11 @@ vbench vdd 0 pwl(0 0 20p {vdd})"
         set rise [expr {$first + $delay + $cycle * $period}]
         lappend strobe $rise 1 [expr {$rise + $unit}] 0
     }
-    puts $handle "
-* strobe: the strobe delay line's last stage and output stages, the strobe driver and the spine
+    set sources ".lib strobe
 vstrobe_a strobe_source_a 0 [steps [concat {*}[lmap {time level} $strobe {list $time [expr {!$level}]}]] 1]
 vstrobe_b strobe_source_b 0 [steps $strobe 0]
-rstrobe_a strobe_source_a strobe_a1 $source_ohm
-rstrobe_b strobe_source_b strobe_b1 $source_ohm
-xstrobe_stage strobe_a1 strobe_b1 0 0 0 vdd_dqs strobe_a0 strobe_b0 vdd_dqs 0 delay_stage
-xstrobe_output strobe_a0 strobe_delayed vdd_dqs 0 delay_buffer
-xstrobe_output_b strobe_b0 strobe_delayed_b vdd_dqs 0 delay_buffer
-xdriver strobe_delayed strobe_delayed_b strobe strobe_b vdd_dqs 0 strobe_driver
-cspine strobe 0 {10f*cscale}
-cspine_b strobe_b 0 {10f*cscale}"
-    puts $handle "\n* the other seven bits' samplers and replicas on the spine"
-    for {set load 1} {$load < 8} {incr load} {
-        puts $handle "xload_rise$load strobe vdd_other 0 strobe_load"
-        puts $handle "xload_fall$load strobe_b vdd_other 0 strobe_load"
-    }
+.endl
+"
 
     # Centre the data on the strobe edges at the samplers
     set data {}
@@ -125,61 +97,26 @@ cspine_b strobe_b 0 {10f*cscale}"
         lappend data $change $bit
         set level $bit
     }
-    puts $handle "
-* data: the deskew line's last stage and output stages, and both samplers
+    append sources ".lib data
 vdata_a data_source_a 0 [steps [concat {*}[lmap {time level} $data {list $time [expr {!$level}]}]] 1]
 vdata_b data_source_b 0 [steps $data 0]
-rdata_a data_source_a data_a1 $source_ohm
-rdata_b data_source_b data_b1 $source_ohm
-xdata_stage data_a1 data_b1 0 0 0 vdd data_a0 data_b0 vdd 0 delay_stage
-xdata_output data_a0 d vdd 0 delay_buffer
-xdata_output_b data_b0 d_b vdd 0 delay_buffer
-xsample_rise d d_b strobe q_rise vdd_sampler 0 sampler
-xsample_fall d d_b strobe_b q_fall vdd_sampler 0 sampler"
+.endl
+"
 
-    # Open the gate from mid preamble to mid postamble through the gate's last mux and latch
-    # The latch's strobe input is held low, so the latch stays transparent and gate_open follows
-    # the tap enable. The DQS receiver stands on gate_open as in the slice, with its pads held in
-    # the preamble levels through the DRAM's 40 ohm, because ideal sources on the pads stopped the
-    # ff run with a time step too small.
+    # Open the gate from mid preamble to mid postamble
     set open [expr {$preamble + $unit}]
     set close [expr {$first + [llength $bits] / 2 * $period - $unit / 2}]
-    puts $handle "
-* gate: the tap tree's last mux, the forced-close delay, the latch and the DQS receiver's idle switch
-venable enable_source 0 [steps [list $open 1 $close 0] 0]
-renable enable_source enable_tap $source_ohm
-xmux enable_tap 0 0 enable_b vdd_dqs 0 gate_mux"
-    set previous enable_b
-    for {set pair 1} {$pair <= 12} {incr pair} {
-        set next [expr {$pair < 12 ? "late_$pair" : "late_b"}]
-        puts $handle "xlate$pair $previous $next vdd_dqs 0 gate_delay_pair"
-        set previous $next
-    }
-    puts $handle "xlatch enable_b late_b 0 strobe_gated gate_open vdd_dqs 0 gate_latch
-vpad_t pad_t_source 0 0
-rpad_t pad_t_source pad_t 40
-cpad_t pad_t 0 {200f*cscale}
-vpad_c pad_c_source 0 {vddq/2}
-rpad_c pad_c_source pad_c 40
-cpad_c pad_c 0 {200f*cscale}
-xbias bias_dqs vdd_dqs 0 receiver_bias
-xreceiver pad_t pad_c strobe_received gate_open bias_dqs vdd_dqs 0 dqs_receiver"
+    append sources ".lib gate\nvenable enable_source 0 [steps [list $open 1 $close 0] 0]\n.endl\n"
+    bench::write_file [file join $folder deserializer_sources.sp] $sources
 
-    # Load the words with the logic's input buffers and their fan-out
-    # Each word bit and word_first reach the sixteen FIFO slots, and word_clock the sixteen slot
-    # clock gates, the slot latch and five pointer flip-flops, at 0.56 fF a pin. The route from the
-    # slice to the logic is estimated at 1 fF.
-    set words "word0 word1 word2 word3 word4 word5 word6 word7"
-    puts $handle "
-* deserializer and the logic's inputs
-xdeserializer q_rise q_fall strobe strobe_b gate_open $words word_first word_clock vdd_dq 0 deserializer"
-    foreach output "$words word_first word_clock" {
-        set cell [expr {$output eq "word_clock" ? "BUFx4_ASAP7_75t_R" : "BUFx2_ASAP7_75t_R"}]
-        set pins [expr {$output eq "word_clock" ? 22 : 16}]
-        puts $handle "croute_$output $output 0 {1f*cscale}"
-        puts $handle "xlogic_$output $output vdd 0 logic_$output $cell"
-        puts $handle "cfanout_$output logic_$output 0 {[format %.3g [expr {0.56 * $pins}]]f+1f*cscale}"
-    }
+    set handle [open [file join $folder deserializer.sp] w]
+    puts $handle "* Deserializer with the strobe [expr {round($delay * 1e12)}] ps late"
+    puts $handle ".include [dict get $run header]"
+    puts $handle ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
+    puts $handle ".include [dict get $run netlist]"
+    puts $handle ".include [file join $root spice deserializer.sp]"
+    puts $handle ".include $logic_cells"
+    puts $handle ".include [file join $root spice testbench deserializer_words.sp]"
 
     # Find the first changing bit and the strobe edge that samples it
     lassign $first_change change index bit
@@ -192,8 +129,8 @@ xdeserializer q_rise q_fall strobe strobe_b gate_open $words word_first word_clo
     set to [expr {$from + [llength $bits] * $unit}]
     set stop [expr {$to + 400e-12}]
     set middle [expr {[dict get $run values vdd] / 2}]
-    puts $handle "
-.control
+    set words "word0 word1 word2 word3 word4 word5 word6 word7"
+    puts $handle ".control
 tran 1p [format %.5g $stop] uic
 meas tran charge_deserializer integ i(vdq) from=[format %.5g $from] to=[format %.5g $to]
 meas tran charge_sampler integ i(vsampler) from=[format %.5g $from] to=[format %.5g $to]
