@@ -68,18 +68,11 @@ proc entry_decoder::deck {run dir line} {
     }
     set stop $time
 
-    set handle [open [file join $dir decoder.sp] w]
-    puts $handle "* $line entry decoder testbench"
-    puts $handle ".include [dict get $run header]"
-    puts $handle ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]"
-    puts $handle ".include [dict get $run netlist]"
-    puts $handle ".subckt ${line}_decoder [join $pins] fine_a fine_b vdd vss"
-    puts $handle [join $instances "\n"]
-    puts $handle ".ends"
-    puts $handle "vsupply vdd 0 $vdd"
-
-    # Fine nodes at their idle levels, code bits from the Gray sequence
-    puts $handle "vfine_a fine_source_a 0 $vdd\nrfine_a fine_source_a fine_a 1k\nvfine_b fine_source_b 0 0\nrfine_b fine_source_b fine_b 1k"
+    # Write the decoding cells as a subcircuit, then the supply, fine and code drivers
+    bench::write_file [file join $dir ${line}_decoder.sp] \
+        ".subckt ${line}_decoder [join $pins] fine_a fine_b vdd vss\n[join $instances \n]\n.ends\n"
+    set sources "vsupply vdd 0 $vdd\n"
+    append sources "vfine_a fine_source_a 0 $vdd\nrfine_a fine_source_a fine_a 1k\nvfine_b fine_source_b 0 0\nrfine_b fine_source_b fine_b 1k\n"
     set edge [dict get $timing edge]
     for {set bit 0} {$bit < [llength $pins]} {incr bit} {
         set level [expr {([lindex $codes 0] >> $bit) & 1}]
@@ -91,9 +84,16 @@ proc entry_decoder::deck {run dir line} {
                 set level $new
             }
         }
-        puts $handle "vcode$bit code_source$bit 0 [delay_runs::pwl $events]\nrcode$bit code_source$bit code$bit 1k"
+        append sources "vcode$bit code_source$bit 0 [delay_runs::pwl $events]\nrcode$bit code_source$bit code$bit 1k\n"
     }
-    puts $handle "xdecoder [join $pins] fine_a fine_b vdd 0 ${line}_decoder"
+    bench::write_file [file join $dir decoder_sources.sp] $sources
+
+    set handle [open [file join $dir decoder.sp] w]
+    puts $handle "* $line entry decoder testbench"
+    puts $handle ".include [dict get $run header]"
+    puts $handle ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]"
+    puts $handle ".include [dict get $run netlist]"
+    puts $handle ".include [file join $bench::root spice testbench entry_decoder_$line.sp]"
 
     set names {}
     for {set entry 0} {$entry < $entries} {incr entry} { lappend names select$entry select${entry}_b }
