@@ -166,6 +166,16 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     set merged [expr {$seed == 0}]
     lassign [merged_line $run $dir $line [top_entry $line $pulses] [expr {$seed > 0}]] line_netlist span
 
+    # Write the supply and input sources, the inverted source of the match delay and the code drivers
+    set inputs ".lib input\nvsupply vdd 0 $vdd\nvsource source 0 [pwl $events]\n.endl\n"
+    if {$line eq "dq_deskew"} {
+        set complement {}
+        foreach {time value} $events { lappend complement $time [expr {$vdd - $value}] }
+        append inputs ".lib input_b\nvsource_b source_b 0 [pwl $complement]\n.endl\n"
+    }
+    bench::write_file [file join $dir line_sources.sp] "$inputs.lib codes\n$sources.endl\n"
+
+    set testbench [file join $root spice testbench]
     set handle [open [file join $dir line.sp] w]
     puts $handle "* $line testbench"
     puts $handle ".include [bench::seedless_header $run]"
@@ -174,55 +184,8 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     puts $handle ".include [dict get $run netlist]"
     if {$line eq "dq_deskew"} { puts $handle ".include $root/spice/match_delay.sp" }
     puts $handle ".include $line_netlist"
-    puts $handle "vsupply vdd 0 $vdd"
-
-    # Predecessor: a gate output stage (NAND2 and 4-fin inverter) from a 100 ohm source
-    puts $handle "vsource source 0 [pwl $events]"
-    puts $handle "rsource source drive 100"
-    puts $handle "Nn1p gate_b drive vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-    puts $handle "Nn2p gate_b vdd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-    puts $handle "Nn1n gate_b drive gate_stack 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-    puts $handle "Nn2n gate_stack vdd 0 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-    set first [expr {$line eq "dq_deskew" ? "received" : "in"}]
-    puts $handle "Ni1p $first gate_b vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-    puts $handle "Ni1n $first gate_b 0 0 nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-
-    # Drive the match delay's second input from a copy of the gate stage on the inverted source
-    if {$line eq "dq_deskew"} {
-        set complement {}
-        foreach {time value} $events { lappend complement $time [expr {$vdd - $value}] }
-        puts $handle "vsource_b source_b 0 [pwl $complement]"
-        puts $handle "rsource_b source_b drive_b 100"
-        puts $handle "Nc1p gate_c drive_b vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Nc2p gate_c vdd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Nc1n gate_c drive_b gate_stack_c 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Nc2n gate_stack_c vdd 0 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Ni2p received_b gate_c vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Ni2n received_b gate_c 0 0 nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "xmatch received received_b in in_b vdd 0 match_delay"
-    }
-    puts -nonewline $handle $sources
-    set pins ""
-    for {set bit 0} {$bit < $bits} {incr bit} { append pins " code$bit" }
-    puts $handle "xline [expr {$line eq "dq_deskew" ? "in in_b" : "in"}] out out_b$pins vdd 0 $line"
-
-    # Next stage
-    if {$line eq "dqs_delay"} {
-        puts $handle "xdriver out out_b strobe strobe_b vdd 0 strobe_driver"
-        puts $handle "cspine strobe 0 {10f*cscale}\ncspine_b strobe_b 0 {10f*cscale}"
-        if {$merged} {
-            puts $handle "xload strobe vdd 0 strobe_load_copies8\nxload_b strobe_b vdd 0 strobe_load_copies8"
-        } else {
-            for {set load 1} {$load <= 8} {incr load} {
-                puts $handle "xload$load strobe vdd 0 strobe_load\nxload_b$load strobe_b vdd 0 strobe_load"
-            }
-        }
-    } elseif {$merged} {
-        puts $handle "xsampler out out_b 0 q vdd 0 sampler_copies2"
-    } else {
-        puts $handle "xsampler_rise out out_b 0 q_rise vdd 0 sampler"
-        puts $handle "xsampler_fall out out_b 0 q_fall vdd 0 sampler"
-    }
+    puts $handle ".include [file join $testbench ${line}_line.sp]"
+    puts $handle ".lib [file join $testbench ${line}_loads.sp] [expr {$merged ? "merged" : "separate"}]"
 
     # Idle levels of the chains
     # The cross-coupled chains settle from the top end only after hundreds of picoseconds, so the
