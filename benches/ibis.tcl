@@ -92,8 +92,12 @@ bench::figure vref_v [format %.4f $vref]
 
 # Sweep the pads: I-V, receiver thresholds, AC admittance, then a rise and a fall for C_comp
 set pads {dq_on dq_off dqs_on dqs_off}
-bench::write_file [file join $dir sweep_sources.sp] "vvref vref_source 0 [format %.6f $vref]
+bench::write_file [file join $dir sweep_sources.sp] ".lib reference
+vvref vref_source 0 [format %.6f $vref]
+.endl
+.lib sweep
 vsweep sweep 0 dc [format %.6f $vref] ac 1 [ibis::ramp_source $point(high_pad)]
+.endl
 "
 set text "[ibis::head "Venra IBIS sweeps, corner $corner"]\n.include [ibis::testbench sweeps]\n"
 set span [expr {$ibis::threshold_span / 2.0}]
@@ -180,12 +184,13 @@ set bits [prbs7 $ibis::prbs_seed $ibis::bits]
 set bursts [expr {($ibis::bits + 15) / 16}]
 set start_ps [expr {$ibis::lead_ps + 2 * $stimulus::ui_ps}]
 set stop_ps [expr {$start_ps + 16 * $bursts * $stimulus::ui_ps + $ibis::tail_ps}]
+set sources ".lib reference\nvvref vref_source 0 [format %.6f $vref]\n.endl\n"
 foreach model {transistor ibis} {
-    set text [expr {$model eq "transistor" ? "vvref vref_source 0 [format %.6f $vref]\n" : ""}]
-    append text "[dq_driver dq_$model dq_${model}_dram $bits $start_ps $vddq 0]\n"
-    append text "[dqs_driver dqs_t_$model dqs_c_$model dqs_t_${model}_dram dqs_c_${model}_dram $bursts $start_ps $vddq]\n"
-    bench::write_file [file join $dir pins_$model.sp] $text
+    append sources ".lib $model\n[dq_driver dq_$model dq_${model}_dram $bits $start_ps $vddq 0]\n"
+    append sources "[dqs_driver dqs_t_$model dqs_c_$model dqs_t_${model}_dram dqs_c_${model}_dram $bursts $start_ps $vddq]\n"
+    append sources ".endl\n"
 }
+bench::write_file [file join $dir compare_sources.sp] $sources
 set text [ibis::head "Venra IBIS against transistor pads, corner $corner"]
 append text ".include [file join $root spice channel.sp]\n.include $models\n.include [ibis::testbench compare]\n"
 append text ".control

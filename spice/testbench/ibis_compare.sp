@@ -8,19 +8,20 @@ venable enable_source 0 {vdd}
 renable enable_source enable 100
 vgate gate_open 0 {vdd}
 xbias bias_p supply 0 receiver_bias
+.lib compare_sources.sp reference
 rvref vref_source vref 500
 cvref vref 0 1p
 
 * transistor pins
-* pins_transistor.sp is written for each run: the reference source vvref at the measured
-* mid-swing and the DRAM drivers of the transistor pins.
-.include pins_transistor.sp
+* compare_sources.sp is written for each run with a section for the reference source at the
+* measured mid-swing and one for the DRAM drivers of each kind of pin.
+.lib compare_sources.sp transistor
 xchannel_dq_transistor dq_transistor_dram dq_transistor channel
 xchannel_dqs_t_transistor dqs_t_transistor_dram dqs_t_transistor channel
 xchannel_dqs_c_transistor dqs_c_transistor_dram dqs_c_transistor channel
 
-* IBIS pins, with the DRAM drivers of pins_ibis.sp
-.include pins_ibis.sp
+* IBIS pins
+.lib compare_sources.sp ibis
 xchannel_dq_ibis dq_ibis_dram dq_ibis channel
 xchannel_dqs_t_ibis dqs_t_ibis_dram dqs_t_ibis channel
 xchannel_dqs_c_ibis dqs_c_ibis_dram dqs_c_ibis channel

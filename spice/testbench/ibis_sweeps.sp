@@ -13,11 +13,12 @@ vgate gate_open 0 {vdd}
 xbias bias_p supply 0 receiver_bias
 
 * reference and swept node
-* sweep_sources.sp is written for each run: the reference source vvref at the measured
-* mid-swing and the swept source vsweep.
+* sweep_sources.sp is written for each run with a section for the reference source at the
+* measured mid-swing and one for the swept source.
+.lib sweep_sources.sp reference
 rvref vref_source vref 500
 cvref vref 0 1p
-.include sweep_sources.sp
+.lib sweep_sources.sp sweep
 
 * DQ, termination on
 vpad_dq_on sweep dq_on 0
