@@ -159,6 +159,12 @@ proc bench::seedless_header {run} {
     return $path
 }
 
+# Return the path of a testbench deck in spice/testbench
+proc bench::testbench {name} {
+    variable root
+    return [file join $root spice testbench $name.sp]
+}
+
 # Read a wire factor from the environment
 # Sign-off sets WIRE_DELAY and WIRE_SAMPLER from its configuration and the Makefile from its own
 # defaults, so a bench run without them fails instead of guessing.

@@ -36,7 +36,7 @@ proc data_path_runs::deck {run folder levels} {
     append text ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     append text ".option method=trap abstol=1e-10 klu\n"
     append text "[merged_line::copies [dict get $run netlist] strobe_load 7]\n"
-    append text ".include [file join $root spice testbench data_path.sp]\n"
+    append text ".include [bench::testbench data_path]\n"
 
     # Write the sources, a library section each
     set code_nodes {deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6}

@@ -175,7 +175,6 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     }
     bench::write_file [file join $dir line_sources.sp] "$inputs.lib codes\n$sources.endl\n"
 
-    set testbench [file join $root spice testbench]
     set handle [open [file join $dir line.sp] w]
     puts $handle "* $line testbench"
     puts $handle ".include [bench::seedless_header $run]"
@@ -184,8 +183,8 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     puts $handle ".include [dict get $run netlist]"
     if {$line eq "dq_deskew"} { puts $handle ".include $root/spice/match_delay.sp" }
     puts $handle ".include $line_netlist"
-    puts $handle ".include [file join $testbench ${line}_line.sp]"
-    puts $handle ".lib [file join $testbench ${line}_loads.sp] [expr {$merged ? "merged" : "separate"}]"
+    puts $handle ".include [bench::testbench ${line}_line]"
+    puts $handle ".lib [bench::testbench ${line}_loads] [expr {$merged ? "merged" : "separate"}]"
 
     # Idle levels of the chains
     # The cross-coupled chains settle from the top end only after hundreds of picoseconds, so the

@@ -116,7 +116,7 @@ vdata_b data_source_b 0 [steps $data 0]
     puts $handle ".include [dict get $run netlist]"
     puts $handle ".include [file join $root spice deserializer.sp]"
     puts $handle ".include $logic_cells"
-    puts $handle ".include [file join $root spice testbench deserializer_words.sp]"
+    puts $handle ".include [bench::testbench deserializer_words]"
 
     # Find the first changing bit and the strobe edge that samples it
     lassign $first_change change index bit

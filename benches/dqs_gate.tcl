@@ -120,7 +120,7 @@ bench::write_file [file join $folder sweep_sources.sp] "$sources.endl\n"
 set text [strobe_runs::top $run "DQS gate sweep, corner $corner" 0]
 append text ".ic v(vdd_gate)=$vdd v(vdd_dqs)=$vdd v(bias_p)=$bias
 [strobe_runs::gate_idle xgate $vdd]
-.include [strobe_runs::testbench dqs_gate_sweep]
+.include [bench::testbench dqs_gate_sweep]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -151,7 +151,7 @@ foreach offset $capture_offsets {
 }
 bench::write_file [file join $folder capture_sources.sp] "vread read_source 0 pwl([join $points { }])\n"
 set text [strobe_runs::top $run "DQS gate read_enable capture, corner $corner" 0]
-append text ".include [strobe_runs::testbench dqs_gate_capture]
+append text ".include [bench::testbench dqs_gate_capture]
 .control
 set wr_singlescale
 set wr_vecnames

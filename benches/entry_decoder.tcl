@@ -93,7 +93,7 @@ proc entry_decoder::deck {run dir line} {
     puts $handle ".include [dict get $run header]"
     puts $handle ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]"
     puts $handle ".include [dict get $run netlist]"
-    puts $handle ".include [file join $bench::root spice testbench entry_decoder_$line.sp]"
+    puts $handle ".include [bench::testbench entry_decoder_$line]"
 
     set names {}
     for {set entry 0} {$entry < $entries} {incr entry} { lappend names select$entry select${entry}_b }

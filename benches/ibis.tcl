@@ -49,11 +49,6 @@ proc ibis::python {args} {
     return $output
 }
 
-# Return the testbench deck of one run
-proc ibis::testbench {name} {
-    return [file join $bench::root spice testbench ibis_$name.sp]
-}
-
 # Return the deck head: header and cells
 proc ibis::head {title} {
     global run wire_delay wire_sampler
@@ -76,7 +71,7 @@ proc ibis::ramp_source {high} {
 # Find the DQ levels at the pad and place the reference at their middle
 bench::write_file [file join $dir levels.sp] "[ibis::head "Venra IBIS levels, corner $corner"]
 .include [file join $root spice channel.sp]
-.include [ibis::testbench levels]
+.include [bench::testbench ibis_levels]
 .end
 "
 set log [bench::ngspice $dir levels.sp 0]
@@ -99,7 +94,7 @@ vvref vref_source 0 [format %.6f $vref]
 vsweep sweep 0 dc [format %.6f $vref] ac 1 [ibis::ramp_source $point(high_pad)]
 .endl
 "
-set text "[ibis::head "Venra IBIS sweeps, corner $corner"]\n.include [ibis::testbench sweeps]\n"
+set text "[ibis::head "Venra IBIS sweeps, corner $corner"]\n.include [bench::testbench ibis_sweeps]\n"
 set span [expr {$ibis::threshold_span / 2.0}]
 append text ".control
 set wr_singlescale
@@ -192,7 +187,7 @@ foreach model {transistor ibis} {
 }
 bench::write_file [file join $dir compare_sources.sp] $sources
 set text [ibis::head "Venra IBIS against transistor pads, corner $corner"]
-append text ".include [file join $root spice channel.sp]\n.include $models\n.include [ibis::testbench compare]\n"
+append text ".include [file join $root spice channel.sp]\n.include $models\n.include [bench::testbench ibis_compare]\n"
 append text ".control
 set wr_singlescale
 set wr_vecnames

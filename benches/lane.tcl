@@ -214,23 +214,14 @@ set lane::launch_ps $strobe_runs::launch_ps
 # settle in nanoseconds through their filter capacitors, so they start at
 # their operating points. DQ is driven high and low through the driver,
 # channel and termination of this corner to place vref at its mid-swing.
+bench::write_file [file join $dir levels_sources.sp] "[code_source term_enable term_enable $vdd]\n"
 set handle [open [file join $dir levels.sp] w]
 puts $handle "Venra lane operating points, corner $corner"
 puts $handle ".include $header"
 puts $handle ".include [dict get $run netlist]"
 puts $handle ".include [file join $root spice channel.sp]"
 puts $handle ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
-puts $handle "vdd vdd 0 {vdd}"
-puts $handle "xbias bias_p vdd 0 receiver_bias"
-puts $handle [code_source term_enable term_enable $vdd]
-foreach level {high low} value [list {vddq} 0] {
-    puts $handle "v$level ${level}_source 0 $value"
-    puts $handle "r$level ${level}_source ${level}_dram $stimulus::dram_ohm"
-    puts $handle "xchannel_$level ${level}_dram ${level}_pad channel"
-    puts $handle "c$level ${level}_pad 0 {200f*cscale}"
-    puts $handle "xterm_$level ${level}_pad term_enable 0 termination"
-}
-puts $handle ".control\nop\nprint v(bias_p) v(high_pad) v(low_pad)\n.endc\n.end"
+puts $handle ".include [bench::testbench lane_levels]\n.end"
 close $handle
 set log [bench::ngspice $dir levels.sp 0]
 foreach name {bias_p high_pad low_pad} {
@@ -305,16 +296,33 @@ proc lane::write_deck {path driven start} {
         puts $deck ".option method=trap"
     }
 
-    puts $deck "\n* supplies"
-    foreach supply {vdd_dq vdd_dqs vdd_other} {
-        puts $deck "$supply $supply 0 {vdd}"
+    # Write the read's sources: reference, DRAM drivers and controller
+    set sources ".lib reference\nvref_source vref_source 0 [format %.6f $vref]\n.endl\n.lib dram\n"
+    if {$start eq "idle"} {
+        append sources "[dq_driver dq dq_dram $driven $first_driven_ps $vddq $skew_ps $idle_enable_ps]\n"
+    } else {
+        append sources "[dq_driver dq dq_dram $driven $first_driven_ps $vddq $skew_ps]\n"
     }
-    puts $deck "vterm term_return 0 0"
+    append sources "[dqs_driver dqs_t dqs_c dqs_t_dram dqs_c_dram $bursts $first_compared_ps $vddq]\n.endl\n"
+    append sources ".lib controller\n[clock_source ck ck $ck_first_rise_ps $vdd]\n"
+    append sources "[read_enable_source read_enable read_enable $ck_first_rise_ps $read_cycle [expr {8 * $bursts}] $vdd \
+        $lane::launch_ps]\n"
+    append sources "[code_source half half [expr {[dict get $codes gate_half] * $vdd}]]\n"
+    append sources "[code_source term_enable term_enable $vdd]\n"
+    set strobe_nodes {}
+    for {set i 0} {$i < 9} {incr i} {
+        lappend strobe_nodes strobe_code$i
+    }
+    set deskew_nodes {}
+    for {set i 0} {$i < 7} {incr i} {
+        lappend deskew_nodes deskew_code$i
+    }
+    append sources "[code_bus gate_tap {gate_tap0 gate_tap1 gate_tap2 gate_tap3} [dict get $codes gate_tap] $vdd]\n"
+    append sources "[code_bus strobe_code $strobe_nodes [dict get $codes strobe_code] $vdd]\n"
+    append sources "[code_bus deskew_code $deskew_nodes [dict get $codes deskew_code] $vdd]\n.endl\n"
+    bench::write_file [file join [file dirname $path] lane_sources.sp] $sources
 
-    puts $deck "\n* reference at this corner's mid-swing, bench source"
-    puts $deck "vref_source vref_source 0 [format %.6f $vref]"
-    puts $deck "rref vref_source vref 500"
-    puts $deck "cref vref 0 1p"
+    # Start the supplies, the reference and the bias nodes at their levels
     puts $deck ".ic v(vdd_dq)=$vdd v(vdd_dqs)=$vdd v(vdd_other)=$vdd v(vref)=[format %.6f $vref]"
     puts $deck ".ic v(xslice.bias_dq)=$bias_p v(xslice.bias_dqs)=$bias_p"
     # Start the gate in its idle state, because from all nodes at 0 V its tap
@@ -326,43 +334,7 @@ proc lane::write_deck {path driven start} {
         set span [expr {[dict exists $merged $line] ? [lindex [dict get $merged $line] 1] : {}}]
         puts $deck ".ic [merged_line::idle [delay_runs::idle $path $line $vdd] $path $span]"
     }
-
-    puts $deck "\n* DRAM drivers and channels"
-    if {$start eq "idle"} {
-        puts $deck [dq_driver dq dq_dram $driven $first_driven_ps $vddq $skew_ps $idle_enable_ps]
-    } else {
-        puts $deck [dq_driver dq dq_dram $driven $first_driven_ps $vddq $skew_ps]
-    }
-    puts $deck [dqs_driver dqs_t dqs_c dqs_t_dram dqs_c_dram $bursts $first_compared_ps $vddq]
-    puts $deck "xchannel_dq dq_dram dq_pad channel"
-    puts $deck "xchannel_dqs_t dqs_t_dram dqs_t_pad channel"
-    puts $deck "xchannel_dqs_c dqs_c_dram dqs_c_pad channel"
-
-    puts $deck "\n* controller"
-    puts $deck [clock_source ck ck $ck_first_rise_ps $vdd]
-    puts $deck [read_enable_source read_enable read_enable $ck_first_rise_ps $read_cycle [expr {8 * $bursts}] $vdd \
-        $lane::launch_ps]
-    puts $deck [code_source half half [expr {[dict get $codes gate_half] * $vdd}]]
-    puts $deck [code_source term_enable term_enable $vdd]
-    set gate_nodes {gate_tap0 gate_tap1 gate_tap2 gate_tap3}
-    set strobe_nodes {}
-    for {set i 0} {$i < 9} {incr i} {
-        lappend strobe_nodes strobe_code$i
-    }
-    set deskew_nodes {}
-    for {set i 0} {$i < 7} {incr i} {
-        lappend deskew_nodes deskew_code$i
-    }
-    puts $deck [code_bus gate_tap $gate_nodes [dict get $codes gate_tap] $vdd]
-    puts $deck [code_bus strobe_code $strobe_nodes [dict get $codes strobe_code] $vdd]
-    puts $deck [code_bus deskew_code $deskew_nodes [dict get $codes deskew_code] $vdd]
-
-    puts $deck "\n* slice"
-    set ports [concat dq_pad dqs_t_pad dqs_c_pad vref ck read_enable half $gate_nodes $strobe_nodes $deskew_nodes \
-        term_enable term_return word0 word1 word2 word3 word4 word5 word6 word7 word_first word_clock \
-        vdd_dq vdd_dqs vdd_other 0]
-    puts $deck "xslice [join $ports { }] slice"
-
+    puts $deck ".include [bench::testbench lane]"
     puts $deck "\n.control"
     puts $deck "tran 1p ${stop_ps}p 0 ${max_step_ps}p uic"
     set probes {

@@ -48,11 +48,10 @@ proc model::deck_top {run title blocks} {
 
 # Measure the DQ high level, the termination and the bias point
 proc model::levels {run folder} {
-    variable root
     set text [deck_top $run "* DQ levels, corner [dict get $run corner]" {channel}]
     bench::write_file [file join $folder levels_sources.sp] \
         "[code_source term_enable term_enable [dict get $run values vdd]]\n"
-    append text ".include [file join $root spice testbench model_levels.sp]\n.end\n"
+    append text ".include [bench::testbench model_levels]\n.end\n"
     bench::write_file [file join $folder levels.sp] $text
     set log [bench::ngspice $folder levels.sp 0]
     foreach {name pattern} {high {v\(high_pad\)} current {i\(vterm\)} bias {v\(bias_p\)}} {
@@ -80,7 +79,6 @@ proc model::dq_path {run folder levels} {
 
 # Simulate one DQ bit at the pad to check the model's pulse
 proc model::pulse {run folder levels} {
-    variable root
     set vdd [dict get $run values vdd]
     set vref [expr {[dict get $levels high_v] / 2.0}]
     set text [deck_top $run "* DQ pulse at the pad, corner [dict get $run corner]" {channel}]
@@ -89,7 +87,7 @@ proc model::pulse {run folder levels} {
     append sources ".lib termination\n[code_source term_enable term_enable $vdd]\n.endl\n"
     bench::write_file [file join $folder pulse_sources.sp] $sources
     append text ".ic v(vdd)=$vdd v(vref)=$vref v(bias_p)=[dict get $levels bias_v]\n"
-    append text ".include [file join $root spice testbench model_pulse.sp]\n.end\n"
+    append text ".include [bench::testbench model_pulse]\n.end\n"
     bench::write_file [file join $folder pulse.sp] $text
     bench::ngspice $folder pulse.sp
     return [dict create path [file join $folder pulse.txt] start 300e-12]

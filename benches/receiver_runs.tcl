@@ -78,11 +78,6 @@ proc receiver_runs::streams {} {
         burst_start $burst_start burst_stop $burst_stop stop $stop bits $burst_bits]
 }
 
-# Return the path of a testbench deck
-proc receiver_runs::testbench {name} {
-    return [file join $bench::root spice testbench $name.sp]
-}
-
 # Write the burst sources of a deck, a library section each: the DQ, DQS_t and DQS_c drivers and the gate input
 proc receiver_runs::burst_sources {folder streams} {
     set text ".lib dq\nvdq_drive dq_source 0 [pwl [dict get $streams dq] {vddq}]\n.endl\n"
@@ -99,7 +94,7 @@ proc receiver_runs::nominal_deck {run folder} {
 
     burst_sources $folder $streams
     set text [top $run "Receiver bursts, termination and input capacitance" 0 ""]
-    append text ".include [testbench receiver_bursts]
+    append text ".include [bench::testbench receiver_bursts]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -137,7 +132,7 @@ proc receiver_runs::seed_deck {run folder seed} {
     set level [expr {$vddq / 4}]
     bench::write_file [file join $folder offset_sources.sp] "vlevel level 0 $level\nvsweep sweep 0 $level\n"
     set text [top $run "Receiver offsets and idle level, seed $seed" 1 $seed]
-    append text ".include [testbench receiver_offsets]
+    append text ".include [bench::testbench receiver_offsets]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -241,7 +236,7 @@ proc receiver_runs::supply_deck {run folder name cases shared} {
     # Skip the first Newton solve of each operating point, which failed at ff_passive_high and dqs_m35
     set text [top $run "Receivers at supply differences[expr {$shared ? ", DQS receiver on the DQ bias" : ""}]" 0 "" noopiter]
     burst_sources $folder $streams
-    append text ".include [testbench [expr {$shared ? "receiver_supply_shared" : "receiver_supply"}]]\n"
+    append text ".include [bench::testbench [expr {$shared ? "receiver_supply_shared" : "receiver_supply"}]]\n"
     lassign [tail_device dq_receiver xdq] dq_tail dq_m
     lassign [tail_device dqs_receiver xdqs] dqs_tail dqs_m
     append text ".control

@@ -59,7 +59,7 @@ proc sampler_runs::deck {run folder name seed mismatch bits clock_times data_tim
     append sources "vdata_fall data_fall_source 0 [steps $fall_times 0]\n"
     append sources "vdata_fall_b data_fall_source_b 0 [steps $fall_times 1]\n"
     bench::write_file [file join $folder data_sources.sp] $sources
-    append text ".include [file join $bench::root spice testbench sampler_aperture.sp]\n"
+    append text ".include [bench::testbench sampler_aperture]\n"
     append text ".control
 set wr_singlescale
 set wr_vecnames

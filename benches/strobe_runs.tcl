@@ -89,7 +89,7 @@ proc strobe_runs::top {run title seed {line_file ""}} {
 # The path starts from initial conditions, and the bias filter takes nanoseconds to settle.
 proc strobe_runs::bias_point {run folder} {
     set text [top $run "Receiver bias operating point" 0]
-    append text ".include [testbench receiver_bias_point]\n.end\n"
+    append text ".include [bench::testbench receiver_bias_point]\n.end\n"
     bench::write_file [file join $folder bias.sp] $text
     set log [bench::ngspice $folder bias.sp 0]
     if {![regexp -line {^v\(bias_p\) = ([-+0-9.eE]+)} $log -> bias]} {
@@ -174,7 +174,7 @@ proc strobe_runs::path_deck {run folder name bias options} {
     }
     append text ".ic v(vdd_dqs)=$vdd v(vdd_other)=$vdd v(bias_p)=$bias\n"
     append text "[gate_idle xgate $vdd]\n"
-    append text ".include [testbench [expr {$gate_only ? "strobe_gate" : "strobe_path"}]]\n"
+    append text ".include [bench::testbench [expr {$gate_only ? "strobe_gate" : "strobe_path"}]]\n"
 
     # Write the DRAM strobe and the controller: ck, read_enable and the static codes
     set sources ".lib dram\n"
@@ -228,12 +228,6 @@ wrdata $data [join $vectors { }]
 # Run decks two at a time, or slots at a time, each in its own folder
 proc strobe_runs::run_all {folder decks {slots 2}} {
     bench::ngspice_runs [lmap deck $decks {list [file join $folder [file rootname $deck]] $deck}] $slots
-}
-
-# Return the path of a testbench deck
-proc strobe_runs::testbench {name} {
-    variable root
-    return [file join $root spice testbench $name.sp]
 }
 
 # Run the measurement and return its figures as a dict

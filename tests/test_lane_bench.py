@@ -77,6 +77,9 @@ def test_development_codes_reach_the_decks(lane_run):
     history = 8
     for index in range(4):
         deck = (folder / f"read{index}" / "lane.sp").read_text()
+        assert re.search(r"^\.include \S+/spice/testbench/lane\.sp$", deck, re.MULTILINE)
+        # the read's own sources sit beside its deck
+        deck += (folder / f"read{index}" / "lane_sources.sp").read_text()
         bits = (folder / f"read{index}" / "bits.txt").read_text().split()
         assert len(bits) == history + 32 + 1
         assert "xslice.xstrobe_delay.a0" in deck and "xslice.xmatch.start_a" in deck
