@@ -1,11 +1,7 @@
 * DQ data path testbench
-* The DRAM driver sends DQ through the channel to the pad, the receiver, the match delay and the
-* deskew line, which drives both samplers. The samplers sit on the strobe driver with its spine
-* and the other seven bits' strobe loads. data_path_sources.sp is written for each run with a
-* section for each source group. The bench also writes the deskew line merged at its code and the
-* strobe_load_copies7 subcircuit.
 
 vdd vdd 0 {vdd}
+* Each .lib section is written for the run into data_path_sources.sp.
 .lib data_path_sources.sp reference
 rref vref_source vref 500
 cref vref 0 1p

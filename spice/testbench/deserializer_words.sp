@@ -1,19 +1,8 @@
 * Deserializer words testbench
-* The strobe comes through the strobe delay line's last stage and output stages, the strobe driver
-* and the spine, and the data through the deskew line's last stage and output stages to both
-* samplers. The gate opens from mid preamble to mid postamble through the gate's last mux, the
-* forced-close delay and the latch, whose strobe input is held low, so the latch stays
-* transparent and gate_open follows the tap enable. The DQS receiver stands on gate_open as in
-* the slice, with its pads held at the preamble levels through the DRAM's 40 ohm, because ideal
-* sources on the pads stopped the ff run with a time step too small. Each word bit and word_first
-* reach the sixteen FIFO slots, and word_clock the sixteen slot clock gates, the slot latch and
-* five pointer flip-flops, at 0.56 fF a pin, behind the logic's input buffers (logic_cells.spice,
-* written by the bench from the kit). The route from the slice to the logic is taken as 1 fF.
-* deserializer_sources.sp is written for each run with a section for the strobe, the data and
-* the gate enable. The supplies ramp from zero with uic, because the operating point of many
-* latches fails to converge at ff.
 
 * supplies
+* The supplies ramp from zero with uic, because the operating point of many latches fails to
+* converge at ff. Each .lib section is written for the run into deserializer_sources.sp.
 vdq vdd_dq 0 pwl(0 0 20p {vdd})
 vsampler vdd_sampler 0 pwl(0 0 20p {vdd})
 vdqs vdd_dqs 0 pwl(0 0 20p {vdd})
@@ -58,6 +47,9 @@ xsample_rise d d_b strobe q_rise vdd_sampler 0 sampler
 xsample_fall d d_b strobe_b q_fall vdd_sampler 0 sampler
 
 * gate: the tap tree's last mux, the forced-close delay, the latch and the DQS receiver's idle switch
+* The latch's strobe input is held low, so it stays transparent and gate_open follows the tap
+* enable. The DQS pads sit at the preamble levels through the DRAM's 40 ohm, because ideal sources
+* on the pads stopped the ff run with a time step too small.
 .lib deserializer_sources.sp gate
 renable enable_source enable_tap 1000
 xmux enable_tap 0 0 enable_b vdd_dqs 0 gate_mux
@@ -84,6 +76,10 @@ xbias bias_dqs vdd_dqs 0 receiver_bias
 xreceiver pad_t pad_c strobe_received gate_open bias_dqs vdd_dqs 0 dqs_receiver
 
 * deserializer and the logic's inputs
+* Each word bit and word_first load the sixteen FIFO slots, and word_clock the sixteen slot clock
+* gates, the slot latch and five pointer flip-flops, at 0.56 fF a pin behind the logic's input
+* buffers (logic_cells.spice, written by the bench from the kit). The route to the logic is taken
+* as 1 fF.
 xdeserializer q_rise q_fall strobe strobe_b gate_open word0 word1 word2 word3 word4 word5 word6 word7 word_first
 + word_clock vdd_dq 0 deserializer
 croute_word0 word0 0 {1f*cscale}

@@ -1,11 +1,7 @@
 * Deskew line testbench
-* A gate output stage (NAND2 and 4-fin inverter) from a 100 ohm source drives each input of the
-* match delay, the second from a copy on the inverted source, and the match delay drives the line.
-* The line drives the samplers of dq_deskew_loads.sp. line_sources.sp is written for each run with
-* a section for the supply and the input source, one for the inverted source and one for the code
-* drivers.
 
 * predecessor: the gate's output stage
+* Each .lib section is written for the run into line_sources.sp.
 .lib line_sources.sp input
 rsource source drive 100
 Nn1p gate_b drive vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}

@@ -1,7 +1,7 @@
 * Deskew line loads
-* A nominal run merges the rise and fall samplers into one instance (sampler_copies2, which the
-* bench writes with the merged line). A seeded run keeps each sampler with its own draws.
 
+* sampler_copies2 merges both samplers into one instance and is written with the merged line.
+* A seeded run takes the separate samplers, each with its own draws.
 .lib merged
 xsampler out out_b 0 q vdd 0 sampler_copies2
 .endl

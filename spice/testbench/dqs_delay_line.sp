@@ -1,10 +1,7 @@
 * Strobe delay line testbench
-* A gate output stage (NAND2 and 4-fin inverter) from a 100 ohm source drives the line, and the
-* line drives the strobe driver, the spine and the strobe loads of dqs_delay_loads.sp.
-* line_sources.sp is written for each run with a section for the supply and the input source and
-* one for the code drivers.
 
 * predecessor: the gate's output stage
+* Each .lib section is written for the run into line_sources.sp.
 .lib line_sources.sp input
 rsource source drive 100
 Nn1p gate_b drive vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}

@@ -1,7 +1,7 @@
 * Strobe delay line loads
-* A nominal run merges each phase's eight strobe loads into one instance (strobe_load_copies8,
-* which the bench writes with the merged line). A seeded run keeps each load with its own draws.
 
+* strobe_load_copies8 merges a phase's eight loads into one instance and is written with the
+* merged line. A seeded run takes the separate loads, each with its own draws.
 .lib merged
 xload strobe vdd 0 strobe_load_copies8
 xload_b strobe_b vdd 0 strobe_load_copies8

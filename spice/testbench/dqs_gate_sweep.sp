@@ -1,13 +1,11 @@
 * DQS gate sweep testbench
-* The gate sits between the DQS receiver, driven through its pads, and the delay line's input
-* stage, which is all of the delay line that strobe_out drives. sweep_sources.sp is written for
-* each run with a section for the DRAM strobe and one for the controller.
 
 * supplies
 vdd_gate vdd_gate 0 {vdd}
 vdd_dqs vdd_dqs 0 {vdd}
 
 * DRAM strobe, pads, termination and receiver
+* Each .lib section is written for the run into sweep_sources.sp.
 .lib sweep_sources.sp dram
 cpad_t dqs_t_pad 0 {200f*cscale}
 cpad_c dqs_c_pad 0 {200f*cscale}

@@ -1,9 +1,8 @@
-* dqs_delay entry decoder testbench
-* dqs_delay_decoder holds the decoding cells of spice/dqs_delay.sp as the line wires them, and the bench
-* takes it from the line's netlist into dqs_delay_decoder.sp, so the decoder under test is always
-* the line's own. decoder_sources.sp is written for each run with the supply and the drivers of
-* the fine nodes and the code bits.
+* Strobe delay line entry decoder testbench
 
+* The bench copies the decoding cells of spice/dqs_delay.sp, as the line wires them, into
+* dqs_delay_decoder.sp, so the decoder under test is always the line's own. decoder_sources.sp
+* holds the supply and the fine and code drivers of the run.
 .include dqs_delay_decoder.sp
 .include decoder_sources.sp
 xdecoder code0 code1 code2 code3 code4 code5 code6 code7 code8 fine_a fine_b vdd 0 dqs_delay_decoder

@@ -1,13 +1,11 @@
-* IBIS against transistor pads testbench
-* The same DRAM drivers and channels drive the transistor pads of the slice and the IBIS model of
-* the corner with the termination on. The receivers are biased as in the slice, with the
-* reference at the mid-swing and the DQS gate held open.
+* IBIS pins against transistor pads testbench
 
 vsupply supply 0 {vdd}
 venable enable_source 0 {vdd}
 renable enable_source enable 100
 vgate gate_open 0 {vdd}
 xbias bias_p supply 0 receiver_bias
+* Each .lib section is written for the run into compare_sources.sp.
 .lib compare_sources.sp reference
 rvref vref_source vref 500
 cvref vref 0 1p

@@ -1,6 +1,4 @@
 * IBIS levels testbench
-* The DRAM driver drives the pad high and low through the channel into the termination, as in
-* the lane, and the reference is placed at the middle of the two pad levels.
 
 venable enable 0 {vdd}
 

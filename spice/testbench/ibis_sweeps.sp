@@ -1,8 +1,4 @@
 * IBIS pad sweeps testbench
-* Every pad hangs on the swept node through its own 0 V source, and its receiver input through
-* another, so that the receiver's current can be told from the termination's. The termination is
-* on at the dq_on and dqs_on pads and off at the others. The receiver outputs drive their real
-* next stages: the match delay's input pair for DQ and the gate latch for DQS.
 
 vsupply supply 0 {vdd}
 venable enable_source 0 {vdd}
@@ -21,6 +17,8 @@ cvref vref 0 1p
 .lib sweep_sources.sp sweep
 
 * DQ, termination on
+* Every pad hangs on the swept node through its own 0 V source, and its receiver input through
+* another, so that the receiver's current can be told from the termination's.
 vpad_dq_on sweep dq_on 0
 cpad_dq_on dq_on 0 {200f*cscale}
 xterm_dq_on dq_on enable 0 termination

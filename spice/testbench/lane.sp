@@ -1,7 +1,4 @@
 * Lane testbench
-* The DRAM's DQ and DQS drivers send a read through the channels into the slice, which the
-* controller clocks and sets to the read's codes. lane_sources.sp is written for each read with a
-* section for the reference at the corner's mid-swing, the DRAM drivers and the controller.
 
 * supplies
 vdd_dq vdd_dq 0 {vdd}
@@ -10,6 +7,7 @@ vdd_other vdd_other 0 {vdd}
 vterm term_return 0 0
 
 * reference at the corner's mid-swing, bench source
+* Each .lib section is written for the read into lane_sources.sp.
 .lib lane_sources.sp reference
 rref vref_source vref 500
 cref vref 0 1p

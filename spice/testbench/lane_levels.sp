@@ -1,10 +1,8 @@
 * Lane operating points testbench
-* DQ is driven high and low through the driver, channel and termination of the corner, to place
-* vref at its mid-swing, and the receiver bias is found. levels_sources.sp is written for each
-* run with the termination enable.
 
 vdd vdd 0 {vdd}
 xbias bias_p vdd 0 receiver_bias
+* levels_sources.sp is written for the run with the termination enable.
 .include levels_sources.sp
 
 * driven high

@@ -1,12 +1,10 @@
-* DQ levels, termination and bias point testbench
-* The DRAM drives vddq through the channel into the termination alone, and the termination
-* current returns through a 0 V source. levels_sources.sp is written for each run with the
-* termination enable.
+* DQ levels and bias point testbench
 
 vdd vdd 0 {vdd}
 vhigh high_source 0 {vddq}
 rhigh high_source high_dram 40
 xchannel high_dram high_pad channel
+* levels_sources.sp is written for the run with the termination enable.
 .include levels_sources.sp
 xterm high_pad term_enable term_return termination
 vterm term_return 0 0

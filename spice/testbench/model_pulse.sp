@@ -1,9 +1,7 @@
 * DQ pulse at the pad testbench
-* One DQ bit reaches the pad with its real termination and the receiver, which the match delay's
-* input pair loads. pulse_sources.sp is written for each run with a section for the reference,
-* the DRAM driver and the termination enable.
 
 vdd vdd 0 {vdd}
+* Each .lib section is written for the run into pulse_sources.sp.
 .lib pulse_sources.sp reference
 rref vref_source vref 500
 cref vref 0 1p

@@ -1,7 +1,4 @@
-* Receiver bursts, termination and input capacitance testbench
-* The DQ and DQS receivers take one burst from 40 ohm drivers on their pads, each loaded as in the
-* slice. burst_sources.sp is written for each run with a section for each source: the DQ, DQS_t
-* and DQS_c drivers and the gate_open input.
+* Receiver bursts testbench
 
 vdq dq_supply 0 {vdd}
 vdqs dqs_supply 0 {vdd}
@@ -11,6 +8,7 @@ renable logic enable 1k
 xbias bias_p bias_supply 0 receiver_bias
 
 * DQ from the 40 ohm DRAM driver into its pad, loaded by the match delay's input pair
+* Each .lib section is written for the run into burst_sources.sp.
 .lib burst_sources.sp dq
 rdq_drive dq_source dq_pad 40
 cdq_pad dq_pad 0 {200f*cscale}

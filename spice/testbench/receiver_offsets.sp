@@ -1,13 +1,13 @@
 * Receiver offsets and idle level testbench
-* Both receivers are swept at DC. The loads are left out because they change no DC level and their
-* cross-coupled nodes slow the sweep. offset_sources.sp is written for each run with the level
-* source at a quarter of vddq and the swept source.
 
 vdq dq_supply 0 {vdd}
 vdqs dqs_supply 0 {vdd}
 vbias bias_supply 0 {vdd}
 vlogic logic 0 {vdd}
 xbias bias_p bias_supply 0 receiver_bias
+* offset_sources.sp is written for the run with the level source at a quarter of vddq and the
+* swept source. The loads are left out because they change no DC level and their cross-coupled
+* nodes slow the sweep.
 .include offset_sources.sp
 
 rdq_drive sweep dq_pad 40

@@ -1,7 +1,4 @@
 * Receivers at supply differences testbench
-* Each receiver has its own receiver_bias on its own supply, and its loads sit on the same
-* supply, as in the slice. burst_sources.sp is written for each run with
-* a section for each source: the DQ, DQS_t and DQS_c drivers and the gate_open input.
 
 vdq dq_supply 0 {vdd}
 vdqs dqs_supply 0 {vdd}
@@ -11,6 +8,7 @@ xbias_dq bias_dq dq_supply 0 receiver_bias
 xbias_dqs bias_dqs dqs_supply 0 receiver_bias
 
 * DQ path on vdd_dq
+* Each .lib section is written for the run into burst_sources.sp.
 .lib burst_sources.sp dq
 rdq_drive dq_source dq_pad 40
 cdq_pad dq_pad 0 {200f*cscale}

@@ -1,15 +1,14 @@
-* Receivers at supply differences, DQS receiver on the DQ bias, testbench
-* The DQS receiver takes the DQ receiver's bias, the arrangement the slice no longer uses, kept
-* as a reference. burst_sources.sp is written for each run with
-* a section for each source: the DQ, DQS_t and DQS_c drivers and the gate_open input.
+* Receivers at supply differences on a shared bias testbench
 
 vdq dq_supply 0 {vdd}
 vdqs dqs_supply 0 {vdd}
 vlogic logic 0 {vdd}
 renable logic enable 1k
+* The DQS receiver takes the DQ receiver's bias, the arrangement the slice no longer uses.
 xbias_dq bias_dq dq_supply 0 receiver_bias
 
 * DQ path on vdd_dq
+* Each .lib section is written for the run into burst_sources.sp.
 .lib burst_sources.sp dq
 rdq_drive dq_source dq_pad 40
 cdq_pad dq_pad 0 {200f*cscale}

@@ -1,16 +1,4 @@
 * Sampler aperture testbench
-* The strobe comes from the strobe driver, itself driven on each phase by a 2-fin inverter that
-* stands in for the strobe delay line's last stage. The strobe spine carries the four rise samplers
-* under test and the strobe_b spine as many fall samplers, and the rest of each phase's eight
-* samplers and its deserializer replicas are strobe loads, two StrongARM clock inputs each. Each
-* sampler's d and d_b come from the deskew line's own output stage (delay_buffer), driven by the
-* bench's edges in place of the line's chain, and carry the other phase's sampler input pair as on
-* the real bit. The fall samplers get their own data, half a period later. Each q drives the
-* transmission gates of two deserializer flip-flops. Each load is its own instance, because
-* ngspice ignores m on a subcircuit of OSDI devices.
-*
-* strobe_sources.sp (vclock, vclock_b) and data_sources.sp (vdata, vdata_b, vdata_fall,
-* vdata_fall_b) are written for each run.
 
 * supplies, ramped from zero with uic because the latches have no unique operating point
 vdd vdd 0 pwl(0 0 20p {vdd})
@@ -18,6 +6,7 @@ vdqs vdd_dqs 0 pwl(0 0 20p {vdd})
 vother vdd_other 0 pwl(0 0 20p {vdd})
 
 * strobe: a complementary pair into the strobe driver, as the two chains of the delay line give it
+* strobe_sources.sp and data_sources.sp are written for the run.
 .include strobe_sources.sp
 Nlast_p strobe_delayed clock_last vdd_dqs vdd_dqs pmos_rvt l=20n nfin=2
 Nlast_n strobe_delayed clock_last 0 0 nmos_rvt l=20n nfin=2
@@ -31,6 +20,7 @@ cspine_b strobe_b 0 {10f*cscale}
 .include data_sources.sp
 
 * the rest of each phase's byte
+* Each load is its own instance, because ngspice ignores m on a subcircuit of OSDI devices.
 xload0 strobe vdd_other 0 strobe_load
 xload_b0 strobe_b vdd_other 0 strobe_load
 xload1 strobe vdd_other 0 strobe_load

@@ -1,5 +1,4 @@
 * Strobe path to the gate testbench
-* The gated strobe drives the delay line's input stage alone.
 
 .include strobe_receiver_gate.sp
 xload strobe_gated load_a load_b vdd_dqs 0 delay_input

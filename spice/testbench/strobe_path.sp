@@ -1,8 +1,4 @@
 * Whole strobe path testbench
-* The gated strobe runs through the delay line and the strobe driver to this bit's samplers and
-* deserializer inputs, the spine and the other bits' strobe loads. The bench writes the delay line
-* merged at its code and the strobe_load_copies7 subcircuit. The loads come last, so their
-* mismatch draws leave every other device's unchanged.
 
 .include strobe_receiver_gate.sp
 
@@ -23,5 +19,6 @@ xreplica_fall strobe_b sample_fall vdd_dqs 0 deserializer_replica
 * spine and the other bits
 cspine strobe 0 {10f*cscale}
 cspine_b strobe_b 0 {10f*cscale}
+* The loads come last, so their mismatch draws leave every other device's unchanged.
 xload_rise strobe vdd_other 0 strobe_load_copies7
 xload_fall strobe_b vdd_other 0 strobe_load_copies7

@@ -1,14 +1,12 @@
-* Strobe path from the DRAM to the gate
-* The DRAM strobe reaches the DQS receiver through the channels and pads, and the controller drives
-* the gate. strobe_sources.sp is written for each run with a section for the DRAM strobe (empty
-* when the run has no read) and one for the controller: ck, read_enable, term_enable, half, the
-* gate taps and the strobe code.
+* Strobe path to the gate, without its load
 
 * supplies
 vdd_dqs vdd_dqs 0 {vdd}
 vdd_other vdd_other 0 {vdd}
 
 * DRAM strobe and channels
+* Each .lib section is written for the run into strobe_sources.sp, the DRAM strobe empty when
+* the run has no read.
 .lib strobe_sources.sp dram
 xchannel_t dqs_t_dram dqs_t_pad channel
 xchannel_c dqs_c_dram dqs_c_pad channel
