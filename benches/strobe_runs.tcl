@@ -19,10 +19,7 @@ namespace eval strobe_runs {
 
 # Make a run folder with the run's own ngspice start-up file
 proc strobe_runs::folder {run name} {
-    set folder [file join [dict get $run dir] $name]
-    file mkdir $folder
-    bench::spiceinit $folder
-    return $folder
+    return [bench::spiceinit [file join [dict get $run dir] $name]]
 }
 
 # Check that the blocks on disk have the interfaces the path needs
