@@ -26,26 +26,6 @@ namespace eval delay_runs {
     variable timing {width 80 low 120 fine_change 45 entry_change 70 edge 25 start 200 settle 60}
 }
 
-# Header of the corner without its seed option
-# ngspice keeps the first seed option it reads, so a seed in the header would make every
-# seeded run alike.
-proc delay_runs::header {run} {
-    set path [file join [dict get $run dir] header_noseed.spice]
-    if {[file exists $path]} { return $path }
-    set text ""
-    foreach line [split [bench::read_file [dict get $run header]] "\n"] {
-        if {[regexp -nocase {^\s*\.options?\s} $line]} {
-            regsub -all -nocase {\mseed\s*=\s*\S+} $line "" line
-            if {[string trim [string tolower $line]] in {.option .options}} { continue }
-        }
-        append text "$line\n"
-    }
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 proc delay_runs::pwl {events} {
     set text ""
     foreach {time value} $events { append text " [format %.3fp $time] [format %.4g $value]" }
@@ -186,63 +166,25 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     set merged [expr {$seed == 0}]
     lassign [merged_line $run $dir $line [top_entry $line $pulses] [expr {$seed > 0}]] line_netlist span
 
+    # Write the supply and input sources, the inverted source of the match delay and the code drivers
+    set inputs ".lib input\nvsupply vdd 0 $vdd\nvsource source 0 [pwl $events]\n.endl\n"
+    if {$line eq "dq_deskew"} {
+        set complement {}
+        foreach {time value} $events { lappend complement $time [expr {$vdd - $value}] }
+        append inputs ".lib input_b\nvsource_b source_b 0 [pwl $complement]\n.endl\n"
+    }
+    bench::write_file [file join $dir line_sources.sp] "$inputs.lib codes\n$sources.endl\n"
+
     set handle [open [file join $dir line.sp] w]
     puts $handle "* $line testbench"
-    puts $handle ".include [header $run]"
+    puts $handle ".include [bench::seedless_header $run]"
     if {$seed > 0} { puts $handle ".option seed=$seed" }
     puts $handle ".param mismatch=[expr {$seed > 0 ? 1 : 0}] wire_delay=$wire wire_sampler=[bench::wire WIRE_SAMPLER]"
     puts $handle ".include [dict get $run netlist]"
     if {$line eq "dq_deskew"} { puts $handle ".include $root/spice/match_delay.sp" }
     puts $handle ".include $line_netlist"
-    puts $handle "vsupply vdd 0 $vdd"
-
-    # Predecessor: a gate output stage (NAND2 and 4-fin inverter) from a 100 ohm source
-    puts $handle "vsource source 0 [pwl $events]"
-    puts $handle "rsource source drive 100"
-    puts $handle "Nn1p gate_b drive vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-    puts $handle "Nn2p gate_b vdd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-    puts $handle "Nn1n gate_b drive gate_stack 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-    puts $handle "Nn2n gate_stack vdd 0 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-    set first [expr {$line eq "dq_deskew" ? "received" : "in"}]
-    puts $handle "Ni1p $first gate_b vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-    puts $handle "Ni1n $first gate_b 0 0 nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-
-    # Drive the match delay's second input from a copy of the gate stage on the inverted source
-    if {$line eq "dq_deskew"} {
-        set complement {}
-        foreach {time value} $events { lappend complement $time [expr {$vdd - $value}] }
-        puts $handle "vsource_b source_b 0 [pwl $complement]"
-        puts $handle "rsource_b source_b drive_b 100"
-        puts $handle "Nc1p gate_c drive_b vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Nc2p gate_c vdd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Nc1n gate_c drive_b gate_stack_c 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Nc2n gate_stack_c vdd 0 0 nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Ni2p received_b gate_c vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "Ni2n received_b gate_c 0 0 nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.015,1)}"
-        puts $handle "xmatch received received_b in in_b vdd 0 match_delay"
-    }
-    puts -nonewline $handle $sources
-    set pins ""
-    for {set bit 0} {$bit < $bits} {incr bit} { append pins " code$bit" }
-    puts $handle "xline [expr {$line eq "dq_deskew" ? "in in_b" : "in"}] out out_b$pins vdd 0 $line"
-
-    # Next stage
-    if {$line eq "dqs_delay"} {
-        puts $handle "xdriver out out_b strobe strobe_b vdd 0 strobe_driver"
-        puts $handle "cspine strobe 0 {10f*cscale}\ncspine_b strobe_b 0 {10f*cscale}"
-        if {$merged} {
-            puts $handle "xload strobe vdd 0 strobe_load_copies8\nxload_b strobe_b vdd 0 strobe_load_copies8"
-        } else {
-            for {set load 1} {$load <= 8} {incr load} {
-                puts $handle "xload$load strobe vdd 0 strobe_load\nxload_b$load strobe_b vdd 0 strobe_load"
-            }
-        }
-    } elseif {$merged} {
-        puts $handle "xsampler out out_b 0 q vdd 0 sampler_copies2"
-    } else {
-        puts $handle "xsampler_rise out out_b 0 q_rise vdd 0 sampler"
-        puts $handle "xsampler_fall out out_b 0 q_fall vdd 0 sampler"
-    }
+    puts $handle ".include [bench::testbench ${line}_line]"
+    puts $handle ".lib [bench::testbench ${line}_loads] [expr {$merged ? "merged" : "separate"}]"
 
     # Idle levels of the chains
     # The cross-coupled chains settle from the top end only after hundreds of picoseconds, so the
@@ -406,7 +348,7 @@ proc delay_runs::cut_codes {codes limit cost} {
 # only sets its stop time.
 proc delay_runs::latency {run dir line} {
     file mkdir $dir
-    file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
+    bench::spiceinit $dir
     set guess [expr {[dict get $delay_runs::lines $line reference] * (1 + 0.4 * ([bench::wire WIRE_DELAY] - 1))}]
     deck $run $dir $line {0} 0 400 $guess
     set log [bench::ngspice $dir line.sp]
@@ -425,7 +367,7 @@ proc delay_runs::measure {run dir codes start} {
     variable root
     set level [expr {[dict get $run values vdd] / 2.0}]
     set table [file join $dir line.table]
-    if {[catch {exec python3 [file join $root model delay_table.py] delays [file join $dir line.wave] $table \
+    if {[catch {exec python3 [file join $root measure delay_table.py] delays [file join $dir line.wave] $table \
             --level $level --codes [join $codes ,] --start $start --skip 1 2>@stderr} message]} {
         bench::fail "delay_table on $dir: $message"
     }
@@ -446,7 +388,7 @@ proc delay_runs::table {run line codes seed} {
     lassign [latency $run [file join $folder ${line}_latency] $line] lead code0
     set dir [file join $folder ${line}_seed$seed]
     file mkdir $dir
-    file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
+    bench::spiceinit $dir
     lassign [deck $run $dir $line $codes $seed $lead $code0] start order
     bench::say "delay_runs: $line, [llength $order] pulses for [llength [lsort -unique $codes]] codes, seed $seed"
     bench::ngspice $dir line.sp
@@ -485,7 +427,7 @@ proc delay_runs::first_edge_measure {run runs codes} {
         lappend waves [file join $dir line.wave]
         lappend starts $start
     }
-    if {[catch {exec python3 [file join $root model delay_table.py] first-edge {*}$waves \
+    if {[catch {exec python3 [file join $root measure delay_table.py] first-edge {*}$waves \
             --level $level --codes [join $codes ,] --start [join $starts ,] \
             --before [dict get $first_edge before] --after [dict get $first_edge after] 2>@stderr} result]} {
         bench::fail "delay_table on the first-edge runs: $result"

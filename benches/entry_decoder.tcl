@@ -33,10 +33,7 @@ proc entry_decoder::deck {run dir line} {
     set vdd [dict get $run values vdd]
     set shape [dict get $delay_runs::lines $line]
     set entries [dict get $shape entries]
-    if {![regexp {7nm_(SS|TT|FF)\.pm} [bench::read_file [dict get $run header]] -> process]} {
-        bench::fail "no ASAP7 process in [dict get $run header]"
-    }
-    set slot [dict get $slots $process $line]
+    set slot [dict get $slots [bench::process [dict get $run header]] $line]
 
     # Take the decoding instances from the line's netlist
     set pins {}
@@ -71,18 +68,11 @@ proc entry_decoder::deck {run dir line} {
     }
     set stop $time
 
-    set handle [open [file join $dir decoder.sp] w]
-    puts $handle "* $line entry decoder testbench"
-    puts $handle ".include [dict get $run header]"
-    puts $handle ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]"
-    puts $handle ".include [dict get $run netlist]"
-    puts $handle ".subckt ${line}_decoder [join $pins] fine_a fine_b vdd vss"
-    puts $handle [join $instances "\n"]
-    puts $handle ".ends"
-    puts $handle "vsupply vdd 0 $vdd"
-
-    # Fine nodes at their idle levels, code bits from the Gray sequence
-    puts $handle "vfine_a fine_source_a 0 $vdd\nrfine_a fine_source_a fine_a 1k\nvfine_b fine_source_b 0 0\nrfine_b fine_source_b fine_b 1k"
+    # Write the decoding cells as a subcircuit, then the supply, fine and code drivers
+    bench::write_file [file join $dir ${line}_decoder.sp] \
+        ".subckt ${line}_decoder [join $pins] fine_a fine_b vdd vss\n[join $instances \n]\n.ends\n"
+    set sources "vsupply vdd 0 $vdd\n"
+    append sources "vfine_a fine_source_a 0 $vdd\nrfine_a fine_source_a fine_a 1k\nvfine_b fine_source_b 0 0\nrfine_b fine_source_b fine_b 1k\n"
     set edge [dict get $timing edge]
     for {set bit 0} {$bit < [llength $pins]} {incr bit} {
         set level [expr {([lindex $codes 0] >> $bit) & 1}]
@@ -94,9 +84,16 @@ proc entry_decoder::deck {run dir line} {
                 set level $new
             }
         }
-        puts $handle "vcode$bit code_source$bit 0 [delay_runs::pwl $events]\nrcode$bit code_source$bit code$bit 1k"
+        append sources "vcode$bit code_source$bit 0 [delay_runs::pwl $events]\nrcode$bit code_source$bit code$bit 1k\n"
     }
-    puts $handle "xdecoder [join $pins] fine_a fine_b vdd 0 ${line}_decoder"
+    bench::write_file [file join $dir decoder_sources.sp] $sources
+
+    set handle [open [file join $dir decoder.sp] w]
+    puts $handle "* $line entry decoder testbench"
+    puts $handle ".include [dict get $run header]"
+    puts $handle ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]"
+    puts $handle ".include [dict get $run netlist]"
+    puts $handle ".include [bench::testbench entry_decoder_$line]"
 
     set names {}
     for {set entry 0} {$entry < $entries} {incr entry} { lappend names select$entry select${entry}_b }
@@ -118,9 +115,7 @@ proc entry_decoder::deck {run dir line} {
 }
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
-foreach tool {ngspice python3} {
-    if {[auto_execok $tool] eq ""} { bench::fail "missing tool: $tool" }
-}
+bench::tools {ngspice python3}
 set run [bench::setup entry_decoder $corner]
 bench::say "entry_decoder: corner [dict get $run corner], folder [dict get $run dir]"
 
@@ -130,24 +125,24 @@ set names [dict create]
 foreach line {dqs_delay dq_deskew} {
     set dir [file join [dict get $run dir] $line]
     file mkdir $dir
-    file copy -force [file join [dict get $run dir] .spiceinit] [file join $dir .spiceinit]
+    bench::spiceinit $dir
     dict set names $line [entry_decoder::deck $run $dir $line]
     lappend dirs $dir
 }
 bench::say "entry_decoder: running [join [dict keys $names] {, }]"
-bench::ngspice_all $dirs decoder.sp
+bench::ngspice_runs [lmap dir $dirs {list $dir decoder.sp}]
 
 # Read every code's selects
 set total 0
 foreach line [dict keys $names] dir $dirs {
     set shape [dict get $delay_runs::lines $line]
-    if {[catch {exec python3 [file join $delay_runs::root model entry_decoder.py] \
+    if {[catch {exec python3 [file join $delay_runs::root measure entry_decoder.py] \
             [file join $dir decoder.wave] [file join $dir slots] --names [join [dict get $names $line] ,] \
             --entries [dict get $shape entries] --codes [dict get $shape codes] --vdd [dict get $run values vdd] \
             --settle [dict get $entry_decoder::timing settle] --prefix $line 2>@stderr} result]} {
         bench::fail "entry_decoder on $line: $result"
     }
-    puts $result
+    bench::print $result
     if {![regexp -line "^${line}_wrong_codes = (\\d+)$" $result -> wrong]} { bench::fail "no count of wrong codes for $line" }
     incr total $wrong
     bench::say "entry_decoder: $line read at [dict get $shape codes] codes"

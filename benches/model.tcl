@@ -35,12 +35,6 @@ proc model::say {text} {
     bench::say "model: $text"
 }
 
-proc model::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Start a deck with the corner and the cells
 proc model::deck_top {run title blocks} {
     variable root
@@ -53,18 +47,12 @@ proc model::deck_top {run title blocks} {
 }
 
 # Measure the DQ high level, the termination and the bias point
-# The DRAM drives vddq through the channel into the termination alone, and
-# the termination current returns through a 0 V source.
 proc model::levels {run folder} {
     set text [deck_top $run "* DQ levels, corner [dict get $run corner]" {channel}]
-    append text "vdd vdd 0 {vdd}\n"
-    append text "vhigh high_source 0 {vddq}\nrhigh high_source high_dram $stimulus::dram_ohm\n"
-    append text "xchannel high_dram high_pad channel\n"
-    append text "[code_source term_enable term_enable [dict get $run values vdd]]\n"
-    append text "xterm high_pad term_enable term_return termination\nvterm term_return 0 0\n"
-    append text "xbias bias_p vdd 0 receiver_bias\n"
-    append text ".control\nop\nprint v(high_pad) i(vterm) v(bias_p)\n.endc\n.end\n"
-    write [file join $folder levels.sp] $text
+    bench::write_file [file join $folder levels_sources.sp] \
+        "[code_source term_enable term_enable [dict get $run values vdd]]\n"
+    append text ".include [bench::testbench model_levels]\n.end\n"
+    bench::write_file [file join $folder levels.sp] $text
     set log [bench::ngspice $folder levels.sp 0]
     foreach {name pattern} {high {v\(high_pad\)} current {i\(vterm\)} bias {v\(bias_p\)}} {
         if {![regexp -line "^$pattern = (\[-+0-9.eE\]+)" $log -> value]} {
@@ -90,25 +78,17 @@ proc model::dq_path {run folder levels} {
 }
 
 # Simulate one DQ bit at the pad to check the model's pulse
-# The pad carries the real termination and the receiver, which the match
-# delay's input pair loads.
 proc model::pulse {run folder levels} {
     set vdd [dict get $run values vdd]
     set vref [expr {[dict get $levels high_v] / 2.0}]
     set text [deck_top $run "* DQ pulse at the pad, corner [dict get $run corner]" {channel}]
-    append text "vdd vdd 0 {vdd}\n"
-    append text "vref_source vref_source 0 $vref\nrref vref_source vref 500\ncref vref 0 1p\n"
+    set sources ".lib reference\nvref_source vref_source 0 $vref\n.endl\n"
+    append sources ".lib dram\n[dq_driver dq dq_dram {1} 300 [dict get $run values vddq] 0]\n.endl\n"
+    append sources ".lib termination\n[code_source term_enable term_enable $vdd]\n.endl\n"
+    bench::write_file [file join $folder pulse_sources.sp] $sources
     append text ".ic v(vdd)=$vdd v(vref)=$vref v(bias_p)=[dict get $levels bias_v]\n"
-    append text "[dq_driver dq dq_dram {1} 300 [dict get $run values vddq] 0]\n"
-    append text "xchannel dq_dram dq_pad channel\ncpad dq_pad 0 {200f*cscale}\n"
-    append text "[code_source term_enable term_enable $vdd]\n"
-    append text "xterm dq_pad term_enable 0 termination\n"
-    append text "xbias bias_p vdd 0 receiver_bias\n"
-    append text "xreceiver dq_pad vref received received_b bias_p vdd 0 dq_receiver\n"
-    append text "xload received received_b load_a load_b vdd 0 delay_input_pair\n"
-    append text ".control\ntran 0.25p 2500p 0 1p uic\nset wr_singlescale\nset wr_vecnames\nlinearize\n"
-    append text "wrdata pulse.txt v(dq_pad)\n.endc\n.end\n"
-    write [file join $folder pulse.sp] $text
+    append text ".include [bench::testbench model_pulse]\n.end\n"
+    bench::write_file [file join $folder pulse.sp] $text
     bench::ngspice $folder pulse.sp
     return [dict create path [file join $folder pulse.txt] start 300e-12]
 }
@@ -132,7 +112,7 @@ proc model::side_by_side {folder parts {slots 4}} {
         set request [file join $folder part_$name.request]
         set result [file join $folder part_$name.result]
         file delete -force $result
-        write $request $command
+        bench::write_file $request $command
         lappend requests "$request $result"
     }
     set script [file join $root benches model.tcl]
@@ -274,7 +254,7 @@ proc model::blocks {run folder} {
     if {[dict exists $gate preamble_low_ps] && [dict exists $gate preamble_high_ps]} {
         append text "gate_preamble_ps [dict get $gate preamble_low_ps] [dict get $gate preamble_high_ps]\n"
     }
-    write [file join $folder blocks_before_strobe.txt] $text
+    bench::write_file [file join $folder blocks_before_strobe.txt] $text
 
     # Run the strobe path where the lane case should train
     set predicted [strobe_code $run $folder $gate]
@@ -286,7 +266,7 @@ proc model::blocks {run folder} {
     foreach name {insertion_first_ps insertion_steady_ps duty_error_first_ps duty_error_steady_ps} {
         append text "strobe_$name [dict get $strobe $name]\n"
     }
-    write [file join $folder blocks.txt] $text
+    bench::write_file [file join $folder blocks.txt] $text
     say "$corner: block runs took [format %.0f [expr {[bench::cpu_seconds] - $started}]] CPU s"
     return [dict create blocks [file join $folder blocks.txt] pulse $pulse]
 }
@@ -301,7 +281,7 @@ proc model::run {run} {
     cd $root
     set folder [file normalize [file join [dict get $run dir] model]]
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    bench::spiceinit $folder
     set trainer [file join $root build logic tb_train.vvp]
     if {![file exists $trainer]} {
         bench::fail "model: $trainer is missing (make logic-build)"
@@ -321,7 +301,7 @@ proc model::run {run} {
         }
     }
     if {$status} {
-        puts $output
+        bench::print $output
         bench::fail "model: the statistical model or the trainer failed"
     }
     foreach name $names {
@@ -339,7 +319,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv option request result
     cd $model::root
     set value [uplevel #0 [bench::read_file $request]]
-    model::write $result $value
+    bench::write_file $result $value
     exit 0
 }
 
@@ -349,6 +329,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     cd $model::root
     set started [bench::cpu_seconds]
     set result [model::run $run]
-    puts [dict get $result lines]
+    bench::print [dict get $result lines]
     bench::cost [expr {[bench::cpu_seconds] - $started}]
 }

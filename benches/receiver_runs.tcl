@@ -11,23 +11,9 @@ namespace eval receiver_runs {
     variable tail_bits 6
 }
 
-# Write a text file
-proc receiver_runs::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Return the header without any seed, then the cells
-# ngspice keeps the first seed it reads, so a seed left in the header would make every seed alike.
 proc receiver_runs::top {run title mismatch seed {options {}}} {
-    set lines {}
-    foreach line [split [bench::read_file [dict get $run header]] "\n"] {
-        if {![regexp -nocase {^\s*\.option.*\mseed\s*=} $line]} {
-            lappend lines $line
-        }
-    }
-    set text "* $title\n[join $lines \n]\n"
+    set text "* $title\n[bench::header_text [dict get $run header]]\n"
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
     }
@@ -35,42 +21,6 @@ proc receiver_runs::top {run title mismatch seed {options {}}} {
     append text ".include [dict get $run netlist]\n"
     append text ".option abstol=1e-10 $options\n"
     return $text
-}
-
-# Run one deck and fail on any sign of a bad run
-# A singular matrix met while an operating point is sought is allowed, because ngspice then steps
-# gmin or the sources to a solution, and the seeded sweeps meet one at some seeds and corners. Any
-# other singular matrix fails the run, and every analysis must finish with its data rows.
-proc receiver_runs::simulate {folder deck analyses} {
-    set log [file rootname $deck].log
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"}]} {
-        bench::fail "ngspice failed on $deck: see [file join $folder $log]"
-    }
-    set text [bench::read_file [file join $folder $log]]
-    foreach pattern {{[Aa]bort} {[Ee]rror[: ]} {[Tt]imestep too small} {simulation interrupted}} {
-        if {[regexp -line -- $pattern $text line]} {
-            bench::fail "ngspice: '[string trim $line]' (see [file join $folder $log])"
-        }
-    }
-
-    # Check that each singular matrix lies inside the steps or just ahead of them
-    set lines [lsearch -all -inline -not -regexp [split $text "\n"] {^\s*$}]
-    set stepping 0
-    foreach line $lines index [lsearch -all -regexp $lines .*] {
-        if {[regexp {Starting .*stepping} $line]} {
-            set stepping 1
-        } elseif {[regexp {stepping (completed|failed)} $line]} {
-            set stepping 0
-        } elseif {[regexp {singular matrix} $line] && !$stepping} {
-            set next [lsearch -start $index -not -inline -regexp $lines {singular matrix}]
-            if {![regexp {Starting .*stepping} $next]} {
-                bench::fail "ngspice: '[string trim $line]' outside an operating point (see [file join $folder $log])"
-            }
-        }
-    }
-    if {[regexp -all {No\. of Data Rows} $text] != $analyses} {
-        bench::fail "ngspice finished fewer than $analyses analyses (see [file join $folder $log])"
-    }
 }
 
 # Return a PWL of 0 and 1 bits with the DRAM driver's edges
@@ -89,33 +39,6 @@ proc receiver_runs::pwl {bits high} {
         set time [expr {$time + $unit}]
     }
     return "pwl([join $points { }])"
-}
-
-# Return the gate latch as a load on the DQS receiver output
-# Its ports are read from the netlist so that the load follows the gate cell as it stands. The gate
-# is held open, so strobe_in sees the same devices as inside a burst.
-proc receiver_runs::gate_load {run strobe supply} {
-    set text [bench::read_file [file join $bench::root build cells gate_latch.spice]]
-    if {![regexp -line {^\*\.PININFO (.*)$} $text -> pins]} {
-        bench::fail "gate_latch.spice has no PININFO line"
-    }
-    set nodes {}
-    foreach pin $pins {
-        lassign [split $pin :] name direction
-        switch -glob -- "$name:$direction" {
-            strobe_in:* { lappend nodes $strobe }
-            vdd:* { lappend nodes $supply }
-            vss:* { lappend nodes 0 }
-            enable_b:I { lappend nodes 0 }
-            *_b:I { lappend nodes $supply }
-            *:I { lappend nodes 0 }
-            default { lappend nodes gate_$name }
-        }
-    }
-    if {[lsearch $nodes $strobe] < 0} {
-        bench::fail "gate_latch has no strobe_in port"
-    }
-    return "xgate_load $nodes gate_latch"
 }
 
 # Return the DQ and DQS bit streams of one burst and its timing
@@ -155,60 +78,23 @@ proc receiver_runs::streams {} {
         burst_start $burst_start burst_stop $burst_stop stop $stop bits $burst_bits]
 }
 
+# Write the burst sources of a deck, a library section each: the DQ, DQS_t and DQS_c drivers and the gate input
+proc receiver_runs::burst_sources {folder streams} {
+    set text ".lib dq\nvdq_drive dq_source 0 [pwl [dict get $streams dq] {vddq}]\n.endl\n"
+    append text ".lib dqs_t\nvt_drive t_source 0 [pwl [dict get $streams strobe_t] {vddq}]\n.endl\n"
+    append text ".lib dqs_c\nvc_drive c_source 0 [pwl [dict get $streams strobe_c] {vddq}]\n.endl\n"
+    append text ".lib gate\nvgate gate_source 0 [dict get $streams gate]\n.endl\n"
+    bench::write_file [file join $folder burst_sources.sp] $text
+}
+
 # Write the nominal deck: burst transient, termination I-V and input capacitance
 proc receiver_runs::nominal_deck {run folder} {
-    set vddq [dict get $run values vddq]
-    set vdd [dict get $run values vdd]
     set streams [streams]
     dict with streams {}
 
+    burst_sources $folder $streams
     set text [top $run "Receiver bursts, termination and input capacitance" 0 ""]
-    append text "
-vdq dq_supply 0 {vdd}
-vdqs dqs_supply 0 {vdd}
-vbias bias_supply 0 {vdd}
-vlogic logic 0 {vdd}
-renable logic enable 1k
-xbias bias_p bias_supply 0 receiver_bias
-
-* DQ from the 40 ohm DRAM driver into its pad, loaded by the match delay's input pair
-vdq_drive dq_source 0 [pwl $dq {vddq}]
-rdq_drive dq_source dq_pad 40
-cdq_pad dq_pad 0 {200f*cscale}
-xdq_termination dq_pad enable 0 termination
-vvref vref_source 0 {vddq/4}
-rvref vref_source vref 500
-cvref vref 0 1p
-xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
-xmatch dq_out dq_out_b match_a match_b logic 0 delay_input_pair
-
-* DQS pair: idle, preamble, burst, postamble, released
-vt_drive t_source 0 [pwl $strobe_t {vddq}]
-rt_drive t_source dqs_t_pad 40
-ct_pad dqs_t_pad 0 {200f*cscale}
-xt_termination dqs_t_pad enable 0 termination
-vc_drive c_source 0 [pwl $strobe_c {vddq}]
-rc_drive c_source dqs_c_pad 40
-cc_pad dqs_c_pad 0 {200f*cscale}
-xc_termination dqs_c_pad enable 0 termination
-xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p dqs_supply 0 dqs_receiver
-[gate_load $run dqs_out logic]
-
-* gate_open through a 2-fin inverter, as the gate latch drives it
-vgate gate_source 0 $gate
-Ngate_p gate_open gate_source logic logic pmos_rvt l=20n nfin=2
-Ngate_n gate_open gate_source 0 0 nmos_rvt l=20n nfin=2
-
-* termination I-V on its own pad
-vterm_pad term_pad 0 0
-xterm term_pad enable 0 termination
-
-* input capacitance of a second DQ pad at mid-swing: termination and receiver, no pad model
-vcap cap_pad 0 dc {vddq/4} ac 1
-xcap_termination cap_pad enable 0 termination
-xcap cap_pad vref cap_out cap_out_b bias_p dq_supply 0 dq_receiver
-xcap_match cap_out cap_out_b cap_a cap_b logic 0 delay_input_pair
-
+    append text ".include [bench::testbench receiver_bursts]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -232,7 +118,7 @@ wrdata capacitance.txt capacitance
 .endc
 .end
 "
-    write [file join $folder nominal.sp] $text
+    bench::write_file [file join $folder nominal.sp] $text
     return [dict create burst_start $burst_start burst_stop $burst_stop stop $stop \
         bits $bits cycles [expr {$bits / 2}]]
 }
@@ -244,26 +130,9 @@ wrdata capacitance.txt capacitance
 proc receiver_runs::seed_deck {run folder seed} {
     set vddq [dict get $run values vddq]
     set level [expr {$vddq / 4}]
+    bench::write_file [file join $folder offset_sources.sp] "vlevel level 0 $level\nvsweep sweep 0 $level\n"
     set text [top $run "Receiver offsets and idle level, seed $seed" 1 $seed]
-    append text "
-vdq dq_supply 0 {vdd}
-vdqs dqs_supply 0 {vdd}
-vbias bias_supply 0 {vdd}
-vlogic logic 0 {vdd}
-xbias bias_p bias_supply 0 receiver_bias
-vlevel level 0 $level
-vsweep sweep 0 $level
-
-rdq_drive sweep dq_pad 40
-rvref level vref 500
-xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
-
-rt_drive sweep dqs_t_pad 40
-rc_drive level dqs_c_pad 40
-xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p dqs_supply 0 dqs_receiver
-vgate gate_source 0 {vdd}
-rgate gate_source gate_open 1k
-
+    append text ".include [bench::testbench receiver_offsets]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -285,7 +154,7 @@ wrdata idle_$seed.txt dqs_in dqs_ref dqs_out
 .endc
 .end
 "
-    write [file join $folder seed_$seed.sp] $text
+    bench::write_file [file join $folder seed_$seed.sp] $text
 }
 
 # Run the receiver decks and return their figures
@@ -296,23 +165,23 @@ proc receiver_runs::figures {run seeds} {
     }
     set folder [file join [dict get $run dir] receiver]
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    bench::spiceinit $folder
     foreach path [glob -nocomplain -directory $folder *.txt] {
         file delete $path
     }
 
     bench::say "receiver: nominal burst, termination and input capacitance"
     set timing [nominal_deck $run $folder]
-    simulate $folder nominal.sp 3
+    bench::ngspice $folder nominal.sp 3 1
     foreach seed $seeds {
         bench::say "receiver: offsets and idle level, seed $seed"
         seed_deck $run $folder $seed
-        simulate $folder seed_$seed.sp 2
+        bench::ngspice $folder seed_$seed.sp 2 1
     }
 
     # Charge the DQ receiver an eighth of its bias, which serves the byte's eight DQ receivers, and
     # the DQS receiver the whole of its own
-    set command [list python3 [file join $bench::root model receiver_measure.py] \
+    set command [list python3 [file join $bench::root measure receiver_measure.py] \
         --transient [file join $folder transient.txt] \
         --termination [file join $folder termination.txt] \
         --capacitance [file join $folder capacitance.txt] \
@@ -366,41 +235,8 @@ proc receiver_runs::supply_deck {run folder name cases shared} {
     dict with streams {}
     # Skip the first Newton solve of each operating point, which failed at ff_passive_high and dqs_m35
     set text [top $run "Receivers at supply differences[expr {$shared ? ", DQS receiver on the DQ bias" : ""}]" 0 "" noopiter]
-    set dqs_bias [expr {$shared ? "bias_dq" : "bias_dqs"}]
-    append text "
-vdq dq_supply 0 {vdd}
-vdqs dqs_supply 0 {vdd}
-vlogic logic 0 {vdd}
-renable logic enable 1k
-xbias_dq bias_dq dq_supply 0 receiver_bias
-[expr {$shared ? "" : "xbias_dqs bias_dqs dqs_supply 0 receiver_bias"}]
-
-* DQ path on vdd_dq
-vdq_drive dq_source 0 [pwl $dq {vddq}]
-rdq_drive dq_source dq_pad 40
-cdq_pad dq_pad 0 {200f*cscale}
-xdq_termination dq_pad enable 0 termination
-vvref vref_source 0 {vddq/4}
-rvref vref_source vref 500
-cvref vref 0 1p
-xdq dq_pad vref dq_out dq_out_b bias_dq dq_supply 0 dq_receiver
-xmatch dq_out dq_out_b match_a match_b dq_supply 0 delay_input_pair
-
-* DQS path on vdd_dqs
-vt_drive t_source 0 [pwl $strobe_t {vddq}]
-rt_drive t_source dqs_t_pad 40
-ct_pad dqs_t_pad 0 {200f*cscale}
-xt_termination dqs_t_pad enable 0 termination
-vc_drive c_source 0 [pwl $strobe_c {vddq}]
-rc_drive c_source dqs_c_pad 40
-cc_pad dqs_c_pad 0 {200f*cscale}
-xc_termination dqs_c_pad enable 0 termination
-xdqs dqs_t_pad dqs_c_pad dqs_out gate_open $dqs_bias dqs_supply 0 dqs_receiver
-[gate_load $run dqs_out dqs_supply]
-vgate gate_source 0 $gate
-Ngate_p gate_open gate_source dqs_supply dqs_supply pmos_rvt l=20n nfin=2
-Ngate_n gate_open gate_source 0 0 nmos_rvt l=20n nfin=2
-"
+    burst_sources $folder $streams
+    append text ".include [bench::testbench [expr {$shared ? "receiver_supply_shared" : "receiver_supply"}]]\n"
     lassign [tail_device dq_receiver xdq] dq_tail dq_m
     lassign [tail_device dqs_receiver xdqs] dqs_tail dqs_m
     append text ".control
@@ -423,7 +259,7 @@ wrdata ${name}_$label.txt dq_in dq_out dqs_in dqs_out dq_tail dqs_tail
 "
     }
     append text ".endc\n.end\n"
-    write [file join $folder $name.sp] $text
+    bench::write_file [file join $folder $name.sp] $text
     return [dict create burst_start $burst_start burst_stop $burst_stop]
 }
 
@@ -437,7 +273,7 @@ proc receiver_runs::supply_difference {run differences} {
     }
     set folder [file join [dict get $run dir] receiver_supply]
     file mkdir $folder
-    file copy -force [file join [dict get $run dir] .spiceinit] $folder
+    bench::spiceinit $folder
     foreach path [glob -nocomplain -directory $folder *.txt] {
         file delete $path
     }
@@ -465,8 +301,8 @@ proc receiver_runs::supply_difference {run differences} {
     foreach {name cases is_shared prefix} [list supply $own 0 "" shared $shared 1 shared_] {
         bench::say "receiver: [llength $cases] bursts at supply differences[expr {$is_shared ? ", DQS receiver on the DQ bias" : ""}]"
         set timing [supply_deck $run $folder $name $cases $is_shared]
-        simulate $folder $name.sp [llength $cases]
-        set command [list python3 [file join $bench::root model supply_difference.py] \
+        bench::ngspice $folder $name.sp [llength $cases] 1
+        set command [list python3 [file join $bench::root measure supply_difference.py] \
             --reference zero --start [expr {[dict get $timing burst_start] - 10e-12}] \
             --stop [expr {[dict get $timing burst_stop] + 10e-12}] --max-delay 100e-12]
         if {$prefix ne ""} {
