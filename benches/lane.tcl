@@ -142,7 +142,9 @@ if {$development_codes ne ""} {
         lappend model_arguments $option [dict get $model_result $name]
     }
     set code_source "trained on the model, spread skew case bit 0"
-    bench::print [dict get $model_result lines]
+
+    # Print the model's strobe-path duty errors under names of their own, because the lane measures its own
+    bench::print [regsub -all -line {^(strobe_duty_error_(?:first|steady)_ps) =} [dict get $model_result lines] {model_\1 =}]
 }
 bench::say "lane $corner: strobe code [dict get $codes strobe_code], deskew code [dict get $codes deskew_code],\
     gate cycle [dict get $codes gate_cycle] half [dict get $codes gate_half] tap [dict get $codes gate_tap] ($code_source)"

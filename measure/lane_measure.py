@@ -683,18 +683,21 @@ def main(argv=None):
             print("lane_measure: no model figures given, so the model is not compared", file=sys.stderr)
 
         # Energy over the compared bits at the sampler input
-        energy = 0.0
+        dq_path = 0.0
+        strobe_path = 0.0
         termination = 0.0
         for eye, (path, table, driven) in zip(sampler_eyes, runs):
             time = column(table, "time")
             count = len(driven) - args.history - args.trailing
             start = eye.boundary_time(args.history)
             stop = start + count * ui
-            supplies = [column(table, "i_vdd_dq"), column(table, "i_vdd_dqs")]
-            energy += supply_energy(time, supplies, [1.0, 1.0 / 8.0], args.vdd, start, stop)
+            dq_path += supply_energy(time, [column(table, "i_vdd_dq")], [1.0], args.vdd, start, stop)
+            strobe_path += supply_energy(time, [column(table, "i_vdd_dqs")], [1.0 / 8.0], args.vdd, start, stop)
             termination += dissipated(time, column(table, "termination_v"),
                                       column(table, "termination_i"), start, stop)
-        print(f"energy_pj_bit = {energy / bits * 1e12:.4f}")
+        print(f"energy_pj_bit = {(dq_path + strobe_path) / bits * 1e12:.4f}")
+        print(f"dq_path_pj_bit = {dq_path / bits * 1e12:.4f}")
+        print(f"strobe_path_pj_bit = {strobe_path / bits * 1e12:.4f}")
         print(f"termination_pj_bit = {termination / bits * 1e12:.4f}")
     except MeasureError as error:
         print(f"lane_measure: {error}", file=sys.stderr)

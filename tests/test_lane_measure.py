@@ -493,11 +493,15 @@ def test_energy_takes_all_of_dq_and_an_eighth_of_dqs(tmp_path, capsys):
     assert status == 0, err
     # (1 mA + 8 mA / 8) at 0.7 V for one UI a bit
     assert figures["energy_pj_bit"] == pytest.approx(2e-3 * VDD * UI * 1e12, rel=0.01)
+    assert figures["dq_path_pj_bit"] == pytest.approx(1e-3 * VDD * UI * 1e12, rel=0.01)
+    assert figures["strobe_path_pj_bit"] == pytest.approx(1e-3 * VDD * UI * 1e12, rel=0.01)
     pairs = [write_read(tmp_path, index, synthetic_read(driven, dq_ma=8.0, dqs_ma=1.0), driven)
              for index, driven in enumerate(reads)]
     status, figures, err = run_main(capsys, pairs)
     assert status == 0, err
     assert figures["energy_pj_bit"] == pytest.approx(8.125e-3 * VDD * UI * 1e12, rel=0.01)
+    assert figures["dq_path_pj_bit"] == pytest.approx(8e-3 * VDD * UI * 1e12, rel=0.01)
+    assert figures["strobe_path_pj_bit"] == pytest.approx(0.125e-3 * VDD * UI * 1e12, rel=0.01)
 
 
 def test_termination_energy_is_v_times_i(tmp_path, capsys):

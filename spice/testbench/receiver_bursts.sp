@@ -41,7 +41,9 @@ vterm_pad term_pad 0 0
 xterm term_pad enable 0 termination
 
 * input capacitance of a second DQ pad at mid-swing: termination and receiver, no pad model
+* Its receiver has a supply of its own, so that vdq carries one receiver's current.
 vcap cap_pad 0 dc {vddq/4} ac 1
+vcap_supply cap_supply 0 {vdd}
 xcap_termination cap_pad enable 0 termination
-xcap cap_pad vref cap_out cap_out_b bias_p dq_supply 0 dq_receiver
+xcap cap_pad vref cap_out cap_out_b bias_p cap_supply 0 dq_receiver
 xcap_match cap_out cap_out_b cap_a cap_b logic 0 delay_input_pair
