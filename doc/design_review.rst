@@ -455,7 +455,7 @@ unless a row names another run.
      - Tests with every read counting in either order, and a bit with no
        or two sampling edges, which must fail.
      - ``tests/test_lane_measure.py``; the five mutations were applied to a
-       copy of ``model/lane_measure.py`` once: each passed the earlier tests
+       copy of ``measure/lane_measure.py`` once: each passed the earlier tests
        and fails one new test
    * - T13
      - The sign-off took 20,503 CPU s in the clean-clone run of 266a758, and
