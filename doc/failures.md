@@ -94,7 +94,7 @@ Each failure met while building the slice, with its cause and fix.
 
 **Header seed overriding the bench seed.** ngspice keeps the first `.option seed` it reads, so the header's seed would have made every seeded run alike. The bench copies the header without its seed line.
 
-**Tree branch mismatch reversed carries (first lane).** Adjacent taps that split high in the tree had node-to-output delays up to about 6 ps apart at ss, more than the 2 to 3 ps carry step, so seeded carries reversed (3, 4 and 1 reversals at tt, ss and ff) and the step reached 6.33 ps at ss. The lines are now entry-point lines: the signal enters both chains at the stage that the code selects and always leaves at the same end, so a carry crosses one stage and two entry gates. At ss, over 8 seeds, dq_deskew gave a step of 3.62 ps and no reversal in 120 seeded carries (`tclsh benches/delay_line.tcl dq_deskew ss`), and dqs_delay 4.02 ps and no reversal in 312 seeded carries (codes 250 to 511 of that run were rerun once with the corrected deck writer described below, and the figures recomputed with `measure/delay_table.py figures` (then in model/)).
+**Tree branch mismatch reversed carries (first lane).** Adjacent taps that split high in the tree had node-to-output delays up to about 6 ps apart at ss, more than the 2 to 3 ps carry step, so seeded carries reversed (3, 4 and 1 reversals at tt, ss and ff) and the step reached 6.33 ps at ss. The lines are now entry-point lines: the signal enters both chains at the stage that the code selects and always leaves at the same end, so a carry crosses one stage and two entry gates. At ss, over 8 seeds, dq_deskew gave a step of 3.62 ps and no reversal in 120 seeded carries (`tclsh benches/delay_line.tcl dq_deskew ss`), and dqs_delay 4.02 ps and no reversal in 312 seeded carries (codes 250 to 511 of that run were rerun once with the corrected deck writer described below, and the figures recomputed with `measure/delay_table.py figures`).
 
 **Operating point of the entry-point line.** Direct Newton failed on the 1,350-device strobe line with its strobe-driver loads, and gmin stepping reported a singular matrix. The decks start from the chains' idle levels (`delay_runs::idle`) with `uic`, and the static decoder settles in the first 50 ps. The lane deck sets the same levels on both lines and the match delay, because from a supply ramp the chains settle from the top for about 700 ps at ss.
 
