@@ -26,6 +26,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Receiver energy 0.37 pJ/bit.** Tripling the tail current with the loads overran the energy budget. The tail is m = 26 (52 times the bias diode), 0.191 pJ/bit at tt.
 
+**Receiver energy counted twice.** The receiver bench measures the input capacitance on a second DQ receiver, which drew its current from the same supply source as the receiver under test, so energy_pj_bit counted two receivers: 0.193 pJ/bit at tt, against about 0.15 pJ/bit for the whole DQ path and an eighth of the strobe path in the lane. The second receiver has a supply of its own, and the bench gives 0.090 pJ/bit at tt (`tclsh benches/receiver.tcl tt`). The tail current was sized against the doubled figure (see Receiver energy 0.37 pJ/bit above), and the lane's energy row, which reads the slice's own supplies, was never affected.
+
 **DQ receiver slowed by the new match delay.** The rebuilt match delay's input stage has 40 fins on its input, which took the receiver to 33.1 ps and a duty-cycle error of 4.87 ps at ss with its 2P/4N output inverter. A 4P/8N inverter gives 27.4 ps and 0.23 ps.
 
 **DQS receiver output inverter.** The high-time change at ss was -3.5 ps with 2P/4N, +2.36 with 4P/3N and -0.33 with 3P/4N, which is kept.
@@ -237,6 +239,26 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 **Entry decoder truth table.** An operating point at every code needed gmin stepping (about 1 s a point), and a DC sweep driven by behavioural sources stopped with "timestep too small" after 41 to 64 of 512 codes. A transient with 5 to 20 ps steps stopped at code_limit's nodes. The bench runs the codes in Gray order as a transient at the corner's own step through 1 kohm code resistors, with slots long enough for an entry change (up to 121 ps at ss), and reads every level at the end of its slot and 5 ps before it. A procedure named `delay_runs::split` hid Tcl's own `split` inside the namespace and stopped the bench at its first deck; it is now `deck_codes`.
 
 **Block runs shared between the lane and the model bench.** The lane runs the model's block runs again at its corner before training (about 430 CPU s at ss, 715 at ff in the run of 266a758). A store keyed by every input, shared by the benches of one sign-off run, read the same figures and saved 370 CPU s at ss, but it was not taken, because each bench must make its own results.
+
+## Drawings and benches
+
+**A net name on a wire does nothing.** In the redrawn leaf schematics a `lab=` on a wire came out as `net1`, because xschem rebuilds the names from pins and labels. Every internal net is named with a `devices/lab_wire.sym` on its wire, and tests/test_cell_devices.py holds every netlist's device lines, in order, to those recorded before the redraw.
+
+**A pin on the middle of a wire joins it.** A device pin or wire end placed on the middle of another net's wire connects to that net without a mark, which merged set_b with reset_b and d with the clock in a first draft of the sampler. Pins land only on wire ends, and a three-way meeting gets a short stub so that xschem draws its junction.
+
+**Supply symbols are global.** xschem's `devices/vdd.sym` and `gnd.sym` make their nets global in the hierarchical deck, so the drawings label supplies with `lab_pin` instead.
+
+**One stimulus file moved the element order.** Gathering a deck's sources into one include at one place would have changed the order of the elements, and with it the solver's ordering and the mismatch draws. Each run writes its sources into a file with `.lib` sections that the testbench deck includes where each group stood, and the decks of every bench were compared with `listing expand` before and after (93 decks of the lane, model and delay lines, replayed from the sign-off run of b0a7a71, and the cheap benches' figures at ss to the last digit).
+
+**Strobe-path decks shared a sources file.** With fixed-name source files, the strobe-path decks that run side by side in one folder would have read each other's stimulus. Each deck runs in a folder of its own.
+
+**Duplicate figure names in the lane.** The lane printed the model's strobe-path duty errors and its own under the same names (strobe_duty_error_first_ps and strobe_duty_error_steady_ps), so a reader that keeps the last line of a name could take either. The lane prints the model's as model_strobe_duty_error_first_ps and model_strobe_duty_error_steady_ps.
+
+**Training trace without the trainer's reads.** The model bench ran the trainer without +trace, so the first training-trace plot could only rebuild each bit's passes from the case file. The lane case now runs with +trace, each read prints its deskew codes too, and the plot draws the trainer's own reads, each checked against the case file.
+
+## Planted faults
+
+**Gate slips are trained out.** A slip in the gate's tap tree or forced close either moves the window that the trainer measures, so training places the gate inside it again, or leaves no passing gate, so training fails and prints no figure, which is no catch. A slip in the DQ path's differential stages adds delay, which training takes out, or breaks the measurement. The model-row fault is a reversed fine-select bus in the strobe line: the trainer bisects in code space, so the scrambled fine codes take the centre 4.01 steps from the window's middle at ss and 4.04 at ff against the 1-step limit (model bench in a patched copy, wire factor 2), while every other model row holds.
 
 ## Open rows
 
