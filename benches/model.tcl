@@ -31,6 +31,22 @@ namespace eval model {
         aperture_hold_fall_ps}
 }
 
+# Number of block runs at once
+# MODEL_JOBS lowers it for development runs on a shared machine. The runs are the same decks
+# whatever their number at once, so the figures do not move.
+proc model::jobs {} {
+    if {![info exists ::env(MODEL_JOBS)] || $::env(MODEL_JOBS) eq ""} {
+        return 4
+    }
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        bench::fail "model: MODEL_JOBS is for development runs, not for sign-off"
+    }
+    if {![string is integer -strict $::env(MODEL_JOBS)] || $::env(MODEL_JOBS) < 1} {
+        bench::fail "model: MODEL_JOBS must be a positive integer, got '$::env(MODEL_JOBS)'"
+    }
+    return $::env(MODEL_JOBS)
+}
+
 proc model::say {text} {
     bench::say "model: $text"
 }
@@ -237,7 +253,9 @@ proc model::blocks {run folder} {
         dq_deskew [list delay_runs::table $run dq_deskew $table_codes(dq_deskew) $table_seed] \
         pads [list model::pads $run $folder] \
         receiver [list receiver_runs::figures $run $receiver_seeds]]
-    set results [side_by_side $folder $parts]
+    set jobs [jobs]
+    set strobe_runs::path_slots $jobs
+    set results [side_by_side $folder $parts $jobs]
     foreach name {aperture gate receiver} {
         set $name [dict get $results $name]
     }

@@ -14,6 +14,7 @@ namespace eval strobe_runs {
     variable max_step 2p
     variable spine_ff 10
     variable other_bits 7
+    variable path_slots 4
     variable nodes {dqs_t_pad dqs_c_pad strobe_received strobe_gated gate_open
         strobe_delayed strobe_delayed_b strobe strobe_b xgate.enable_tap_b}
 }
@@ -404,6 +405,7 @@ proc strobe_runs::read_stop {first_rise cycles code} {
 proc strobe_runs::path {run seeds strobe_code {cycles 2}} {
     variable period
     variable first_rise_ps
+    variable path_slots
     check_blocks
     set folder [folder $run strobe_path_code$strobe_code]
     set bias [bias_point $run $folder]
@@ -422,7 +424,7 @@ proc strobe_runs::path {run seeds strobe_code {cycles 2}} {
         lappend files [file join $folder $name.txt]
     }
     # Run four seeds at once, because nothing else of the bench runs beside them
-    run_all $folder $decks 4
+    run_all $folder $decks $path_slots
     set figures [measure [list burst --vdd [dict get $run values vdd] --first-rise $first \
         --cycles $cycles --period $period --files {*}$files]]
     set found [dict create]
