@@ -393,6 +393,7 @@ proc lane::write_deck {path driven start} {
         termination_v dq_pad strobe xslice.strobe strobe_b xslice.strobe_b gate_open xslice.gate_open
         strobe_received xslice.strobe_received strobe_gated xslice.strobe_gated
         strobe_delayed xslice.strobe_delayed strobe_delayed_b xslice.strobe_delayed_b dq_received xslice.dq_received
+        dq_received_b xslice.dq_received_b dq_matched xslice.dq_matched dq_matched_b xslice.dq_matched_b
     }
     foreach {name node} $probes {
         puts $deck "let $name = v($node)"
