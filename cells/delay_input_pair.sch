@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=in_b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {asap7/nfet.sym} 200 0 0 0 {name=N2 model=nmos_rvt l=20n nfin=4 m=4 note="true side from in_b, drives the parallel fine stages"}
+C {asap7/nfet.sym} 200 0 0 0 {name=N2 model=nmos_rvt l=20n nfin=6 m=4 note="true side from in_b, drives the parallel fine stages, 6 fins lower its trip point so rising data, which arrives as a falling in_b, is held back about 1.8 ps at ss and meets falling data"}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l7 lab=in_b}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=b}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=in}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
-C {asap7/nfet.sym} 600 0 0 0 {name=N4 model=nmos_rvt l=20n nfin=4 m=4 note="complement side from in, matched to N2"}
+C {asap7/nfet.sym} 600 0 0 0 {name=N4 model=nmos_rvt l=20n nfin=4 m=4 note="complement side from in, 4 fins like N1 and N3, so falling data keeps its delay"}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=b}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=in}
