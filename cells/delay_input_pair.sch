@@ -11,9 +11,9 @@ C {devices/opin.sym} 640 0 0 0 {name=p4 lab=b}
 C {devices/iopin.sym} -200 -260 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 260 0 1 {name=p6 lab=vss}
 C {asap7/pfet.sym} 0 -60 0 0 {name=N1 model=pmos_rvt l=20n nfin=4 m=4 note="true side from in_b, drives the parallel fine stages"}
-C {asap7/nfet.sym} 0 60 0 0 {name=N2 model=nmos_rvt l=20n nfin=4 m=4 note="true side from in_b, drives the parallel fine stages"}
+C {asap7/nfet.sym} 0 60 0 0 {name=N2 model=nmos_rvt l=20n nfin=6 m=4 note="true side from in_b, drives the parallel fine stages, 6 fins lower its trip point so rising data, which arrives as a falling in_b, is held back about 1.8 ps at ss and meets falling data"}
 C {asap7/pfet.sym} 300 -60 0 0 {name=N3 model=pmos_rvt l=20n nfin=4 m=4 note="complement side from in, matched to N1 so both edges see one inversion"}
-C {asap7/nfet.sym} 300 60 0 0 {name=N4 model=nmos_rvt l=20n nfin=4 m=4 note="complement side from in, matched to N2"}
+C {asap7/nfet.sym} 300 60 0 0 {name=N4 model=nmos_rvt l=20n nfin=4 m=4 note="complement side from in, 4 fins like N1 and N3, so falling data keeps its delay"}
 C {asap7/wire_cap.sym} 500 220 0 0 {name=C1 factor=wire_delay}
 C {asap7/wire_cap.sym} 440 60 0 0 {name=C2 factor=wire_delay}
 C {devices/lab_pin.sym} 40 -60 0 1 {name=l1 lab=vdd}
