@@ -274,9 +274,7 @@ Each row that still stands on `signoff/pending` is listed here with the attempts
 
 **sampler_aperture_budget (12 ps of setup plus hold).** Attempt 1 moved the tail, input pair and cross-coupled NMOS to low-threshold devices (hold from 21 to 25 ps down to 15.5 ps at tt). Attempt 2 removed the stack-node precharge and resized the latch and tail (9.82 ps at ss at wire factor 1). Attempt 3 drew the pair, tail and latch as 1- and 2-fin instances with m (1.2 ps less spread between samplers). At wire factor 2 the aperture at ss is 12.89 ps for the rise samplers and 12.50 ps for the fall samplers, because the doubled wire load on the regeneration nodes adds about 3.6 ps of hold. A faster sampler needs more current or larger devices, which loads the strobe spine that the driver must keep within its duty and skew figures. Best figure: 12.50 ps (fall samplers) at ss at wire factor 2, 9.82 ps at factor 1. The lane subtracts each sampler's own figures, and the setup and hold rows are met.
 
-**centre_offset_budget (2 ps at ss).** Attempt 1 ran the model's strobe path at the predicted code and its data path edge by edge, which took the offset between the model's sampling point and the transistors' from -9.7 to 1.9 ps at ss. The merged spine loads and idle stages then moved the lane's sampling point by 0.08 ps, to 2.01 ps. The model runs its strobe path at the code it predicts before training (130 at ss against a trained 112), and the strobe's duty error and insertion change slowly with the code. No second or third attempt has been made in this release. Best figure: 1.93 ps at ss (the run of 266a758), 2.01 ps today, 0.07 and 0.55 ps at tt and ff.
-
-**data_path_rise_fall_lane (4 ps).** Attempt 1 made the DQ path differential from two matched receiver second stages (from 22.5 ps at ss to 0.69 ps in the data-path bench's 16-bit pattern). In the lane's PRBS reads, whose idle starts and long runs move the slope at the receiver input, the difference is -2.19, -4.96 and -0.99 ps at tt, ss and ff. No second or third attempt has been made in this release. Best figure: -4.96 ps at ss in the lane, 0.69 ps in the data-path bench.
+**Centre offset and the data path's rise-fall difference in the lane.** Both budgets were missed at ss in the run of e89223a: the model placed the strobe 2.01 ps from the transistors' centre (2 ps budget), and the lane's data path delayed falling data 4.96 ps more than rising data from the receiver input to the sampler input (4 ps budget). The rise-fall difference is flat over the lane's reads (seamless -4.99 ps, idle starts -4.93 ps, runs of one to four or more bits -4.93 to -5.13 ps), so it does not come from the idle starts, as first thought. The receiver's differential output carries -2.84 ps of it (out_b rises about 8 ps slower than it falls), the match delay -0.52 ps and the deskew line -1.28 ps, and the mismatch draw of seed 1 in the deskew line and match delay most of the rest (over seeds 1 to 6 in scratch copies of the data-path deck, mismatch alone moved the total by -0.6 to +7.6 ps). The data-path bench runs at code 0 without mismatch and sees neither. Attempt 1 made the path differential from two matched receiver second stages (22.5 ps to -0.40 ps in the data-path bench at ss). Attempt 2 put 5 fins on the receiver's output NMOS N18: -3.69 ps with the codes held, but the first fall after an idle start came 1.2 ps earlier and the hold margin fell from 47.94 to 46.73 ps, so it was not kept. Attempt 3, kept, gives the true-side NMOS of delay_input_pair (the input stage of the match delay and of the deskew line) 6 fins instead of 4, which holds rising data back about 1.9 ps and leaves falling data in place: -3.13 ps at ss with the codes held, every row within 0.06 ps, and dq_deskew at ss step 4.145 ps, 1 reversal against 3 (no row), carry sigma 0.554 ps. Trained on the model at ss, the lane then gave a centre offset of 0.40 ps, setup 46.30 and hold 46.05 ps (44.57 and 47.94 before, so the worse side gains 1.5 ps), centre error 0.71 steps and margin_1e12 0.486 UI (development runs of `tclsh benches/lane.tcl ss`, wire factor 2). Two attempts on the centre alone were not kept: adding the strobe driver's delay (41.1 ps, measured in the aperture run) to the code prediction moved the strobe-path run from code 130 to 109 against a trained 112 and the offset only from 2.01 to 1.98 ps, while margin_1e12 lost 0.44 ps; and placing the strobe from a strobe-path run without mismatch took the offset to 3.55 ps. The model's sampling point differs from the lane's mostly because the model takes the worst steady duty error over four seeds (+5.66 ps at ss, seed 2) where the lane's seed gives -2.51 ps, and takes the first cycle's hold over the random-data envelope where the lane has four first-cycle bits.
 
 **delay_line_seeds, delay_full_sigma.** Sign-off runs the delay lines' seeded carries at 4 seeds, not 8, so that CI ends within its cut-off. `make delay-full` runs every code at 8 seeds (over 10,000 CPU s for dqs_delay alone) and has not been run on the line with the chain enables at the rails.
 
