@@ -112,12 +112,14 @@ Other targets run one bench at one corner: `make model`, `make delay-lines`, `ma
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf schematics, with the ASAP7 device symbols in cells/asap7 |
-| spice/ | SPICE above the leaves: delay lines, match delay, gate, deserializer, slice, channel |
+| spice/ | SPICE above the leaves: delay lines, match delay, gate, deserializer, slice, channel; spice/testbench/ holds each bench's fixed circuit as a plain deck |
 | benches/ | Tcl bench scripts and the block runs that the model calls |
-| model/ | the statistical model, the channel, the case files of the logic bench and the waveform measurements |
+| model/ | the statistical model, the channel, the trainer's model runs and the case files of the logic bench |
+| measure/ | the waveform measurements that the benches call |
+| flow/ | the logic's OpenROAD configuration, constraints and flow script |
 | rtl/, tb/ | SystemVerilog logic (read FIFO, trainer) and its testbenches, described in rtl/README.md |
 | tests/ | unit tests; cases/ holds inputs the project writes, faults/ the planted faults |
 | signoff/ | venra.toml, the locked venra.limits.toml and pending |
-| doc/ | datasheet, design review, design failures and plots |
+| doc/ | datasheet, design review, design failures, and the plots with their generators in doc/plots/ |
 
 The OpenROAD flow of the logic and three of the four planted faults are not built yet, and the wire-load study and the crossed corners were not rerun on this release's cells. Each stands on `signoff/pending`.
