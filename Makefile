@@ -94,7 +94,7 @@ ibis-file: cells
 # Build, run and lint the logic
 LOGIC_RTL := rtl/read_fifo.sv rtl/trainer.sv rtl/venra_logic.sv
 
-.PHONY: logic-build logic logic-cases logic-timing lint
+.PHONY: logic-build logic logic-cases logic-timing flow lint
 
 logic-build:
 	tclsh benches/logic.tcl --build
@@ -110,6 +110,10 @@ logic-cases:
 # Synthesise on the slow asap7 cells and print each clock's setup slack
 logic-timing:
 	tclsh flow/synth_timing.tcl
+
+# Place and route on asap7 and time the routed design at the slow and fast corners
+flow:
+	tclsh benches/flow.tcl
 
 lint:
 	verilator --lint-only -Wall --top-module venra_logic $(LOGIC_RTL)

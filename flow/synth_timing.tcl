@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # Logic synthesis and setup timing
 
-source [file join [file dirname [file normalize [info script]]] .. benches common.tcl]
+# Source the bench helpers once, so a bench that sourced them keeps its start time
+if {![namespace exists bench]} {
+    source [file join [file dirname [file normalize [info script]]] .. benches common.tcl]
+}
 
 namespace eval timing {
     variable root $bench::root
@@ -144,31 +147,9 @@ proc timing::synthesise {dir corner} {
     return $netlist
 }
 
-# Run OpenSTA on the netlist and return its report
-proc timing::analyse {dir corner netlist} {
-    variable root
-    variable top
-    variable sdc
-    variable groups
-    variable hold_groups
-    variable derate_pct
-    need {sta}
-    set late [expr {1.0 + $derate_pct / 100.0}]
-    set early [expr {1.0 - $derate_pct / 100.0}]
-    set lines {}
-    foreach file [dict values [liberty $corner]] {
-        lappend lines "read_liberty $file"
-    }
-    lappend lines "read_verilog $netlist" "link_design $top"
-    lappend lines "set timing_corner $corner" "read_sdc [file join $root $sdc]"
-    lappend lines "set_timing_derate -late $late" "set_timing_derate -early $early"
-
-    # Leave reset's recovery to the flow, because its synchronised net drives
-    # every trainer flip-flop unbuffered until the flow repairs it
-    lappend lines "set sta_recovery_removal_checks_enabled 0"
-    lappend lines "report_checks -path_delay max -format full -fields {fanout} -digits 1 > [file join $dir worst_path.txt]"
-
-    # Print each group's worst setup and hold path as slack and cell count
+# Return OpenSTA lines that print each group's worst setup and hold path as
+# slack, cell count, startpoint and endpoint
+proc timing::group_lines {groups hold_groups} {
     set checks {}
     foreach {group selection} $groups {
         lappend checks timing_path max $group $selection
@@ -176,6 +157,7 @@ proc timing::analyse {dir corner netlist} {
     foreach {group selection} $hold_groups {
         lappend checks timing_hold min $group $selection
     }
+    set lines {}
     foreach {tag delay group selection} $checks {
         lappend lines [string map [list TAG $tag DELAY $delay GROUP $group SELECTION $selection] {
 set path_ends [find_timing_paths -path_delay DELAY SELECTION -group_path_count 1 -sort_by_slack]
@@ -198,6 +180,40 @@ if {[llength $path_ends] == 0} {
 }
 }]
     }
+    return $lines
+}
+
+# Return the OpenSTA lines of the on-chip variation derate
+proc timing::derate_lines {} {
+    variable derate_pct
+    set late [expr {1.0 + $derate_pct / 100.0}]
+    set early [expr {1.0 - $derate_pct / 100.0}]
+    return [list "set_timing_derate -late $late" "set_timing_derate -early $early"]
+}
+
+# Run OpenSTA on the netlist and return its report
+proc timing::analyse {dir corner netlist} {
+    variable root
+    variable top
+    variable sdc
+    variable groups
+    variable hold_groups
+    variable derate_pct
+    need {sta}
+    set lines {}
+    foreach file [dict values [liberty $corner]] {
+        lappend lines "read_liberty $file"
+    }
+    lappend lines "read_verilog $netlist" "link_design $top"
+    lappend lines "set timing_corner $corner" "read_sdc [file join $root $sdc]"
+    lappend lines {*}[derate_lines]
+
+    # Leave reset's recovery to the flow, because its synchronised net drives
+    # every trainer flip-flop unbuffered until the flow repairs it
+    lappend lines "set sta_recovery_removal_checks_enabled 0"
+    lappend lines "report_checks -path_delay max -format full -fields {fanout} -digits 1 > [file join $dir worst_path.txt]"
+
+    lappend lines {*}[group_lines $groups $hold_groups]
     lappend lines "exit"
     set script_file [file join $dir timing.tcl]
     write_file $script_file [join $lines \n]\n

@@ -1,0 +1,35 @@
+# Venra logic on asap7
+
+FLOW_SOURCE_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+
+export DESIGN_NAME     = venra_logic
+export PLATFORM        = asap7
+
+export VERILOG_FILES   = $(FLOW_SOURCE_ROOT)/rtl/read_fifo.sv \
+                         $(FLOW_SOURCE_ROOT)/rtl/trainer.sv \
+                         $(FLOW_SOURCE_ROOT)/rtl/venra_logic.sv
+export SDC_FILE        = $(FLOW_SOURCE_ROOT)/flow/venra_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Synthesise on the slow cells, repair at both ends
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# Floorplan and placement
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN     = 2
+export PLACE_DENSITY   = 0.40
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Repair margins (ps)
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 0
+
+# Run time
+export GPL_TIMING_DRIVEN = 0
+export SKIP_LAST_GASP  = 1
+export SKIP_REPORT_METRICS = 1
