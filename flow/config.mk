@@ -17,19 +17,28 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
-# Floorplan and placement
+# Floorplan, placement and routing
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN     = 2
 export PLACE_DENSITY   = 0.40
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export MAX_ROUTING_LAYER = M5
 
-# Repair margins (ps)
+# Clock tree
+# Latency balancing puts the slot latch behind a chain of delay buffers, 300 ps
+# after the clock gates it drives, and their gating check fails. The gated
+# slot flip-flops share no path with the word_clock registers, so no latency
+# is balanced between them.
+export CTS_ARGS        = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
+# Repair margins (ps), which stand in for the 5 % derate the flow leaves out
 export HOLD_SLACK_MARGIN = 20
-export SETUP_SLACK_MARGIN = 0
+export SETUP_SLACK_MARGIN = 20
 
 # Run time
+export NUM_CORES       = 3
 export GPL_TIMING_DRIVEN = 0
 export SKIP_LAST_GASP  = 1
 export SKIP_REPORT_METRICS = 1

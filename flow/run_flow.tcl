@@ -39,15 +39,16 @@ proc flow::build {work} {
     file mkdir $work
     set log [file join $work flow.log]
 
-    # Keep a calling make's variables out of the flow's own make
+    # Keep a calling make's variables out of the flow's own make, and keep the
+    # flow in the bench's process group, so that stopping the bench stops it
     set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
-        timeout --kill-after=30 [expr {$minutes * 60}] \
+        timeout --foreground --kill-after=30 [expr {$minutes * 60}] \
         make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root $config] WORK_HOME=$work $target]
     bench::say "running the OpenROAD flow to $target in $work"
     set status [catch {exec {*}$command > $log 2>@1} message options]
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]
-        if {$code == 124 || $code == 137} {
+        if {$code in {124 137}} {
             bench::fail "the flow took more than $minutes minutes (see $log)"
         }
         bench::fail "the flow failed (see $log):\n[string range $message end-2000 end]"
@@ -82,31 +83,27 @@ proc flow::route_violations {log} {
     return $count
 }
 
-# Return the antenna violations that check_antennas found after routing
-proc flow::antenna_violations {report} {
-    if {![regexp {Found (\d+) net violations} $report -> nets]} {
-        error "no net count in the antenna report"
+# Return the net antenna violations that check_antennas found after routing
+proc flow::antenna_violations {log} {
+    set counts [regexp -all -inline {Found (\d+) net violations} $log]
+    if {![llength $counts]} {
+        error "no antenna check in the detailed routing log"
     }
-    return $nets
+    return [lindex $counts end]
 }
 
 # Return the routing and antenna violations left after detailed routing,
-# failing on a missing or unparsed report
+# failing on a missing or unparsed log
 proc flow::routing {work} {
-    set folders [folders $work]
-    set route_log [file join [dict get $folders logs] 5_2_route.log]
-    set antenna_report [file join [dict get $folders reports] drt_antennas.log]
-    foreach path [list $route_log $antenna_report] {
-        if {![file readable $path]} {
-            error "the flow left no $path"
-        }
+    set route_log [file join [dict get [folders $work] logs] 5_2_route.log]
+    if {![file readable $route_log]} {
+        error "the flow left no $route_log"
     }
-    if {[catch {route_violations [bench::read_file $route_log]} routing]} {
-        error "$routing (see $route_log)"
+    set log [bench::read_file $route_log]
+    if {[catch {list [route_violations $log] [antenna_violations $log]} counts]} {
+        error "$counts (see $route_log)"
     }
-    if {[catch {antenna_violations [bench::read_file $antenna_report]} antennas]} {
-        error "$antennas (see $antenna_report)"
-    }
+    lassign $counts routing antennas
     bench::say "detailed routing ended with $routing violations and $antennas antenna violations"
     return [expr {$routing + $antennas}]
 }
@@ -166,7 +163,8 @@ foreach {check delay} {late max early min} {
     lappend derate_ends $check $delay [get_property $path_end startpoint] [get_property $path_end endpoint]\
         [data_delay $path_end]
 }
-reset_timing_derate
+set_timing_derate -late 1.0
+set_timing_derate -early 1.0
 foreach {check delay startpoint endpoint derated} $derate_ends {
     set path_end [lindex [find_timing_paths -path_delay $delay -from $startpoint -to $endpoint] 0]
     puts "timing_derate $check $derated [data_delay $path_end]"
@@ -200,12 +198,16 @@ proc flow::derate_pct {report} {
 }
 
 # Run one OpenROAD script in the work folder and return its log
-proc flow::run_openroad {work name lines} {
+proc flow::run_openroad {work name lines {minutes 10}} {
     set script [file join $work $name.tcl]
     timing::write_file $script [join $lines \n]\n
     set log [file join $work $name.log]
     bench::say "running $name"
-    if {[catch {exec openroad -no_init -no_splash -threads 1 -exit $script > $log 2>@1} message]} {
+    set command [list timeout --foreground --kill-after=30 [expr {$minutes * 60}] openroad -no_init -no_splash -threads 1 -exit $script]
+    if {[catch {exec {*}$command > $log 2>@1} message options]} {
+        if {[lindex [dict get $options -errorcode] end] in {124 137}} {
+            bench::fail "openroad took more than $minutes minutes on $name (see $log)"
+        }
         bench::fail "openroad failed on $name (see $log):\n$message"
     }
     set text [bench::read_file $log]

@@ -57,43 +57,45 @@ def test_route_violations_reject_a_bad_log(tmp_path, log, message):
     assert message in result.stderr
 
 
-def test_antenna_violations(tmp_path):
-    (tmp_path / "antennas.log").write_text("[INFO ANT-0002] Found 3 net violations.\n[INFO ANT-0001] Found 4 pin violations.\n")
-    result = tcl("puts [flow::antenna_violations [bench::read_file %s]]" % (tmp_path / "antennas.log"), tmp_path)
+ANTENNAS = "[INFO ANT-0002] Found NETS net violations.\n[INFO ANT-0001] Found 4 pin violations.\n"
+
+
+@pytest.mark.parametrize("first, last", [(2, 0), (0, 2)])
+def test_antenna_violations_are_the_last_check(tmp_path, first, last):
+    (tmp_path / "route.log").write_text(ANTENNAS.replace("NETS", str(first)) + ROUTE_LOG + ANTENNAS.replace("NETS", str(last)))
+    result = tcl("puts [flow::antenna_violations [bench::read_file %s]]" % (tmp_path / "route.log"), tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "3"
-    (tmp_path / "antennas.log").write_text("[INFO ANT-0001] Found 4 pin violations.\n")
-    result = tcl("puts [flow::antenna_violations [bench::read_file %s]]" % (tmp_path / "antennas.log"), tmp_path)
-    assert result.returncode != 0 and "no net count" in result.stderr
+    assert result.stdout.strip() == str(last)
+    (tmp_path / "route.log").write_text(ROUTE_LOG + "[INFO ANT-0001] Found 4 pin violations.\n")
+    result = tcl("puts [flow::antenna_violations [bench::read_file %s]]" % (tmp_path / "route.log"), tmp_path)
+    assert result.returncode != 0 and "no antenna check" in result.stderr
 
 
-def work_folder(tmp_path, route_log, antenna_report):
+def work_folder(tmp_path, route_log):
     logs = tmp_path / "work" / "logs" / "asap7" / "venra_logic" / "base"
-    reports = tmp_path / "work" / "reports" / "asap7" / "venra_logic" / "base"
     logs.mkdir(parents=True)
-    reports.mkdir(parents=True)
     if route_log is not None:
         (logs / "5_2_route.log").write_text(route_log)
-    if antenna_report is not None:
-        (reports / "drt_antennas.log").write_text(antenna_report)
     return tmp_path / "work"
 
 
 def test_routing_adds_both_counts(tmp_path):
-    work = work_folder(tmp_path, ROUTE_LOG.replace("FIRST", "9").replace("LAST", "2"),
-                       "[INFO ANT-0002] Found 1 net violations.\n")
+    work = work_folder(tmp_path, ROUTE_LOG.replace("FIRST", "9").replace("LAST", "2") + ANTENNAS.replace("NETS", "1"))
     result = tcl("puts [flow::routing %s]" % work, tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "3"
 
 
-@pytest.mark.parametrize("missing", ["route", "antenna"])
-def test_routing_fails_on_a_missing_report(tmp_path, missing):
-    work = work_folder(tmp_path, None if missing == "route" else ROUTE_LOG.replace("FIRST", "0").replace("LAST", "0"),
-                       None if missing == "antenna" else "[INFO ANT-0002] Found 0 net violations.\n")
+@pytest.mark.parametrize("log, message", [
+    (None, "the flow left no"),
+    (ROUTE_LOG.replace("FIRST", "0").replace("LAST", "0"), "no antenna check"),
+    (ANTENNAS.replace("NETS", "0"), "no violation count"),
+])
+def test_routing_fails_on_a_missing_count(tmp_path, log, message):
+    work = work_folder(tmp_path, log)
     result = tcl("puts [flow::routing %s]" % work, tmp_path)
     assert result.returncode != 0
-    assert "the flow left no" in result.stderr
+    assert message in result.stderr
 
 
 TIMING = """[WARNING STA-1111] cell a timing group combinational not found in cell b.
@@ -102,8 +104,8 @@ timing_path clk 812.4 12 read_fifo/_1_/QN trainer/_2_/D
 timing_path word_clock_rise 461.0 9 _3_/QN _4_/D
 timing_path word_clock_fall 355.0 9 _5_/QN _4_/D
 timing_path word_clock_latch 150.0 7 _5_/QN _6_/D
-timing_path word_clock_gates 382.8 0 _6_/Q _7_/A
-timing_path word_inputs SETUP_WORD 0 word[0] _8_/D
+timing_path word_clock_gates 382.8 0 read_fifo.write_enable$_DLATCH_N_/Q _15118_/A
+timing_path word_inputs SETUP_WORD 1 word[34] read_fifo.slot_word[482]$_DFF_P_/D
 timing_hold all HOLD_ALL 0 _9_/QN _10_/D
 timing_hold word_clock_gates 42.1 0 _6_/Q _7_/C
 timing_hold word_inputs HOLD_WORD 0 word[0] _8_/D
@@ -145,7 +147,8 @@ def test_slacks_take_the_worst_hold(tmp_path, hold_all, hold_word, worst):
     ("", "no setup slack of all"),
     (TIMING.replace("SETUP_ALL", "n/a"), "unparsed timing line"),
     (TIMING.replace("timing_hold all HOLD_ALL 0 _9_/QN _10_/D\n", ""), "no hold slack of all"),
-    (TIMING.replace("timing_path word_inputs SETUP_WORD 0 word[0] _8_/D", "timing_path word_inputs none"),
+    (TIMING.replace("timing_path word_inputs SETUP_WORD 1 word[34] read_fifo.slot_word[482]$_DFF_P_/D",
+                    "timing_path word_inputs none"),
      "no constrained setup path in word_inputs"),
     (TIMING + "Error: timing_slow.tcl, 7 cannot open 'x.spef'.\n", "sta reported an error"),
 ])
@@ -201,3 +204,25 @@ def test_derate_rejects_a_bad_report(tmp_path, report, message):
     result = derate(tmp_path, report)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+def fake_flow(tmp_path, recipe):
+    # a flow folder whose make target only runs the recipe
+    orfs = tmp_path / "orfs"
+    orfs.mkdir()
+    (orfs / "Makefile").write_text("route:\n\t%s\n" % recipe)
+    return dict(os.environ, FLOW_HOME=str(orfs))
+
+
+def test_flow_time_out_fails(tmp_path):
+    env = fake_flow(tmp_path, "sleep 20")
+    result = tcl("set flow::minutes 0.02\nflow::build %s" % (tmp_path / "work"), tmp_path, env=env)
+    assert result.returncode != 0
+    assert "the flow took more than" in result.stderr
+
+
+def test_flow_without_a_routed_design_fails(tmp_path):
+    env = fake_flow(tmp_path, "@echo routed")
+    result = tcl("flow::build %s\nputs built" % (tmp_path / "work"), tmp_path, env=env)
+    assert result.returncode != 0
+    assert "the flow wrote no" in result.stderr and "built" not in result.stdout
