@@ -33,9 +33,11 @@ export MAX_ROUTING_LAYER = M5
 # is balanced between them.
 export CTS_ARGS        = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 
-# Repair margins (ps), which stand in for the 5 % derate the flow leaves out
+# Repair hold with room for the 5 % derate that the flow leaves out. Setup
+# keeps no margin, because the slot latch borrows time and its input paths
+# always show zero slack, which a margin would have repaired in vain.
 export HOLD_SLACK_MARGIN = 20
-export SETUP_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 0
 
 # Run time
 export NUM_CORES       = 3

@@ -8,11 +8,11 @@ namespace eval flow {
     variable config flow/config.mk
     variable target route
     variable design venra_logic
-    # Flow corner, its Liberty corner and the SDC's timing_corner
+    # Flow corner, then its Liberty corner and the SDC's timing_corner
     variable corners {slow SS fast FF}
-    # Cut-off of the whole flow
-    variable minutes 45
-    # Worst setup and hold over every path, besides the synthesis groups
+    # Cut-off of the flow's make in minutes
+    variable minutes 40
+    # Path groups, with the worst path of all beside the synthesis groups
     variable setup_groups [dict merge {all {}} $timing::groups]
     variable hold_groups [dict merge {all {}} $timing::hold_groups]
 }
@@ -256,11 +256,10 @@ proc flow::main {arguments} {
             bench::fail "$slacks (see [file join $work timing_$corner.log])"
         }
         lassign $slacks setup hold setup_paths hold_paths
-        foreach {group path} $setup_paths {
-            bench::say "  $name setup $group: [lindex $path 0] ps, [lrange $path 2 3]"
-        }
-        foreach {group path} $hold_paths {
-            bench::say "  $name hold $group: [lindex $path 0] ps, [lrange $path 2 3]"
+        foreach {check paths} [list setup $setup_paths hold $hold_paths] {
+            foreach {group path} $paths {
+                bench::say "  $name $check $group: [lindex $path 0] ps, [join [lrange $path 2 3] { to }]"
+            }
         }
         lappend figures setup_slack_${name}_ps $setup hold_slack_${name}_ps $hold
         if {[catch {derate_pct $report} derate]} {
@@ -274,7 +273,7 @@ proc flow::main {arguments} {
         bench::figure $name [format %.1f $value]
     }
     bench::figure route_violations $violations
-    bench::figure derate_pct [format %.1f [tcl::mathfunc::min {*}$derates]]
+    bench::figure derate_pct [format %.2f [tcl::mathfunc::min {*}$derates]]
     bench::cost [bench::cpu_seconds]
 }
 
