@@ -22,8 +22,13 @@ export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN     = 2
 export PLACE_DENSITY   = 0.40
+
+# Pad every cell by a site. Pin access of abutted asap7 cells took 200 CPU s
+# before global routing and again before detailed routing, and 15 s with it.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# M6 and M7 carried under 0.3 % of the global routes
 export MAX_ROUTING_LAYER = M5
 
 # Clock tree
