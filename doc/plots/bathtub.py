@@ -1,6 +1,5 @@
 """Model bathtub"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -81,17 +80,12 @@ def plot(data, name, out):
                    f"not a measured rate\nRJ {rj_ps:g} ps rms and DJ {dj_ps:g} ps peak to peak (dual Dirac) assumed, "
                    f"{name}\nstrobe window at the samplers at {TARGET_BER:g} (model.margin_1e12_ui): {margins} UI",
                    fontsize=9)
-    figure.tight_layout()
-    png.save(figure, out)
-    plt.close(figure)
+    png.finish(figure, out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="bathtub of the statistical model")
-    parser.add_argument("--run", required=True, help="sign-off results folder (build/signoff/venra/spec)")
+    parser = png.arguments("bathtub of the statistical model")
     parser.add_argument("--corners", default="ss,tt,ff", help="corners, the first one marked")
-    parser.add_argument("--name", required=True, help="name of the run for the title")
-    parser.add_argument("--out", required=True, help="PNG to write")
     arguments = parser.parse_args(argv)
     try:
         data = collect(arguments.run, [corner for corner in arguments.corners.split(",") if corner])

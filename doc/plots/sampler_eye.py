@@ -1,6 +1,5 @@
 """Sampler input eye"""
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -169,17 +168,12 @@ def plot(data, corner, name, out):
     figure.suptitle(f"Sampler input eye at {corner}, transistor lane, {bits} PRBS7 bits in {len(data['reads'])} reads, "
                     f"{name}\nsetup margin {setup_worst:.1f} ps, hold margin {hold_worst:.1f} ps, "
                     f"eye width {width:.3f} UI", fontsize=9)
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
-    png.save(figure, out)
-    plt.close(figure)
+    png.finish(figure, out, rect=(0, 0.1, 1, 1))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="eye at the sampler inputs of the transistor lane")
-    parser.add_argument("--run", required=True, help="sign-off results folder (build/signoff/venra/spec)")
+    parser = png.arguments("eye at the sampler inputs of the transistor lane")
     parser.add_argument("--corner", default="ss")
-    parser.add_argument("--name", required=True, help="name of the run for the title")
-    parser.add_argument("--out", required=True, help="PNG to write")
     arguments = parser.parse_args(argv)
     try:
         data = collect(arguments.run, arguments.corner)

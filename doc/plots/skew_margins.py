@@ -1,6 +1,5 @@
 """Model margins over the skew cases"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -90,17 +89,12 @@ def plot(data, name, out):
                    f"trained strobe position to the edges of the common passing window, which already "
                    f"leaves out each sampler's\nsetup and hold, the latest and earliest data path delay, "
                    f"the 3-sigma receiver offset and half the DJ", fontsize=8.5)
-    figure.tight_layout()
-    png.save(figure, out)
-    plt.close(figure)
+    png.finish(figure, out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model margins of the trained strobe over the skew cases")
-    parser.add_argument("--run", required=True, help="sign-off results folder (build/signoff/venra/spec)")
+    parser = png.arguments("model margins of the trained strobe over the skew cases")
     parser.add_argument("--corners", default="ss,tt,ff", help="corners, the first one drawn bold")
-    parser.add_argument("--name", required=True, help="name of the run for the title")
-    parser.add_argument("--out", required=True, help="PNG to write")
     arguments = parser.parse_args(argv)
     try:
         data = collect(arguments.run, [corner for corner in arguments.corners.split(",") if corner])

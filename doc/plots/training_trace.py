@@ -1,6 +1,5 @@
 """Training trace of the lane case"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -150,18 +149,13 @@ def plot(data, corner, case_name, name, out):
                    f"bars: each bit's pass by the testbench's rule; markers: {len(data['shown'])} of "
                    f"{len(data['reads'])} trainer reads (gate and frame reads left out)\n"
                    f"{log['training_clocks']} clocks, {log['verdict']}", fontsize=8.5)
-    figure.tight_layout()
-    png.save(figure, out)
-    plt.close(figure)
+    png.finish(figure, out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="per-bit pass against the strobe code for a trained case")
-    parser.add_argument("--run", required=True, help="sign-off results folder (build/signoff/venra/spec)")
+    parser = png.arguments("per-bit pass against the strobe code for a trained case")
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--case", default=LANE_CASE)
-    parser.add_argument("--name", required=True, help="name of the run for the title")
-    parser.add_argument("--out", required=True, help="PNG to write")
     arguments = parser.parse_args(argv)
     try:
         data = collect(arguments.run, arguments.corner, arguments.case)
