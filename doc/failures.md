@@ -240,6 +240,20 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 
 **Block runs shared between the lane and the model bench.** The lane runs the model's block runs again at its corner before training (about 430 CPU s at ss, 715 at ff in the run of 266a758). A store keyed by every input, shared by the benches of one sign-off run, read the same figures and saved 370 CPU s at ss, but it was not taken, because each bench must make its own results.
 
+## Flow
+
+**Clock-gate check failed after the clock tree.** The tree builder balanced word_clock's register tree against the gated slot trees by putting 14 delay buffers ahead of it, which clocked the slot latch about 300 ps after the clock gates that it drives, and the gates' setup check failed by 5.1 ps at the slow corner with the 5 % derate. The flow's own repair, which has no derate, did not see it, and `-delay_buffer_derate 0` still built 36 delay buffers. The tree is built with `-no_insertion_delay`, and the gate check has +304.6 ps at the slow corner.
+
+**Pin access of abutted cells.** Pin access took 201 CPU s before each routing stage with the cells abutted. One site of padding on each side brings it to 15 s.
+
+**Antenna counts not in the antenna log.** The detailed router writes its antenna counts only to its own log, so a clean run leaves an empty antenna log. The flow script reads the counts from the routing log.
+
+**Setup margin chased the latch.** A setup margin of 20 ps made repair chase the paths into the slot latch, which show zero slack whenever they borrow, and it added 7 buffers for nothing. The setup margin is 0, and the hold margin 20 ps.
+
+**Area-driven synthesis routed worse.** ABC_AREA gave 10 % fewer cells but more routing violations and a slower routing iteration, so it is not used.
+
+**Derate reset.** OpenSTA here has no `reset_timing_derate`, so the script sets both derates back to 1.0, and it prints the derate as measured on the worst late and early paths, timed with and without it, so a derate left out or swapped gives a figure that the row rejects.
+
 ## Drawings and benches
 
 **A net name on a wire does nothing.** In the redrawn leaf schematics a `lab=` on a wire came out as `net1`, because xschem rebuilds the names from pins and labels. Every internal net is named with a `devices/lab_wire.sym` on its wire, and tests/test_cell_devices.py holds every netlist's device lines, in order, to those recorded before the redraw.
@@ -258,7 +272,7 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 
 ## Planted faults
 
-**Gate slips are trained out.** A slip in the gate's tap tree or forced close either moves the window that the trainer measures, so training places the gate inside it again, or leaves no passing gate, so training fails and prints no figure, which is no catch. A slip in the DQ path's differential stages adds delay, which training takes out, or breaks the measurement. The model-row fault is a reversed fine-select bus in the strobe line: the trainer bisects in code space, so the scrambled fine codes take the centre 4.01 steps from the window's middle at ss and 4.04 at ff against the 1-step limit (model bench in a patched copy, wire factor 2), while every other model row holds.
+**Gate slips are trained out.** A slip in the gate's tap tree or forced close either moves the window that the trainer measures, so training places the gate inside it again, or leaves no passing gate, so training fails and prints no figure, which is no catch. A slip in the DQ path's differential stages adds delay, which training takes out, or breaks the measurement. The flow fault copies the early derate line into the late one, which an engineer editing one of a pair of lines can do, and the flow bench then prints derate_pct = -5.00 against the row's 5 (a patched copy, 2,432 CPU s), while routing and every slack row still pass. The model-row fault is a reversed fine-select bus in the strobe line: the trainer bisects in code space, so the scrambled fine codes take the centre 4.01 steps from the window's middle at ss and 4.04 at ff against the 1-step limit (model bench in a patched copy, wire factor 2), while every other model row holds.
 
 ## Open rows
 
@@ -275,6 +289,8 @@ Each row that still stands on `signoff/pending` is listed here with the attempts
 **sampler_aperture_budget (12 ps of setup plus hold).** Attempt 1 moved the tail, input pair and cross-coupled NMOS to low-threshold devices (hold from 21 to 25 ps down to 15.5 ps at tt). Attempt 2 removed the stack-node precharge and resized the latch and tail (9.82 ps at ss at wire factor 1). Attempt 3 drew the pair, tail and latch as 1- and 2-fin instances with m (1.2 ps less spread between samplers). At wire factor 2 the aperture at ss is 12.89 ps for the rise samplers and 12.50 ps for the fall samplers, because the doubled wire load on the regeneration nodes adds about 3.6 ps of hold. A faster sampler needs more current or larger devices, which loads the strobe spine that the driver must keep within its duty and skew figures. Best figure: 12.50 ps (fall samplers) at ss at wire factor 2, 9.82 ps at factor 1. The lane subtracts each sampler's own figures, and the setup and hold rows are met.
 
 **Centre offset and the data path's rise-fall difference in the lane.** Both budgets were missed at ss in the run of e89223a: the model placed the strobe 2.01 ps from the transistors' centre (2 ps budget), and the lane's data path delayed falling data 4.96 ps more than rising data from the receiver input to the sampler input (4 ps budget). The rise-fall difference is flat over the lane's reads (seamless -4.99 ps, idle starts -4.93 ps, runs of one to four or more bits -4.93 to -5.13 ps), so it does not come from the idle starts, as first thought. The receiver's differential output carries -2.84 ps of it (out_b rises about 8 ps slower than it falls), the match delay -0.52 ps and the deskew line -1.28 ps, and the mismatch draw of seed 1 in the deskew line and match delay most of the rest (over seeds 1 to 6 in scratch copies of the data-path deck, mismatch alone moved the total by -0.6 to +7.6 ps). The data-path bench runs at code 0 without mismatch and sees neither. Attempt 1 made the path differential from two matched receiver second stages (22.5 ps to -0.40 ps in the data-path bench at ss). Attempt 2 put 5 fins on the receiver's output NMOS N18: -3.69 ps with the codes held, but the first fall after an idle start came 1.2 ps earlier and the hold margin fell from 47.94 to 46.73 ps, so it was not kept. Attempt 3, kept, gives the true-side NMOS of delay_input_pair (the input stage of the match delay and of the deskew line) 6 fins instead of 4, which holds rising data back about 1.9 ps and leaves falling data in place: -3.13 ps at ss with the codes held, every row within 0.06 ps, and dq_deskew at ss step 4.145 ps, 1 reversal against 3 (no row), carry sigma 0.554 ps. Trained on the model at ss, the lane then gave a centre offset of 0.40 ps, setup 46.30 and hold 46.05 ps (44.57 and 47.94 before, so the worse side gains 1.5 ps), centre error 0.71 steps and margin_1e12 0.486 UI (development runs of `tclsh benches/lane.tcl ss`, wire factor 2). Two attempts on the centre alone were not kept: adding the strobe driver's delay (41.1 ps, measured in the aperture run) to the code prediction moved the strobe-path run from code 130 to 109 against a trained 112 and the offset only from 2.01 to 1.98 ps, while margin_1e12 lost 0.44 ps; and placing the strobe from a strobe-path run without mismatch took the offset to 3.55 ps. The model's sampling point differs from the lane's mostly because the model takes the worst steady duty error over four seeds (+5.66 ps at ss, seed 2) where the lane's seed gives -2.51 ps, and takes the first cycle's hold over the random-data envelope where the lane has four first-cycle bits.
+
+**flow_cpu (900 CPU s for the flow).** The flow bench takes 2,484 to 2,536 CPU s on 3 threads. Everything before detailed routing costs about 130 CPU s and the timing and extraction about 35 s. Detailed routing of about 10,800 nets costs about 2,320 s, and its first two iterations each route every net (about 800 and 1,070 s). Attempt 1 (utilisation 45, density 0.55) stopped in routing iteration 2 past 2,390 CPU s. Attempt 2 (utilisation 30, density 0.40, one-site padding) took 2,443 s. Attempt 3 (no latency balancing, top layer M5, no setup margin) took 2,484 s. Lower density, padding and fewer layers cut no routing iteration by more than about 5 %. Reaching 900 needs fewer nets (the FIFO's 1,056 slot flip-flops and their read multiplexers) or a faster router. Best figure: 2,443 CPU s.
 
 **delay_line_seeds, delay_full_sigma.** Sign-off runs the delay lines' seeded carries at 4 seeds, not 8, so that CI ends within its cut-off. `make delay-full` runs every code at 8 seeds (over 10,000 CPU s for dqs_delay alone) and has not been run on the line with the chain enables at the rails.
 
