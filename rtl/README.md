@@ -103,6 +103,16 @@ The slacks below are from `make logic-timing` and `tclsh flow/synth_timing.tcl F
 
 The path into the latch borrows 426.8 ps of the 853.1 ps it may borrow at ss, and 204.2 of 864.6 ps at ff.
 
+## Flow
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, platform asap7) with flow/config.mk, and flow/run_flow.tcl times the routed design. You run it with:
+
+```
+make flow
+```
+
+The configuration synthesises on the slow cells (CORNER = WC) and repairs at the slow and the fast corner (CORNERS = slow fast) with a 20 ps hold margin and no setup margin, at 30 % utilisation and 0.40 placement density, with one site of padding around each cell and routing up to M5. The clock tree is built without latency balancing (`-no_insertion_delay`), because balancing put 14 delay buffers ahead of word_clock's register tree, clocked the slot latch about 300 ps after the clock gates that it drives, and failed the gates' setup check at the slow corner. The script runs the flow's own make up to detailed routing, reads the route and antenna violations from the routing log, extracts parasitics with the platform's rules and times the routed design once at the slow corner (SS Liberty, the SDC's SS word timing) and once at the fast one (FF), each in a session of its own, with a 5 % derate early and late. It prints the worst setup and hold slack of each corner, the violations, and the derate as measured on the worst paths with and without it. The setup slack is 0.0 ps because the slot latch borrows time, and the borrowed time is checked on the paths from the latch to the clock gates. The figures are in the README's results. `make lvs` is not used, because it fails as installed.
+
 ## Verification
 
 You can lint the RTL and run the closed-loop bench with:
