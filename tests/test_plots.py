@@ -218,7 +218,7 @@ def lane_folder(root, offsets, aperture=(-2.0, 15.0), printed=None, vdd=0.665, s
     from 400 ps, and strobe_b rises once at power-up as in the lane."""
     folder = root / "lane" / "ss"
     folder.mkdir(parents=True)
-    (folder / "lane_header.spice").write_text(f"* ss\n.param vdd={vdd}\n")
+    (folder / "header_noseed.spice").write_text(f"* ss\n.param vdd={vdd}\n")
     time = np.arange(0, stop_ps + 1) * 1e-12
     lines = []
     for index, offset in enumerate(offsets):

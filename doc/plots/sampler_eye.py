@@ -70,7 +70,7 @@ def collect(run, corner):
     """Folded traces and worst crossings of every read at one corner."""
     folder = Path(run) / "lane" / corner
     figures = run_files.read_figures(folder / "command.log")
-    vdd = run_files.deck_parameter(folder / "lane_header.spice", "vdd")
+    vdd = run_files.deck_parameter(folder / "header_noseed.spice", "vdd")
     aperture = {side: (run_files.figure(figures, f"sampler_setup_{side}_ps"),
                        run_files.figure(figures, f"sampler_hold_{side}_ps")) for side in SIDES}
     reads = lane_reads(folder)
