@@ -1,6 +1,20 @@
 # Venra datasheet
 
-Venra receives one byte lane of LPDDR-style read data at 8 Gb/s per pin (UI 125 ps) with a forwarded differential strobe at 4 GHz. It is a pre-layout design on the ASAP7 predictive models, 0.7 V ±5 %, 0 to 105 °C. Every figure below is from the schematic (no layout exists) and names the bench run that made it. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, passives +20 %) and ff (0.735 V, 0 °C, passives -20 %).
+Venra receives one byte lane of LPDDR-style read data at 8 Gb/s per pin (UI 125 ps) with a forwarded differential strobe at 4 GHz. The slice terminates and receives DQ and DQS, gates the strobe to the read burst, delays it into the middle of each bit, samples DQ on both strobe edges with StrongARM samplers and deserialises each bit to an 8-bit word at 1 GHz. The logic (venra_logic) pairs the words into 16-bit words at 500 MHz and trains the strobe, deskew and gate codes. It is a pre-layout design on the ASAP7 predictive models, 0.7 V ±5 %, 0 to 105 °C. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, passives +20 %) and ff (0.735 V, 0 °C, passives -20 %).
+
+Every figure below is from the schematic (no analog layout exists) unless it is marked as the statistical model's, and names the run that made it. The sign-off figures are from the clean-clone sign-off run of c24cf7b. Only a sign-off run whose last line is SIGNOFF PASS signs the slice off. That run ended in SIGNOFF OPEN, so the slice is not signed off, and every row it misses stands on `signoff/pending`.
+
+## Operation
+
+You use the slice and its logic in this order:
+
+1. Power up with reset high. Hold term_enable high, read_enable low and every code at 0 (the logic's reset values).
+2. Release reset. The logic drops whatever arrives in the first 12 clk cycles.
+3. Pulse train_start for one clk cycle (with sweep_down at 0 or 1). For each read_request pulse the controller issues one read of the training pattern (0 on every rising strobe edge and 1 on every falling one, 16'hAAAA with bit 0 first) with the codes shown, and returns its burst within 13 ns. The trainer finds the gate, each bit's window, the deskew codes and the centre, then places the gate.
+4. Wait for train_done (or train_timeout, after which every code is back at 0). Training took at most 2,349 clk cycles (4.7 us) over the model's seven skew cases at every corner in the clean-clone sign-off run of c24cf7b.
+5. Issue reads. Every burst comes out of the logic as one 16-bit word a bit on data, with data_valid high for one clk cycle.
+
+Codes change only between reads, while the gate is closed.
 
 ## Ports of the slice
 
@@ -20,20 +34,116 @@ Venra receives one byte lane of LPDDR-style read data at 8 Gb/s per pin (UI 125 
 
 Codes are static CMOS levels and may change only while the gate is closed. The trainer that sets them is described in `rtl/README.md`.
 
-## Controller timing
 
-read_enable is launched on ck rising and captured by the gate's first flip-flop on the next ck rising edge. At the gate it needs 0 ps of setup and 10 ps of hold at tt and ss (5 ps at ff), read on a 5 ps grid as the worse of rising and falling data (`tclsh benches/dqs_gate.tcl <corner>`). With half = 1 a flip-flop on ck falling follows, so each step of (cycle, half) moves the opening by half a ck cycle.
+## Ports of the logic
 
-## Word timing
+venra_logic (rtl/venra_logic.sv) sits beside the slices of a byte lane. Its ports:
 
-word is valid before word_clock rises and holds for most of the 1 ns word period after it. These are the input constraints of the logic that captures word on word_clock rising (`make deserializer CORNER=...`, strobe 300 ps late, wire factor 2, each word bit loaded with the kit's BUFx2 on a 1 fF route):
+| Port | Direction | Width | Clock | Description |
+|---|---|---|---|---|
+| clk | in | 1 | | 500 MHz logic clock |
+| reset | in | 1 | async | Active high, released on clk through two flip-flops |
+| word_clock | in | 1 | | From the slice's deserializer, one rise a word |
+| word | in | 8 x 8 | word_clock | word[i] is bit i's word, word[i][0] first in time |
+| word_first | in | 1 | word_clock | High with the first word of a burst |
+| train_start | in | 1 | clk | Starts training when high for one cycle while the trainer is idle |
+| sweep_down | in | 1 | clk | Read at train_start. 1 sweeps the strobe taps downward |
+| strobe_code | out | 9 | clk | To the slice's strobe_code0..8 |
+| deskew_code | out | 8 x 7 | clk | To each slice's deskew_code0..6 |
+| gate_cycle, gate_half, gate_tap | out | 3, 1, 4 | clk | The gate setting. gate_half and gate_tap go to the slice, and gate_cycle tells the controller in which ck cycle to raise read_enable |
+| read_request | out | 1 | clk | One-cycle pulse asking the controller for one training read |
+| train_done, train_timeout | out | 1, 1 | clk | End of training, held until the next train_start |
+| data | out | 8 x 16 | clk | data[i] is bit i's 16-bit word, data[i][0] first in time |
+| data_valid | out | 1 | clk | One cycle a burst once training is over |
 
-| Figure | tt | ss | ff |
+## Trainer registers
+
+| Register | Reset | Set by |
+|---|---|---|
+| strobe_code | 0 | each training read, then the mean middle of the common window over eight deskew frames, rounded to the nearest code (a tie takes the lower one) |
+| deskew_code[i] | 0 | the deskew step: 0 for the latest bit, the others moved onto it |
+| gate_cycle, gate_half, gate_tap | 0 | each gate read, then half a ck cycle before the last passing setting |
+| train_done, train_timeout | 0 | the end of training |
+| CLOCK_BUDGET (parameter) | 4000 | clk cycles from train_start after which training fails |
+
+Every code returns to its reset value when training fails. Training ends in train_timeout when no gate setting passes, when a bit's window is empty, when the deskewed bits have no common window, when the last read fails or when the budget runs out. rtl/README.md describes each step of the training and the FIFO.
+
+## Timing at the controller
+
+Each training read has a slot of 12 clk cycles. The controller must return the burst with its second word within 13 ns of the clk edge that first sees read_request, or the read counts as failed.
+
+read_enable is launched on ck rising and captured by the gate's first flip-flop on the next ck rising edge. At the gate it needs 0 ps of setup and 10 ps of hold at tt and ss (5 ps at ff), read on a 5 ps grid as the worse of rising and falling data (`tclsh benches/dqs_gate.tcl CORNER`, an earlier gate run at wire factor 1). With half = 1 a flip-flop on ck falling follows, so each step of (cycle, half) moves the opening by half a ck cycle.
+
+## Timing at the logic
+
+The slice presents word and word_first before word_clock rises. The logic writes them on that rise, straight into one of sixteen slot flip-flops, and pairs the words on clk. The constraint file flow/venra_logic.sdc takes word setup and hold from the lane's reads at each corner, and word_clock's shortest high time between the words of a read:
+
+| Figure (lane, the clean-clone sign-off run of c24cf7b) | tt | ss | ff |
 |---|---|---|---|
-| word setup to word_clock (ps) | 43.5 | 67.7 | 29.8 |
-| word hold after word_clock (ps) | 950 | 922 | 966 |
+| word setup to word_clock rising (ps) | 49.6 | 78.2 | 33.3 |
+| word hold after word_clock rising (ps) | 945 | 915 | 963 |
+| shortest word_clock high time (ps) | 130.6 | 133.8 | 127.9 |
 
-These rows were made before the deserializer's replica clock was delayed by two inverters (commit cf6e6fa), which moves the word register's clock and word_clock alike. The lane's own word timing after that change is in the README.
+The logic's routed design is timed by the flow bench at the slow corner (SS Liberty, the lane's ss word timing) and at the fast one (FF, the lane's ff word timing), one corner at a time, with parasitics extracted by the platform's rules and a 5 % derate early and late (the clean-clone sign-off run of c24cf7b, flow bench):
+
+| Path group | Slow setup (ps) | Slow hold (ps) | Fast setup (ps) | Fast hold (ps) |
+|---|---|---|---|---|
+| clk (every path captured on clk) | 304.7 | | 1,177.7 | |
+| word_clock rise, flip-flop to flip-flop | 507.3 | | 765.7 | |
+| word_clock fall, flip-flop to flip-flop | 331.8 | | 618.0 | |
+| into the slot latch (zero while it borrows) | 0.0 | | 0.0 | |
+| slot latch to the slot clock gates | 304.6 | 33.7 | 598.8 | 16.2 |
+| word and word_first to their flip-flops | 234.0 | 597.1 | 126.7 | 784.1 |
+
+Detailed routing left 0 violations. The worst hold path at both corners runs from the slot latch to a slot clock gate.
+
+## Results
+
+Every row of the specification at tt, ss and ff, from the clean-clone sign-off run of c24cf7b (wire factor 2). Figures marked model are the statistical model's. The flow rows have no analog corner, because the flow times its own slow and fast corners.
+
+| Row (figure) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors on transistors (lane.errors) | 0 | 0 | 0 | 0 | met |
+| Bits compared (lane.bits) | 127 or more | 128 | 128 | 128 | met |
+| Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.889 | 0.886 | 0.886 | met |
+| Setup margin, worse start and sampler (lane.setup_margin_ps) | 25 ps or more | 51.0 | 46.3 | 50.7 | met |
+| Hold margin, worse start and sampler (lane.hold_margin_ps) | 25 ps or more | 48.0 | 46.0 | 51.2 | met |
+| Energy, one DQ plus an eighth of the strobe path (lane.energy_pj_bit) | 0.6 pJ/bit or less at tt | 0.154 | 0.117 | 0.217 | met |
+| Termination energy (lane.termination_pj_bit) | reported | 0.071 | 0.062 | 0.077 | stretch row |
+| Model against transistor eye width (lane.width_error_pct) | 20 % or less | 0.68 | 0.80 | 0.70 | met |
+| Model against transistor eye height (lane.height_error_pct) | 20 % or less | 3.57 | 3.59 | 3.61 | met |
+| Strobe delay step (dqs_delay.step_ps) | 5 ps or less | 2.28 | 3.09 | 1.68 | met (stretch row of 3 ps missed at ss) |
+| Strobe delay reversals at 4 seeds (dqs_delay.reversals) | 0 | 0 | 4 | 0 | missed at ss, pending |
+| Strobe delay range (dqs_delay.range_ps) | 150 ps or more | 440 | 613 | 344 | met |
+| Deskew step (dq_deskew.step_ps) | 5 ps or less | 2.98 | 4.145 | 2.275 | met |
+| Deskew range (dq_deskew.range_ps) | 90 ps or more | 176 | 244 | 137 | met |
+| Training clocks, worst skew case (model.training_clocks, model) | 4,000 or less | 2,226 | 2,227 | 2,349 | met |
+| Centre against the window midpoint (model.centre_error_steps, model) | 1 step or less | 0.587 | 0.710 | 0.422 | met |
+| Downward sweep against upward (model.downward_error_steps, model) | 1 step or less | 0 | 0 | 0 | met |
+| Gate opening inside the preamble (model.gate_margin_ps, model) | 0 ps or more | 44.1 | 9.6 | 51.4 | met |
+| Timing margin at an estimated 1e-12 error rate (model.margin_1e12_ui, model) | 0.2 UI or more | 0.549 | 0.486 | 0.579 | stretch row, estimate with RJ 1 ps rms and DJ 6 ps peak to peak |
+| IBIS pad against the transistor pad (ibis.pad_error_pct) | 10 % of swing or less | 0.288 | 0.173 | 0.350 | met |
+| Entry decoder, codes whose selects are not exactly their own (entry_decoder.wrong_codes, project row) | 0 | 0 | 0 | 0 | met |
+| Logic bench (logic.failures, logic.cases) | 0 failures, 10 cases or more | 0, 161 | | | met, no corner |
+| Flow setup slack, slow and fast corner, 5 % derate (flow.setup_slack_slow_ps, flow.setup_slack_fast_ps) | 0 ps or more | 0.0, 0.0 | | | met, the flow's own corners |
+| Flow hold slack, slow and fast corner, 5 % derate (flow.hold_slack_slow_ps, flow.hold_slack_fast_ps) | 0 ps or more | 33.7, 16.2 | | | met, the flow's own corners |
+| Route violations after detailed routing (flow.route_violations) | 0 | 0 | | | met |
+| Derate (flow.derate_pct) | 5 % or more | 5.00 | | | met |
+
+## Energy per bit
+
+The lane measures the slice's own supplies over its 128 compared bits: vdd_dq feeds one bit's DQ path and vdd_dqs the strobe path, of which each bit carries an eighth. The termination is reported apart. The blocks inside the DQ path are from their own benches at tt, and the match delay and deskew line are what remains.
+
+| Block | tt | ss | ff | Run |
+|---|---|---|---|---|
+| DQ path of one bit, vdd_dq (lane.dq_path_pj_bit) | 0.1322 | 0.1000 | 0.1874 | lane, the clean-clone sign-off run of c24cf7b |
+| Strobe path, an eighth of vdd_dqs (lane.strobe_path_pj_bit) | 0.0218 | 0.0165 | 0.0295 | lane, the clean-clone sign-off run of c24cf7b |
+| Total, the energy row (lane.energy_pj_bit) | 0.1540 | 0.1165 | 0.2169 | lane, the clean-clone sign-off run of c24cf7b |
+| Termination, dissipated in the 40 ohm (lane.termination_pj_bit) | 0.0708 | 0.0623 | 0.0774 | lane, the clean-clone sign-off run of c24cf7b |
+| DQ receiver with its bias share | 0.0897 | | | `tclsh benches/receiver.tcl tt` on e6e592f |
+| Both samplers (rise and fall) | 0.0012 | | | `tclsh benches/deserializer.tcl tt` on e6e592f |
+| Deserializer | 0.0092 | | | the same run |
+| Match delay and deskew line, by difference | 0.0321 | | | |
 
 ## Block figures
 
@@ -44,7 +154,7 @@ Each figure is from the schematic and was made by the bench named beside it at t
 | DQ receiver delay (ps) | 21.4 | 27.1 | 17.8 (earlier cell) | `receiver.tcl` |
 | DQ receiver duty-cycle error (ps) | 0.68 | 1.31 | 1.91 (earlier cell) | `receiver.tcl` |
 | DQ receiver offset, 8 seeds (mV sigma) | 3.17 | 3.63 | 2.88 (earlier cell) | `receiver.tcl` |
-| DQ receiver energy with its bias share (pJ/bit) | 0.193 | 0.140 | 0.282 (earlier cell) | `receiver.tcl` |
+| DQ receiver energy with its bias share (pJ/bit) | 0.0897 | | | `receiver.tcl` on e6e592f |
 | DQ path rise less fall delay, pad to sampler input, 16-bit pattern (ps) | 2.13 | 0.69 | 2.03 | `data_path.tcl` |
 | DQ path delay spread over the pattern's edges (ps) | 6.9 | 7.9 | 5.8 | `data_path.tcl` |
 | DQS receiver high-time error, nominal plus 6 sigma over the slew (ps) | 1.44 | 1.80 | 1.50 | `receiver.tcl` |
@@ -83,15 +193,22 @@ The model builds the eye of random data at the dq_receiver input from the pulse 
 | gate_margin_ps | trained gate opening to the nearer edge of the passing openings |
 | clipped_edges | window edges outside the strobe code range, or a deskew beyond its range |
 
-The bathtub is written to `model/bathtub.txt` in the run folder.
+The bathtub is written to `model/bathtub.txt` in the run folder. The plots below are made by `make plots RUN=... RUN_NAME=...` from a finished sign-off run (doc/plots/), here from the clean-clone sign-off run of c24cf7b:
+
+- doc/sampler_eye_ss.png: the eye at both samplers' inputs in the lane at ss, folded on each sampler's own clock edge, with the trained sampling edge and the setup and hold margins.
+- doc/bathtub.png: the model's bathtub at tt, ss and ff, with its assumed RJ and DJ.
+- doc/training_trace_ss.png: the training of the lane case at ss, each bit's pass against the strobe code before and after deskew, the trainer's own reads and the chosen centre.
+- doc/skew_margins.png: the margin scan, the trained strobe's distance to both edges of the common window over the DQ-to-DQS skew cases.
+- doc/channel_loss.png: the channel's loss.
 
 ## Known limits of this release
 
-- The steady strobe duty error (strobe rise to the next strobe_b rise, less T/2, after the first cycle of a read) is 1.7 to 2.7 ps in the lane's reads and up to 5.8 ps over seeds at ss, against a 1 ps budget. The DQS receiver recovers slowly from the first pulse of a read, whose own error is 5.8 to 8.1 ps in the lane, against 4 ps.
-- The strobe line's seeded carry sigma is 0.58 ps at ss, and 4 of its 312 seeded carries reverse at ss (smallest -0.28 ps). Sign-off runs the seeded carries at 4 seeds (8 with `make delay-full`).
-- In the lane's PRBS reads at ss the data path delays falling data 4.9 ps more than rising data from the receiver input to the sampler input, against a 4 ps budget. The data-path bench's 16-bit pattern gives 0.7 ps.
-- The trainer finds each window edge to one code and centres the strobe on the mean of eight middles taken one deskew code apart. Over the logic bench's 161 runs on the sign-off run's delay tables of each corner, 48 random-skew cases and 24 cases with steps spread by up to 25 % among them, the centre lands at most 0.78 steps from the middle of the common window in time (logic bench of the clean-clone sign-off run of e89223a). One step is not proven for every skew, because edge quantisation and uneven steps can still add up past it.
-- The sign-off benches cost more CPU than their budgets, so CI takes longer than 30 minutes on 8 cores.
+- The steady strobe duty error (strobe rise to the next strobe_b rise, less T/2, after the first cycle of a read) is -2.40, -2.70 and -1.69 ps at tt, ss and ff in the lane's reads and up to 5.8 ps over seeds at ss, against a 1 ps budget. The DQS receiver recovers slowly from the first pulse of a read, whose own error is -7.05, -8.21 and -5.86 ps in the lane, against 4 ps. The margin rows include it.
+- The strobe line's seeded carry sigma is 0.58 ps at ss, and 4 of its 312 seeded carries reverse at ss. Sign-off runs the seeded carries at 4 seeds (8 with `make delay-full`).
+- The sampler aperture at ss is -2.11 / 15.00 ps (setup / hold, rise samplers) at wire factor 2, above the 12 ps that the plan's setup and hold stack allows. The lane subtracts each sampler's own figures from its margins.
+- The trainer finds each window edge to one code and centres the strobe on the mean of eight middles taken one deskew code apart. Over the logic bench's 161 runs, on delay tables of every corner, 48 random-skew cases and 24 cases with steps spread by up to 25 %, the centre lands at most 0.78 steps from the middle of the common window in time (logic bench of the clean-clone sign-off run of e89223a). One step is not proven for every skew, because edge quantisation and uneven steps can still add up past it.
+- The word timing at the logic is taken with an estimated load on each word bit (the kit's BUFx2 on a 1 fF route). The logic's own routed input nets carry up to 4.63 fF, with which the word setup at ss falls from 67.7 to 30.2 ps in the deserializer bench, still inside the slack that the flow leaves (see `signoff/pending`).
+- The flow bench takes about 2,500 CPU s against its 900 s budget, and the whole CI takes longer than its 30-minute aim on 8 cores.
 - gate_open drives only this bit's deserializer in the lane deck. The strobe spine carries the other seven bits' sampler and replica clock loads (cells/strobe_load.sch).
 
 ## IBIS model
