@@ -97,7 +97,7 @@ CPU and wall seconds of each bench in that run (8 cores shared by every bench at
 | flow (no corner), CPU s and wall s | 2,568, 1,083 | | | not built |
 | faults: entry_select_swap, strobe_fine_select_reversed (per corner); trainer_centre_slip, flow_late_derate_slip, CPU s | 90, 423 | 103, 445 | 126, 486 | not built; 20, 2,521 |
 
-The whole sign-off took 22,854 CPU s over its 28 runs (spec 18,640 s, of which the flow 2,568; faults 4,213 s, of which the flow fault 2,521), and CI took 4,065 s of wall time against its 30-minute aim (on `signoff/pending`). Without the flow the spec's benches took 16,073 CPU s, 8 % more than the 14,928 of the run of e89223a, with the same decks apart from the DQ input pair; the three earlier clean-clone runs of the same code moved by up to 6 % from each other. The sign-off ran at most eight runs at once and started the flow only after the corners' simulations, so the spec part took 2,872 s and the faults 1,021 s after it. Listing the flow first in signoff/venra.toml did not move it forward in a second clean-clone run. The cuts that brought the sign-off from 20,503 CPU s (run of 266a758) to about 15,000 are described in `doc/failures.md` (Cost of the sign-off). `python3 benches/record_run.py compare doc/run_e89223a.csv doc/run_c24cf7b.csv --moved` lists every figure that moved by more than 0.3 ps or 1 % against the run of e89223a: the data path, the lane's margins and the trained codes after the input pair change, dq_deskew's ss reversals (3 to 1, no row) and the IBIS file's table error (0.003 to 0.006 %, because the pad tables moved by the receiver's new load while the committed file was not regenerated).
+The whole sign-off took 22,854 CPU s over its 28 runs (spec 18,640 s, of which the flow 2,568; faults 4,213 s, of which the flow fault 2,521), and CI took 4,065 s of wall time against its 30-minute aim (on `signoff/pending`). Without the flow the spec's benches took 16,073 CPU s, 8 % more than the 14,928 of the run of e89223a, with the same decks apart from the DQ input pair; the three earlier clean-clone runs of the same code moved by up to 6 % from each other. The sign-off ran at most eight runs at once and started the flow only after the corners' simulations, so the spec part took 2,872 s and the faults 1,021 s after it. Listing the flow first in signoff/venra.toml did not move it forward in a second clean-clone run, of e6e592f, which printed the same figures as the run of c24cf7b and took 22,423 CPU s and 3,982 s of wall time. The cuts that brought the sign-off from 20,503 CPU s (run of 266a758) to about 15,000 are described in `doc/failures.md` (Cost of the sign-off). `python3 benches/record_run.py compare doc/run_e89223a.csv doc/run_c24cf7b.csv --moved` lists every figure that moved by more than 0.3 ps or 1 % against the run of e89223a: the data path, the lane's margins and the trained codes after the input pair change, dq_deskew's ss reversals (3 to 1, no row) and the IBIS file's table error (0.003 to 0.006 %, because the pad tables moved by the receiver's new load while the committed file was not regenerated).
 
 `doc/wire_loads.md` compares wire factors 1 and 2 on the cells before the changes of the last three releases, and `doc/crossed_corners.md` gives each block's shortest bench at crossed corners on the same earlier cells; neither has been rerun (both on `signoff/pending`). The IBIS model of the pins is `ibis/venra.ibs`, described in `doc/datasheet.md`.
 
