@@ -270,6 +270,12 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 
 **Training trace without the trainer's reads.** The model bench ran the trainer without +trace, so the first training-trace plot could only rebuild each bit's passes from the case file. The lane case now runs with +trace, each read prints its deskew codes too, and the plot draws the trainer's own reads, each checked against the case file.
 
+**MODEL_JOBS read nowhere.** The model bench always ran four block runs and four strobe-path seeds at once, so a development run could not be held to two ngspice processes. benches/model.tcl reads MODEL_JOBS outside sign-off and refuses it under sign-off.
+
+**Plot header after the bench refactor.** The eye plot read the lane's lane_header.spice, which the shared header procedure renamed header_noseed.spice, and `make plots` stopped on the new run. The plot and its test read header_noseed.spice.
+
+**Flow listed first, started last.** Listing the flow bench first in signoff/venra.toml did not change when the sign-off started it: in the clean-clone run of e6e592f it still began after the corners' simulations, so the flow and its fault rerun still add about 1,000 s each to CI's wall time.
+
 ## Planted faults
 
 **Gate slips are trained out.** A slip in the gate's tap tree or forced close either moves the window that the trainer measures, so training places the gate inside it again, or leaves no passing gate, so training fails and prints no figure, which is no catch. A slip in the DQ path's differential stages adds delay, which training takes out, or breaks the measurement. The flow fault copies the early derate line into the late one, which an engineer editing one of a pair of lines can do, and the flow bench then prints derate_pct = -5.00 against the row's 5 (a patched copy, 2,432 CPU s), while routing and every slack row still pass. The model-row fault is a reversed fine-select bus in the strobe line: the trainer bisects in code space, so the scrambled fine codes take the centre 4.01 steps from the window's middle at ss and 4.04 at ff against the 1-step limit (model bench in a patched copy, wire factor 2), while every other model row holds.
