@@ -191,6 +191,56 @@ proc timing::derate_lines {} {
     return [list "set_timing_derate -late $late" "set_timing_derate -early $early"]
 }
 
+# Return OpenSTA lines that print the data delay of the worst late and early
+# register path, with the derate and again without it. They clear the derate,
+# so they go after every other check.
+proc timing::measure_lines {} {
+    return {
+proc data_delay {path_end} {
+    set points [get_property $path_end points]
+    return [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+}
+set derate_ends {}
+foreach {check delay} {late max early min} {
+    set path_end [lindex [find_timing_paths -path_delay $delay -from [all_registers -edge_triggered]\
+        -to [all_registers -edge_triggered -data_pins] -sort_by_slack] 0]
+    lappend derate_ends $check $delay [get_property $path_end startpoint] [get_property $path_end endpoint]\
+        [data_delay $path_end]
+}
+set_timing_derate -late 1.0
+set_timing_derate -early 1.0
+foreach {check delay startpoint endpoint derated} $derate_ends {
+    set path_end [lindex [find_timing_paths -path_delay $delay -from $startpoint -to $endpoint] 0]
+    puts "timing_derate $check $derated [data_delay $path_end]"
+}
+}
+}
+
+# Return the late and early derate in percent that the arrivals of a report
+# show, failing on a missing or garbled line
+proc timing::applied_derates {report} {
+    set derates {}
+    set number {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$}
+    foreach line [split $report \n] {
+        if {![regexp {^timing_derate (\S+) (.*)$} $line -> check rest]} {
+            continue
+        }
+        lassign $rest derated plain
+        if {$check ni {late early} || [dict exists $derates $check] || [llength $rest] != 2
+                || ![regexp $number $derated] || ![regexp $number $plain] || $plain <= 0} {
+            error "unparsed derate line '$line'"
+        }
+        set ratio [expr {$derated / $plain}]
+        dict set derates $check [expr {$check eq "late" ? 100.0 * ($ratio - 1.0) : 100.0 * (1.0 - $ratio)}]
+    }
+    foreach check {late early} {
+        if {![dict exists $derates $check]} {
+            error "no $check derate in the timing report"
+        }
+    }
+    return [list [dict get $derates late] [dict get $derates early]]
+}
+
 # Run OpenSTA on the netlist and return its report
 proc timing::analyse {dir corner netlist} {
     variable root
@@ -214,6 +264,7 @@ proc timing::analyse {dir corner netlist} {
     lappend lines "report_checks -path_delay max -format full -fields {fanout} -digits 1 > [file join $dir worst_path.txt]"
 
     lappend lines {*}[group_lines $groups $hold_groups]
+    lappend lines [measure_lines]
     lappend lines "exit"
     set script_file [file join $dir timing.tcl]
     write_file $script_file [join $lines \n]\n
@@ -259,7 +310,6 @@ proc timing::main {arguments} {
     variable root
     variable groups
     variable hold_groups
-    variable derate_pct
     if {[llength $arguments] > 1} {
         bench::fail "usage: tclsh flow/synth_timing.tcl \[SS|TT|FF\]"
     }
@@ -292,8 +342,15 @@ proc timing::main {arguments} {
         bench::say "worst $group hold path: $startpoint to $endpoint through $cells cells"
         bench::figure hold_slack_${group}_ps [format %.1f $slack]
     }
-    bench::figure derate_pct $derate_pct
-    bench::figure cpu_s [format %.1f [bench::cpu_seconds]]
+    if {[catch {applied_derates $report} derates]} {
+        bench::fail "$derates (see [file join $dir timing.log])"
+    }
+    lassign $derates late early
+    bench::say "derate measured on the worst register paths: late [format %.2f $late] %, early [format %.2f $early] %"
+    bench::figure derate_late_pct [format %.2f $late]
+    bench::figure derate_early_pct [format %.2f $early]
+    bench::figure derate_pct [format %.2f [expr {min($late, $early)}]]
+    bench::cost [bench::cpu_seconds]
 }
 
 # Run only when called as a script, so a test can source the procs
