@@ -107,9 +107,9 @@ logic-cases:
 	$(PYTHON) tb/make_cases.py tests/cases/logic
 	$(PYTHON) tb/make_skew_cases.py tests/cases/logic
 
-# Synthesise on the slow asap7 cells and print each clock's setup slack
+# Synthesise on the slow asap7 cells and print each clock's setup slack and the measured derate
 logic-timing:
-	tclsh flow/synth_timing.tcl
+	tclsh benches/logic_timing.tcl
 
 # Place and route on asap7 and time the routed design at the slow and fast corners
 flow:

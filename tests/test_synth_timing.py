@@ -9,6 +9,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "flow", "synth_timing.tcl")
+BENCH = os.path.join(ROOT, "benches", "logic_timing.tcl")
 
 
 def require_flow():
@@ -147,6 +148,79 @@ def test_chain_slack_and_cells(tmp_path):
     assert 1000 - 400 < slack_long < 1000 - 60
 
 
+def derates(tmp_path, report):
+    return tcl("puts [timing::applied_derates {%s}]" % report, tmp_path)
+
+
+@pytest.mark.parametrize("report, late, early", [
+    ("timing_derate late 105.0 100.0\ntiming_derate early 190.0 200.0\n", 5.0, 5.0),
+    ("timing_derate early 190.0 200.0\ntiming_derate late 105.0 100.0\n", 5.0, 5.0),
+    # unequal derates stay with their own check, in both orders
+    ("timing_derate late 110.0 100.0\ntiming_derate early 196.0 200.0\n", 10.0, 2.0),
+    ("timing_derate early 196.0 200.0\ntiming_derate late 110.0 100.0\n", 10.0, 2.0),
+    # the late derate copied from the early one, and early and late swapped
+    ("timing_derate late 95.0 100.0\ntiming_derate early 190.0 200.0\n", -5.0, 5.0),
+    ("timing_derate late 95.0 100.0\ntiming_derate early 210.0 200.0\n", -5.0, -5.0),
+    ("Warning 1212: a.lib line 1.\ntiming_derate late 395.235672 376.414963\n"
+     "timing_derate early 12.175735000000003 12.816558999999998\n", 5.0, 5.0),
+])
+def test_derates_are_read_from_the_delays(tmp_path, report, late, early):
+    result = derates(tmp_path, report)
+    assert result.returncode == 0, result.stderr
+    measured = [float(value) for value in result.stdout.split()]
+    assert measured == pytest.approx([late, early], abs=1e-4)
+
+
+@pytest.mark.parametrize("report, message", [
+    ("", "no late derate"),
+    ("timing_derate late 105.0 100.0\n", "no early derate"),
+    ("timing_derate early 190.0 200.0\n", "no late derate"),
+    ("timing_derate late 105.0 100.0\ntiming_derate early 190.0\n", "unparsed derate line"),
+    ("timing_derate late 105.0 0.0\ntiming_derate early 190.0 200.0\n", "unparsed derate line"),
+    ("timing_derate late NaN 100.0\ntiming_derate early 190.0 200.0\n", "unparsed derate line"),
+    ("timing_derate late 105.0 100.0 7\ntiming_derate early 190.0 200.0\n", "unparsed derate line"),
+    ("timing_derate rise 105.0 100.0\ntiming_derate early 190.0 200.0\n", "unparsed derate line"),
+    ("timing_derate late 105.0 100.0\ntiming_derate late 95.0 100.0\ntiming_derate early 190.0 200.0\n",
+     "unparsed derate line"),
+])
+def test_derates_reject_a_bad_report(tmp_path, report, message):
+    result = derates(tmp_path, report)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def chain_derates(tmp_path, setting):
+    # time the chain with a derate setting and measure the derate it applied
+    netlist = tmp_path / "chain.v"
+    netlist.write_text(CHAIN)
+    (tmp_path / "chain.sdc").write_text("create_clock -name clk -period 1000 [get_ports clk]\n")
+    body = """set timing::root %s
+set timing::top chain
+set timing::sdc chain.sdc
+set timing::groups {clk {-from [all_registers] -to [get_clocks clk]}}
+set timing::hold_groups {clk {-from [all_registers] -to [get_clocks clk]}}
+%s
+puts [timing::applied_derates [timing::analyse %s SS %s]]
+""" % (tmp_path, setting, tmp_path, netlist)
+    result = tcl(body, tmp_path)
+    assert result.returncode == 0, result.stderr
+    return [float(value) for value in result.stdout.split()]
+
+
+@needs_flow
+@pytest.mark.parametrize("setting, late, early", [
+    ("", 5.0, 5.0),
+    ("set timing::derate_pct 10", 10.0, 10.0),
+    # unequal and swapped lines, each measured on its own check
+    ("proc timing::derate_lines {} {return {{set_timing_derate -late 1.10} {set_timing_derate -early 0.98}}}",
+     10.0, 2.0),
+    ("proc timing::derate_lines {} {return {{set_timing_derate -late 0.98} {set_timing_derate -early 1.10}}}",
+     -2.0, -10.0),
+])
+def test_chain_derate_is_measured(tmp_path, setting, late, early):
+    assert chain_derates(tmp_path, setting) == pytest.approx([late, early], abs=0.01)
+
+
 @needs_flow
 def test_chain_hold_follows_the_input_delay(tmp_path):
     # the hold slack moves by exactly the input's hold, less a few ps of hold time
@@ -198,7 +272,7 @@ def test_sdc_takes_the_word_setup_of_the_corner(tmp_path):
 def slow_corner(tmp_path_factory):
     require_flow()
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path_factory.mktemp("synth")))
-    result = subprocess.run([shutil.which("tclsh"), SCRIPT], capture_output=True, text=True, env=env, timeout=300)
+    result = subprocess.run([shutil.which("tclsh"), BENCH], capture_output=True, text=True, env=env, timeout=300)
     assert result.returncode == 0, result.stderr
     return dict(re.findall(r"^(\w+) = (.*)$", result.stdout, re.MULTILINE))
 
@@ -213,7 +287,7 @@ def test_logic_timing_prints_every_figure(slow_corner):
     assert values["path_cells_word_inputs"] == "0"
     for group in ("word_clock_gates", "word_inputs"):
         float(values["hold_slack_%s_ps" % group])
-    assert values["derate_pct"] == "5"
+    assert values["derate_late_pct"] == values["derate_early_pct"] == values["derate_pct"] == "5.00"
     assert float(values["cpu_s"]) > 0
 
 

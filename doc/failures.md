@@ -254,6 +254,8 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 
 **Derate reset.** OpenSTA here has no `reset_timing_derate`, so the script sets both derates back to 1.0, and it prints the derate as measured on the worst late and early paths, timed with and without it, so a derate left out or swapped gives a figure that the row rejects.
 
+**Derate fault reran the whole flow.** The fault that copies the early derate line into the late one was aimed at flow_derate, so its sign-off rerun routed the logic again (2,521 CPU s and about 1,000 s of CI wall time in the clean-clone run of c24cf7b). The synthesis timing script printed its set derate, not a measured one, so it could not catch the fault. It now measures the derate on the synthesised netlist as the flow does, and the new row logic_timing_derate reads it from the logic_timing bench.
+
 ## Drawings and benches
 
 **A net name on a wire does nothing.** In the redrawn leaf schematics a `lab=` on a wire came out as `net1`, because xschem rebuilds the names from pins and labels. Every internal net is named with a `devices/lab_wire.sym` on its wire, and tests/test_cell_devices.py holds every netlist's device lines, in order, to those recorded before the redraw.
@@ -278,7 +280,7 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 
 ## Planted faults
 
-**Gate slips are trained out.** A slip in the gate's tap tree or forced close either moves the window that the trainer measures, so training places the gate inside it again, or leaves no passing gate, so training fails and prints no figure, which is no catch. A slip in the DQ path's differential stages adds delay, which training takes out, or breaks the measurement. The flow fault copies the early derate line into the late one, which an engineer editing one of a pair of lines can do, and the flow bench then prints derate_pct = -5.00 against the row's 5 (a patched copy, 2,432 CPU s), while routing and every slack row still pass. The model-row fault is a reversed fine-select bus in the strobe line: the trainer bisects in code space, so the scrambled fine codes take the centre 4.01 steps from the window's middle at ss and 4.04 at ff against the 1-step limit (model bench in a patched copy, wire factor 2), while every other model row holds.
+**Gate slips are trained out.** A slip in the gate's tap tree or forced close either moves the window that the trainer measures, so training places the gate inside it again, or leaves no passing gate, so training fails and prints no figure, which is no catch. A slip in the DQ path's differential stages adds delay, which training takes out, or breaks the measurement. The flow fault copies the early derate line into the late one, which an engineer editing one of a pair of lines can do, and the flow bench then prints derate_pct = -5.00 against the row's 5 (a patched copy, 2,432 CPU s), while routing and every slack row still pass. The fault is aimed at logic_timing_derate, whose bench synthesises the logic and times it with the same derate lines, and it prints derate_pct = -5.00 there (late -5.00 %, early 5.00 %) while no slack gets worse (the clk setup slack gains 106 ps). The bench took 14.0 CPU s with and without the patch (`tclsh benches/logic_timing.tcl` in copies of 0172da2, SS Liberty). The fault's rerun drops from 2,521 to 14 CPU s, and the sign-off spends 14 CPU s more on the logic_timing bench itself, a saving of about 2,490 CPU s a run. The model-row fault is a reversed fine-select bus in the strobe line: the trainer bisects in code space, so the scrambled fine codes take the centre 4.01 steps from the window's middle at ss and 4.04 at ff against the 1-step limit (model bench in a patched copy, wire factor 2), while every other model row holds.
 
 ## Open rows
 

@@ -113,6 +113,8 @@ make flow
 
 The configuration synthesises on the slow cells (CORNER = WC) and repairs at the slow and the fast corner (CORNERS = slow fast) with a 20 ps hold margin and no setup margin, at 30 % utilisation and 0.40 placement density, with one site of padding around each cell and routing up to M5. The clock tree is built without latency balancing (`-no_insertion_delay`), because balancing put 14 delay buffers ahead of word_clock's register tree, clocked the slot latch about 300 ps after the clock gates that it drives, and failed the gates' setup check at the slow corner. The script runs the flow's own make up to detailed routing, reads the route and antenna violations from the routing log, extracts parasitics with the platform's rules and times the routed design once at the slow corner (SS Liberty, the SDC's SS word timing) and once at the fast one (FF), each in a session of its own, with a 5 % derate early and late. It prints the worst setup and hold slack of each corner, the violations, and the derate as measured on the worst paths with and without it. The setup slack is 0.0 ps because the slot latch borrows time, and the borrowed time is checked on the paths from the latch to the clock gates. The figures are in the README's results. `make lvs` is not used, because it fails as installed.
 
+The synthesis timing of `make logic-timing` (benches/logic_timing.tcl, which runs flow/synth_timing.tcl at the slow corner) measures its derate the same way, on the worst late and early paths between flip-flops of the synthesised netlist with ideal clocks, and prints the late and early derate and the smaller of the two as derate_pct. Both scripts take their derate from the same lines (timing::derate_lines), so the sign-off row logic_timing_derate checks those lines in about 14 CPU s, and the planted derate fault is aimed at that row instead of the flow's. The flow's own row, flow_derate, still checks the derate on the routed design.
+
 ## Verification
 
 You can lint the RTL and run the closed-loop bench with:
