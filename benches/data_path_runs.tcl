@@ -14,7 +14,9 @@ if {![namespace exists ::merged_line]} {
 
 # Write the deck: DRAM driver, channel, pad, receiver, match delay, deskew at code 0, both
 # samplers on the strobe driver with the spine and the other seven bits' loads
-proc data_path_runs::deck {run folder levels} {
+# Seed 0 runs without mismatch on the header as given. A seed above 0 takes the header without its
+# own seed, because ngspice keeps the first seed that it reads.
+proc data_path_runs::deck {run folder levels {seed 0}} {
     variable root
     variable pattern
     variable first_bit_ps
@@ -27,13 +29,21 @@ proc data_path_runs::deck {run folder levels} {
     # Merge the deskew line's idle stages at code 0
     lassign [merged_line::write [dict get $run netlist] dq_deskew 0 $folder] deskew_file deskew_span
 
-    set text "* DQ data path, corner [dict get $run corner]\n"
-    append text ".include [dict get $run header]\n.include [dict get $run netlist]\n"
+    if {$seed > 0} {
+        set text "* DQ data path, corner [dict get $run corner], seed $seed\n"
+        append text ".include [bench::seedless_header $run]\n.option seed=$seed\n"
+        set mismatch 1
+    } else {
+        set text "* DQ data path, corner [dict get $run corner]\n"
+        append text ".include [dict get $run header]\n"
+        set mismatch 0
+    }
+    append text ".include [dict get $run netlist]\n"
     foreach block {channel match_delay} {
         append text ".include [file join $root spice $block.sp]\n"
     }
     append text ".include $deskew_file\n"
-    append text ".param mismatch=0 wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
+    append text ".param mismatch=$mismatch wire_delay=[bench::wire WIRE_DELAY] wire_sampler=[bench::wire WIRE_SAMPLER]\n"
     append text ".option method=trap abstol=1e-10 klu\n"
     append text "[merged_line::copies [dict get $run netlist] strobe_load 7]\n"
     append text ".include [bench::testbench data_path]\n"
@@ -65,7 +75,7 @@ proc data_path_runs::deck {run folder levels} {
 # Run the path and return its delays from the pad's vref crossing to the sampler input crossing
 # Returns rise_delay_ps, fall_delay_ps, rise_fall_difference_ps, spread_ps, and under edges a
 # list of {pad_crossing_ps rising delay_ps} for every sent edge.
-proc data_path_runs::edges {run folder levels} {
+proc data_path_runs::edges {run folder levels {seed 0}} {
     variable root
     variable pattern
     variable first_bit_ps
@@ -73,7 +83,7 @@ proc data_path_runs::edges {run folder levels} {
     bench::spiceinit $folder
     file delete -force [file join $folder data_path.txt]
 
-    deck $run $folder $levels
+    deck $run $folder $levels $seed
     bench::ngspice $folder data_path.sp
     if {[catch {exec python3 [file join $root measure data_path_measure.py] \
             --waves [file join $folder data_path.txt] --bits [join $pattern {}] \
@@ -99,5 +109,48 @@ proc data_path_runs::edges {run folder levels} {
     if {[llength [dict get $result edges]] < 2} {
         bench::fail "data path measurement gave [llength [dict get $result edges]] edges"
     }
+    return $result
+}
+
+# Check a seed list: whole numbers of 0 or more, each once, 0 for the run without mismatch
+proc data_path_runs::seeds {text} {
+    set seeds [split $text ,]
+    if {![llength $seeds]} {
+        error "no seed given"
+    }
+    foreach seed $seeds {
+        if {![string is integer -strict $seed] || $seed < 0} {
+            error "seed '$seed' is not a whole number"
+        }
+    }
+    if {[llength [lsort -unique -integer $seeds]] != [llength $seeds]} {
+        error "a seed is given twice in '$text'"
+    }
+    return $seeds
+}
+
+# Return the least, the greatest and the worst (largest in size, with its sign) of seed and value pairs
+# The seeds that gave the least and the greatest come back as least_seed and greatest_seed.
+proc data_path_runs::extremes {pairs} {
+    if {![llength $pairs] || [llength $pairs] % 2} {
+        error "extremes need seed and value pairs, got '$pairs'"
+    }
+    set result {}
+    foreach {seed value} $pairs {
+        if {![string is double -strict $value]} {
+            error "value '$value' of seed $seed is not a number"
+        }
+        if {![dict exists $result least] || $value < [dict get $result least]} {
+            dict set result least $value
+            dict set result least_seed $seed
+        }
+        if {![dict exists $result greatest] || $value > [dict get $result greatest]} {
+            dict set result greatest $value
+            dict set result greatest_seed $seed
+        }
+    }
+    set least [dict get $result least]
+    set greatest [dict get $result greatest]
+    dict set result worst [expr {abs($least) > abs($greatest) ? $least : $greatest}]
     return $result
 }
