@@ -5,18 +5,32 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval crossed {
     variable root $bench::root
+    variable runs [file join $root build crossed_corners]
 
-    # Shortest bench of each block, with the ngspice processes it runs at once
-    # single_peak marks a bench that runs its processes side by side only once, so that once it has
-    # reached them it holds only those still alive.
+    # Benches of the study
+    # slots is the number of ngspice processes a bench runs at once, and single_peak marks a bench
+    # that runs them side by side only once, so that once it has reached them it holds only those
+    # still alive. corners limits a bench to the corners named (every corner when absent), skip
+    # leaves a corner out with the reason printed at start-up, and cpu gives the CPU seconds of one
+    # run at the locked corners where the results file holds no earlier figure of the same command.
+    # A crossing takes the figure of its nearest locked corner.
     variable benches {
-        receiver     {slots 1 command {benches/receiver.tcl CORNER}}
-        sampler      {slots 1 command {benches/sampler.tcl CORNER}}
-        dqs_gate     {slots 2 command {benches/dqs_gate.tcl CORNER} single_peak 1}
-        strobe_path  {slots 2 command {benches/strobe_path.tcl CORNER --seeds=1}}
-        dqs_delay    {slots 1 command {benches/delay_line.tcl dqs_delay CORNER --short}}
-        dq_deskew    {slots 1 command {benches/delay_line.tcl dq_deskew CORNER --short}}
-        deserializer {slots 2 command {benches/deserializer.tcl CORNER}}
+        receiver        {slots 1 command {benches/receiver.tcl CORNER} cpu {tt 91 ss 117 ff 113}}
+        sampler         {slots 1 command {benches/sampler.tcl CORNER} cpu {tt 144 ss 148 ff 149}}
+        dqs_gate        {slots 2 command {benches/dqs_gate.tcl CORNER} single_peak 1 cpu {tt 192 ss 224 ff 221}}
+        strobe_path     {slots 2 command {benches/strobe_path.tcl CORNER --seeds=1} cpu {tt 1456 ss 1480 ff 1482}
+                         skip {ff_passive_high {its last run lay between ff and tt in every figure but the driver's 0.5 ps duty share}}}
+        dqs_delay       {slots 7 command {benches/delay_line.tcl dqs_delay CORNER} corners {ss ff ss_cold ff_hot_low}
+                         cpu {tt 2038 ss 2460 ff 2835}}
+        dqs_delay_short {slots 2 command {benches/delay_line.tcl dqs_delay CORNER --short}
+                         corners {tt ss ff ss_passive_low ff_passive_high vddq_high vddq_low} cpu {tt 740 ss 676 ff 809}}
+        dq_deskew       {slots 7 command {benches/delay_line.tcl dq_deskew CORNER} corners {ss ff ss_cold ff_hot_low}
+                         cpu {tt 640 ss 782 ff 1015}}
+        dq_deskew_short {slots 2 command {benches/delay_line.tcl dq_deskew CORNER --short}
+                         corners {tt ss ff ss_passive_low ff_passive_high vddq_high vddq_low} cpu {tt 350 ss 321 ff 376}}
+        data_path       {slots 1 command {benches/data_path.tcl CORNER --seeds=0,1,2,3,4} cpu {tt 90 ss 90 ff 100}}
+        deserializer    {slots 2 command {benches/deserializer.tcl CORNER --seeds=1,2,3,4,5,6,7,8}
+                         cpu {tt 2400 ss 2400 ff 2800}}
     }
 
     # Locked corner nearest to each crossing
@@ -160,28 +174,135 @@ proc crossed::write_results {path rows} {
     file rename -force $path.new $path
 }
 
+# Return the command line of a bench at a corner, as run from the top of the tree
+proc crossed::command {bench corner} {
+    variable benches
+    return "tclsh [string map [list CORNER $corner] [dict get $benches $bench command]]"
+}
+
+# Return the runs of the benches and corners given, in order, bench by bench or corner by corner
+# A bench leaves out the corners outside its own list and those it skips.
+proc crossed::plan {bench_names corner_names {order bench}} {
+    variable benches
+    set queue {}
+    foreach outer [expr {$order eq "bench" ? $bench_names : $corner_names}] {
+        foreach inner [expr {$order eq "bench" ? $corner_names : $bench_names}] {
+            lassign [expr {$order eq "bench" ? [list $outer $inner] : [list $inner $outer]}] bench corner
+            set shape [dict get $benches $bench]
+            if {[dict exists $shape corners] && $corner ni [dict get $shape corners]} {
+                continue
+            }
+            if {[dict exists $shape skip] && [dict exists [dict get $shape skip] $corner]} {
+                continue
+            }
+            lappend queue [list $bench $corner]
+        }
+    }
+    return $queue
+}
+
+# Return the skipped runs among the benches and corners given, as bench, corner and reason
+proc crossed::skipped {bench_names corner_names} {
+    variable benches
+    set found {}
+    foreach bench $bench_names {
+        set shape [dict get $benches $bench]
+        if {![dict exists $shape skip]} {
+            continue
+        }
+        dict for {corner reason} [dict get $shape skip] {
+            if {$corner in $corner_names} {
+                lappend found [list $bench $corner $reason]
+            }
+        }
+    }
+    return $found
+}
+
+# Estimate the CPU seconds of the runs from the results file's cpu_s rows and the bench table
+# A row counts only where its detail names the same command. Returns the total, the runs priced
+# from earlier results, those priced from the table, and each run's price in queue order.
+proc crossed::estimate {queue rows} {
+    variable benches
+    variable nearest
+    set total 0.0
+    set earlier 0
+    set table 0
+    set prices {}
+    foreach job $queue {
+        lassign $job bench corner
+        set price ""
+        if {[dict exists $rows $job]} {
+            foreach entry [dict get $rows $job] {
+                lassign $entry figure value status detail
+                if {$figure eq "cpu_s" && $status eq "ok" && [string first "[command $bench $corner] in " $detail] == 0} {
+                    set price $value
+                }
+            }
+        }
+        if {$price ne ""} {
+            incr earlier
+        } else {
+            set locked [expr {[dict exists $nearest $corner] ? [dict get $nearest $corner] : $corner}]
+            set price [dict get $benches $bench cpu $locked]
+            incr table
+        }
+        set total [expr {$total + $price}]
+        lappend prices $price
+    }
+    return [list $total $earlier $table $prices]
+}
+
+# Keep the earlier rows that today's table would make, and drop those of changed commands
+proc crossed::current {rows} {
+    variable benches
+    set kept [dict create]
+    dict for {key entries} $rows {
+        lassign $key bench corner
+        if {![dict exists $benches $bench]} {
+            continue
+        }
+        set prefix "[command $bench $corner] in "
+        set same [lsearch -all -inline -glob -index 3 $entries "$prefix*"]
+        if {[llength $same] == [llength $entries]} {
+            dict set kept $key $entries
+        }
+    }
+    return $kept
+}
+
+# Name the source of the tree: its commit, and whether it has local changes
+proc crossed::tree_source {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        return "no git commit"
+    }
+    set changed [catch {exec git -C $root diff --quiet HEAD}]
+    return "commit $commit[expr {$changed ? " with local changes" : ""}]"
+}
+
 # Paths of the files of one run
 proc crossed::run_files {bench corner} {
-    variable root
-    variable benches
-    set base [file join $root build crossed_corners $bench $corner]
-    set arguments [string map [list CORNER $corner] [dict get $benches $bench command]]
+    variable runs
+    set base [file join $runs $bench $corner]
     return [dict create base $base peaked 0 stdout [file join $base stdout.txt] stderr [file join $base stderr.txt] \
-        status [file join $base status.txt] start [clock seconds] \
-        command "tclsh $arguments in build/crossed_corners/$bench/$corner"]
+        status [file join $base status.txt] source [file join $base source.txt] start [clock seconds] \
+        command "[command $bench $corner] in [file join build crossed_corners $bench $corner]"]
 }
 
 # Start one run in the background and return the paths of its files
 # The bench gets its corner through the sign-off variables, so that it works in this run's own
 # folder and takes the crossing's header whatever corners the bench itself knows.
-proc crossed::start {bench corner} {
+proc crossed::start {bench corner source} {
     variable root
     variable benches
     set values [bench::corner_values $corner]
-    set base [file join $root build crossed_corners $bench $corner]
+    set files [run_files $bench $corner]
+    set base [dict get $files base]
     file delete -force $base
     set dir [file join $base run]
     lassign [bench::corner_files $dir $corner $values] header netlist
+    bench::write_file [dict get $files source] "$source\n"
     set ::env(SIGNOFF_CORNER) $corner
     set ::env(SIGNOFF_DIR) $dir
     set ::env(SIGNOFF_HEADER) $header
@@ -189,8 +310,7 @@ proc crossed::start {bench corner} {
     foreach key {vdd temp rscale cscale vddq} {
         set ::env(SIGNOFF_[string toupper $key]) [dict get $values $key]
     }
-    set arguments [string map [list CORNER $corner] [dict get $benches $bench command]]
-    set files [run_files $bench $corner]
+    set arguments [lrange [command $bench $corner] 1 end]
     set script {cd "$0" && tclsh "$@" > "$OUT_FILE" 2> "$ERR_FILE"; echo $? > "$STATUS_FILE.part" && mv "$STATUS_FILE.part" "$STATUS_FILE"}
     set ::env(OUT_FILE) [dict get $files stdout]
     set ::env(ERR_FILE) [dict get $files stderr]
@@ -227,130 +347,169 @@ proc crossed::held {job files} {
 }
 
 # Collect a finished run into its rows
+# Every row's detail starts with the command and its folder and ends with the tree's source.
 proc crossed::collect {files} {
-    set status [string trim [bench::read_file [dict get $files status]]]
-    set out [expr {[file exists [dict get $files stdout]] ? [bench::read_file [dict get $files stdout]] : ""}]
-    set err [expr {[file exists [dict get $files stderr]] ? [bench::read_file [dict get $files stderr]] : ""}]
+    set read {path {expr {[file exists $path] ? [bench::read_file $path] : ""}}}
+    set status [string trim [apply $read [dict get $files status]]]
+    set out [apply $read [dict get $files stdout]]
+    set err [apply $read [dict get $files stderr]]
+    set source [string trim [apply $read [dict get $files source]]]
+    if {$source eq ""} {
+        set source "source unknown"
+    }
     set command [dict get $files command]
-    if {$status ne "0"} {
-        return [list [list "" "" failed "[error_of $err $status] ($command)"]]
+    if {![string is integer -strict $status]} {
+        return [list [list "" "" failed "$command, $source: status file holds '$status', not an exit status"]]
+    }
+    if {$status != 0} {
+        return [list [list "" "" failed "$command, $source: [error_of $err $status]"]]
     }
     if {[catch {figures $out} found]} {
-        return [list [list "" "" failed "$found ($command)"]]
+        return [list [list "" "" failed "$command, $source: $found"]]
     }
     set rows {}
     dict for {name value} $found {
-        lappend rows [list $name $value ok $command]
+        lappend rows [list $name $value ok "$command, $source"]
     }
     return $rows
 }
 
 # Read the options
-set bench_names [dict keys $crossed::benches]
-set corner_names [concat {tt ss ff} [dict keys $bench::crossings]]
-set slots 2
-set order bench
-set collect 0
-set results [file join $crossed::root doc crossed_corners.csv]
-foreach argument $argv {
-    if {[regexp {^--benches=(.+)$} $argument -> list]} {
-        set bench_names [split $list ,]
-    } elseif {[regexp {^--corners=(.+)$} $argument -> list]} {
-        set corner_names [split $list ,]
-    } elseif {[regexp {^--slots=([0-9]+)$} $argument -> slots]} {
-    } elseif {[regexp {^--order=(bench|corner)$} $argument -> order]} {
-    } elseif {$argument eq "--collect"} {
-        set collect 1
-    } elseif {[regexp {^--results=(.+)$} $argument -> results]} {
-    } else {
-        bench::fail "unknown argument '$argument' (--benches=a,b --corners=c,d --slots=N --order=bench|corner --results=FILE --collect)"
-    }
-}
-foreach corner $corner_names {
-    bench::corner_values $corner
-}
-foreach name $bench_names {
-    if {![dict exists $crossed::benches $name]} {
-        bench::fail "unknown bench '$name' ([join [dict keys $crossed::benches] {, }])"
-    }
-    if {[dict get $crossed::benches $name slots] > $slots} {
-        bench::fail "$name runs [dict get $crossed::benches $name slots] ngspice processes at once, more than --slots=$slots"
-    }
-}
-if {$slots < 1} {
-    bench::fail "--slots must be at least 1"
-}
-bench::tools {tclsh ngspice python3}
-bench::pdk_root
-bench::wire WIRE_DELAY
-bench::wire WIRE_SAMPLER
-
-# Plan the runs in the order given, bench by bench or corner by corner
-set queue {}
-foreach outer [expr {$order eq "bench" ? $bench_names : $corner_names}] {
-    foreach inner [expr {$order eq "bench" ? $corner_names : $bench_names}] {
-        lappend queue [expr {$order eq "bench" ? [list $outer $inner] : [list $inner $outer]}]
-    }
-}
-
-# Gather the finished runs only, with --collect
-if {$collect} {
-    set rows [crossed::read_results $results]
-    foreach job $queue {
-        set files [crossed::run_files {*}$job]
-        if {[file exists [dict get $files status]]} {
-            dict set rows $job [crossed::collect $files]
-            bench::say "crossed_corners: collected [lindex $job 0] at [lindex $job 1]"
-        }
-    }
-    crossed::write_results $results $rows
-    exit 0
-}
-bench::say "crossed_corners: [llength $queue] runs, up to $slots ngspice processes, results in $results"
-
-# Run the queue in order, each run as soon as the processes it needs are free
-set running {}
-set failed 0
-while {[llength $queue] || [dict size $running]} {
-    set busy 0
-    dict for {key files} $running {
-        if {[crossed::live [dict get $files base]] >= [dict get $crossed::benches [lindex $key 0] slots]} {
-            dict set running $key peaked 1
-        }
-        incr busy [crossed::held $key [dict get $running $key]]
-    }
-    while {[llength $queue]} {
-        set job [lindex $queue 0]
-        set need [dict get $crossed::benches [lindex $job 0] slots]
-        if {$busy + $need > $slots} {
-            break
-        }
-        bench::say "crossed_corners: start [lindex $job 0] at [lindex $job 1]"
-        dict set running $job [crossed::start {*}$job]
-        incr busy $need
-        set queue [lrange $queue 1 end]
-    }
-
-    # Collect the runs that ended and rewrite the results file
-    after 5000
-    dict for {job files} $running {
-        if {![file exists [dict get $files status]]} {
-            continue
-        }
-        set found [crossed::collect $files]
-        set rows [crossed::read_results $results]
-        dict set rows $job $found
-        dict unset running $job
-        set seconds [expr {[clock seconds] - [dict get $files start]}]
-        if {[lindex $found 0 2] eq "failed"} {
-            incr failed
-            bench::say "crossed_corners: [lindex $job 0] at [lindex $job 1] FAILED after $seconds s: [lindex $found 0 3]"
+proc crossed::main {argv} {
+    variable benches
+    variable runs
+    variable root
+    set bench_names [dict keys $benches]
+    set corner_names [concat {tt ss ff} [dict keys $bench::crossings]]
+    set slots 7
+    set order bench
+    set collect 0
+    set results [file join $root doc crossed_corners.csv]
+    foreach argument $argv {
+        if {[regexp {^--benches=(.+)$} $argument -> list]} {
+            set bench_names [split $list ,]
+        } elseif {[regexp {^--corners=(.+)$} $argument -> list]} {
+            set corner_names [split $list ,]
+        } elseif {[regexp {^--slots=([0-9]+)$} $argument -> slots]} {
+        } elseif {[regexp {^--order=(bench|corner)$} $argument -> order]} {
+        } elseif {$argument eq "--collect"} {
+            set collect 1
+        } elseif {$argument eq "--plan"} {
+            set collect plan
+        } elseif {[regexp {^--results=(.+)$} $argument -> results]} {
+        } elseif {[regexp {^--runs=(.+)$} $argument -> runs]} {
+            set runs [file normalize $runs]
         } else {
-            bench::say "crossed_corners: [lindex $job 0] at [lindex $job 1] gave [llength $found] figures in $seconds s"
+            bench::fail "unknown argument '$argument' (--benches=a,b --corners=c,d --slots=N --order=bench|corner\
+                --results=FILE --runs=FOLDER --collect --plan)"
         }
-        crossed::write_results $results $rows
     }
+    foreach corner $corner_names {
+        bench::corner_values $corner
+    }
+    if {$slots < 1} {
+        bench::fail "--slots must be at least 1"
+    }
+    foreach name $bench_names {
+        if {![dict exists $benches $name]} {
+            bench::fail "unknown bench '$name' ([join [dict keys $benches] {, }])"
+        }
+    }
+    set queue [plan $bench_names $corner_names $order]
+    foreach job $queue {
+        set need [dict get $benches [lindex $job 0] slots]
+        if {$need > $slots} {
+            bench::fail "[lindex $job 0] runs $need ngspice processes at once, more than --slots=$slots"
+        }
+    }
+
+    # Gather the finished runs only, with --collect
+    set rows [current [read_results $results]]
+    if {$collect eq "1"} {
+        foreach job $queue {
+            set files [run_files {*}$job]
+            if {[file exists [dict get $files status]]} {
+                dict set rows $job [collect $files]
+                bench::say "crossed_corners: collected [lindex $job 0] at [lindex $job 1]"
+            } else {
+                bench::say "crossed_corners: [lindex $job 0] at [lindex $job 1] has no finished run, earlier rows kept"
+            }
+        }
+        write_results $results $rows
+        return 0
+    }
+
+    # Print the plan and its cost, and stop there with --plan
+    lassign [estimate $queue $rows] cpu earlier table prices
+    if {$collect eq "plan"} {
+        foreach job $queue price $prices {
+            bench::print [format "run = %s %s %.0f %s" {*}$job $price [command {*}$job]]
+        }
+    }
+    set source [tree_source]
+    bench::say [format "crossed_corners: %d runs, estimated %.0f CPU s (%.1f h on %d processes; %d runs priced from\
+        earlier results, %d from the bench table), up to %d ngspice processes, %s, results in %s" [llength $queue] $cpu \
+        [expr {$cpu / 3600.0 / $slots}] $slots $earlier $table $slots $source $results]
+    foreach skip [skipped $bench_names $corner_names] {
+        bench::say "crossed_corners: [lindex $skip 0] is not run at [lindex $skip 1]: [lindex $skip 2]"
+    }
+    if {$collect eq "plan"} {
+        return 0
+    }
+    bench::tools {tclsh ngspice python3}
+    bench::pdk_root
+    bench::wire WIRE_DELAY
+    bench::wire WIRE_SAMPLER
+
+    # Run the queue in order, each run as soon as the processes it needs are free
+    set running {}
+    set failed 0
+    while {[llength $queue] || [dict size $running]} {
+        set busy 0
+        dict for {key files} $running {
+            if {[live [dict get $files base]] >= [dict get $benches [lindex $key 0] slots]} {
+                dict set running $key peaked 1
+            }
+            incr busy [held $key [dict get $running $key]]
+        }
+        while {[llength $queue]} {
+            set job [lindex $queue 0]
+            set need [dict get $benches [lindex $job 0] slots]
+            if {$busy + $need > $slots} {
+                break
+            }
+            bench::say "crossed_corners: start [lindex $job 0] at [lindex $job 1]"
+            dict set running $job [start {*}$job $source]
+            incr busy $need
+            set queue [lrange $queue 1 end]
+        }
+
+        # Collect the runs that ended and rewrite the results file
+        after 5000
+        dict for {job files} $running {
+            if {![file exists [dict get $files status]]} {
+                continue
+            }
+            set found [collect $files]
+            set rows [current [read_results $results]]
+            dict set rows $job $found
+            dict unset running $job
+            set seconds [expr {[clock seconds] - [dict get $files start]}]
+            if {[lindex $found 0 2] eq "failed"} {
+                incr failed
+                bench::say "crossed_corners: [lindex $job 0] at [lindex $job 1] FAILED after $seconds s: [lindex $found 0 3]"
+            } else {
+                bench::say "crossed_corners: [lindex $job 0] at [lindex $job 1] gave [llength $found] figures in $seconds s"
+            }
+            write_results $results $rows
+        }
+    }
+
+    bench::say "crossed_corners: done, $failed failed runs, results in $results"
+    return [expr {$failed ? 1 : 0}]
 }
 
-bench::say "crossed_corners: done, $failed failed runs, results in $results"
-exit [expr {$failed ? 1 : 0}]
+# Run only when started as a script, so that the tests can source the procedures
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [crossed::main $argv]
+}

@@ -149,3 +149,50 @@ def test_garbled_and_missing_tables_fail(tmp_path, capsys):
     write_table(missing, {"time": time, "v(dq_pad)": pad, "v(vref)": vref, "v(sampler_d)": d})
     assert measure.main(["--waves", str(missing)] + arguments) == 1
     assert "no column v(sampler_d_b)" in capsys.readouterr().err
+
+
+def data_path_tcl(tmp_path, body):
+    """Run a Tcl body with the data-path runs sourced."""
+    import shutil
+    import subprocess
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh not found on PATH")
+    root = pathlib.Path(__file__).resolve().parents[1]
+    script = tmp_path / "run.tcl"
+    script.write_text(f"source {root / 'benches' / 'common.tcl'}\nsource {root / 'benches' / 'data_path_runs.tcl'}\n"
+                      f"{body}\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60,
+                          env={"PATH": "/usr/bin:/bin", "PDK_ROOT": "/kit"})
+
+
+@pytest.mark.parametrize("pairs, least, greatest, worst", [
+    ("1 2.0 2 -7.5 3 5.0", -7.5, 5.0, -7.5),
+    ("1 -7.5 2 2.0 3 5.0", -7.5, 5.0, -7.5),
+    ("1 7.5 2 -2.0 3 5.0", -2.0, 7.5, 7.5),
+    ("1 -2.0 2 5.0 3 7.5", -2.0, 7.5, 7.5),
+    ("0 3.1", 3.1, 3.1, 3.1),
+])
+def test_rise_fall_extremes_over_seeds(tmp_path, pairs, least, greatest, worst):
+    print(f"extremes of {pairs}")
+    run = data_path_tcl(tmp_path, f"set found [data_path_runs::extremes {{{pairs}}}]\n"
+                        "foreach key {least greatest worst least_seed greatest_seed} {puts [dict get $found $key]}")
+    assert run.returncode == 0, run.stderr
+    values = run.stdout.split()
+    assert [float(value) for value in values[:3]] == [least, greatest, worst]
+    seeds = dict(zip(pairs.split()[1::2], pairs.split()[0::2]))
+    assert values[3] == seeds[str(least)] and values[4] == seeds[str(greatest)]
+
+
+@pytest.mark.parametrize("pairs", ["", "1", "1 2.0 2", "1 x"])
+def test_rise_fall_extremes_refuse_bad_pairs(tmp_path, pairs):
+    run = data_path_tcl(tmp_path, f"data_path_runs::extremes {{{pairs}}}")
+    assert run.returncode != 0
+
+
+def test_seed_list(tmp_path):
+    print("whole seeds once each, 0 for no mismatch")
+    run = data_path_tcl(tmp_path, "puts [data_path_runs::seeds 0,1,2,3,4]")
+    assert run.returncode == 0 and run.stdout.split() == ["0", "1", "2", "3", "4"]
+    for text in ["", "1,,2", "1,1", "-1", "1.5", "a"]:
+        run = data_path_tcl(tmp_path, f"data_path_runs::seeds {{{text}}}")
+        assert run.returncode != 0, text
