@@ -75,10 +75,11 @@ sampler: cells
 deserializer: cells
 	tclsh benches/deserializer.tcl $(CORNER)
 
-# Each block's shortest bench at tt, ss, ff and the crossed corners, results in doc/crossed_corners.csv
-CROSSED_BENCHES ?= receiver,sampler,dqs_gate,strobe_path,dqs_delay,dq_deskew,deserializer
+# Each block's bench at the crossed corners and their nearest of tt, ss and ff, results in doc/crossed_corners.csv
+# The seeded delay-line runs take seven ngspice processes at once, as in sign-off.
+CROSSED_BENCHES ?= receiver,sampler,dqs_gate,strobe_path,dqs_delay,dqs_delay_short,dq_deskew,dq_deskew_short,data_path,deserializer
 CROSSED_CORNERS ?= tt,ss,ff,ss_cold,ff_hot_low,ss_passive_low,ff_passive_high,vddq_high,vddq_low
-CROSSED_SLOTS ?= 2
+CROSSED_SLOTS ?= 7
 crossed-corners: cells
 	tclsh benches/crossed_corners.tcl --benches=$(CROSSED_BENCHES) --corners=$(CROSSED_CORNERS) --slots=$(CROSSED_SLOTS)
 

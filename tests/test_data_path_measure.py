@@ -196,3 +196,46 @@ def test_seed_list(tmp_path):
     for text in ["", "1,,2", "1,1", "-1", "1.5", "a"]:
         run = data_path_tcl(tmp_path, f"data_path_runs::seeds {{{text}}}")
         assert run.returncode != 0, text
+
+
+@pytest.mark.parametrize("seed", [0, 3])
+def test_seeded_deck(tmp_path, seed):
+    print(f"deck of seed {seed}: its header, seed option and mismatch switch")
+    root = pathlib.Path(__file__).resolve().parents[1]
+    cells = sorted((root / "build" / "cells").glob("*.spice"))
+    if not cells:
+        pytest.fail("build/cells is empty; run make cells first")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".include {cell}\n" for cell in cells))
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.option seed=99\n.temp 105\n.param vdd=0.665 rscale=1.2 cscale=1.2 vddq=0.475\n")
+    folder = tmp_path / "path"
+    body = f"""
+source {root / 'benches' / 'model.tcl'}
+set ::env(WIRE_DELAY) 2
+set ::env(WIRE_SAMPLER) 2
+set run [dict create corner ss dir {tmp_path} header {header} netlist {netlist} \\
+    values [dict create vdd 0.665 temp 105 rscale 1.2 cscale 1.2 vddq 0.475]]
+file mkdir {folder}
+data_path_runs::deck $run {folder} [dict create high_v 0.3 bias_v 0.4] {seed}
+"""
+    script = tmp_path / "deck.tcl"
+    script.write_text(body)
+    import subprocess
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60,
+                         env={"PATH": "/usr/bin:/bin", "PDK_ROOT": "/kit"})
+    assert run.returncode == 0, run.stderr
+    deck = (folder / "data_path.sp").read_text().splitlines()
+    includes = [line for line in deck if line.startswith(".include")]
+    params = [line for line in deck if line.startswith(".param mismatch")]
+    seeds = [line for line in deck if "seed" in line and line.startswith(".option")]
+    assert len(params) == 1
+    if seed:
+        assert includes[0] == f".include {tmp_path / 'header_noseed.spice'}"
+        assert seeds == [".option seed=3"]
+        assert params[0].startswith(".param mismatch=1 ")
+        assert "seed" not in (tmp_path / "header_noseed.spice").read_text()
+    else:
+        assert includes[0] == f".include {header}"
+        assert seeds == []
+        assert params[0].startswith(".param mismatch=0 ")
