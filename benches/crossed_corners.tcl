@@ -14,6 +14,9 @@ namespace eval crossed {
     # leaves a corner out with the reason printed at start-up, and cpu gives the CPU seconds of one
     # run at the locked corners where the results file holds no earlier figure of the same command.
     # A crossing takes the figure of its nearest locked corner.
+    # The seeded delay lines are priced from sign-off (clean-clone run of c24cf7b), the short ones
+    # at tt halfway between ss and ff, and the deserializer at 8 times its nominal run at tt
+    # (240 CPU s for both ends of the strobe delay), scaled to ss and ff as the delay lines scale.
     variable benches {
         receiver        {slots 1 command {benches/receiver.tcl CORNER} cpu {tt 91 ss 117 ff 113}}
         sampler         {slots 1 command {benches/sampler.tcl CORNER} cpu {tt 144 ss 148 ff 149}}
@@ -28,9 +31,9 @@ namespace eval crossed {
                          cpu {tt 640 ss 782 ff 1015}}
         dq_deskew_short {slots 2 command {benches/delay_line.tcl dq_deskew CORNER --short}
                          corners {tt ss ff ss_passive_low ff_passive_high vddq_high vddq_low} cpu {tt 350 ss 321 ff 376}}
-        data_path       {slots 1 command {benches/data_path.tcl CORNER --seeds=0,1,2,3,4} cpu {tt 90 ss 90 ff 100}}
+        data_path       {slots 1 command {benches/data_path.tcl CORNER --seeds=0,1,2,3,4} cpu {tt 88 ss 88 ff 91}}
         deserializer    {slots 2 command {benches/deserializer.tcl CORNER --seeds=1,2,3,4,5,6,7,8}
-                         cpu {tt 2400 ss 2400 ff 2800}}
+                         cpu {tt 1920 ss 2300 ff 2900}}
     }
 
     # Locked corner nearest to each crossing
@@ -447,7 +450,7 @@ proc crossed::main {argv} {
         }
     }
     set source [tree_source]
-    bench::say [format "crossed_corners: %d runs, estimated %.0f CPU s (%.1f h on %d processes; %d runs priced from\
+    bench::say [format "crossed_corners: %d runs, estimated %.0f CPU s (at least %.1f h of wall time on %d processes; %d runs priced from\
         earlier results, %d from the bench table), up to %d ngspice processes, %s, results in %s" [llength $queue] $cpu \
         [expr {$cpu / 3600.0 / $slots}] $slots $earlier $table $slots $source $results]
     foreach skip [skipped $bench_names $corner_names] {

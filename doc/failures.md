@@ -38,6 +38,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Rise and fall through the DQ path 22.5 ps apart.** One receiver output split into two chains by one inverter on one side and two on the other delayed rising data by 22.5 ps more than falling data at ss (15.3 ps at tt, 11.8 ps at ff) from the pad to the sampler inputs (`tclsh benches/data_path.tcl CORNER` on the earlier cells). The receiver now has a mirrored copy of its second stage with its own output inverter, and the two outputs run differentially through the match delay and the deskew line, each entering its chain through one inverter of a matched pair (delay_input_pair). Each stage's own rise-fall asymmetry then cancels at the d and d_b crossing: 0.69, 2.13 and 2.03 ps at ss, tt and ff. A 1:1 copy of the second stage took the receiver to 0.258 pJ/bit at tt, so both second stages mirror at 1:2 (0.193 pJ/bit, offset 3.6 mV sigma at ss). Removing the splitter's extra inversion shortened the path by 10.8 ps at ff, and two more match stages overshot by 10.3 ps, so the match delay has 11 stages with its outputs taken crossed.
 
+**Data path's rise-fall difference over seeds.** The data-path bench ran without mismatch until now, so the 4 ps budget was checked on nominal paths only (0.85 to 3.40 ps over tt, ss, ff and the six crossings). With seeds 1 to 4 the worst is 5.98 to 6.66 ps at the locked corners and 6.01 to 7.84 ps at the crossings, 7.84 ps at ss_cold (`tclsh benches/data_path.tcl CORNER --seeds=0,1,2,3,4` on 24d8d08, doc/data_path_crossings.md). Scratch reruns of ss_cold with the draws of all but one group zeroed put most of the mismatch part in the DQ receiver's input offset (+1.56 and +3.33 ps at seeds 2 and 3 from its input pair, tail and loads) and in the match delay and deskew stages (+1.48 and -1.17 ps). The m = 1 output inverters and the m = 4 input pair carry 0.5 ps or less each. Two trims with the same fins in more copies were tried and not kept: delay_input_pair at m = 8 (seed 2 from 7.84 to 7.72 ps) and the receiver's output inverters at m = 4 (7.70 ps). Halving every receiver draw leaves 6.50 ps. The budget stays missed, because it needs a lower receiver offset, less stage mismatch and a smaller nominal difference at the cold corners together.
+
 ## Sampler, strobe driver and deserializer
 
 **Operating point fails at ff.** With many latches in one deck, the ff operating point failed with "timestep too small". The decks start from a supply ramp with `uic`, and so does the lane.
