@@ -7,24 +7,30 @@ source [file join [file dirname [file normalize [info script]]] model.tcl]
 # Seed 0 is the path without mismatch. Every other seed draws the 15 mV sigma on every device.
 set corner tt
 set seeds {0 1 2 3 4}
+set code 0
 foreach argument $argv {
     if {[regexp {^--seeds=(.*)$} $argument -> list]} {
         if {[catch {data_path_runs::seeds $list} seeds]} {
             bench::fail "data_path: $seeds"
         }
+    } elseif {[regexp {^--code=([0-9]+)$} $argument -> code]} {
+        scan $code %d code
+        if {$code > 127} {
+            bench::fail "data_path: deskew code $code is above 127"
+        }
     } elseif {[string match -* $argument]} {
-        bench::fail "unknown option '$argument' (--seeds=0,1,2,..)"
+        bench::fail "unknown option '$argument' (--seeds=0,1,2,.. or --code=N)"
     } else {
         set corner $argument
     }
 }
 set run [bench::setup data_path $corner]
-set base [file join [dict get $run dir] data_path]
+set base [file join [dict get $run dir] [expr {$code ? "data_path_code$code" : "data_path"}]]
 file mkdir $base
 bench::spiceinit $base
-bench::say "data_path: corner [dict get $run corner], seeds [join $seeds {, }], folder $base"
+bench::say "data_path: corner [dict get $run corner], deskew code $code, seeds [join $seeds {, }], folder $base"
 
-# Measure the DQ levels, then the path at deskew code 0 at each seed
+# Measure the DQ levels, then the path at each seed
 bench::say "data_path: DQ levels and termination"
 set levels [model::levels $run $base]
 set differences {}
@@ -32,7 +38,7 @@ set spreads {}
 foreach seed $seeds {
     set folder [expr {$seed ? [file join $base seed$seed] : $base}]
     bench::say "data_path: DQ from the DRAM driver to the sampler inputs, seed $seed"
-    set result [data_path_runs::edges $run $folder $levels $seed]
+    set result [data_path_runs::edges $run $folder $levels $seed $code]
     foreach edge [dict get $result edges] {
         lassign $edge pad rising delay
         bench::say [format "data_path: seed %d, %s edge at %.1f ps, %.2f ps" $seed \

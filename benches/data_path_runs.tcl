@@ -12,11 +12,11 @@ if {![namespace exists ::merged_line]} {
     source [file join [file dirname [file normalize [info script]]] merged_line.tcl]
 }
 
-# Write the deck: DRAM driver, channel, pad, receiver, match delay, deskew at code 0, both
+# Write the deck: DRAM driver, channel, pad, receiver, match delay, deskew at its code, both
 # samplers on the strobe driver with the spine and the other seven bits' loads
 # Seed 0 runs without mismatch on the header as given. A seed above 0 takes the header without its
 # own seed, because ngspice keeps the first seed that it reads.
-proc data_path_runs::deck {run folder levels {seed 0}} {
+proc data_path_runs::deck {run folder levels {seed 0} {code 0}} {
     variable root
     variable pattern
     variable first_bit_ps
@@ -24,10 +24,10 @@ proc data_path_runs::deck {run folder levels {seed 0}} {
     set vdd [dict get $run values vdd]
     set vddq [dict get $run values vddq]
     set vref [expr {[dict get $levels high_v] / 2.0}]
-    set stop_ps [expr {$first_bit_ps + [llength $pattern] * $stimulus::ui_ps + $tail_ps}]
+    set stop_ps [expr {$first_bit_ps + [llength $pattern] * $stimulus::ui_ps + $tail_ps + 4.0 * $code}]
 
-    # Merge the deskew line's idle stages at code 0
-    lassign [merged_line::write [dict get $run netlist] dq_deskew 0 $folder] deskew_file deskew_span
+    # Merge the deskew line's idle stages at the code
+    lassign [merged_line::write [dict get $run netlist] dq_deskew $code $folder] deskew_file deskew_span
 
     if {$seed > 0} {
         set text "* DQ data path, corner [dict get $run corner], seed $seed\n"
@@ -53,7 +53,7 @@ proc data_path_runs::deck {run folder levels {seed 0}} {
     set sections [list reference "vref_source vref_source 0 $vref" \
         dram [dq_driver dq dq_dram $pattern $first_bit_ps $vddq 0] \
         termination [code_source term_enable term_enable $vdd] \
-        deskew_code [code_bus deskew_code $code_nodes 0 $vdd] \
+        deskew_code [code_bus deskew_code $code_nodes $code $vdd] \
         strobe "[clock_source clock clock 160 $vdd]\n[clock_source clock_b clock_b 285 $vdd]"]
     set sources ""
     foreach {name lines} $sections {
@@ -75,7 +75,7 @@ proc data_path_runs::deck {run folder levels {seed 0}} {
 # Run the path and return its delays from the pad's vref crossing to the sampler input crossing
 # Returns rise_delay_ps, fall_delay_ps, rise_fall_difference_ps, spread_ps, and under edges a
 # list of {pad_crossing_ps rising delay_ps} for every sent edge.
-proc data_path_runs::edges {run folder levels {seed 0}} {
+proc data_path_runs::edges {run folder levels {seed 0} {code 0}} {
     variable root
     variable pattern
     variable first_bit_ps
@@ -83,7 +83,7 @@ proc data_path_runs::edges {run folder levels {seed 0}} {
     bench::spiceinit $folder
     file delete -force [file join $folder data_path.txt]
 
-    deck $run $folder $levels $seed
+    deck $run $folder $levels $seed $code
     bench::ngspice $folder data_path.sp
     if {[catch {exec python3 [file join $root measure data_path_measure.py] \
             --waves [file join $folder data_path.txt] --bits [join $pattern {}] \

@@ -198,9 +198,9 @@ def test_seed_list(tmp_path):
         assert run.returncode != 0, text
 
 
-@pytest.mark.parametrize("seed", [0, 3])
-def test_seeded_deck(tmp_path, seed):
-    print(f"deck of seed {seed}: its header, seed option and mismatch switch")
+@pytest.mark.parametrize("seed, code", [(0, 0), (3, 0), (0, 42)])
+def test_seeded_deck(tmp_path, seed, code):
+    print(f"deck of seed {seed} at code {code}: its header, seed option, mismatch switch and stop time")
     root = pathlib.Path(__file__).resolve().parents[1]
     cells = sorted((root / "build" / "cells").glob("*.spice"))
     if not cells:
@@ -217,7 +217,7 @@ set ::env(WIRE_SAMPLER) 2
 set run [dict create corner ss dir {tmp_path} header {header} netlist {netlist} \\
     values [dict create vdd 0.665 temp 105 rscale 1.2 cscale 1.2 vddq 0.475]]
 file mkdir {folder}
-data_path_runs::deck $run {folder} [dict create high_v 0.3 bias_v 0.4] {seed}
+data_path_runs::deck $run {folder} [dict create high_v 0.3 bias_v 0.4] {seed} {code}
 """
     script = tmp_path / "deck.tcl"
     script.write_text(body)
@@ -239,3 +239,10 @@ data_path_runs::deck $run {folder} [dict create high_v 0.3 bias_v 0.4] {seed}
         assert includes[0] == f".include {header}"
         assert seeds == []
         assert params[0].startswith(".param mismatch=0 ")
+    stop = 700 + 16 * 125 + 450 + 4 * code
+    assert any(line.startswith(f"tran 1p {stop}p ") or line.startswith(f"tran 1p {stop}.0p ") for line in deck)
+    sources = (folder / "data_path_sources.sp").read_text()
+    section = sources.split(".lib deskew_code")[1].split(".endl")[0]
+    levels = [line.split()[-1] for line in section.splitlines() if line.startswith("+ 0")]
+    assert len(levels) == 7
+    assert [level != "0" for level in levels] == [bool(code >> bit & 1) for bit in range(7)]
