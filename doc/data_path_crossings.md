@@ -38,6 +38,8 @@ Every run below was made with `tclsh benches/data_path.tcl CORNER --seeds=0,1,2,
 
 The 4 ps budget is missed at every corner, the locked ones included. At seed 0 every corner stays inside it (0.85 to 3.40 ps), and the crossings widen the locked corners' range of 1.24 to 2.27 ps on both sides. ss_cold is 2.15 ps above ss with the same models, supplies and passives, so the nominal difference follows temperature. The worst figure is set by mismatch. Seed 2 adds 3.3 to 6.2 ps to seed 0 at every corner and seed 3 adds 1.8 to 4.1 ps. The additions are largest at ss_passive_low and ff_hot_low, where rscale 0.8 gives the smallest swing and slew at the pads (as the DQS slew of the receiver bench shows in doc/crossed_corners.md). The worst crossing, ss_cold at 7.84 ps, is 1.18 ps above ss.
 
+Seeds 5 to 8 were run at ss and ss_cold as well (`--seeds=5,6,7,8` on 9a1350f, 73.1 and 72.3 CPU s). They give 0.54, 6.95, 3.28 and 4.15 ps at ss and 2.41, 8.49, 5.19 and 5.55 ps at ss_cold. Over the eight seeds the mean is 3.63 ps at ss and 5.20 ps at ss_cold, with a standard deviation of 2.33 and 2.13 ps, and the worst is 6.95 and 8.49 ps. The mean lies about 2 ps above seed 0 at both corners, so mismatch does not only widen the figure but also moves it up. Eight seeds are too few to tell how much of that shift is systematic.
+
 These figures are not the lane's `lane.data_rise_fall_difference_ps`. The lane runs PRBS7 at its trained deskew code with its own draw of seed 1 (a different device order), and at ss it gives -3.13 ps. The deskew code moves this bench's figure by less than a ps. At ss with `--code=42`, the lane's trained code there, it gives 0.56 ps at seed 0 and 2.09, 5.49, 4.59 and 0.07 ps at seeds 1 to 4 (worst 5.49 ps, 114.3 CPU s, on 1bc9864). The lane's single seed is one draw from a spread of several ps, so a figure inside the budget there does not show that the path meets it.
 
 ## Where the mismatch part comes from
