@@ -287,10 +287,15 @@ proc crossed::tree_source {} {
 # Paths of the files of one run
 proc crossed::run_files {bench corner} {
     variable runs
+    variable root
     set base [file join $runs $bench $corner]
+    set shown $base
+    if {[string first "$root/" $base] == 0} {
+        set shown [string range $base [string length "$root/"] end]
+    }
     return [dict create base $base peaked 0 stdout [file join $base stdout.txt] stderr [file join $base stderr.txt] \
         status [file join $base status.txt] source [file join $base source.txt] start [clock seconds] \
-        command "[command $bench $corner] in [file join build crossed_corners $bench $corner]"]
+        command "[command $bench $corner] in $shown"]
 }
 
 # Start one run in the background and return the paths of its files

@@ -155,8 +155,8 @@ def test_collect_pairs_crossing_with_locked(tmp_path):
     found = {(row[0], row[1], row[2]): row for row in rows}
     cold = found[("data_path", "ss_cold", "rise_fall_difference_worst_ps")]
     assert cold[3:7] == ["7.8", "ss", "1.5", "ok"]
-    assert cold[7] == ("tclsh benches/data_path.tcl ss_cold --seeds=0,1,2,3,4 in "
-                       "build/crossed_corners/data_path/ss_cold, commit abc1234")
+    assert cold[7] == (f"tclsh benches/data_path.tcl ss_cold --seeds=0,1,2,3,4 in "
+                       f"{runs / 'data_path' / 'ss_cold'}, commit abc1234")
     locked = found[("data_path", "ss", "rise_fall_difference_worst_ps")]
     assert locked[3:7] == ["1.5", "", "", "ok"]
     assert found[("data_path", "ss_cold", "cpu_s")][5] == "90"
@@ -181,7 +181,7 @@ def test_collect_keeps_failures(tmp_path):
     assert "no figure on stdout" in found[("dqs_delay", "ss_cold")][7]
     assert "source unknown" in found[("dqs_delay", "ss_cold")][7]
     for (bench, corner), row in found.items():
-        assert row[7].startswith(f"tclsh benches/") and f"in build/crossed_corners/{bench}/{corner}" in row[7]
+        assert row[7].startswith("tclsh benches/") and f"in {runs / bench / corner}" in row[7]
 
 
 def test_collect_drops_rows_of_a_changed_command(tmp_path):
@@ -207,3 +207,11 @@ def test_bad_options_fail(tmp_path):
         assert "error:" in run.stderr
     run = tool("--plan", f"--results={tmp_path / 'none.csv'}", "--slots=2", "--benches=dqs_delay_short,data_path")
     assert run.returncode == 0, run.stderr
+
+
+def test_run_folder_named_from_the_tree(tmp_path):
+    print("a run under the tree is named by its path in the tree")
+    run = tcl(tmp_path, "puts [dict get [crossed::run_files dq_deskew_short vddq_high] command]")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == ("tclsh benches/delay_line.tcl dq_deskew vddq_high --short in "
+                                  "build/crossed_corners/dq_deskew_short/vddq_high")
