@@ -13,7 +13,8 @@ namespace eval crossed {
     # still alive. corners limits a bench to the corners named (every corner when absent), skip
     # leaves a corner out with the reason printed at start-up, and cpu gives the CPU seconds of one
     # run at the locked corners where the results file holds no earlier figure of the same command.
-    # A crossing takes the figure of its nearest locked corner.
+    # A crossing takes the figure of its nearest locked corner. expect names figures that a run must
+    # print with exactly these values, so that a bench which ignores its seed option fails.
     # The seeded delay lines are priced from sign-off (clean-clone run of c24cf7b), the short ones
     # at tt halfway between ss and ff, and the deserializer at 8 times its nominal run at tt
     # (240 CPU s for both ends of the strobe delay), scaled to ss and ff as the delay lines scale.
@@ -25,14 +26,15 @@ namespace eval crossed {
                          skip {ff_passive_high {its last run lay between ff and tt in every figure but the driver's 0.5 ps duty share}}}
         dqs_delay       {slots 7 command {benches/delay_line.tcl dqs_delay CORNER} corners {ss ff ss_cold ff_hot_low}
                          cpu {tt 2038 ss 2460 ff 2835}}
-        dqs_delay_short {slots 2 command {benches/delay_line.tcl dqs_delay CORNER --short}
+        dqs_delay_short {slots 2 command {benches/delay_line.tcl dqs_delay CORNER --short} expect {seeds 0}
                          corners {tt ss ff ss_passive_low ff_passive_high vddq_high vddq_low} cpu {tt 740 ss 676 ff 809}}
         dq_deskew       {slots 7 command {benches/delay_line.tcl dq_deskew CORNER} corners {ss ff ss_cold ff_hot_low}
                          cpu {tt 640 ss 782 ff 1015}}
-        dq_deskew_short {slots 2 command {benches/delay_line.tcl dq_deskew CORNER --short}
+        dq_deskew_short {slots 2 command {benches/delay_line.tcl dq_deskew CORNER --short} expect {seeds 0}
                          corners {tt ss ff ss_passive_low ff_passive_high vddq_high vddq_low} cpu {tt 350 ss 321 ff 376}}
-        data_path       {slots 1 command {benches/data_path.tcl CORNER --seeds=0,1,2,3,4} cpu {tt 88 ss 88 ff 91}}
-        deserializer    {slots 2 command {benches/deserializer.tcl CORNER --seeds=1,2,3,4,5,6,7,8}
+        data_path       {slots 1 command {benches/data_path.tcl CORNER --seeds=0,1,2,3,4} expect {seeds 4}
+                         cpu {tt 88 ss 88 ff 91}}
+        deserializer    {slots 2 command {benches/deserializer.tcl CORNER --seeds=1,2,3,4,5,6,7,8} expect {seeds 8}
                          cpu {tt 1920 ss 2300 ff 2900}}
     }
 
@@ -293,7 +295,7 @@ proc crossed::run_files {bench corner} {
     if {[string first "$root/" $base] == 0} {
         set shown [string range $base [string length "$root/"] end]
     }
-    return [dict create base $base peaked 0 stdout [file join $base stdout.txt] stderr [file join $base stderr.txt] \
+    return [dict create bench $bench base $base peaked 0 stdout [file join $base stdout.txt] stderr [file join $base stderr.txt] \
         status [file join $base status.txt] source [file join $base source.txt] start [clock seconds] \
         command "[command $bench $corner] in $shown"]
 }
@@ -374,6 +376,18 @@ proc crossed::collect {files} {
     }
     if {[catch {figures $out} found]} {
         return [list [list "" "" failed "$command, $source: $found"]]
+    }
+    variable benches
+    set shape [dict get $benches [dict get $files bench]]
+    if {[dict exists $shape expect]} {
+        dict for {name value} [dict get $shape expect] {
+            if {![dict exists $found $name]} {
+                return [list [list "" "" failed "$command, $source: no figure $name, expected $value"]]
+            }
+            if {[dict get $found $name] != $value} {
+                return [list [list "" "" failed "$command, $source: $name = [dict get $found $name], expected $value"]]
+            }
+        }
     }
     set rows {}
     dict for {name value} $found {

@@ -148,8 +148,9 @@ def collected(tmp_path, results_text=""):
 def test_collect_pairs_crossing_with_locked(tmp_path):
     print("figures of a crossing sit beside the same bench's figures at ss")
     runs = tmp_path / "runs"
-    run_folder(runs, "data_path", "ss", "0\n", "rise_fall_difference_worst_ps = 1.5\ncpu_s = 90\n")
-    run_folder(runs, "data_path", "ss_cold", "0\n", "rise_fall_difference_worst_ps = 7.8\nnote text\ncpu_s = 95\n")
+    run_folder(runs, "data_path", "ss", "0\n", "rise_fall_difference_worst_ps = 1.5\nseeds = 4\ncpu_s = 90\n")
+    run_folder(runs, "data_path", "ss_cold", "0\n",
+               "rise_fall_difference_worst_ps = 7.8\nnote text\nseeds = 4\ncpu_s = 95\n")
     run, rows = collected(tmp_path)
     assert run.returncode == 0, run.stderr
     found = {(row[0], row[1], row[2]): row for row in rows}
@@ -215,3 +216,17 @@ def test_run_folder_named_from_the_tree(tmp_path):
     assert run.returncode == 0, run.stderr
     assert run.stdout.strip() == ("tclsh benches/delay_line.tcl dq_deskew vddq_high --short in "
                                   "build/crossed_corners/dq_deskew_short/vddq_high")
+
+
+def test_collect_fails_a_run_without_its_seeds(tmp_path):
+    print("a data-path run that printed no seed count, or the wrong one, fails")
+    runs = tmp_path / "runs"
+    run_folder(runs, "data_path", "ss", "0\n", "rise_fall_difference_worst_ps = 1.5\ncpu_s = 90\n")
+    run_folder(runs, "data_path", "ss_cold", "0\n", "rise_fall_difference_worst_ps = 7.8\nseeds = 1\n")
+    run_folder(runs, "dqs_delay", "ss", "0\n", "step_ps = 2.9\n")
+    run, rows = collected(tmp_path)
+    assert run.returncode == 0, run.stderr
+    found = {(row[0], row[1]): row for row in rows}
+    assert found[("data_path", "ss")][6] == "failed" and "no figure seeds, expected 4" in found[("data_path", "ss")][7]
+    assert found[("data_path", "ss_cold")][6] == "failed" and "seeds = 1, expected 4" in found[("data_path", "ss_cold")][7]
+    assert found[("dqs_delay", "ss")][6] == "ok"
