@@ -149,3 +149,100 @@ def test_garbled_and_missing_tables_fail(tmp_path, capsys):
     write_table(missing, {"time": time, "v(dq_pad)": pad, "v(vref)": vref, "v(sampler_d)": d})
     assert measure.main(["--waves", str(missing)] + arguments) == 1
     assert "no column v(sampler_d_b)" in capsys.readouterr().err
+
+
+def data_path_tcl(tmp_path, body):
+    """Run a Tcl body with the data-path runs sourced."""
+    import shutil
+    import subprocess
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh not found on PATH")
+    root = pathlib.Path(__file__).resolve().parents[1]
+    script = tmp_path / "run.tcl"
+    script.write_text(f"source {root / 'benches' / 'common.tcl'}\nsource {root / 'benches' / 'data_path_runs.tcl'}\n"
+                      f"{body}\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60,
+                          env={"PATH": "/usr/bin:/bin", "PDK_ROOT": "/kit"})
+
+
+@pytest.mark.parametrize("pairs, least, greatest, worst", [
+    ("1 2.0 2 -7.5 3 5.0", -7.5, 5.0, -7.5),
+    ("1 -7.5 2 2.0 3 5.0", -7.5, 5.0, -7.5),
+    ("1 7.5 2 -2.0 3 5.0", -2.0, 7.5, 7.5),
+    ("1 -2.0 2 5.0 3 7.5", -2.0, 7.5, 7.5),
+    ("0 3.1", 3.1, 3.1, 3.1),
+])
+def test_rise_fall_extremes_over_seeds(tmp_path, pairs, least, greatest, worst):
+    print(f"extremes of {pairs}")
+    run = data_path_tcl(tmp_path, f"set found [data_path_runs::extremes {{{pairs}}}]\n"
+                        "foreach key {least greatest worst least_seed greatest_seed} {puts [dict get $found $key]}")
+    assert run.returncode == 0, run.stderr
+    values = run.stdout.split()
+    assert [float(value) for value in values[:3]] == [least, greatest, worst]
+    seeds = dict(zip(pairs.split()[1::2], pairs.split()[0::2]))
+    assert values[3] == seeds[str(least)] and values[4] == seeds[str(greatest)]
+
+
+@pytest.mark.parametrize("pairs", ["", "1", "1 2.0 2", "1 x"])
+def test_rise_fall_extremes_refuse_bad_pairs(tmp_path, pairs):
+    run = data_path_tcl(tmp_path, f"data_path_runs::extremes {{{pairs}}}")
+    assert run.returncode != 0
+
+
+def test_seed_list(tmp_path):
+    print("whole seeds once each, 0 for no mismatch")
+    run = data_path_tcl(tmp_path, "puts [data_path_runs::seeds 0,1,2,3,4]")
+    assert run.returncode == 0 and run.stdout.split() == ["0", "1", "2", "3", "4"]
+    for text in ["", "1,,2", "1,1", "-1", "1.5", "a"]:
+        run = data_path_tcl(tmp_path, f"data_path_runs::seeds {{{text}}}")
+        assert run.returncode != 0, text
+
+
+@pytest.mark.parametrize("seed, code", [(0, 0), (3, 0), (0, 42)])
+def test_seeded_deck(tmp_path, seed, code):
+    print(f"deck of seed {seed} at code {code}: its header, seed option, mismatch switch and stop time")
+    root = pathlib.Path(__file__).resolve().parents[1]
+    cells = sorted((root / "build" / "cells").glob("*.spice"))
+    if not cells:
+        pytest.fail("build/cells is empty; run make cells first")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".include {cell}\n" for cell in cells))
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.option seed=99\n.temp 105\n.param vdd=0.665 rscale=1.2 cscale=1.2 vddq=0.475\n")
+    folder = tmp_path / "path"
+    body = f"""
+source {root / 'benches' / 'model.tcl'}
+set ::env(WIRE_DELAY) 2
+set ::env(WIRE_SAMPLER) 2
+set run [dict create corner ss dir {tmp_path} header {header} netlist {netlist} \\
+    values [dict create vdd 0.665 temp 105 rscale 1.2 cscale 1.2 vddq 0.475]]
+file mkdir {folder}
+data_path_runs::deck $run {folder} [dict create high_v 0.3 bias_v 0.4] {seed} {code}
+"""
+    script = tmp_path / "deck.tcl"
+    script.write_text(body)
+    import subprocess
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60,
+                         env={"PATH": "/usr/bin:/bin", "PDK_ROOT": "/kit"})
+    assert run.returncode == 0, run.stderr
+    deck = (folder / "data_path.sp").read_text().splitlines()
+    includes = [line for line in deck if line.startswith(".include")]
+    params = [line for line in deck if line.startswith(".param mismatch")]
+    seeds = [line for line in deck if "seed" in line and line.startswith(".option")]
+    assert len(params) == 1
+    if seed:
+        assert includes[0] == f".include {tmp_path / 'header_noseed.spice'}"
+        assert seeds == [".option seed=3"]
+        assert params[0].startswith(".param mismatch=1 ")
+        assert "seed" not in (tmp_path / "header_noseed.spice").read_text()
+    else:
+        assert includes[0] == f".include {header}"
+        assert seeds == []
+        assert params[0].startswith(".param mismatch=0 ")
+    stop = 700 + 16 * 125 + 450 + 4 * code
+    assert any(line.startswith(f"tran 1p {stop}p ") or line.startswith(f"tran 1p {stop}.0p ") for line in deck)
+    sources = (folder / "data_path_sources.sp").read_text()
+    section = sources.split(".lib deskew_code")[1].split(".endl")[0]
+    levels = [line.split()[-1] for line in section.splitlines() if line.startswith("+ 0")]
+    assert len(levels) == 7
+    assert [level != "0" for level in levels] == [bool(code >> bit & 1) for bit in range(7)]
