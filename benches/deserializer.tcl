@@ -6,11 +6,42 @@ source [file join [file dirname [info script]] deserializer_stages.tcl]
 set wire_delay [bench::wire WIRE_DELAY]
 set wire_sampler [bench::wire WIRE_SAMPLER]
 bench::pdk_root
-set run [bench::setup deserializer [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
+
+# Read the corner, the mismatch seeds and the runs at once
+# Without --seeds the bench runs once without mismatch. Each seed runs both strobe delays.
+set corner tt
+set seeds {}
+set jobs 0
+set arguments $argv
+while {[llength $arguments]} {
+    set arguments [lassign $arguments argument]
+    switch -- $argument {
+        --seeds {
+            set arguments [lassign $arguments given]
+            set seeds [split $given ,]
+            foreach seed $seeds {
+                if {![string is integer -strict $seed] || $seed < 1} {
+                    bench::fail "--seeds takes whole numbers from 1, separated by commas, got '$given'"
+                }
+            }
+        }
+        --jobs {
+            set arguments [lassign $arguments jobs]
+            if {![string is integer -strict $jobs] || $jobs < 1} {
+                bench::fail "--jobs takes a positive whole number, got '$jobs'"
+            }
+        }
+        default {
+            set corner $argument
+        }
+    }
+}
+set run [bench::setup deserializer $corner]
 set corner [dict get $run corner]
 set dir [dict get $run dir]
 set vdd [dict get $run values vdd]
 set root $bench::root
+set header [expr {[llength $seeds] ? [bench::seedless_header $run] : [dict get $run header]}]
 
 # two seamless bursts of PRBS7 (x^7 + x^6 + 1 from all ones, from bit 7 on)
 # This stretch has bit 15 unlike bit 13 and bit 7 unlike bit 5 in both bursts.
@@ -66,8 +97,8 @@ proc steps {changes start} {
 }
 
 # Write one deck for a strobe delay and its sources
-proc deck {folder delay} {
-    global run wire_delay wire_sampler root bits period unit edge preamble driver_delay logic_cells
+proc deck {folder delay seed} {
+    global run header wire_delay wire_sampler root bits period unit edge preamble driver_delay logic_cells
     set first [expr {$preamble + $period}]
 
     # Drive the strobe through the delay line's last stage and output stages
@@ -111,8 +142,11 @@ vdata_b data_source_b 0 [steps $data 0]
 
     set handle [open [file join $folder deserializer.sp] w]
     puts $handle "* Deserializer with the strobe [expr {round($delay * 1e12)}] ps late"
-    puts $handle ".include [dict get $run header]"
-    puts $handle ".param mismatch=0 wire_delay=$wire_delay wire_sampler=$wire_sampler"
+    if {$seed} {
+        puts $handle ".option seed=$seed"
+    }
+    puts $handle ".include $header"
+    puts $handle ".param mismatch=[expr {$seed ? 1 : 0}] wire_delay=$wire_delay wire_sampler=$wire_sampler"
     puts $handle ".include [dict get $run netlist]"
     puts $handle ".include [file join $root spice deserializer.sp]"
     puts $handle ".include $logic_cells"
@@ -139,6 +173,13 @@ meas tran strobe_edge when v($strobe_node)=$middle rise=1 td=[format %.5g [expr 
 set wr_vecnames
 set wr_singlescale
 wrdata deserializer.txt [join [lmap output "$words word_first word_clock" {string cat "v($output)"}]]
+let sample_rise = v(xdeserializer.sample_rise)
+let load = v(xdeserializer.load)
+let strobe = v(strobe)
+let strobe_b = v(strobe_b)
+let q_rise = v(q_rise)
+let q_fall = v(q_fall)
+wrdata capture.txt strobe strobe_b q_rise q_fall sample_rise load
 .endc
 .end"
     close $handle
@@ -160,20 +201,28 @@ proc measures {log names} {
     return $values
 }
 
-# Run both ends of the strobe delay, one ngspice process each
-set cases {late 300e-12 early 60e-12}
+# Run both ends of the strobe delay at every seed, one ngspice process each
+set delays {late 300e-12 early 60e-12}
+set cases {}
 set folders {}
-foreach {name delay} $cases {
-    set folder [file join $dir $name]
-    file mkdir $folder
-    bench::spiceinit $folder
-    file delete -force [file join $folder deserializer.txt]
-    dict set plans $name [deck $folder $delay]
-    lappend folders $folder
+foreach seed [expr {[llength $seeds] ? $seeds : 0}] {
+    foreach {delay_name delay} $delays {
+        set name [expr {$seed ? "${delay_name}_seed$seed" : $delay_name}]
+        set folder [file join $dir $name]
+        file mkdir $folder
+        bench::spiceinit $folder
+        file delete -force [file join $folder deserializer.txt] [file join $folder capture.txt]
+        dict set plans $name [deck $folder $delay $seed]
+        lappend cases $name $delay
+        lappend folders $folder
+    }
 }
-bench::say "deserializer: running late and early at $corner"
+bench::say "deserializer: running [join [dict keys $cases] {, }] at $corner\
+    ([expr {[llength $seeds] ? "mismatch seeds [join $seeds {, }]" : "mismatch off"}])"
 set cpu_start [bench::cpu_seconds]
-bench::ngspice_runs [lmap folder $folders {list $folder deserializer.sp}]
+if {[bench::ngspice_runs [lmap folder $folders {list $folder deserializer.sp}] $jobs]} {
+    bench::fail "a deserializer run failed"
+}
 set cpu [expr {[bench::cpu_seconds] - $cpu_start}]
 
 # Check the words and print
@@ -216,16 +265,32 @@ foreach {name delay} $cases {
             bench::fail "$name: $figure was not measured"
         }
     }
+
+    # Time each sampler's last q change against the capture clock that takes it
+    if {[catch {exec python3 [file join $root measure word_check.py] capture [file join $folder capture.txt] \
+            --vdd $vdd --start $start} output]} {
+        bench::fail "$name capture check: $output"
+    }
+    foreach figure {capture_margin_rise_ps capture_margin_fall_ps} {
+        if {![regexp -line "^$figure = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+            bench::fail "$name: $figure was not measured"
+        }
+        dict set figures $figure $value
+    }
+    bench::say "deserializer: $name capture margins [format %.2f [dict get $figures capture_margin_rise_ps]] ps rise,\
+        [format %.2f [dict get $figures capture_margin_fall_ps]] ps fall"
     set count [llength $bits]
     dict set figures deserializer_energy_pj_bit [expr {-1e12 * [dict get $result charge_deserializer] * $vdd / $count}]
     dict set figures sampler_energy_pj_bit [expr {-1e12 * [dict get $result charge_sampler] * $vdd / $count}]
-    foreach figure {words_ok bit_errors word_setup_ps word_hold_ps deserializer_energy_pj_bit sampler_energy_pj_bit} {
+    foreach figure {words_ok bit_errors word_setup_ps word_hold_ps capture_margin_rise_ps capture_margin_fall_ps
+            deserializer_energy_pj_bit sampler_energy_pj_bit} {
         bench::figure ${figure}_$name [format %.4g [dict get $figures $figure]]
     }
     dict incr totals words_expected [dict get $figures words_expected]
     dict incr totals words_ok [dict get $figures words_ok]
     dict incr totals bit_errors [expr {[dict get $figures bit_errors] + 8 * [dict get $figures words_extra]}]
-    foreach {figure pick} {word_setup_ps min word_hold_ps min deserializer_energy_pj_bit max sampler_energy_pj_bit max} {
+    foreach {figure pick} {word_setup_ps min word_hold_ps min capture_margin_rise_ps min capture_margin_fall_ps min
+            deserializer_energy_pj_bit max sampler_energy_pj_bit max} {
         set value [dict get $figures $figure]
         if {[dict exists $worst $figure]} {
             set value [expr "$pick\($value, [dict get $worst $figure]\)"]
@@ -236,7 +301,8 @@ foreach {name delay} $cases {
 foreach figure {words_expected words_ok bit_errors} {
     bench::figure $figure [dict get $totals $figure]
 }
-foreach figure {word_setup_ps word_hold_ps deserializer_energy_pj_bit sampler_energy_pj_bit} {
+foreach figure {word_setup_ps word_hold_ps capture_margin_rise_ps capture_margin_fall_ps deserializer_energy_pj_bit
+        sampler_energy_pj_bit} {
     bench::figure $figure [format %.4g [dict get $worst $figure]]
 }
 bench::cost $cpu

@@ -9,8 +9,8 @@ T {StrongARM copy with d tied high and d_b tied low} -400 -300 0 0 0.2 0.2 {}
 T {NAND copies: the set side makes the replica edge} 700 -300 0 0 0.2 0.2 {}
 T {setup allowance and drive} 1440 -300 0 0 0.2 0.2 {}
 T {wire estimate on every local net} -500 330 0 0 0.2 0.2 {}
-N -500 -230 2120 -230 {lab=vdd}
-N -500 300 2200 300 {lab=vss}
+N -500 -230 2520 -230 {lab=vdd}
+N -500 300 2600 300 {lab=vss}
 N 0 -180 0 -230 {lab=vdd}
 N 200 -180 200 -230 {lab=vdd}
 N -160 -180 -160 -230 {lab=vdd}
@@ -100,14 +100,14 @@ N 1460 -90 1460 -30 {lab=raw}
 N 1460 -30 1480 -30 {lab=raw}
 N 1520 -120 1520 -90 {lab=raw_b}
 N 1520 -90 1520 -60 {lab=raw_b}
-N 2120 -180 2120 -230 {lab=vdd}
-N 2120 0 2120 300 {lab=vss}
-N 2060 -90 2060 -150 {lab=delay_b}
-N 2060 -150 2080 -150 {lab=delay_b}
-N 2060 -90 2060 -30 {lab=delay_b}
-N 2060 -30 2080 -30 {lab=delay_b}
-N 2120 -120 2120 -90 {lab=out}
-N 2120 -90 2120 -60 {lab=out}
+N 2520 -180 2520 -230 {lab=vdd}
+N 2520 0 2520 300 {lab=vss}
+N 2460 -90 2460 -150 {lab=delay_d}
+N 2460 -150 2480 -150 {lab=delay_d}
+N 2460 -90 2460 -30 {lab=delay_d}
+N 2460 -30 2480 -30 {lab=delay_d}
+N 2520 -120 2520 -90 {lab=out}
+N 2520 -90 2520 -60 {lab=out}
 N 1720 -180 1720 -230 {lab=vdd}
 N 1720 0 1720 300 {lab=vss}
 N 1660 -90 1660 -150 {lab=raw_b}
@@ -130,10 +130,10 @@ N 1720 -90 1800 -90 {lab=delay_a}
 N 1800 -90 1860 -90 {lab=delay_a}
 N 1920 -90 2000 -90 {lab=delay_b}
 N 2000 -90 2060 -90 {lab=delay_b}
-N 2120 -90 2200 -90 {lab=out}
-N 2200 -90 2260 -90 {lab=out}
+N 2520 -90 2600 -90 {lab=out}
+N 2600 -90 2660 -90 {lab=out}
 N -450 210 -450 240 {lab=clock}
-N 2200 -90 2200 240 {lab=out}
+N 2600 -90 2600 240 {lab=out}
 N 250 150 250 240 {lab=tail}
 N -250 30 -250 60 {lab=stack_d}
 N 450 30 450 240 {lab=stack_db}
@@ -147,8 +147,30 @@ N 860 30 860 240 {lab=nand_qb}
 N 1600 -90 1600 240 {lab=raw_b}
 N 1800 -90 1800 240 {lab=delay_a}
 N 2000 -90 2000 240 {lab=delay_b}
+N 2260 -90 2260 -150 {lab=delay_c}
+N 2260 -90 2260 -30 {lab=delay_c}
+N 2120 -180 2120 -230 {lab=vdd}
+N 2120 0 2120 300 {lab=vss}
+N 2060 -90 2060 -150 {lab=delay_b}
+N 2060 -150 2080 -150 {lab=delay_b}
+N 2060 -90 2060 -30 {lab=delay_b}
+N 2060 -30 2080 -30 {lab=delay_b}
+N 2120 -120 2120 -90 {lab=delay_c}
+N 2120 -90 2120 -60 {lab=delay_c}
+N 2120 -90 2200 -90 {lab=delay_c}
+N 2200 -90 2260 -90 {lab=delay_c}
+N 2200 -90 2200 240 {lab=delay_c}
+N 2320 -180 2320 -230 {lab=vdd}
+N 2320 0 2320 300 {lab=vss}
+N 2260 -150 2280 -150 {lab=delay_c}
+N 2260 -30 2280 -30 {lab=delay_c}
+N 2320 -120 2320 -90 {lab=delay_d}
+N 2320 -90 2320 -60 {lab=delay_d}
+N 2320 -90 2400 -90 {lab=delay_d}
+N 2400 -90 2460 -90 {lab=delay_d}
+N 2400 -90 2400 240 {lab=delay_d}
 C {devices/ipin.sym} -500 210 0 0 {name=p1 lab=clock}
-C {devices/opin.sym} 2260 -90 0 0 {name=p2 lab=out}
+C {devices/opin.sym} 2660 -90 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -500 -230 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -500 300 0 1 {name=p4 lab=vss}
 C {asap7/nfet.sym} 80 210 0 0 {name=N1 model=nmos_lvt l=20n nfin=8 note="tail: 8 fins and low threshold, a fast start keeps the hold time short"}
@@ -172,14 +194,20 @@ C {asap7/nfet.sym} 760 -30 0 0 {name=N16na model=nmos_rvt l=20n nfin=3 note="dum
 C {asap7/nfet.sym} 760 90 0 0 {name=N16nb model=nmos_rvt l=20n nfin=3 note="dummy NAND loads reset_b as in the sampler, series pair"}
 C {asap7/pfet.sym} 1500 -150 0 0 {name=N20p model=pmos_rvt l=20n nfin=2 note="first buffer: 2 fins, part of the flip-flop setup allowance"}
 C {asap7/nfet.sym} 1500 -30 0 0 {name=N20n model=nmos_rvt l=20n nfin=2 note="first buffer: 2 fins, part of the flip-flop setup allowance"}
-C {asap7/pfet.sym} 2100 -150 0 0 {name=N22p model=pmos_rvt l=20n nfin=4 note="second buffer: 4 fins drive eight flip-flop clock inputs"}
-C {asap7/nfet.sym} 2100 -30 0 0 {name=N22n model=nmos_rvt l=20n nfin=4 note="second buffer: 4 fins drive eight flip-flop clock inputs"}
-C {asap7/pfet.sym} 1700 -150 0 0 {name=N21p model=pmos_rvt l=20n nfin=1 note="capture delay: 1 fin, so the shift flip-flops clock after the sampler's slower falling q"}
-C {asap7/nfet.sym} 1700 -30 0 0 {name=N21n model=nmos_rvt l=20n nfin=1 note="capture delay: 1 fin, same as N21p"}
-C {asap7/pfet.sym} 1900 -150 0 0 {name=N23p model=pmos_rvt l=20n nfin=1 note="capture delay: 1 fin into the 4-fin buffer"}
-C {asap7/nfet.sym} 1900 -30 0 0 {name=N23n model=nmos_rvt l=20n nfin=1 note="capture delay: 1 fin, same as N23p"}
+C {asap7/pfet.sym} 2500 -150 0 0 {name=N22p model=pmos_rvt l=20n nfin=4 note="second buffer: 4 fins drive eight flip-flop clock inputs"}
+C {asap7/nfet.sym} 2500 -30 0 0 {name=N22n model=nmos_rvt l=20n nfin=4 note="second buffer: 4 fins drive eight flip-flop clock inputs"}
+C {asap7/pfet.sym} 1700 -150 0 0 {name=N21p model=pmos_rvt l=20n nfin=2 m=4 note="capture delay: 2 fins at m = 4, which halves the threshold sigma of a 2-fin device"}
+C {asap7/nfet.sym} 1700 -30 0 0 {name=N21n model=nmos_rvt l=20n nfin=2 m=4 note="capture delay: same as N21p"}
+C {asap7/pfet.sym} 1900 -150 0 0 {name=N23p model=pmos_rvt l=20n nfin=2 m=4 note="capture delay: same as N21p"}
+C {asap7/nfet.sym} 1900 -30 0 0 {name=N23n model=nmos_rvt l=20n nfin=2 m=4 note="capture delay: same as N21p"}
+C {asap7/pfet.sym} 2100 -150 0 0 {name=N24p model=pmos_rvt l=20n nfin=2 m=4 note="capture delay: same as N21p"}
+C {asap7/nfet.sym} 2100 -30 0 0 {name=N24n model=nmos_rvt l=20n nfin=2 m=4 note="capture delay: same as N21p"}
+C {asap7/wire_cap.sym} 2200 270 0 0 {name=C15 factor=wire_sampler}
+C {asap7/pfet.sym} 2300 -150 0 0 {name=N25p model=pmos_rvt l=20n nfin=2 m=4 note="capture delay: same as N21p"}
+C {asap7/nfet.sym} 2300 -30 0 0 {name=N25n model=nmos_rvt l=20n nfin=2 m=4 note="capture delay: same as N21p"}
+C {asap7/wire_cap.sym} 2400 270 0 0 {name=C16 factor=wire_sampler}
 C {asap7/wire_cap.sym} -450 270 0 0 {name=C1 factor=wire_sampler}
-C {asap7/wire_cap.sym} 2200 270 0 0 {name=C2 factor=wire_sampler}
+C {asap7/wire_cap.sym} 2600 270 0 0 {name=C2 factor=wire_sampler}
 C {asap7/wire_cap.sym} 250 270 0 0 {name=C3 factor=wire_sampler}
 C {asap7/wire_cap.sym} -250 90 0 0 {name=C4 factor=wire_sampler}
 C {asap7/wire_cap.sym} 450 270 0 0 {name=C5 factor=wire_sampler}
@@ -233,8 +261,8 @@ C {devices/lab_wire.sym} 855 30 0 0 {name=l38 lab=nand_qb}
 C {devices/lab_wire.sym} 900 -90 0 0 {name=l39 lab=dummy}
 C {devices/lab_pin.sym} 1520 -150 0 1 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 2120 -150 0 1 {name=l42 lab=vdd}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 2520 -150 0 1 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1720 -150 0 1 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1920 -150 0 1 {name=l46 lab=vdd}
@@ -244,3 +272,9 @@ C {devices/lab_wire.sym} 1795 -90 0 0 {name=l49 lab=delay_a}
 C {devices/lab_wire.sym} 1995 -90 0 0 {name=l50 lab=delay_b}
 C {devices/lab_pin.sym} -250 120 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} -230 0 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 2120 -150 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l54 lab=vss}
+C {devices/lab_wire.sym} 2195 -90 0 0 {name=l55 lab=delay_c}
+C {devices/lab_pin.sym} 2320 -150 0 1 {name=l56 lab=vdd}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l57 lab=vss}
+C {devices/lab_wire.sym} 2395 -90 0 0 {name=l58 lab=delay_d}

@@ -177,6 +177,59 @@ def aperture(points):
     return max(limits), max(nominals)
 
 
+# sampler q against the deserializer's capture clock
+
+def capture_margins(time, q, sampling, captures, vdd):
+    """Margin of every q change to the capture clock edge that takes it.
+
+    sampling holds the rising edges of the sampler's clock and captures the
+    rising edges of every clock that takes q. A cycle runs from one sampling
+    edge to the next (the last one for the median period). Its margin is the
+    first capture edge inside it less the last q crossing inside it, positive
+    when q settles first. Cycles in which q does not change set no margin.
+    Returns a list of (sampling edge, last q crossing, capture edge, margin).
+    """
+    sampling = np.sort(np.asarray(sampling, dtype=float))
+    captures = np.sort(np.asarray(captures, dtype=float))
+    if len(sampling) < 2:
+        raise MeasureError("fewer than two sampling edges, so no cycle can be formed")
+    period = float(np.median(np.diff(sampling)))
+    changes = all_crossings(time, q, vdd / 2)
+    results = []
+    for index, edge in enumerate(sampling):
+        end = sampling[index + 1] if index + 1 < len(sampling) else edge + period
+        settled = changes[(changes > edge) & (changes < end)]
+        if not len(settled):
+            continue
+        taken = captures[(captures > edge) & (captures < end)]
+        if not len(taken):
+            raise MeasureError("q changes at %.4g s but no capture edge follows the sampling edge at %.4g s"
+                               % (settled[-1], edge))
+        results.append((edge, settled[-1], taken[0], taken[0] - settled[-1]))
+    if not results:
+        raise MeasureError("q never changes after a sampling edge")
+    return results
+
+
+def capture_figures(table, vdd, start):
+    # worst margin of each sampler's q to its capture clock, after start
+    time = table["time"]
+
+    def rises(name):
+        edges = crossings(time, table[name], vdd / 2, 1)
+        return edges[edges > start]
+
+    # The rise sampler's q is taken on sample_rise. The fall sampler's q is taken on load
+    # (word7, the same strobe_b edge) and on the next sample_rise (the fall shift register).
+    figures = {}
+    for side, clock, clocks in (("rise", "strobe", ["sample_rise"]), ("fall", "strobe_b", ["load", "sample_rise"])):
+        captures = np.concatenate([rises(name) for name in clocks])
+        found = capture_margins(time, table["q_" + side], rises(clock), captures, vdd)
+        figures["capture_margin_%s_ps" % side] = 1e12 * min(margin for _, _, _, margin in found)
+        figures["capture_changes_%s" % side] = len(found)
+    return figures
+
+
 # deserializer words
 
 def expected_words(bits, first_every=2):
@@ -237,7 +290,7 @@ def word_figures(table, vdd, start, bits):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="measure a bench waveform table")
-    parser.add_argument("kind", choices=["strobe", "setup", "hold", "words"])
+    parser.add_argument("kind", choices=["strobe", "setup", "hold", "words", "capture"])
     parser.add_argument("tables", nargs="+")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--start", type=float, default=0.0)
@@ -252,6 +305,9 @@ def main(arguments=None):
                 points += sampler_points(read_table(path, ["clock", "d", "q"]), options.vdd, options.start, options.kind)
             limit, nominal = aperture(points)
             figures = {"sampler_%s_ps" % options.kind: 1e12 * limit, "sampler_clock_q_ps": 1e12 * nominal}
+        elif options.kind == "capture":
+            names = ["strobe", "strobe_b", "q_rise", "q_fall", "sample_rise", "load"]
+            figures = capture_figures(read_table(options.tables[0], names), options.vdd, options.start)
         else:
             if not options.bits or set(options.bits) - {"0", "1"}:
                 raise MeasureError("--bits must be a string of 0 and 1")

@@ -262,3 +262,88 @@ def test_bits_must_make_whole_words(tmp_path):
     write_table(path, {("v(%s)" % name if name != "time" else name): values for name, values in word_table(words, [40e-12] * 4).items()})
     assert word_check.main(["words", str(path), "--vdd", "0.7", "--start", "1e-10", "--bits", BITS]) == 0
     assert word_check.main(["words", str(path), "--vdd", "0.7", "--bits", "01x1"]) == 1
+
+
+# sampler q against the capture clock
+
+def capture_case(q_delay, capture_delay, fall_capture=False):
+    # strobe rises every 250 ps from 100 ps, q toggles q_delay after each rise, the capture clock follows
+    time = np.arange(0, 1200e-12, STEP)
+    rises = [100e-12 + 250e-12 * index for index in range(4)]
+    strobe = waveform(time, sorted([(when, 1) for when in rises] + [(when + 125e-12, 0) for when in rises]), 0)
+    q = waveform(time, [(when + q_delay, index % 2 == 0) for index, when in enumerate(rises)], 0)
+    level = 1 if fall_capture else 0
+    changes = []
+    for when in rises:
+        changes += [(when + capture_delay, 1 - level), (when + capture_delay + 60e-12, level)]
+    clock = waveform(time, changes, level)
+    return time, q, strobe, clock
+
+
+def test_capture_margin_known_answer():
+    time, q, strobe, clock = capture_case(20e-12, 35e-12)
+    found = word_check.capture_margins(time, q, word_check.crossings(time, strobe, VDD / 2, 1),
+                                       word_check.crossings(time, clock, VDD / 2, 1), VDD)
+    assert len(found) == 4
+    assert min(margin for _, _, _, margin in found) == pytest.approx(15e-12, abs=0.2e-12)
+
+
+def test_capture_margin_is_negative_when_q_is_late():
+    time, q, strobe, clock = capture_case(40e-12, 30e-12)
+    found = word_check.capture_margins(time, q, word_check.crossings(time, strobe, VDD / 2, 1),
+                                       word_check.crossings(time, clock, VDD / 2, 1), VDD)
+    assert min(margin for _, _, _, margin in found) == pytest.approx(-10e-12, abs=0.2e-12)
+
+
+def test_capture_margin_takes_the_rising_clock_edge():
+    # A clock of the opposite sense rises 60 ps later, so a swapped edge reads 60 ps more
+    time, q, strobe, clock = capture_case(20e-12, 35e-12, fall_capture=True)
+    found = word_check.capture_margins(time, q, word_check.crossings(time, strobe, VDD / 2, 1),
+                                       word_check.crossings(time, clock, VDD / 2, 1), VDD)
+    assert min(margin for _, _, _, margin in found) == pytest.approx(75e-12, abs=0.2e-12)
+
+
+def test_capture_margin_takes_the_worst_cycle_in_either_order():
+    time = np.arange(0, 700e-12, STEP)
+    strobe = waveform(time, [(100e-12, 1), (225e-12, 0), (350e-12, 1), (475e-12, 0)], 0)
+    sampling = word_check.crossings(time, strobe, VDD / 2, 1)
+    for first, second in ((10e-12, 25e-12), (25e-12, 10e-12)):
+        q = waveform(time, [(100e-12 + first, 1), (350e-12 + second, 0)], 0)
+        captures = np.array([140e-12, 390e-12])
+        found = word_check.capture_margins(time, q, sampling, captures, VDD)
+        assert min(margin for _, _, _, margin in found) == pytest.approx(15e-12, abs=0.2e-12)
+
+
+def test_capture_margin_fails_without_a_capture_edge():
+    time, q, strobe, _ = capture_case(20e-12, 35e-12)
+    with pytest.raises(word_check.MeasureError, match="no capture edge"):
+        word_check.capture_margins(time, q, word_check.crossings(time, strobe, VDD / 2, 1), np.array([]), VDD)
+
+
+def test_capture_cli_fails_on_a_garbled_table(tmp_path, capsys):
+    path = tmp_path / "capture.txt"
+    path.write_text("time strobe strobe_b q_rise q_fall sample_rise load\n0 0 0 0 0 0 0\n1e-12 0 x 0 0 0 0\n")
+    assert word_check.main(["capture", str(path), "--vdd", "0.7"]) == 1
+    assert "not numbers" in capsys.readouterr().err
+
+
+def test_capture_cli_fails_without_the_load_column(tmp_path, capsys):
+    path = tmp_path / "capture.txt"
+    path.write_text("time strobe strobe_b q_rise q_fall sample_rise\n0 0 0 0 0 0\n1e-12 0 0 0 0 0\n")
+    assert word_check.main(["capture", str(path), "--vdd", "0.7"]) == 1
+    assert "no column for load" in capsys.readouterr().err
+
+
+def test_capture_cli_prints_both_samplers(tmp_path, capsys):
+    time, q, strobe, clock = capture_case(20e-12, 35e-12)
+    strobe_b = VDD - strobe
+    # The fall sampler's q toggles 18 ps after strobe_b rises and load rises 30 ps after it
+    falls = [225e-12 + 250e-12 * index for index in range(4)]
+    q_fall = waveform(time, [(when + 18e-12, index % 2 == 0) for index, when in enumerate(falls)], 0)
+    load = waveform(time, sum([[(when + 30e-12, 1), (when + 90e-12, 0)] for when in falls], []), 0)
+    write_table(tmp_path / "capture.txt", {"time": time, "strobe": strobe, "strobe_b": strobe_b, "q_rise": q,
+                                           "q_fall": q_fall, "sample_rise": clock, "load": load})
+    assert word_check.main(["capture", str(tmp_path / "capture.txt"), "--vdd", str(VDD)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["capture_margin_rise_ps"]) == pytest.approx(15, abs=0.2)
+    assert float(printed["capture_margin_fall_ps"]) == pytest.approx(12, abs=0.2)
