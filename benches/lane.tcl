@@ -24,6 +24,10 @@ namespace eval lane {
     variable aperture_seeds {1}
     variable aperture_names {setup_rise_ps hold_rise_ps setup_fall_ps hold_fall_ps}
     variable other_bits 7
+    # One idle read of one burst at each of these mismatch seeds finds the seed with the largest
+    # steady strobe duty error among the lane's own draws.
+    variable duty_seeds {2 3 4}
+    variable duty_seed_bursts 1
 }
 
 # Read the arguments
@@ -48,7 +52,8 @@ set signoff [info exists ::env(SIGNOFF_HEADER)]
 if {$signoff && $development_codes ne ""} {
     bench::fail "development codes are refused under sign-off; the lane takes its codes from the model"
 }
-foreach name {LANE_FOLDER LANE_SLICE LANE_NETLIST LANE_MISMATCH LANE_APERTURE LANE_READS LANE_BURSTS LANE_TOLERANCE} {
+foreach name {LANE_FOLDER LANE_SLICE LANE_NETLIST LANE_MISMATCH LANE_APERTURE LANE_READS LANE_BURSTS LANE_TOLERANCE
+        LANE_DUTY_SEEDS} {
     if {$signoff && [info exists ::env($name)]} {
         bench::fail "$name is a development setting and is refused under sign-off"
     }
@@ -68,11 +73,23 @@ if {![string is integer -strict $reads] || $reads < 2} {
     bench::fail "the lane needs at least 2 reads, one from each start, got LANE_READS '$reads'"
 }
 set bursts [expr {[info exists ::env(LANE_BURSTS)] ? $::env(LANE_BURSTS) : 2}]
-set jobs [expr {[info exists ::env(LANE_JOBS)] ? $::env(LANE_JOBS) : $reads}]
+if {[info exists ::env(LANE_DUTY_SEEDS)]} {
+    set lane::duty_seeds $::env(LANE_DUTY_SEEDS)
+}
+foreach seed $lane::duty_seeds {
+    if {![string is integer -strict $seed] || $seed < 1 || $seed == $lane::seed || [llength [lsearch -all $lane::duty_seeds $seed]] > 1} {
+        bench::fail "LANE_DUTY_SEEDS takes distinct seeds from 1 other than $lane::seed, got '$lane::duty_seeds'"
+    }
+}
 set tolerance [expr {[info exists ::env(LANE_TOLERANCE)] ? $::env(LANE_TOLERANCE) : "fast"}]
 set slice_deck [file normalize [expr {[info exists ::env(LANE_SLICE)] ? $::env(LANE_SLICE) : [file join $root spice slice.sp]}]]
 set netlist [file normalize [expr {[info exists ::env(LANE_NETLIST)] ? $::env(LANE_NETLIST) : [dict get $run netlist]}]]
 set mismatch [expr {[info exists ::env(LANE_MISMATCH)] ? $::env(LANE_MISMATCH) : 1}]
+if {!$mismatch && [llength $lane::duty_seeds]} {
+    bench::say "lane: mismatch is off, so the reads at seeds [join $lane::duty_seeds {, }] are left out"
+    set lane::duty_seeds {}
+}
+set jobs [expr {[info exists ::env(LANE_JOBS)] ? $::env(LANE_JOBS) : $reads + [llength $lane::duty_seeds]}]
 set wire_delay [bench::wire WIRE_DELAY]
 set wire_sampler [bench::wire WIRE_SAMPLER]
 
@@ -144,7 +161,8 @@ if {$development_codes ne ""} {
     set code_source "trained on the model, spread skew case bit 0"
 
     # Print the model's strobe-path duty errors under names of their own, because the lane measures its own
-    bench::print [regsub -all -line {^(strobe_duty_error_(?:first|steady)_ps) =} [dict get $model_result lines] {model_\1 =}]
+    bench::print [regsub -all -line {^(strobe_duty_error_(?:first|steady)(?:_min|_max)?_ps) =} \
+        [dict get $model_result lines] {model_\1 =}]
 }
 bench::say "lane $corner: strobe code [dict get $codes strobe_code], deskew code [dict get $codes deskew_code],\
     gate cycle [dict get $codes gate_cycle] half [dict get $codes gate_half] tap [dict get $codes gate_tap] ($code_source)"
@@ -265,11 +283,38 @@ proc lane::start {index} {
     return [expr {$index % 2 ? "idle" : "seamless"}]
 }
 
-# Deck of one read
-proc lane::write_deck {path driven start} {
-    global corner root header run wire_delay wire_sampler vdd vddq bias_p vref bursts
+# Bits driven in one read of the PRBS7 stream
+# Read 3 starts at the first 01 of its stretch instead, so that the fall sampler takes the first 1
+# after an idle DQ, which read 1 (001) gives the rise sampler.
+proc lane::read_bits {index count} {
+    variable prbs_seed
+    variable history
+    variable trailing
+    if {$index != 3} {
+        return [prbs7_read $prbs_seed $count $index $history $trailing]
+    }
+    set period [prbs7 $prbs_seed 127]
+    set first [expr {$index * $count}]
+    for {set shift 0} {$shift < 127} {incr shift} {
+        set position [expr {$first + $shift}]
+        if {[lindex $period [expr {$position % 127}]] == 0 && [lindex $period [expr {($position + 1) % 127}]] == 1} {
+            break
+        }
+    }
+    return [prbs7_read $prbs_seed 1 [expr {$first + $shift}] $history [expr {$count - 1 + $trailing}]]
+}
+
+# Deck of one read, at the lane's own seed and burst count unless others are given
+proc lane::write_deck {path driven start {seed ""} {bursts ""}} {
+    global corner root header run wire_delay wire_sampler vdd vddq bias_p vref
     global codes stop_ps first_compared_ps read_cycle slice_deck tolerance netlist mismatch max_step_ps merged
-    variable seed
+    if {$seed eq ""} {
+        set seed $lane::seed
+    }
+    if {$bursts eq ""} {
+        set bursts $::bursts
+    }
+    set stop [expr {$stop_ps - 16 * ($::bursts - $bursts) * $stimulus::ui_ps}]
     variable skew_ps
     variable first_driven_ps
     variable ck_first_rise_ps
@@ -338,9 +383,11 @@ proc lane::write_deck {path driven start} {
     }
     puts $deck ".include [bench::testbench lane]"
     puts $deck "\n.control"
-    puts $deck "tran 1p ${stop_ps}p 0 ${max_step_ps}p uic"
+    puts $deck "tran 1p ${stop}p 0 ${max_step_ps}p uic"
     set probes {
         sampler_d xslice.sampler_d sampler_d_b xslice.sampler_d_b receiver_in dq_pad receiver_vref vref
+        q_rise xslice.q_rise q_fall xslice.q_fall sample_rise xslice.xdeserializer.sample_rise
+        load xslice.xdeserializer.load
         termination_v dq_pad strobe xslice.strobe strobe_b xslice.strobe_b gate_open xslice.gate_open
         strobe_received xslice.strobe_received strobe_gated xslice.strobe_gated
         strobe_delayed xslice.strobe_delayed strobe_delayed_b xslice.strobe_delayed_b dq_received xslice.dq_received
@@ -389,7 +436,7 @@ for {set index 0} {$index < $reads} {incr index} {
     file mkdir $folder
     file delete -force [file join $folder lane.txt] [file join $folder lane.log]
     bench::spiceinit $folder
-    set driven [prbs7_read $lane::prbs_seed $count $index $lane::history $lane::trailing]
+    set driven [lane::read_bits $index $count]
     set start [lane::start $index]
     if {$start eq "idle"} {
         set driven [lreplace $driven 0 [expr {$lane::history - 1}] {*}[lrepeat $lane::history 0]]
@@ -402,11 +449,27 @@ for {set index 0} {$index < $reads} {incr index} {
     lappend reads_given [file join $folder lane.txt]:[file join $folder bits.txt]:$start
 }
 
+# Write one idle read at each duty seed, on the first burst of read 1's bits
+set seed_count [expr {16 * $lane::duty_seed_bursts}]
+set seed_runs {}
+foreach seed $lane::duty_seeds {
+    set folder [file join $dir seed$seed]
+    file mkdir $folder
+    file delete -force [file join $folder lane.txt] [file join $folder lane.log]
+    bench::spiceinit $folder
+    set driven [prbs7_read $lane::prbs_seed $seed_count [expr {$count / $seed_count}] $lane::history $lane::trailing]
+    set driven [lreplace $driven 0 [expr {$lane::history - 1}] {*}[lrepeat $lane::history 0]]
+    bench::write_file [file join $folder bits.txt] "[join $driven \n]\n"
+    lane::write_deck [file join $folder lane.sp] $driven idle $seed $lane::duty_seed_bursts
+    lappend folders $folder
+    lappend seed_runs --seed-run $seed:[file join $folder lane.txt]:[file join $folder bits.txt]:idle
+}
+
 # Run the reads side by side
 bench::say "lane $corner: [expr {$reads * $count}] PRBS7 bits (seed $lane::prbs_seed) in $reads reads of $bursts bursts,\
     the even reads seamless after $lane::history history bits from [format %.0f $lane::first_driven_ps] ps,\
     the odd ones from an idle DQ driven from [format %.0f $lane::idle_enable_ps] ps, read_enable in ck cycle $read_cycle, DQ skew $lane::skew_ps ps, [expr {$mismatch ? "mismatch seed $lane::seed" : "mismatch off"}],\
-    [format %.1f [expr {$stop_ps / 1000.0}]] ns a read, $jobs at once"
+    [format %.1f [expr {$stop_ps / 1000.0}]] ns a read, [expr {[llength $lane::duty_seeds] ? "one idle read of $lane::duty_seed_bursts burst at each of seeds [join $lane::duty_seeds {, }]," : ""}] $jobs at once"
 set status [bench::ngspice_runs [lmap folder $folders {list $folder lane.sp}] $jobs]
 foreach folder $folders {
     set text [bench::read_file [file join $folder lane.log]]
@@ -435,7 +498,11 @@ bench::print "lane codes from: $code_source"
 bench::print "receiver eye: v(dq_pad) against v(vref); sampler eye: v(xslice.sampler_d) against v(xslice.sampler_d_b)"
 set command [list python3 -m measure.lane_measure {*}$reads_given --vdd $vdd \
     --first-bit [expr {($lane::first_driven_ps + $lane::skew_ps) * 1e-12}] \
-    --history $lane::history --trailing $lane::trailing]
+    --history $lane::history --trailing $lane::trailing --seed $lane::seed {*}$seed_runs]
+# Ask for the first 1 after idle on both samplers where read 3 gives the fall sampler its own
+if {$reads >= 4} {
+    lappend command --idle-first-both
+}
 foreach name $lane::aperture_names {
     lappend command --sampler-[string map {_ps "" _ -} $name]-ps [dict get $sampler_aperture $name]
 }

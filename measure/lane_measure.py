@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from measure import word_check
+
 UI = 125e-12
 SIDES = ("rise", "fall")
 STARTS = ("seamless", "idle")
@@ -435,6 +437,104 @@ def rise_fall_figures(delays):
     return rise, fall, rise - fall, spread
 
 
+# Sampler q against the deserializer's capture clock
+
+def capture_margin(table, vdd, side, edges):
+    """Worst margin (s) of one sampler's q changes to the capture clock edge that takes them.
+
+    edges are the sampling edges of the compared bits. The rise sampler's q
+    is taken on sample_rise, the fall sampler's on load (word7, the same
+    edge) and on the next sample_rise. The margin is the first capture edge
+    after the sampling edge less q's last crossing before the next sampling
+    edge, positive when q settles first.
+    """
+    time = column(table, "time")
+    clocks = ["sample_rise"] if side == "rise" else ["load", "sample_rise"]
+    captures = np.concatenate([crossings(time, column(table, name), vdd / 2, +1) for name in clocks])
+    try:
+        found = word_check.capture_margins(time, column(table, f"q_{side}"), edges, captures, vdd)
+    except word_check.MeasureError as error:
+        raise MeasureError(f"{side} sampler capture: {error}")
+    return min(margin for _, _, _, margin in found), len(found)
+
+
+# First bits after an idle DQ
+
+def idle_first_one(driven, history, paired):
+    """The first 1 of an idle read and its sampling margins.
+
+    paired maps each side to the (bit, edge, setup, hold) items of one
+    read. The first 1 after the history bits carries the first DQ edge
+    after idle. Returns (side, bit, setup, hold).
+    """
+    ones = [k for k in range(history, len(driven)) if driven[k] == 1]
+    if not ones:
+        raise MeasureError("an idle read drives no 1, so it has no first edge after idle")
+    k = ones[0]
+    for side, items in paired.items():
+        for bit, _, setup, hold in items:
+            if bit == k:
+                return side, k, setup, hold
+    raise MeasureError(f"bit {k - history}, the first 1 after idle, has no sampling edge")
+
+
+# Reads at other mismatch seeds
+
+def seed_read(path, table, driven, start, args):
+    """Errors, duty errors and sampling margins of one read."""
+    ui = args.ui
+    compared = driven[args.history:len(driven) - args.trailing]
+    first = args.first_bit + args.history * ui
+    errors, bits, _, _ = check_bits(capture_words(table, args.vdd, start=first), compared)
+    time = column(table, "time")
+    sampler = column(table, "sampler_d") - column(table, "sampler_d_b")
+    eye = Eye(time, sampler, driven, args.first_bit, ui, args.history, len(driven) - args.trailing,
+              name=f"sampler input of {path}")
+    count = len(compared)
+    strobe_rises = crossings(time, column(table, "strobe"), args.vdd / 2, +1)
+    strobe_b_rises = crossings(time, column(table, "strobe_b"), args.vdd / 2, +1)
+    rise = sampling_margins(eye, strobe_rises, args.history % 2, args.history, count)
+    fall = sampling_margins(eye, strobe_b_rises, (args.history + 1) % 2, args.history, count)
+    duty = strobe_duty(np.array([edge for _, edge, _, _ in rise]), strobe_b_rises, 2 * ui)
+    return {"errors": errors, "bits": bits, "rise": rise, "fall": fall,
+            "duty_first": [duty[0]], "duty_steady": list(duty[1:]),
+            "idle_first": idle_first_one(driven, args.history, {"rise": rise, "fall": fall}) if start == "idle" else None}
+
+
+def seed_figures(reads, aperture):
+    """Figures of one seed's reads: errors, duty errors and margins less each sampler's aperture (ps)."""
+    figures = {"errors": sum(read["errors"] for read in reads), "bits": sum(read["bits"] for read in reads)}
+    steady = [value for read in reads for value in read["duty_steady"]]
+    figures["duty_first"] = signed_worst([value for read in reads for value in read["duty_first"]], "first cycle") * 1e12
+    figures["duty_steady"] = signed_worst(steady, "later cycle") * 1e12
+    for side in SIDES:
+        items = [item for read in reads for item in read[side]]
+        figures[f"setup_{side}"] = worst([item[2] for item in items], "setup") * 1e12 - aperture[side][0]
+        figures[f"hold_{side}"] = worst([item[3] for item in items], "hold") * 1e12 - aperture[side][1]
+    figures["setup"] = min(figures[f"setup_{side}"] for side in SIDES)
+    figures["hold"] = min(figures[f"hold_{side}"] for side in SIDES)
+    return figures
+
+
+def largest_duty_seed(seeds):
+    """The seed whose steady duty error is largest in magnitude; the lower seed wins a tie."""
+    if not seeds:
+        raise MeasureError("no seed to pick the largest duty error from")
+    return max(sorted(seeds), key=lambda seed: (abs(seeds[seed]["duty_steady"]), -seed))
+
+
+def print_seed(name, figures):
+    print(f"strobe_duty_error_first_{name}_ps = {figures['duty_first']:.2f}")
+    print(f"strobe_duty_error_steady_{name}_ps = {figures['duty_steady']:.2f}")
+    print(f"errors_{name} = {figures['errors']}")
+    print(f"bits_{name} = {figures['bits']}")
+    for side in SIDES:
+        print(f"setup_margin_{name}_{side}_ps = {figures[f'setup_{side}']:.2f}")
+        print(f"hold_margin_{name}_{side}_ps = {figures[f'hold_{side}']:.2f}")
+    print(f"setup_margin_{name}_ps = {figures['setup']:.2f}")
+    print(f"hold_margin_{name}_ps = {figures['hold']:.2f}")
+
+
 # Energy
 
 def charge(time, current, start, stop):
@@ -490,6 +590,11 @@ def main(argv=None):
     parser.add_argument("--history", type=int, required=True, help="bits driven ahead of the compared bits")
     parser.add_argument("--trailing", type=int, required=True, help="bits driven after the compared bits")
     parser.add_argument("--ui", type=float, default=UI)
+    parser.add_argument("--seed", type=int, default=1, help="mismatch seed of the reads given as runs")
+    parser.add_argument("--seed-run", action="append", default=[], metavar="SEED:TABLE:SENT:START",
+                        help="a read at another mismatch seed, kept out of every figure but its seed's")
+    parser.add_argument("--idle-first-both", action="store_true",
+                        help="fail unless each sampler takes the first 1 of some idle read")
     for side in SIDES:
         parser.add_argument(f"--sampler-setup-{side}-ps", type=float, required=True)
         parser.add_argument(f"--sampler-hold-{side}-ps", type=float, required=True)
@@ -524,6 +629,21 @@ def main(argv=None):
         for start in STARTS:
             if start not in starts:
                 raise MeasureError(f"no read starts {start}, so its margins cannot be measured")
+        seed_runs = {}
+        for given in args.seed_run:
+            if given.count(":") != 3:
+                raise MeasureError(f"seed run '{given}' is not SEED:TABLE:SENT:START")
+            seed, table_path, sent_path, start = given.split(":")
+            if not seed.isdigit() or int(seed) == args.seed:
+                raise MeasureError(f"seed run '{given}' needs a seed other than {args.seed}")
+            if start not in STARTS:
+                raise MeasureError(f"seed run '{given}' starts '{start}', not {' or '.join(STARTS)}")
+            driven = read_bits(sent_path)
+            if len(driven) <= args.history + args.trailing:
+                raise MeasureError(f"{sent_path} holds {len(driven)} bits, no more than the history and trailing bits")
+            if start == "idle" and any(driven[:args.history]):
+                raise MeasureError(f"{sent_path} drives history bits, but its read starts from an idle DQ")
+            seed_runs.setdefault(int(seed), []).append((table_path, read_table(table_path), driven, start))
         aperture = {side: (getattr(args, f"sampler_setup_{side}_ps"), getattr(args, f"sampler_hold_{side}_ps"))
                     for side in SIDES}
         print(f"lane_measure: {len(runs)} reads, every figure from the schematic (transistor lane)",
@@ -583,6 +703,9 @@ def main(argv=None):
 
         # Setup and hold of each sampler for each start
         margins = {(start, side): [] for start in STARTS for side in SIDES}
+        capture = {side: [] for side in SIDES}
+        capture_changes = {side: 0 for side in SIDES}
+        idle_first = []
         duty_first = []
         duty_steady = []
         offsets = []
@@ -595,6 +718,11 @@ def main(argv=None):
             fall = sampling_margins(eye, strobe_b_rises, (args.history + 1) % 2, args.history, count)
             for side, paired in (("rise", rise), ("fall", fall)):
                 margins[(start, side)].extend((path, *item) for item in paired)
+                margin, changes = capture_margin(table, args.vdd, side, np.array([edge for _, edge, _, _ in paired]))
+                capture[side].append(margin)
+                capture_changes[side] += changes
+            if start == "idle":
+                idle_first.append((path, idle_first_one(driven, args.history, {"rise": rise, "fall": fall})))
             duty = strobe_duty(np.array([edge for _, edge, _, _ in rise]), strobe_b_rises, period)
             duty_first.append(duty[0])
             duty_steady.extend(duty[1:])
@@ -643,6 +771,39 @@ def main(argv=None):
         print(f"strobe_to_eye_centre_ps = {float(np.mean(offsets)) * 1e12:.2f}")
         measured_point = (setup_margin - hold_margin) / 2
         print(f"sampling_point_ps = {measured_point:.2f}")
+
+        # Sampler q to the deserializer's capture clock
+        for side in SIDES:
+            print(f"capture_changes_{side} = {capture_changes[side]}")
+            print(f"capture_margin_{side}_ps = {min(capture[side]) * 1e12:.2f}")
+
+        # Margins of the first 1 after idle, by the sampler that takes it
+        for side in SIDES:
+            taken = [(path, item) for path, item in idle_first if item[0] == side]
+            if not taken:
+                if args.idle_first_both:
+                    raise MeasureError(f"no idle read starts its first 1 on the {side} sampler")
+                print(f"lane_measure: no idle read starts its first 1 on the {side} sampler", file=sys.stderr)
+                continue
+            for path, (_, k, setup, hold) in taken:
+                print(f"lane_measure: first 1 after idle on the {side} sampler: bit {k - args.history} of {path}",
+                      file=sys.stderr)
+            setup = worst([item[2] for _, item in taken], "setup") * 1e12 - aperture[side][0]
+            hold = worst([item[3] for _, item in taken], "hold") * 1e12 - aperture[side][1]
+            print(f"setup_margin_idle_first_{side}_ps = {setup:.2f}")
+            print(f"hold_margin_idle_first_{side}_ps = {hold:.2f}")
+
+        # Figures at each seed and at the seed with the largest steady duty error
+        if seed_runs:
+            seeds = {args.seed: seed_figures([seed_read(path, table, driven, start, args)
+                                              for (path, table, driven), start in zip(runs, starts)], aperture)}
+            for seed, reads in sorted(seed_runs.items()):
+                seeds[seed] = seed_figures([seed_read(*read, args) for read in reads], aperture)
+            for seed in sorted(seeds):
+                print_seed(f"seed{seed}", seeds[seed])
+            chosen = largest_duty_seed({seed: figures for seed, figures in seeds.items()})
+            print(f"worst_duty_seed = {chosen}")
+            print_seed("worst_duty", seeds[chosen])
 
         # Data path from the receiver input to the sampler input
         delays = []

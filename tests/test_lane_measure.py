@@ -286,7 +286,7 @@ def ramp_wave(time, rises, falls, high, edge=10e-12):
 
 def synthetic_read(driven, jitter=10e-12, strobe_b_late=3e-12, dq_ma=1.0, dqs_ma=8.0,
                    termination_v=0.25, flip=None, receiver_jitter=5e-12, rise_late=0.0, first_late=None,
-                   shifts=None):
+                   shifts=None, q_delay=None):
     """Waveform table of one read with known figures.
 
     Sampler-input edge k moves by +jitter for even k and -jitter for odd k,
@@ -337,6 +337,21 @@ def synthetic_read(driven, jitter=10e-12, strobe_b_late=3e-12, dq_ma=1.0, dqs_ma
         marker[time >= clock_rises[index] - 100e-12] = VDD if index % 2 == 0 else 0.0
     table["word_first"] = marker
     table["word_clock"] = ramp_wave(time, clock_rises, [rise + 300e-12 for rise in clock_rises], VDD)
+
+    # Sampler outputs and the deserializer's capture clocks
+    # q follows each sampling edge after q_delay. sample_rise rises 35 ps after each strobe rise and
+    # load 30 ps after the strobe_b rise of every word's last bit.
+    q_delay = q_delay or {}
+    for side, edges, bits in (("rise", even, compared[0::2]), ("fall", odd, compared[1::2])):
+        delay = q_delay.get(side, 20e-12 if side == "rise" else 18e-12)
+        rises = [edge + delay for index, edge in enumerate(edges)
+                 if bits[index] and (index == 0 or not bits[index - 1])]
+        falls = [edge + delay for index, edge in enumerate(edges)
+                 if index and bits[index - 1] and not bits[index]]
+        table[f"q_{side}"] = ramp_wave(time, rises, falls, VDD)
+    table["sample_rise"] = ramp_wave(time, [edge + 35e-12 for edge in even], [edge + 95e-12 for edge in even], VDD)
+    loads = odd[3::4]
+    table["load"] = ramp_wave(time, [edge + 30e-12 for edge in loads], [edge + 90e-12 for edge in loads], VDD)
 
     table["sampler_d"] = VDD / 2 + sampler / 2
     table["sampler_d_b"] = VDD / 2 - sampler / 2
@@ -783,3 +798,121 @@ def test_word_clock_high_after_the_last_word_is_left_out():
     assert lm.clock_high_times(table, VDD) == pytest.approx([300e-12], abs=1e-13)
     with pytest.raises(lm.MeasureError, match="no word_clock pulse"):
         lm.clock_high_times(table, VDD, start=1e-9)
+
+
+# Sampler q against the capture clock
+
+def test_capture_margins_of_both_samplers(tmp_path, capsys):
+    print("q 20 and 18 ps after the strobe edges, capture clocks 35 and 30 ps after them")
+    status, figures, err = run_main(capsys, two_reads(tmp_path))
+    assert status == 0, err
+    assert figures["capture_margin_rise_ps"] == pytest.approx(15.0, abs=0.3)
+    assert figures["capture_margin_fall_ps"] == pytest.approx(12.0, abs=0.3)
+    assert figures["capture_changes_rise"] > 0 and figures["capture_changes_fall"] > 0
+
+
+def test_late_q_reads_negative_in_either_order(tmp_path, capsys):
+    for late_read in (0, 1):
+        print(f"q of read {late_read} settles after its capture clock")
+        pairs = []
+        for index, driven in enumerate(stream(2)):
+            delays = {"rise": 45e-12, "fall": 40e-12} if index == late_read else None
+            pairs.append(write_read(tmp_path, index, synthetic_read(driven, q_delay=delays), driven))
+        status, figures, err = run_main(capsys, pairs)
+        assert status == 0, err
+        assert figures["capture_margin_rise_ps"] == pytest.approx(-10.0, abs=0.3)
+        assert figures["capture_margin_fall_ps"] == pytest.approx(-10.0, abs=0.3)
+
+
+def test_missing_capture_clock_fails(tmp_path, capsys):
+    pairs = []
+    for index, driven in enumerate(stream(2)):
+        table = synthetic_read(driven)
+        del table["load"]
+        pairs.append(write_read(tmp_path, index, table, driven))
+    status, _, err = run_main(capsys, pairs)
+    assert status == 1
+    assert "load" in err
+
+
+# First 1 after an idle DQ
+
+def test_first_one_after_idle_on_each_sampler(tmp_path, capsys):
+    reads = stream(4)
+    firsts = {index: reads[index].index(1) for index in (1, 3)}
+    sides = {index: "rise" if first % 2 == HISTORY % 2 else "fall" for index, first in firsts.items()}
+    assert sorted(sides.values()) == ["fall", "rise"]
+    print("first 1 after idle 6 ps late on read 1, on time on read 3")
+    pairs = [write_read(tmp_path, index, synthetic_read(driven, shifts={firsts[1]: 6e-12} if index == 1 else None),
+                        driven) for index, driven in enumerate(reads)]
+    status, figures, err = run_main(capsys, pairs, ["--idle-first-both"])
+    assert status == 0, err
+    late, other = sides[1], sides[3]
+    nominal = {"rise": (47.5, 40.5), "fall": (68.5, 60.5)}
+    assert figures[f"setup_margin_idle_first_{late}_ps"] == pytest.approx(nominal[late][0] - 6.0, abs=0.5)
+    assert figures[f"setup_margin_idle_first_{other}_ps"] == pytest.approx(nominal[other][0], abs=0.5)
+    assert figures[f"hold_margin_idle_first_{other}_ps"] == pytest.approx(nominal[other][1], abs=0.5)
+
+
+def test_first_one_on_one_sampler_only_fails_when_both_are_needed(tmp_path, capsys):
+    pairs = two_reads(tmp_path)
+    status, figures, err = run_main(capsys, pairs)
+    assert status == 0, err
+    assert "no idle read starts its first 1" in err
+    status, _, err = run_main(capsys, pairs, ["--idle-first-both"])
+    assert status == 1
+    assert "no idle read starts its first 1" in err
+
+
+def test_idle_read_of_zeros_fails():
+    with pytest.raises(lm.MeasureError, match="drives no 1"):
+        lm.idle_first_one([0] * 12, HISTORY, {"rise": [], "fall": []})
+
+
+# Reads at other seeds
+
+def seed_pairs(tmp_path, steady):
+    """Two seed-1 reads with strobe_b 3 ps late, and one idle read at each seed of steady."""
+    pairs = two_reads(tmp_path)
+    idle = stream(2)[1]
+    runs = []
+    for seed, late in steady.items():
+        table = synthetic_read(idle, strobe_b_late=late, flip=2 if seed == 3 else None)
+        runs += ["--seed-run", f"{seed}:{write_read(tmp_path, 10 + seed, table, idle, 'idle')}"]
+    return pairs, runs
+
+
+def test_seed_with_the_largest_steady_duty_error_in_either_order(tmp_path, capsys):
+    for steady, chosen in (({2: -7e-12, 3: 5e-12}, 2), ({2: 5e-12, 3: -7e-12}, 3)):
+        print(f"steady duty errors {steady}, seed {chosen} expected")
+        pairs, runs = seed_pairs(tmp_path, steady)
+        status, figures, err = run_main(capsys, pairs, runs)
+        assert status == 0, err
+        assert figures["worst_duty_seed"] == chosen
+        assert figures["strobe_duty_error_steady_worst_duty_ps"] == pytest.approx(-7.0, abs=0.3)
+        assert figures["strobe_duty_error_steady_seed1_ps"] == pytest.approx(3.0, abs=0.3)
+        assert figures["strobe_duty_error_steady_ps"] == pytest.approx(3.0, abs=0.3)
+        assert figures["errors_seed3"] == 1
+        assert figures["errors_worst_duty"] == (1 if chosen == 3 else 0)
+        assert figures["errors"] == 0
+        assert figures["bits_seed2"] == 32
+        # the rise sampler keeps its margins, the fall sampler's edges move with strobe_b
+        assert figures["setup_margin_worst_duty_rise_ps"] == pytest.approx(47.5, abs=0.5)
+        assert figures["setup_margin_worst_duty_fall_ps"] == pytest.approx(72.5 - 7.0 - 7.0, abs=0.5)
+        assert figures["hold_margin_worst_duty_fall_ps"] == pytest.approx(72.5 + 7.0 - 9.0, abs=0.5)
+
+
+def test_seed_one_wins_when_its_duty_error_is_largest(tmp_path, capsys):
+    pairs, runs = seed_pairs(tmp_path, {2: 1e-12, 4: -2e-12})
+    status, figures, err = run_main(capsys, pairs, runs)
+    assert status == 0, err
+    assert figures["worst_duty_seed"] == 1
+    assert figures["setup_margin_worst_duty_ps"] == figures["setup_margin_ps"]
+
+
+def test_garbled_seed_run_fails(tmp_path, capsys):
+    pairs, runs = seed_pairs(tmp_path, {2: 1e-12})
+    for bad in (runs[1].split(":", 1)[1], "1:" + runs[1].split(":", 1)[1], "x:" + runs[1].split(":", 1)[1]):
+        status, _, err = run_main(capsys, pairs, ["--seed-run", bad])
+        assert status == 1
+        assert "seed run" in err
