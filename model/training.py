@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -37,8 +38,10 @@ SCALARS = ("vddq_v", "cscale", "termination_ohm", "input_cap_ff", "offset_sigma_
            "hold_ps", "dq_rise_delay_ps", "dq_fall_delay_ps")
 STROBE_SCALARS = ("strobe_insertion_first_ps", "strobe_insertion_steady_ps", "strobe_duty_error_first_ps",
                   "strobe_duty_error_steady_ps")
+STROBE_EXTREMES = ("strobe_duty_error_first_min_ps", "strobe_duty_error_first_max_ps",
+                   "strobe_duty_error_steady_min_ps", "strobe_duty_error_steady_max_ps")
 APERTURES = ("setup_rise_ps", "hold_rise_ps", "setup_fall_ps", "hold_fall_ps")
-OPTIONAL = STROBE_SCALARS + APERTURES + ("dq_rise_fall_difference_ps",)
+OPTIONAL = STROBE_SCALARS + STROBE_EXTREMES + APERTURES + ("dq_rise_fall_difference_ps",)
 TRAINER_KEYS = ("training_clocks", "strobe_code", "gate_cycle", "gate_half", "gate_tap",
                 "train_done", "train_timeout") + tuple(f"deskew_code_{bit}" for bit in range(BITS))
 
@@ -127,6 +130,12 @@ def read_blocks(path, strobe=True):
     given = [key for key in APERTURES if key in blocks]
     if given and len(given) != len(APERTURES):
         raise TrainingError(f"{path}: sampler apertures {', '.join(given)} without the others")
+    given = [key for key in STROBE_EXTREMES if key in blocks]
+    if given and len(given) != len(STROBE_EXTREMES):
+        raise TrainingError(f"{path}: strobe duty extremes {', '.join(given)} without the others")
+    for cycle in ("first", "steady"):
+        if given and blocks[f"strobe_duty_error_{cycle}_min_ps"] > blocks[f"strobe_duty_error_{cycle}_max_ps"]:
+            raise TrainingError(f"{path}: strobe duty error {cycle} minimum lies above its maximum")
     for key in ("vddq_v", "cscale", "termination_ohm"):
         if blocks[key] <= 0:
             raise TrainingError(f"{path}: {key} must be positive, got {blocks[key]}")
@@ -165,19 +174,34 @@ def apertures(blocks):
     return ((blocks["setup_ps"], blocks["hold_ps"]),) * 2
 
 
-def timing_inputs(blocks, strobe_ps, offset_s, insertion_estimate_ps=None):
+def duty_extremes(blocks):
+    """Strobe duty errors (ps) of the first and the later cycles to train at, by name.
+
+    Where the strobe path run gives the lowest and highest error over its
+    seeds, both are trained on, because the lane's own draw can land on
+    either side. Otherwise the largest error, sign kept, stands alone.
+    """
+    if "strobe_duty_error_steady_min_ps" in blocks:
+        return {extreme: (blocks[f"strobe_duty_error_first_{extreme}_ps"],
+                          blocks[f"strobe_duty_error_steady_{extreme}_ps"]) for extreme in ("min", "max")}
+    return {"largest": (blocks["strobe_duty_error_first_ps"], blocks["strobe_duty_error_steady_ps"])}
+
+
+def timing_inputs(blocks, strobe_ps, offset_s, insertion_estimate_ps=None, duty_ps=None):
     """Sampling edge figures of the model in seconds.
 
     The strobe path run measures its insertions at strobe_run_code, so the
     nominal table's delay of that code (strobe_ps, relative to code 0) is
     taken off to place every other code. Before that run, an estimate of the
     code 0 insertion stands for both cycles and the duty errors are 0.
+    duty_ps replaces the duty errors of the first and the later cycles.
     """
     if insertion_estimate_ps is None:
         code = blocks["strobe_run_code"]
         insertion = (blocks["strobe_insertion_first_ps"] - strobe_ps[code],
                      blocks["strobe_insertion_steady_ps"] - strobe_ps[code])
-        duty = (blocks["strobe_duty_error_first_ps"], blocks["strobe_duty_error_steady_ps"])
+        duty = duty_ps if duty_ps is not None else (blocks["strobe_duty_error_first_ps"],
+                                                    blocks["strobe_duty_error_steady_ps"])
     else:
         insertion = (insertion_estimate_ps, insertion_estimate_ps)
         duty = (0.0, 0.0)
@@ -229,7 +253,7 @@ def delay_table(measured, entries, codes, column):
 class LaneModel:
     """Pulse responses, eye and sampler figures of one corner."""
 
-    def __init__(self, blocks, parameters=None, insertion_estimate_ps=None):
+    def __init__(self, blocks, parameters=None, insertion_estimate_ps=None, duty_ps=None):
         self.blocks = blocks
         capacitance = statistical.PAD_CAPACITANCE_F * blocks["cscale"] + blocks["input_cap_ff"] * 1e-15
         self.time, self.pulse = statistical.pulse_response(blocks["vddq_v"], blocks["termination_ohm"],
@@ -241,7 +265,7 @@ class LaneModel:
         self.slew = statistical.edge_slew(self.time, self.pulse, self.vref)
         self.offset_s = OFFSET_SIGMAS * blocks["offset_sigma_mv"] * 1e-3 / self.slew
         self.strobe_ps, _ = delay_table(blocks["strobe_delay"], STROBE_ENTRIES, STROBE_CODES, 0)
-        self.timing = timing_inputs(blocks, self.strobe_ps, self.offset_s, insertion_estimate_ps)
+        self.timing = timing_inputs(blocks, self.strobe_ps, self.offset_s, insertion_estimate_ps, duty_ps)
 
     def margin_1e12_ui(self):
         """Width (UI) of the strobe positions that every sampling edge of both
@@ -468,6 +492,57 @@ def pulse_errors(model, time_s, pad_v, start_s):
     return 100 * (pad_v.max() - peak) / peak, 100 * np.abs(pad_v - model_v).max() / peak
 
 
+def train_cases(model, blocks, folder, vvp, say, corner, strobe_fs, deskew_fs, gate_fs, gate_window_fs):
+    """Write the case files, run the trainer on every skew case both ways and
+    return the worst figures, the lane case's codes and the failures."""
+    clipped = 0
+    worst = {"training_clocks": 0, "centre_error_steps": 0.0, "downward_error_steps": 0,
+             "gate_margin_ps": math.inf}
+    figures = {}
+    failures = []
+    lane = None
+    for name, skews in SKEW_CASES.items():
+        windows = case_windows(model, skews)
+        clipped += clipped_edges(windows, strobe_fs, deskew_fs)
+        path = folder / f"{name}.case"
+        case_file.write_case(path, strobe_fs, deskew_fs, windows, gate_fs, gate_window_fs, 0,
+                             comment=f"statistical model, corner {corner}, skew case {name} (ps): "
+                                     + " ".join(f"{skew:g}" for skew in skews))
+        say(f"model {corner}: case {name}, windows (ps) "
+            + " ".join(f"{low / 1000:.1f}..{high / 1000:.1f}" for low, high in windows))
+
+        # Keep every read of the lane case for the training trace
+        upward = run_trainer(vvp, path, False, trace=name == LANE_CASE)
+        downward = run_trainer(vvp, path, True)
+        for direction, result in (("upward", upward), ("downward", downward)):
+            say(f"model {corner}: case {name} {direction}: {result['training_clocks']} clocks, "
+                f"strobe code {result['strobe_code']}, {result['verdict']}")
+            worst["training_clocks"] = max(worst["training_clocks"], result["training_clocks"])
+            if result["train_done"] != 1 or result["train_timeout"] != 0:
+                failures.append(f"{name} {direction}: training did not complete")
+        if upward["train_done"] != 1 or downward["train_done"] != 1:
+            continue
+        worst["centre_error_steps"] = max(worst["centre_error_steps"],
+                                          centre_error(upward, windows, strobe_fs, deskew_fs))
+        worst["downward_error_steps"] = max(worst["downward_error_steps"],
+                                            abs(downward["strobe_code"] - upward["strobe_code"]))
+        worst["gate_margin_ps"] = min(worst["gate_margin_ps"], *(
+            gate_margin(upward, blocks["gate_tap_ps"], blocks[key])
+            for key in ("gate_window_ps", "gate_preamble_ps") if key in blocks))
+        if name == LANE_CASE:
+            lane = upward
+            position = strobe_fs[upward["strobe_code"]] - deskew_fs[upward["deskew_code_0"]]
+            setup, hold = model.lane_margins(skews[0], position / 1000)
+            figures["setup_margin_ps_model"] = setup
+            figures["hold_margin_ps_model"] = hold
+
+    if not failures:
+        figures.update(worst)
+    figures["margin_1e12_ui"] = model.margin_1e12_ui()
+    figures["clipped_edges"] = clipped
+    return figures, lane, failures
+
+
 # Bench
 
 def evaluate(blocks, folder, vvp, parameters=None, say=print, pulse=None):
@@ -520,51 +595,46 @@ def evaluate(blocks, folder, vvp, parameters=None, say=print, pulse=None):
     gate_window_fs = [int(math.ceil(blocks["gate_window_ps"][0] * 1000)),
                       int(math.floor(blocks["gate_window_ps"][1] * 1000))]
 
-    clipped = 0
-    worst = {"training_clocks": 0, "centre_error_steps": 0.0, "downward_error_steps": 0,
-             "gate_margin_ps": math.inf}
-    failures = []
+    # Train at each strobe duty extreme and keep the worse figures
+    base = model.timing
     lane = None
-    for name, skews in SKEW_CASES.items():
-        windows = case_windows(model, skews)
-        clipped += clipped_edges(windows, strobe_fs, deskew_fs)
-        path = folder / f"{name}.case"
-        case_file.write_case(path, strobe_fs, deskew_fs, windows, gate_fs, gate_window_fs, 0,
-                             comment=f"statistical model, corner {corner}, skew case {name} (ps): "
-                                     + " ".join(f"{skew:g}" for skew in skews))
-        say(f"model {corner}: case {name}, windows (ps) "
-            + " ".join(f"{low / 1000:.1f}..{high / 1000:.1f}" for low, high in windows))
-
-        # Keep every read of the lane case for the training trace
-        upward = run_trainer(vvp, path, False, trace=name == LANE_CASE)
-        downward = run_trainer(vvp, path, True)
-        for direction, result in (("upward", upward), ("downward", downward)):
-            say(f"model {corner}: case {name} {direction}: {result['training_clocks']} clocks, "
-                f"strobe code {result['strobe_code']}, {result['verdict']}")
-            worst["training_clocks"] = max(worst["training_clocks"], result["training_clocks"])
-            if result["train_done"] != 1 or result["train_timeout"] != 0:
-                failures.append(f"{name} {direction}: training did not complete")
-        if upward["train_done"] != 1 or downward["train_done"] != 1:
-            continue
-        worst["centre_error_steps"] = max(worst["centre_error_steps"],
-                                          centre_error(upward, windows, strobe_fs, deskew_fs))
-        worst["downward_error_steps"] = max(worst["downward_error_steps"],
-                                            abs(downward["strobe_code"] - upward["strobe_code"]))
-        worst["gate_margin_ps"] = min(worst["gate_margin_ps"], *(
-            gate_margin(upward, blocks["gate_tap_ps"], blocks[key])
-            for key in ("gate_window_ps", "gate_preamble_ps") if key in blocks))
-        if name == LANE_CASE:
-            lane = upward
-            position = strobe_fs[upward["strobe_code"]] - deskew_fs[upward["deskew_code_0"]]
-            setup, hold = model.lane_margins(skews[0], position / 1000)
-            figures["setup_margin_ps_model"] = setup
-            figures["hold_margin_ps_model"] = hold
+    failures = []
+    chosen = None
+    extremes = duty_extremes(blocks)
+    for extreme, (first, steady) in extremes.items():
+        model.timing = dataclasses.replace(base, duty_first_s=first * 1e-12, duty_steady_s=steady * 1e-12)
+        run_folder = folder / f"duty_{extreme}" if len(extremes) > 1 else folder
+        run_folder.mkdir(parents=True, exist_ok=True)
+        say(f"model {corner}: training at the {extreme} strobe duty error, {first:+.2f} ps first cycle and "
+            f"{steady:+.2f} ps later")
+        found, trained, failed = train_cases(model, blocks, run_folder, vvp, say, corner,
+                                             strobe_fs, deskew_fs, gate_fs, gate_window_fs)
+        failures += [f"{extreme} duty error: {failure}" for failure in failed]
+        for name, pick in (("training_clocks", max), ("centre_error_steps", max), ("downward_error_steps", max),
+                           ("gate_margin_ps", min), ("margin_1e12_ui", min), ("clipped_edges", max)):
+            if name in found:
+                figures[name] = pick(figures[name], found[name]) if name in figures else found[name]
+        if trained is not None:
+            worse = min(found["setup_margin_ps_model"], found["hold_margin_ps_model"])
+            if chosen is None or worse < chosen[0]:
+                chosen = (worse, extreme, run_folder)
+                lane = trained
+                figures["setup_margin_ps_model"] = found["setup_margin_ps_model"]
+                figures["hold_margin_ps_model"] = found["hold_margin_ps_model"]
+                figures["lane_strobe_duty_error_steady_ps"] = steady
+    model.timing = base
+    if chosen is not None and chosen[2] != folder:
+        say(f"model {corner}: the lane takes the codes trained at the {chosen[1]} duty error, whose margin is the worse")
+        for suffix in (".case", ".log"):
+            shutil.copy(chosen[2] / f"{LANE_CASE}{suffix}", folder / f"{LANE_CASE}{suffix}")
 
     # Give no training figure unless every case trained, so a failed case never reads as a pass
-    if not failures:
-        figures.update(worst)
-    figures["margin_1e12_ui"] = model.margin_1e12_ui()
-    figures["clipped_edges"] = clipped
+    if failures:
+        for name in ("training_clocks", "centre_error_steps", "downward_error_steps", "gate_margin_ps"):
+            figures.pop(name, None)
+    if "strobe_duty_error_steady_min_ps" in blocks:
+        for name in STROBE_EXTREMES:
+            figures[name] = blocks[name]
     figures["eye_width_ui_model"] = eye["width_ui"]
     figures["eye_height_mv_model"] = eye["height_v"] * 1e3
     figures["eye_width_isi_ui_model"] = eye["isi_width_s"] / statistical.UI_S
@@ -663,6 +733,17 @@ def main(argv=None):
              "strobe path run, first strobe cycle, at strobe_run_code"),
             ("strobe_duty_error_steady_ps", f"{figures['strobe_duty_error_steady_ps']:.2f}",
              "strobe path run, later strobe cycles, at strobe_run_code"),
+            ("strobe_duty_error_first_min_ps", f"{figures.get('strobe_duty_error_first_min_ps', math.nan):.2f}",
+             "strobe path run, first strobe cycle, lowest over the seeds, trained on"),
+            ("strobe_duty_error_first_max_ps", f"{figures.get('strobe_duty_error_first_max_ps', math.nan):.2f}",
+             "strobe path run, first strobe cycle, highest over the seeds, trained on"),
+            ("strobe_duty_error_steady_min_ps", f"{figures.get('strobe_duty_error_steady_min_ps', math.nan):.2f}",
+             "strobe path run, later strobe cycles, lowest over the seeds, trained on"),
+            ("strobe_duty_error_steady_max_ps", f"{figures.get('strobe_duty_error_steady_max_ps', math.nan):.2f}",
+             "strobe path run, later strobe cycles, highest over the seeds, trained on"),
+            ("lane_strobe_duty_error_steady_ps", f"{figures.get('lane_strobe_duty_error_steady_ps', math.nan):.2f}",
+             "later cycles' duty error of the training whose lane margins are the worse, which sets the lane's "
+             "codes and the model's setup and hold margins"),
             ("dq_delay_rise_min_ps", f"{figures['dq_delay_rise_min_ps']:.2f}", "earliest rising data path delay"),
             ("dq_delay_rise_max_ps", f"{figures['dq_delay_rise_max_ps']:.2f}", "latest rising data path delay"),
             ("dq_delay_fall_min_ps", f"{figures['dq_delay_fall_min_ps']:.2f}", "earliest falling data path delay"),
