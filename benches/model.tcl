@@ -26,7 +26,8 @@ namespace eval model {
         eye_height_mv_model vref_v_model strobe_chain_drift_ps setup_margin_ps_model
         hold_margin_ps_model pulse_peak_error_pct pulse_shape_error_pct strobe_run_code
         strobe_insertion_first_ps strobe_insertion_steady_ps strobe_duty_error_first_ps
-        strobe_duty_error_steady_ps dq_delay_rise_min_ps dq_delay_rise_max_ps dq_delay_fall_min_ps
+        strobe_duty_error_steady_ps strobe_duty_error_steady_min_ps strobe_duty_error_steady_max_ps
+        trained_strobe_duty_error_steady_ps dq_delay_rise_min_ps dq_delay_rise_max_ps dq_delay_fall_min_ps
         dq_delay_fall_max_ps aperture_setup_rise_ps aperture_hold_rise_ps aperture_setup_fall_ps
         aperture_hold_fall_ps}
 }
@@ -281,7 +282,8 @@ proc model::blocks {run folder} {
         [dict get $predicted strobe_insertion_estimate_ps] ps, seeds $strobe_seeds"
     set strobe [strobe_runs::path $run $strobe_seeds $code]
     append text "strobe_run_code $code\n"
-    foreach name {insertion_first_ps insertion_steady_ps duty_error_first_ps duty_error_steady_ps} {
+    foreach name {insertion_first_ps insertion_steady_ps duty_error_first_ps duty_error_steady_ps
+            duty_error_first_min_ps duty_error_first_max_ps duty_error_steady_min_ps duty_error_steady_max_ps} {
         append text "strobe_$name [dict get $strobe $name]\n"
     }
     bench::write_file [file join $folder blocks.txt] $text

@@ -323,7 +323,8 @@ proc strobe_runs::read_stop {first_rise cycles code} {
 # Returns insertion_ps and duty_error_ps over every cycle, and the same split into the first
 # cycle of the read (insertion_first_ps, duty_error_first_ps) and the later ones
 # (insertion_steady_ps, duty_error_steady_ps). Duty errors are the worst, sign kept, and
-# insertion delays the mean over the seeds. A seed 0 runs without mismatch. The reads carry two strobe cycles by default, which holds the
+# insertion delays the mean over the seeds. duty_error_first_min_ps and its _max_ps, and the same of
+# steady, are the lowest and highest of the seeds' own worst errors. A seed 0 runs without mismatch. The reads carry two strobe cycles by default, which holds the
 # first cycle after the preamble, where the error is largest, at about half the cost of eight.
 proc strobe_runs::path {run seeds strobe_code {cycles 2}} {
     variable period
@@ -358,6 +359,25 @@ proc strobe_runs::path {run seeds strobe_code {cycles 2}} {
             bench::fail "strobe path: the measurement gave no $name"
         }
         dict set found $key [dict get $figures $name]
+    }
+
+    # Keep the lowest and highest duty error over the seeds, each seed's own worst with its sign
+    foreach cycle {first steady} {
+        set values($cycle) {}
+    }
+    foreach file $files {
+        set own [measure [list burst --vdd [dict get $run values vdd] --first-rise $first \
+            --cycles $cycles --period $period --files $file]]
+        foreach cycle {first steady} {
+            if {![dict exists $own strobe_duty_error_${cycle}_ps]} {
+                bench::fail "strobe path: the measurement of [file tail $file] gave no strobe_duty_error_${cycle}_ps"
+            }
+            lappend values($cycle) [dict get $own strobe_duty_error_${cycle}_ps]
+        }
+    }
+    foreach cycle {first steady} {
+        dict set found duty_error_${cycle}_min_ps [tcl::mathfunc::min {*}$values($cycle)]
+        dict set found duty_error_${cycle}_max_ps [tcl::mathfunc::max {*}$values($cycle)]
     }
     return $found
 }

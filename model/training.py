@@ -621,12 +621,12 @@ def evaluate(blocks, folder, vvp, parameters=None, say=print, pulse=None):
                 lane = trained
                 figures["setup_margin_ps_model"] = found["setup_margin_ps_model"]
                 figures["hold_margin_ps_model"] = found["hold_margin_ps_model"]
-                figures["lane_strobe_duty_error_steady_ps"] = steady
+                figures["trained_strobe_duty_error_steady_ps"] = steady
     model.timing = base
     if chosen is not None and chosen[2] != folder:
         say(f"model {corner}: the lane takes the codes trained at the {chosen[1]} duty error, whose margin is the worse")
-        for suffix in (".case", ".log"):
-            shutil.copy(chosen[2] / f"{LANE_CASE}{suffix}", folder / f"{LANE_CASE}{suffix}")
+        for path in chosen[2].glob(f"{LANE_CASE}.*"):
+            shutil.copy(path, folder / path.name)
 
     # Give no training figure unless every case trained, so a failed case never reads as a pass
     if failures:
@@ -741,7 +741,7 @@ def main(argv=None):
              "strobe path run, later strobe cycles, lowest over the seeds, trained on"),
             ("strobe_duty_error_steady_max_ps", f"{figures.get('strobe_duty_error_steady_max_ps', math.nan):.2f}",
              "strobe path run, later strobe cycles, highest over the seeds, trained on"),
-            ("lane_strobe_duty_error_steady_ps", f"{figures.get('lane_strobe_duty_error_steady_ps', math.nan):.2f}",
+            ("trained_strobe_duty_error_steady_ps", f"{figures.get('trained_strobe_duty_error_steady_ps', math.nan):.2f}",
              "later cycles' duty error of the training whose lane margins are the worse, which sets the lane's "
              "codes and the model's setup and hold margins"),
             ("dq_delay_rise_min_ps", f"{figures['dq_delay_rise_min_ps']:.2f}", "earliest rising data path delay"),

@@ -473,3 +473,66 @@ def test_gate_margin_takes_the_preamble(tmp_path, monkeypatch):
 def case_windows_width(tmp_path):
     low, high = case_file.read_case(tmp_path / "run" / "spread.case")["windows"][0]
     return (high - low) / 1000
+
+
+# Both signed extremes of the strobe duty error
+
+def extreme_lines(first_min, first_max, steady_min, steady_max):
+    return block_lines() + [f"strobe_duty_error_first_min_ps {first_min}", f"strobe_duty_error_first_max_ps {first_max}",
+                            f"strobe_duty_error_steady_min_ps {steady_min}",
+                            f"strobe_duty_error_steady_max_ps {steady_max}"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (block_lines() + ["strobe_duty_error_steady_min_ps -2"], "without the others"),
+    (extreme_lines(-7, -5, 3, -2), "steady minimum lies above its maximum"),
+    (extreme_lines(-5, -7, -2, 3), "first minimum lies above its maximum"),
+    (extreme_lines(-7, -5, "x", 3), "not a number"),
+])
+def test_garbled_duty_extremes_fail(tmp_path, lines, message):
+    with pytest.raises(training.TrainingError, match=message):
+        training.read_blocks(write_blocks(tmp_path, lines))
+
+
+def test_duty_extremes_by_name(tmp_path):
+    blocks = training.read_blocks(write_blocks(tmp_path, extreme_lines(-8, -6, -3, 5)))
+    assert training.duty_extremes(blocks) == {"min": (-8, -3), "max": (-6, 5)}
+    blocks = training.read_blocks(write_blocks(tmp_path, block_lines()))
+    assert training.duty_extremes(blocks) == {"largest": (1.0, 1.0)}
+
+
+@pytest.mark.parametrize("steady, chosen", [((-6.0, 1.0), "min"), ((-1.0, 6.0), "max")])
+def test_evaluate_trains_at_both_duty_extremes(tmp_path, monkeypatch, steady, chosen):
+    print(f"steady duty errors {steady}: the lane takes the codes of the {chosen} side")
+    clocks = {name: 2000 for name in training.SKEW_CASES}
+    monkeypatch.setattr(training, "run_trainer", ideal_trainer(clocks))
+    blocks = training.read_blocks(write_blocks(tmp_path, extreme_lines(-2, -2, *steady)))
+    figures, lane, failures = training.evaluate(blocks, tmp_path / "run", "unused", say=lambda text: None)
+    assert failures == []
+    assert figures["trained_strobe_duty_error_steady_ps"] == (steady[0] if chosen == "min" else steady[1])
+    assert figures["strobe_duty_error_steady_min_ps"] == steady[0]
+    assert figures["strobe_duty_error_steady_max_ps"] == steady[1]
+
+    # Each side alone, as a block file with only the largest duty error
+    alone = {}
+    for side, value in (("min", steady[0]), ("max", steady[1])):
+        lines = [line for line in block_lines() if not line.startswith("strobe_duty_error")]
+        lines += ["strobe_duty_error_first_ps -2", f"strobe_duty_error_steady_ps {value}"]
+        alone[side] = training.evaluate(training.read_blocks(write_blocks(tmp_path, lines)), tmp_path / side,
+                                        "unused", say=lambda text: None)
+    assert figures["margin_1e12_ui"] == min(alone[side][0]["margin_1e12_ui"] for side in alone)
+    assert figures["setup_margin_ps_model"] == alone[chosen][0]["setup_margin_ps_model"]
+    assert figures["hold_margin_ps_model"] == alone[chosen][0]["hold_margin_ps_model"]
+    assert lane == alone[chosen][1]
+    assert (tmp_path / "run" / "duty_min" / "spread.case").is_file()
+    assert (tmp_path / "run" / "spread.case").read_text() == (tmp_path / "run" / f"duty_{chosen}" / "spread.case").read_text()
+
+
+def test_main_prints_the_duty_extremes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(training, "run_trainer", ideal_trainer({name: 2000 for name in training.SKEW_CASES}))
+    path = write_blocks(tmp_path, extreme_lines(-8, -6, -3, 5))
+    assert training.main(["--blocks", str(path), "--folder", str(tmp_path / "run"), "--trainer", "unused"]) == 0
+    printed = capsys.readouterr().out
+    for line in ("strobe_duty_error_steady_min_ps = -3.00", "strobe_duty_error_steady_max_ps = 5.00",
+                 "strobe_duty_error_first_min_ps = -8.00", "trained_strobe_duty_error_steady_ps = "):
+        assert line in printed
