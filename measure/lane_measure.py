@@ -523,6 +523,10 @@ def largest_duty_seed(seeds):
     return max(sorted(seeds), key=lambda seed: (abs(seeds[seed]["duty_steady"]), -seed))
 
 
+def fmt_ps(value):
+    return "open" if value is None else f"{value * 1e12:.2f} ps"
+
+
 def print_seed(name, figures):
     print(f"strobe_duty_error_first_{name}_ps = {figures['duty_first']:.2f}")
     print(f"strobe_duty_error_steady_{name}_ps = {figures['duty_steady']:.2f}")
@@ -798,7 +802,21 @@ def main(argv=None):
             seeds = {args.seed: seed_figures([seed_read(path, table, driven, start, args)
                                               for (path, table, driven), start in zip(runs, starts)], aperture)}
             for seed, reads in sorted(seed_runs.items()):
-                seeds[seed] = seed_figures([seed_read(*read, args) for read in reads], aperture)
+                found = [seed_read(*read, args) for read in reads]
+                for (path, *_), read in zip(reads, found):
+                    cycles = " ".join(f"{value * 1e12:+.2f}" for value in read["duty_first"] + read["duty_steady"])
+                    print(f"lane_measure: seed {seed}, {path}: strobe duty error by cycle {cycles} ps", file=sys.stderr)
+                    for side in SIDES:
+                        k, _, setup, hold = read[side][0]
+                        print(f"lane_measure: seed {seed}, {path}: first bit of the {side} sampler (bit "
+                              f"{k - args.history}) setup {fmt_ps(setup)}, hold {fmt_ps(hold)} before its aperture",
+                              file=sys.stderr)
+                    if read["idle_first"] is not None:
+                        side, k, setup, hold = read["idle_first"]
+                        print(f"lane_measure: seed {seed}, {path}: first 1 after idle is bit {k - args.history} on the "
+                              f"{side} sampler, setup {fmt_ps(setup)}, hold {fmt_ps(hold)} before its aperture",
+                              file=sys.stderr)
+                seeds[seed] = seed_figures(found, aperture)
             for seed in sorted(seeds):
                 print_seed(f"seed{seed}", seeds[seed])
             chosen = largest_duty_seed({seed: figures for seed, figures in seeds.items()})
