@@ -134,3 +134,20 @@ def test_sampling_offset_bad_input_fails(tmp_path, times, message):
     status, text = offset(tmp_path, *times)
     assert status != 0
     assert message in text
+
+
+# Bench arguments
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--seeds", "1,x"], "--seeds takes whole numbers"),
+    (["--seeds", "0"], "--seeds takes whole numbers"),
+    (["--jobs", "0"], "--jobs takes a positive"),
+])
+def test_bad_bench_arguments_fail(tmp_path, arguments, message):
+    print(f"deserializer bench with {' '.join(arguments)} must stop before any run")
+    environment = dict(os.environ, WIRE_DELAY="2", WIRE_SAMPLER="2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    environment.pop("SIGNOFF_HEADER", None)
+    run = subprocess.run(["tclsh", os.path.join(ROOT, "benches", "deserializer.tcl"), "tt", *arguments],
+                         cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert message in run.stderr
