@@ -60,6 +60,8 @@ Each failure met while building the slice, with its cause and fix.
 
 **Rise samplers' falling q taken late at ff.** In the clean-clone sign-off run of 1145a89 the ff lane read 6 of 128 bits wrong, each a 0 of the rise samplers' stream after a 1, with every sampling margin above 51 ps. With the sampler's q and the deserializer's capture clock probed (`LANE_CODES=... tclsh benches/lane.tcl ff`, two reads), q rose 13 ps after the strobe but fell 23 ps after it, and the replica clock (sample_rise) came 25.4 ps after the strobe, so q stood at about 0.29 V when the shift flip-flop took it. Two 1-fin inverters in the replica's output path clock the shift and word flip-flops later. The next change of q comes a strobe period later, so the hold side keeps about 200 ps.
 
+**Replica padding without a printed margin.** The two 1-fin padding inverters each carried a whole 15 mV threshold sigma, and no bench printed the margin they left. The deserializer bench and the lane now print each sampler's capture margin, from q's last crossing to the clock edge that takes it. Drawn as two 2-fin inverters at m = 4 the padding was faster, and the nominal rise margin at ff fell from 16.36 to 9.94 ps. Four such inverters give 15.64 ps nominal and 14.76 ps at worst over 8 seeds at ff (doc/deserializer_margins.md).
+
 **Deserializer bench stopped at ff on ideal pad sources.** With the bench on its real neighbours, the DQS receiver that sits on gate_open was first fed from ideal sources on its pads, and the ff run stopped with "timestep too small" on them. The pads are now driven through 40 ohm and 200 fF, as the DRAM driver and the pad capacitance are in the slice.
 
 ## DQS gate
@@ -164,6 +166,10 @@ Each failure met while building the slice, with its cause and fix.
 
 **Merged lane against the full lane.** The lane's reads merge the strobe line's stages above the coded entry and the deskew line's above its entry into one odd and one even instance (they never switch during a read), take the fourteen spine loads as two instances of seven parallel copies, and write the sources without breakpoints. Draw-only instances stand where the removed stages and selects were, so every kept device draws the same delvtrand at seed 1 (all 2,619 devices in common, read with `listing expand`). In a development run of `tclsh benches/lane.tcl ss` with the codes of the run of 266a758 (LANE_CODES: strobe 112, deskew 42, gate 0 1 2), every printed figure stayed within 0.16 ps (strobe_duty_error_steady_ps -2.67 to -2.51) and every crossing of the four reads' edge tables within 0.154 ps, while a read's analysis fell from about 230 to 145 CPU s. The ff reads at the ff codes of that run stayed within 0.07 ps. The strobe-path decks were not merged at first, because a loop variable of the header copy overwrote the argument that named the merged line; the device count from `listing expand` (1,899 against 1,499) showed it. A leaf cell cannot take a count parameter (xschem writes only the pins on its `.subckt` line, and ngspice refuses a parameter on the X line), so the benches write N parallel copies of a cell as a subcircuit of their own, with every device's m and draw scaled.
 
+**No first bit after idle on the fall sampler.** PRBS7 from 0x7f starts read 1 with 001 and read 3 with 1, so the first DQ edge after an idle DQ always fell on a rise sampler's bit, and no figure showed the fall sampler's first bit after idle. Read 3 starts at the first 01 of its stretch instead (two bits later in the stream), and the lane prints the setup and hold of the first 1 after idle for each sampler.
+
+**Lane margins at one draw of the strobe path.** The lane ran its margins at seed 1 alone, whose strobe path draw gave a steady duty error of -2.70 ps at ss, while the strobe path bench's seeds spread from -2.8 to +5.8 ps. The lane's draws differ from that bench's, so the lane now adds one idle read of one burst at each of seeds 2, 3 and 4, takes the seed with the largest steady duty error among its own four, and prints that seed's margins beside seed 1's. At ss (commit 2982ab1) seeds 1 to 4 gave -2.01, +3.24, +3.69 and -3.36 ps, and seed 3 kept 49.65 ps of setup and 47.13 ps of hold against 50.26 and 46.11 ps at seed 1, with no error. The three reads cost 280 CPU s of analysis at ss.
+
 ## Strobe path
 
 **Strobe duty error 8 to 19 ps against a 4 ps budget.** With the sampler clocks taken from rising edges of the two chains, the time from a strobe rise to the next strobe_b rise, less T/2, is -19.2 ps at ss at its worst (code 319, first cycle of a read), -8.1 ps after the first cycle, and -11.2 and -8.5 ps at tt and ff at one seed (`tclsh benches/strobe_path.tcl CORNER`). The gate and the driver add about 1 ps each. The receiver's first pulse after the preamble comes out 4.8 to 7.8 ps short at ss, most of it already at the pads, whose first differential pulse is 5.0 ps short (120.0 ps) from the preamble's interference; the receiver takes about 2.8 ps from it, as from later pulses. The delay line's complement chain is about 2.3 ps faster than its true chain at ss, because delay_input puts one more inverter on the true side, and its first edge after an idle period at code 319 is about 10 ps off the later ones. Attempts: a symmetric gate (-5.7 to about +0.5 ps), a redrawn driver (1.65 to 1.33 ps of spread), and a gate placed 130 to 155 ps ahead of the first edge.
@@ -193,6 +199,8 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 **Centre 1.07 steps off at ff.** In the clean-clone sign-off run of this release the all_m20 case at ff trained to strobe code 104, while the middle of its common window in time lies at code 105.07. The passing codes run from 70 to 139, the trainer rounds their middle (104.5) down, and both window edges are quantised to a code (the high edge falls 1.3 ps inside code 139, the low edge 0.3 ps inside code 70). Each of these can cost half a step, and the uneven fine steps at ff (0.89 to 1.44 ps) take the sum past one step. It is open.
 
 **Strobe run code predicted high.** The model runs its strobe path at the code where the lane case is predicted to train, from the pads-to-gate delay and the line's code-0 delay, with the strobe driver left out. The driver's 43 ps put the prediction about 10 codes above the trained code at ss (123 against 113). The strobe's duty error varies slowly with the code, and both codes are printed.
+
+**Trained at one signed duty error.** The model trained on the largest strobe duty error over its 4 strobe seeds, sign kept (+5.75 ps steady at ss), while the lane's own draw at seed 1 gave -2.70 ps, so the side the lane ran on was never trained for. The strobe path run now gives the lowest and highest error over its seeds, the model trains at both, keeps the worse figures, and gives the lane the codes of the side whose lane margin is the worse.
 
 ## Logic
 
