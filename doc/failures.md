@@ -166,7 +166,7 @@ Each failure met while building the slice, with its cause and fix.
 
 **Merged lane against the full lane.** The lane's reads merge the strobe line's stages above the coded entry and the deskew line's above its entry into one odd and one even instance (they never switch during a read), take the fourteen spine loads as two instances of seven parallel copies, and write the sources without breakpoints. Draw-only instances stand where the removed stages and selects were, so every kept device draws the same delvtrand at seed 1 (all 2,619 devices in common, read with `listing expand`). In a development run of `tclsh benches/lane.tcl ss` with the codes of the run of 266a758 (LANE_CODES: strobe 112, deskew 42, gate 0 1 2), every printed figure stayed within 0.16 ps (strobe_duty_error_steady_ps -2.67 to -2.51) and every crossing of the four reads' edge tables within 0.154 ps, while a read's analysis fell from about 230 to 145 CPU s. The ff reads at the ff codes of that run stayed within 0.07 ps. The strobe-path decks were not merged at first, because a loop variable of the header copy overwrote the argument that named the merged line; the device count from `listing expand` (1,899 against 1,499) showed it. A leaf cell cannot take a count parameter (xschem writes only the pins on its `.subckt` line, and ngspice refuses a parameter on the X line), so the benches write N parallel copies of a cell as a subcircuit of their own, with every device's m and draw scaled.
 
-**No first bit after idle on the fall sampler.** PRBS7 from 0x7f starts read 1 with 001 and read 3 with 1, so the first DQ edge after an idle DQ always fell on a rise sampler's bit, and no figure showed the fall sampler's first bit after idle. Read 3 starts at the first 01 of its stretch instead (two bits later in the stream), and the lane prints the setup and hold of the first 1 after idle for each sampler.
+**No first bit after idle on the fall sampler.** PRBS7 from 0x7f starts read 1 with 001 and read 3 with 1, so the first DQ edge after an idle DQ always fell on a rise sampler's bit, and no figure showed the fall sampler's first bit after idle. Read 3 starts at the first 01 of its stretch instead (two bits later in the stream), and the lane prints the setup and hold of the first 1 after idle for each sampler. At ss (commit 2982ab1) the fall sampler's first 1 after idle, bit 1 of read 3, set the lane's worst setup margin, 50.26 ps (hold 50.38 ps), against 53.86 and 46.44 ps for the rise sampler's bit 2 of read 1.
 
 **Lane margins at one draw of the strobe path.** The lane ran its margins at seed 1 alone, whose strobe path draw gave a steady duty error of -2.70 ps at ss, while the strobe path bench's seeds spread from -2.8 to +5.8 ps. The lane's draws differ from that bench's, so the lane now adds one idle read of one burst at each of seeds 2, 3 and 4, takes the seed with the largest steady duty error among its own four, and prints that seed's margins beside seed 1's. At ss (commit 2982ab1) seeds 1 to 4 gave -2.01, +3.24, +3.69 and -3.36 ps, and seed 3 kept 49.65 ps of setup and 47.13 ps of hold against 50.26 and 46.11 ps at seed 1, with no error. The three reads cost 280 CPU s of analysis at ss.
 
@@ -200,7 +200,7 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 
 **Strobe run code predicted high.** The model runs its strobe path at the code where the lane case is predicted to train, from the pads-to-gate delay and the line's code-0 delay, with the strobe driver left out. The driver's 43 ps put the prediction about 10 codes above the trained code at ss (123 against 113). The strobe's duty error varies slowly with the code, and both codes are printed.
 
-**Trained at one signed duty error.** The model trained on the largest strobe duty error over its 4 strobe seeds, sign kept (+5.75 ps steady at ss), while the lane's own draw at seed 1 gave -2.70 ps, so the side the lane ran on was never trained for. The strobe path run now gives the lowest and highest error over its seeds, the model trains at both, keeps the worse figures, and gives the lane the codes of the side whose lane margin is the worse.
+**Trained at one signed duty error.** The model trained on the largest strobe duty error over its 4 strobe seeds, sign kept (+5.75 ps steady at ss), while the lane's own draw at seed 1 gave -2.70 ps, so the side the lane ran on was never trained for. The strobe path run now gives the lowest and highest error over its seeds, the model trains at both, keeps the worse figures, and gives the lane the codes of the side whose lane margin is the worse. At ss (commit 2982ab1) the extremes were -2.70 and +5.74 ps, the -2.70 ps side was the worse and trained the lane to strobe code 115 (113 before), with model margins of 48.57 ps setup and 39.52 ps hold.
 
 ## Logic
 
