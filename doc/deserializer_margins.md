@@ -46,4 +46,9 @@ The runs below were made on commit 2e03ced at wire factor 2, seeds 1 to 8, two n
 
 The rise sampler's margin is the smaller one at every corner, because its q is taken on the replica of its own edge, while load, which takes the fall sampler's q, comes after the replica through the load gate. The worst of the 48 runs is 14.76 ps, at ff. The bench was not run at tt, ss or the other crossings with seeds.
 
-In the lane, where both samplers see the real data path and the capture clocks drive the whole deserializer, the margins over the four reads at seed 1 at ss were 29.26 ps (rise) and 59.34 ps (fall), on commit 2982ab1 (`LANE_JOBS=2 MODEL_JOBS=2 tclsh benches/lane.tcl ss`).
+In the lane, where both samplers see the real data path and the capture clocks drive the whole deserializer, the margins over the four reads at seed 1 were these (commit 2982ab1, `LANE_JOBS=2 MODEL_JOBS=2 tclsh benches/lane.tcl CORNER`, development runs). Both lanes read every bit right. The lane was not run at tt.
+
+| Corner | Rise sampler (ps) | Fall sampler (ps) |
+|---|---|---|
+| ss | 29.26 | 59.34 |
+| ff | 15.06 | 30.38 |

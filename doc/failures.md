@@ -168,7 +168,7 @@ Each failure met while building the slice, with its cause and fix.
 
 **No first bit after idle on the fall sampler.** PRBS7 from 0x7f starts read 1 with 001 and read 3 with 1, so the first DQ edge after an idle DQ always fell on a rise sampler's bit, and no figure showed the fall sampler's first bit after idle. Read 3 starts at the first 01 of its stretch instead (two bits later in the stream), and the lane prints the setup and hold of the first 1 after idle for each sampler. At ss (commit 2982ab1) the fall sampler's first 1 after idle, bit 1 of read 3, set the lane's worst setup margin, 50.26 ps (hold 50.38 ps), against 53.86 and 46.44 ps for the rise sampler's bit 2 of read 1.
 
-**Lane margins at one draw of the strobe path.** The lane ran its margins at seed 1 alone, whose strobe path draw gave a steady duty error of -2.70 ps at ss, while the strobe path bench's seeds spread from -2.8 to +5.8 ps. The lane's draws differ from that bench's, so the lane now adds one idle read of one burst at each of seeds 2, 3 and 4, takes the seed with the largest steady duty error among its own four, and prints that seed's margins beside seed 1's. At ss (commit 2982ab1) seeds 1 to 4 gave -2.01, +3.24, +3.69 and -3.36 ps, and seed 3 kept 49.65 ps of setup and 47.13 ps of hold against 50.26 and 46.11 ps at seed 1, with no error. The three reads cost 280 CPU s of analysis at ss.
+**Lane margins at one draw of the strobe path.** The lane ran its margins at seed 1 alone, whose strobe path draw gave a steady duty error of -2.70 ps at ss, while the strobe path bench's seeds spread from -2.8 to +5.8 ps. The lane's draws differ from that bench's, so the lane now adds one idle read of one burst at each of seeds 2, 3 and 4, takes the seed with the largest steady duty error among its own four, and prints that seed's margins beside seed 1's. At ss (commit 2982ab1) seeds 1 to 4 gave -2.01, +3.24, +3.69 and -3.36 ps, and seed 3 kept 49.65 ps of setup and 47.13 ps of hold against 50.26 and 46.11 ps at seed 1, with no error. At ff seeds 1 to 4 gave +0.74, +4.45, +3.11 and -1.50 ps, and seed 2 kept 48.29 ps of setup and 55.65 ps of hold against 51.82 and 51.89 ps at seed 1. The three reads cost 280 CPU s of analysis at ss and 559 s at ff.
 
 ## Strobe path
 
