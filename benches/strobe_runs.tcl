@@ -41,7 +41,7 @@ proc strobe_runs::check_blocks {} {
         }
     }
     set cells {
-        dqs_receiver {in_p in_n out gate_open bias_p vdd vss}
+        dqs_receiver {in_p in_n out gate_open bias_p power_down vdd vss}
         strobe_driver {in in_b strobe strobe_b vdd vss}
         delay_input {in a b vdd vss}
     }

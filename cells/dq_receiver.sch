@@ -9,6 +9,7 @@ C {devices/ipin.sym} -600 -410 0 0 {name=p2 lab=vref}
 C {devices/opin.sym} 2000 -300 0 0 {name=p3 lab=out}
 C {devices/opin.sym} 2000 -40 0 0 {name=p7 lab=out_b}
 C {devices/ipin.sym} -600 -370 0 0 {name=p4 lab=bias_p}
+C {devices/ipin.sym} -600 -330 0 0 {name=p8 lab=power_down}
 C {devices/iopin.sym} -600 -440 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -600 220 0 1 {name=p6 lab=vss}
 C {asap7/pfet.sym} -20 -300 0 0 {name=N1 model=pmos_rvt l=20n nfin=4 m=26 note="tail, 52x the bias diode"}
@@ -38,6 +39,7 @@ C {asap7/pfet.sym} 1280 -160 0 1 {name=N15 model=pmos_lvt l=20n nfin=1 m=48 note
 C {asap7/pfet.sym} 1480 -160 0 0 {name=N16 model=pmos_lvt l=20n nfin=1 m=48 note="1:1 with N15, pulls stage_b up"}
 C {asap7/nfet.sym} 1480 60 0 0 {name=N17 model=nmos_lvt l=20n nfin=1 m=48 note="1:2 mirror of the left diode, pulls stage_b down"}
 C {asap7/pfet.sym} 1760 -100 0 0 {name=N18 model=pmos_rvt l=20n nfin=4 note="output inverter, matched to N12"}
+C {devices/lab_pin.sym} -60 -300 0 0 {name=l37 lab=tail_gate}
 C {asap7/nfet.sym} 1760 20 0 0 {name=N19 model=nmos_rvt l=20n nfin=8 note="matched to N13"}
 C {asap7/wire_cap.sym} 1320 -40 0 0 {name=C10 factor=1}
 C {asap7/wire_cap.sym} 1600 20 0 0 {name=C11 factor=1}
@@ -109,9 +111,8 @@ N 0 -230 80 -230 {lab=tail}
 N 80 -230 130 -230 {lab=tail}
 N 130 -230 130 -190 {lab=tail}
 N -600 -370 -500 -370 {lab=bias_p}
-N -500 -370 -60 -370 {lab=bias_p}
-N -60 -370 -60 -300 {lab=bias_p}
-N -60 -300 -40 -300 {lab=bias_p}
+N -600 -330 -540 -330 {lab=power_down}
+N -60 -300 -40 -300 {lab=tail_gate}
 N -600 -410 200 -410 {lab=vref}
 N 200 -410 200 -300 {lab=vref}
 N 200 -300 200 -160 {lab=vref}
@@ -253,3 +254,113 @@ N -420 0 -420 30 {lab=left}
 N -420 90 -420 220 {lab=vss}
 N 400 0 400 30 {lab=right}
 N 400 90 400 220 {lab=vss}
+C {asap7/pfet.sym} -400 420 0 0 {name=N20 model=pmos_rvt l=20n nfin=2 note="inverter for the switches, 2 fins set awake within a few ps of power_down"}
+N -380 450 -380 470 {lab=awake}
+C {devices/lab_pin.sym} -380 470 0 0 {name=lN20d lab=awake}
+N -420 420 -440 420 {lab=power_down}
+C {devices/lab_pin.sym} -440 420 0 0 {name=lN20g lab=power_down}
+N -380 390 -380 370 {lab=vdd}
+C {devices/lab_pin.sym} -380 370 0 0 {name=lN20s lab=vdd}
+N -380 420 -360 420 {lab=vdd}
+C {devices/lab_pin.sym} -360 420 0 1 {name=lN20b lab=vdd}
+C {asap7/nfet.sym} -400 540 0 0 {name=N21 model=nmos_rvt l=20n nfin=2 note="inverter, matched to the PMOS"}
+N -380 510 -380 490 {lab=awake}
+C {devices/lab_pin.sym} -380 490 0 0 {name=lN21d lab=awake}
+N -420 540 -440 540 {lab=power_down}
+C {devices/lab_pin.sym} -440 540 0 0 {name=lN21g lab=power_down}
+N -380 570 -380 590 {lab=vss}
+C {devices/lab_pin.sym} -380 590 0 0 {name=lN21s lab=vss}
+N -380 540 -360 540 {lab=vss}
+C {devices/lab_pin.sym} -360 540 0 1 {name=lN21b lab=vss}
+C {asap7/nfet.sym} -200 420 0 0 {name=N22 model=nmos_lvt l=20n nfin=2 m=4 note="tail gate switch, lvt with the PMOS beside it because both ends sit at the bias level near mid-supply; 8 fins a side bring the tail gate down in tens of ps"}
+N -180 390 -180 370 {lab=tail_gate}
+C {devices/lab_pin.sym} -180 370 0 0 {name=lN22d lab=tail_gate}
+N -220 420 -240 420 {lab=awake}
+C {devices/lab_pin.sym} -240 420 0 0 {name=lN22g lab=awake}
+N -180 450 -180 470 {lab=bias_p}
+C {devices/lab_pin.sym} -180 470 0 0 {name=lN22s lab=bias_p}
+N -180 420 -160 420 {lab=vss}
+C {devices/lab_pin.sym} -160 420 0 1 {name=lN22b lab=vss}
+C {asap7/pfet.sym} -200 540 0 0 {name=N23 model=pmos_lvt l=20n nfin=2 m=4 note="tail gate switch, the PMOS half"}
+N -180 570 -180 590 {lab=tail_gate}
+C {devices/lab_pin.sym} -180 590 0 0 {name=lN23d lab=tail_gate}
+N -220 540 -240 540 {lab=power_down}
+C {devices/lab_pin.sym} -240 540 0 0 {name=lN23g lab=power_down}
+N -180 510 -180 490 {lab=bias_p}
+C {devices/lab_pin.sym} -180 490 0 0 {name=lN23s lab=bias_p}
+N -180 540 -160 540 {lab=vdd}
+C {devices/lab_pin.sym} -160 540 0 1 {name=lN23b lab=vdd}
+C {asap7/pfet.sym} 0 420 0 0 {name=N24 model=pmos_rvt l=20n nfin=1 note="holds the tail gates at vdd while powered down, 1 fin is enough against the open switch's leakage"}
+N 20 450 20 470 {lab=tail_gate}
+C {devices/lab_pin.sym} 20 470 0 0 {name=lN24d lab=tail_gate}
+N -20 420 -40 420 {lab=awake}
+C {devices/lab_pin.sym} -40 420 0 0 {name=lN24g lab=awake}
+N 20 390 20 370 {lab=vdd}
+C {devices/lab_pin.sym} 20 370 0 0 {name=lN24s lab=vdd}
+N 20 420 40 420 {lab=vdd}
+C {devices/lab_pin.sym} 40 420 0 1 {name=lN24b lab=vdd}
+C {asap7/pfet.sym} 200 420 0 0 {name=N25 model=pmos_rvt l=20n nfin=1 note="holds stage high, so out low, while powered down; 1 fin adds little load to stage"}
+N 220 450 220 470 {lab=stage}
+C {devices/lab_pin.sym} 220 470 0 0 {name=lN25d lab=stage}
+N 180 420 160 420 {lab=awake}
+C {devices/lab_pin.sym} 160 420 0 0 {name=lN25g lab=awake}
+N 220 390 220 370 {lab=vdd}
+C {devices/lab_pin.sym} 220 370 0 0 {name=lN25s lab=vdd}
+N 220 420 240 420 {lab=vdd}
+C {devices/lab_pin.sym} 240 420 0 1 {name=lN25b lab=vdd}
+C {asap7/nfet.sym} 400 420 0 0 {name=N26 model=nmos_rvt l=20n nfin=1 note="holds stage_b low, so out_b high, while powered down; matched in load to the stage pull-up"}
+N 420 390 420 370 {lab=stage_b}
+C {devices/lab_pin.sym} 420 370 0 0 {name=lN26d lab=stage_b}
+N 380 420 360 420 {lab=power_down}
+C {devices/lab_pin.sym} 360 420 0 0 {name=lN26g lab=power_down}
+N 420 450 420 470 {lab=vss}
+C {devices/lab_pin.sym} 420 470 0 0 {name=lN26s lab=vss}
+N 420 420 440 420 {lab=vss}
+C {devices/lab_pin.sym} 440 420 0 1 {name=lN26b lab=vss}
+C {asap7/pfet.sym} -400 740 0 0 {name=N27 model=pmos_rvt l=20n nfin=4 m=40 note="charge store for the wake-up kick: cleared to 0 V while powered down and shared with bias_p on wake-up, it takes back the charge that the tail gate brings from vdd. 160 fins, about 1.5 times the tail, hold the kick to 5 to 10 mV at ss, tt and ff, against 11 to 19 mV without it"}
+N -380 770 -380 790 {lab=vdd}
+C {devices/lab_pin.sym} -380 790 0 0 {name=lN27d lab=vdd}
+N -420 740 -440 740 {lab=comp}
+C {devices/lab_pin.sym} -440 740 0 0 {name=lN27g lab=comp}
+N -380 710 -380 690 {lab=vdd}
+C {devices/lab_pin.sym} -380 690 0 0 {name=lN27s lab=vdd}
+N -380 740 -360 740 {lab=vdd}
+C {devices/lab_pin.sym} -360 740 0 1 {name=lN27b lab=vdd}
+C {asap7/nfet.sym} -200 740 0 0 {name=N28 model=nmos_lvt l=20n nfin=2 m=4 note="connects comp to bias_p on wake-up with the tail gate switch, sized like it"}
+N -180 710 -180 690 {lab=comp}
+C {devices/lab_pin.sym} -180 690 0 0 {name=lN28d lab=comp}
+N -220 740 -240 740 {lab=awake}
+C {devices/lab_pin.sym} -240 740 0 0 {name=lN28g lab=awake}
+N -180 770 -180 790 {lab=bias_p}
+C {devices/lab_pin.sym} -180 790 0 0 {name=lN28s lab=bias_p}
+N -180 740 -160 740 {lab=vss}
+C {devices/lab_pin.sym} -160 740 0 1 {name=lN28b lab=vss}
+C {asap7/nfet.sym} 0 740 0 0 {name=N29 model=nmos_rvt l=20n nfin=1 note="clears comp to 0 V while powered down, 1 fin because the clear has the whole idle time"}
+N 20 710 20 690 {lab=comp}
+C {devices/lab_pin.sym} 20 690 0 0 {name=lN29d lab=comp}
+N -20 740 -40 740 {lab=power_down}
+C {devices/lab_pin.sym} -40 740 0 0 {name=lN29g lab=power_down}
+N 20 770 20 790 {lab=vss}
+C {devices/lab_pin.sym} 20 790 0 0 {name=lN29s lab=vss}
+N 20 740 40 740 {lab=vss}
+C {devices/lab_pin.sym} 40 740 0 1 {name=lN29b lab=vss}
+C {asap7/wire_cap.sym} 600 740 0 0 {name=C13 factor=1}
+N 600 710 600 690 {lab=power_down}
+C {devices/lab_pin.sym} 600 690 0 0 {name=lC13p lab=power_down}
+N 600 770 600 790 {lab=vss}
+C {devices/lab_pin.sym} 600 790 0 0 {name=lC13m lab=vss}
+C {asap7/wire_cap.sym} 720 740 0 0 {name=C14 factor=1}
+N 720 710 720 690 {lab=awake}
+C {devices/lab_pin.sym} 720 690 0 0 {name=lC14p lab=awake}
+N 720 770 720 790 {lab=vss}
+C {devices/lab_pin.sym} 720 790 0 0 {name=lC14m lab=vss}
+C {asap7/wire_cap.sym} 840 740 0 0 {name=C15 factor=1}
+N 840 710 840 690 {lab=tail_gate}
+C {devices/lab_pin.sym} 840 690 0 0 {name=lC15p lab=tail_gate}
+N 840 770 840 790 {lab=vss}
+C {devices/lab_pin.sym} 840 790 0 0 {name=lC15m lab=vss}
+C {asap7/wire_cap.sym} 960 740 0 0 {name=C16 factor=1}
+N 960 710 960 690 {lab=comp}
+C {devices/lab_pin.sym} 960 690 0 0 {name=lC16p lab=comp}
+N 960 770 960 790 {lab=vss}
+C {devices/lab_pin.sym} 960 790 0 0 {name=lC16m lab=vss}

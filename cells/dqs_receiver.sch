@@ -9,6 +9,7 @@ C {devices/ipin.sym} -800 -410 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} 1480 -40 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -800 -140 0 0 {name=p7 lab=gate_open}
 C {devices/ipin.sym} -800 -370 0 0 {name=p4 lab=bias_p}
+C {devices/ipin.sym} -800 -330 0 0 {name=p8 lab=power_down}
 C {devices/iopin.sym} -800 -440 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -800 220 0 1 {name=p6 lab=vss}
 C {asap7/pfet.sym} -20 -300 0 0 {name=N1 model=pmos_rvt l=20n nfin=4 m=26 note="tail, 52x the bias diode"}
@@ -38,6 +39,8 @@ C {asap7/pfet.sym} -500 -320 0 0 {name=N14 model=pmos_rvt l=20n nfin=4 m=4 note=
 C {asap7/pfet.sym} -500 -140 0 0 {name=N15 model=pmos_rvt l=20n nfin=4 m=16 note="switch, off while gate_open is high so the pair is symmetric in the burst. rvt lets go earlier on the gate_open edge, and 16 instances keep the gate_open load that the gate is timed with"}
 C {asap7/pfet.sym} 500 -320 0 1 {name=N16 model=pmos_rvt l=20n nfin=4 m=4 note="dummy of N14 for the right side"}
 C {asap7/pfet.sym} 500 -140 0 1 {name=N17 model=pmos_rvt l=20n nfin=4 m=16 note="dummy of N15, always off, gives the right node the same drain load"}
+C {devices/lab_pin.sym} -60 -300 0 0 {name=l34 lab=tail_gate}
+C {devices/lab_pin.sym} -540 -320 0 0 {name=l35 lab=tail_gate}
 C {asap7/wire_cap.sym} -620 -200 2 0 {name=C10 factor=1}
 C {asap7/wire_cap.sym} -380 -200 0 0 {name=C11 factor=1}
 C {devices/lab_wire.sym} 80 -230 0 0 {name=l1 lab=tail}
@@ -54,7 +57,7 @@ C {devices/lab_wire.sym} -480 -280 3 0 {name=l11 lab=idle_source}
 C {devices/lab_pin.sym} -460 -320 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} -460 -140 0 1 {name=l13 lab=vdd}
 C {devices/lab_wire.sym} 480 -180 1 0 {name=l14 lab=dummy_source}
-C {devices/lab_pin.sym} 540 -320 0 1 {name=l15 lab=bias_p}
+C {devices/lab_pin.sym} 540 -320 0 1 {name=l15 lab=tail_gate}
 C {devices/lab_pin.sym} 540 -140 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 460 -320 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 460 -140 0 0 {name=l18 lab=vdd}
@@ -99,10 +102,9 @@ N 0 -230 80 -230 {lab=tail}
 N 80 -230 130 -230 {lab=tail}
 N 130 -230 130 -190 {lab=tail}
 N -800 -370 -700 -370 {lab=bias_p}
+N -800 -330 -740 -330 {lab=power_down}
 N -700 -370 -540 -370 {lab=bias_p}
-N -540 -370 -60 -370 {lab=bias_p}
-N -60 -370 -60 -300 {lab=bias_p}
-N -60 -300 -40 -300 {lab=bias_p}
+N -60 -300 -40 -300 {lab=tail_gate}
 N -800 -410 200 -410 {lab=in_n}
 N 200 -410 200 -300 {lab=in_n}
 N 200 -300 200 -160 {lab=in_n}
@@ -151,8 +153,7 @@ N -130 60 -150 60 {lab=vss}
 N 130 60 150 60 {lab=vss}
 N 280 60 260 60 {lab=vss}
 N -480 -440 -480 -350 {lab=vdd}
-N -540 -370 -540 -320 {lab=bias_p}
-N -540 -320 -520 -320 {lab=bias_p}
+N -540 -320 -520 -320 {lab=tail_gate}
 N -480 -290 -480 -280 {lab=idle_source}
 N -480 -280 -480 -230 {lab=idle_source}
 N -480 -230 -480 -170 {lab=idle_source}
@@ -229,3 +230,104 @@ N -620 -140 -620 -170 {lab=gate_open}
 N -620 -230 -620 -240 {lab=vss}
 N -480 -230 -380 -230 {lab=idle_source}
 N -380 -170 -380 -150 {lab=vss}
+C {asap7/pfet.sym} -600 420 0 0 {name=N18 model=pmos_rvt l=20n nfin=2 note="inverter for the switches, 2 fins set awake within a few ps of power_down"}
+N -580 450 -580 470 {lab=awake}
+C {devices/lab_pin.sym} -580 470 0 0 {name=lN18d lab=awake}
+N -620 420 -640 420 {lab=power_down}
+C {devices/lab_pin.sym} -640 420 0 0 {name=lN18g lab=power_down}
+N -580 390 -580 370 {lab=vdd}
+C {devices/lab_pin.sym} -580 370 0 0 {name=lN18s lab=vdd}
+N -580 420 -560 420 {lab=vdd}
+C {devices/lab_pin.sym} -560 420 0 1 {name=lN18b lab=vdd}
+C {asap7/nfet.sym} -600 540 0 0 {name=N19 model=nmos_rvt l=20n nfin=2 note="inverter, matched to the PMOS"}
+N -580 510 -580 490 {lab=awake}
+C {devices/lab_pin.sym} -580 490 0 0 {name=lN19d lab=awake}
+N -620 540 -640 540 {lab=power_down}
+C {devices/lab_pin.sym} -640 540 0 0 {name=lN19g lab=power_down}
+N -580 570 -580 590 {lab=vss}
+C {devices/lab_pin.sym} -580 590 0 0 {name=lN19s lab=vss}
+N -580 540 -560 540 {lab=vss}
+C {devices/lab_pin.sym} -560 540 0 1 {name=lN19b lab=vss}
+C {asap7/nfet.sym} -400 420 0 0 {name=N20 model=nmos_lvt l=20n nfin=2 m=4 note="tail gate switch, lvt with the PMOS beside it because both ends sit at the bias level near mid-supply; 8 fins a side bring the tail gate down in tens of ps"}
+N -380 390 -380 370 {lab=tail_gate}
+C {devices/lab_pin.sym} -380 370 0 0 {name=lN20d lab=tail_gate}
+N -420 420 -440 420 {lab=awake}
+C {devices/lab_pin.sym} -440 420 0 0 {name=lN20g lab=awake}
+N -380 450 -380 470 {lab=bias_p}
+C {devices/lab_pin.sym} -380 470 0 0 {name=lN20s lab=bias_p}
+N -380 420 -360 420 {lab=vss}
+C {devices/lab_pin.sym} -360 420 0 1 {name=lN20b lab=vss}
+C {asap7/pfet.sym} -400 540 0 0 {name=N21 model=pmos_lvt l=20n nfin=2 m=4 note="tail gate switch, the PMOS half"}
+N -380 570 -380 590 {lab=tail_gate}
+C {devices/lab_pin.sym} -380 590 0 0 {name=lN21d lab=tail_gate}
+N -420 540 -440 540 {lab=power_down}
+C {devices/lab_pin.sym} -440 540 0 0 {name=lN21g lab=power_down}
+N -380 510 -380 490 {lab=bias_p}
+C {devices/lab_pin.sym} -380 490 0 0 {name=lN21s lab=bias_p}
+N -380 540 -360 540 {lab=vdd}
+C {devices/lab_pin.sym} -360 540 0 1 {name=lN21b lab=vdd}
+C {asap7/pfet.sym} -200 420 0 0 {name=N22 model=pmos_rvt l=20n nfin=1 note="holds the tail gates at vdd while powered down, 1 fin is enough against the open switch's leakage"}
+N -180 450 -180 470 {lab=tail_gate}
+C {devices/lab_pin.sym} -180 470 0 0 {name=lN22d lab=tail_gate}
+N -220 420 -240 420 {lab=awake}
+C {devices/lab_pin.sym} -240 420 0 0 {name=lN22g lab=awake}
+N -180 390 -180 370 {lab=vdd}
+C {devices/lab_pin.sym} -180 370 0 0 {name=lN22s lab=vdd}
+N -180 420 -160 420 {lab=vdd}
+C {devices/lab_pin.sym} -160 420 0 1 {name=lN22b lab=vdd}
+C {asap7/pfet.sym} 0 420 0 0 {name=N23 model=pmos_rvt l=20n nfin=1 note="holds stage high, so out low, while powered down; 1 fin adds little load to stage"}
+N 20 450 20 470 {lab=stage}
+C {devices/lab_pin.sym} 20 470 0 0 {name=lN23d lab=stage}
+N -20 420 -40 420 {lab=awake}
+C {devices/lab_pin.sym} -40 420 0 0 {name=lN23g lab=awake}
+N 20 390 20 370 {lab=vdd}
+C {devices/lab_pin.sym} 20 370 0 0 {name=lN23s lab=vdd}
+N 20 420 40 420 {lab=vdd}
+C {devices/lab_pin.sym} 40 420 0 1 {name=lN23b lab=vdd}
+C {asap7/pfet.sym} -600 740 0 0 {name=N24 model=pmos_rvt l=20n nfin=4 m=52 note="charge store for the wake-up kick, as in dq_receiver: about 1.5 times the fins of the tail and the idle offset sources, which all switch with the tail gate"}
+N -580 770 -580 790 {lab=vdd}
+C {devices/lab_pin.sym} -580 790 0 0 {name=lN24d lab=vdd}
+N -620 740 -640 740 {lab=comp}
+C {devices/lab_pin.sym} -640 740 0 0 {name=lN24g lab=comp}
+N -580 710 -580 690 {lab=vdd}
+C {devices/lab_pin.sym} -580 690 0 0 {name=lN24s lab=vdd}
+N -580 740 -560 740 {lab=vdd}
+C {devices/lab_pin.sym} -560 740 0 1 {name=lN24b lab=vdd}
+C {asap7/nfet.sym} -400 740 0 0 {name=N25 model=nmos_lvt l=20n nfin=2 m=4 note="connects comp to bias_p on wake-up with the tail gate switch, sized like it"}
+N -380 710 -380 690 {lab=comp}
+C {devices/lab_pin.sym} -380 690 0 0 {name=lN25d lab=comp}
+N -420 740 -440 740 {lab=awake}
+C {devices/lab_pin.sym} -440 740 0 0 {name=lN25g lab=awake}
+N -380 770 -380 790 {lab=bias_p}
+C {devices/lab_pin.sym} -380 790 0 0 {name=lN25s lab=bias_p}
+N -380 740 -360 740 {lab=vss}
+C {devices/lab_pin.sym} -360 740 0 1 {name=lN25b lab=vss}
+C {asap7/nfet.sym} -200 740 0 0 {name=N26 model=nmos_rvt l=20n nfin=1 note="clears comp to 0 V while powered down, 1 fin because the clear has the whole idle time"}
+N -180 710 -180 690 {lab=comp}
+C {devices/lab_pin.sym} -180 690 0 0 {name=lN26d lab=comp}
+N -220 740 -240 740 {lab=power_down}
+C {devices/lab_pin.sym} -240 740 0 0 {name=lN26g lab=power_down}
+N -180 770 -180 790 {lab=vss}
+C {devices/lab_pin.sym} -180 790 0 0 {name=lN26s lab=vss}
+N -180 740 -160 740 {lab=vss}
+C {devices/lab_pin.sym} -160 740 0 1 {name=lN26b lab=vss}
+C {asap7/wire_cap.sym} 400 740 0 0 {name=C12 factor=1}
+N 400 710 400 690 {lab=power_down}
+C {devices/lab_pin.sym} 400 690 0 0 {name=lC12p lab=power_down}
+N 400 770 400 790 {lab=vss}
+C {devices/lab_pin.sym} 400 790 0 0 {name=lC12m lab=vss}
+C {asap7/wire_cap.sym} 520 740 0 0 {name=C13 factor=1}
+N 520 710 520 690 {lab=awake}
+C {devices/lab_pin.sym} 520 690 0 0 {name=lC13p lab=awake}
+N 520 770 520 790 {lab=vss}
+C {devices/lab_pin.sym} 520 790 0 0 {name=lC13m lab=vss}
+C {asap7/wire_cap.sym} 640 740 0 0 {name=C14 factor=1}
+N 640 710 640 690 {lab=tail_gate}
+C {devices/lab_pin.sym} 640 690 0 0 {name=lC14p lab=tail_gate}
+N 640 770 640 790 {lab=vss}
+C {devices/lab_pin.sym} 640 790 0 0 {name=lC14m lab=vss}
+C {asap7/wire_cap.sym} 760 740 0 0 {name=C15 factor=1}
+N 760 710 760 690 {lab=comp}
+C {devices/lab_pin.sym} 760 690 0 0 {name=lC15p lab=comp}
+N 760 770 760 790 {lab=vss}
+C {devices/lab_pin.sym} 760 790 0 0 {name=lC15m lab=vss}

@@ -4,7 +4,7 @@
 + gate_tap0 gate_tap1 gate_tap2 gate_tap3
 + strobe_code0 strobe_code1 strobe_code2 strobe_code3 strobe_code4 strobe_code5 strobe_code6 strobe_code7 strobe_code8
 + deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6
-+ term_enable term_return
++ term_enable term_return power_down
 + word0 word1 word2 word3 word4 word5 word6 word7 word_first word_clock
 + vdd_dq vdd_dqs vdd_other vss
 
@@ -19,10 +19,11 @@ xterm_dqs_t dqs_t_pad term_enable vss termination
 xterm_dqs_c dqs_c_pad term_enable vss termination
 
 * receivers, each biased from its own supply
+* power_down turns both receivers off between reads, while their biases stay on.
 xbias_dq bias_dq vdd_dq vss receiver_bias
 xbias_dqs bias_dqs vdd_dqs vss receiver_bias
-xdq_receiver dq_pad vref dq_received dq_received_b bias_dq vdd_dq vss dq_receiver
-xdqs_receiver dqs_t_pad dqs_c_pad strobe_received gate_open bias_dqs vdd_dqs vss dqs_receiver
+xdq_receiver dq_pad vref dq_received dq_received_b bias_dq power_down vdd_dq vss dq_receiver
+xdqs_receiver dqs_t_pad dqs_c_pad strobe_received gate_open bias_dqs power_down vdd_dqs vss dqs_receiver
 
 * DQ path
 xmatch dq_received dq_received_b dq_matched dq_matched_b vdd_dq vss match_delay

@@ -15,7 +15,7 @@ xterm dq_pad term_enable 0 termination
 
 * receiver, match delay and deskew line
 xbias bias_p vdd 0 receiver_bias
-xreceiver dq_pad vref received received_b bias_p vdd 0 dq_receiver
+xreceiver dq_pad vref received received_b bias_p 0 vdd 0 dq_receiver
 xmatch received received_b matched matched_b vdd 0 match_delay
 .lib data_path_sources.sp deskew_code
 xdeskew matched matched_b sampler_d sampler_d_b deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4

@@ -73,7 +73,7 @@ vpad_c pad_c_source 0 {vddq/2}
 rpad_c pad_c_source pad_c 40
 cpad_c pad_c 0 {200f*cscale}
 xbias bias_dqs vdd_dqs 0 receiver_bias
-xreceiver pad_t pad_c strobe_received gate_open bias_dqs vdd_dqs 0 dqs_receiver
+xreceiver pad_t pad_c strobe_received gate_open bias_dqs 0 vdd_dqs 0 dqs_receiver
 
 * deserializer and the logic's inputs
 * Each word bit and word_first load the sixteen FIFO slots, and word_clock the sixteen slot clock

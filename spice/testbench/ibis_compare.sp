@@ -28,13 +28,13 @@ xchannel_dqs_c_ibis dqs_c_ibis_dram dqs_c_ibis channel
 cpad_dq_transistor dq_transistor 0 {200f*cscale}
 xterm_dq_transistor dq_transistor enable 0 termination
 vreceiver_dq_transistor dq_transistor in_dq_transistor 0
-xreceiver_dq_transistor in_dq_transistor vref out_dq_transistor out_b_dq_transistor bias_p supply 0 dq_receiver
+xreceiver_dq_transistor in_dq_transistor vref out_dq_transistor out_b_dq_transistor bias_p 0 supply 0 dq_receiver
 xload_dq_transistor out_dq_transistor out_b_dq_transistor load_a_dq_transistor load_b_dq_transistor supply 0 delay_input_pair
 cpad_dqs_t dqs_t_transistor 0 {200f*cscale}
 xterm_dqs_t dqs_t_transistor enable 0 termination
 cpad_dqs_c dqs_c_transistor 0 {200f*cscale}
 xterm_dqs_c dqs_c_transistor enable 0 termination
-xreceiver_dqs dqs_t_transistor dqs_c_transistor out_dqs gate_open bias_p supply 0 dqs_receiver
+xreceiver_dqs dqs_t_transistor dqs_c_transistor out_dqs gate_open bias_p 0 supply 0 dqs_receiver
 xload_dqs 0 supply out_dqs gate_dqs_strobe_out gate_dqs_gate_open supply 0 gate_latch
 
 * IBIS pins

@@ -25,5 +25,5 @@ xchannel_dqs_c dqs_c_dram dqs_c_pad channel
 xslice dq_pad dqs_t_pad dqs_c_pad vref ck read_enable half gate_tap0 gate_tap1 gate_tap2 gate_tap3
 + strobe_code0 strobe_code1 strobe_code2 strobe_code3 strobe_code4 strobe_code5 strobe_code6 strobe_code7
 + strobe_code8 deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6
-+ term_enable term_return word0 word1 word2 word3 word4 word5 word6 word7 word_first word_clock
++ term_enable term_return power_down word0 word1 word2 word3 word4 word5 word6 word7 word_first word_clock
 + vdd_dq vdd_dqs vdd_other 0 slice

@@ -11,7 +11,7 @@ cpad dq_pad 0 {200f*cscale}
 .lib pulse_sources.sp termination
 xterm dq_pad term_enable 0 termination
 xbias bias_p vdd 0 receiver_bias
-xreceiver dq_pad vref received received_b bias_p vdd 0 dq_receiver
+xreceiver dq_pad vref received received_b bias_p 0 vdd 0 dq_receiver
 xload received received_b load_a load_b vdd 0 delay_input_pair
 
 .control

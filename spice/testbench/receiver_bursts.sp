@@ -16,7 +16,7 @@ xdq_termination dq_pad enable 0 termination
 vvref vref_source 0 {vddq/4}
 rvref vref_source vref 500
 cvref vref 0 1p
-xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
+xdq dq_pad vref dq_out dq_out_b bias_p 0 dq_supply 0 dq_receiver
 xmatch dq_out dq_out_b match_a match_b logic 0 delay_input_pair
 
 * DQS pair: idle, preamble, burst, postamble, released
@@ -28,7 +28,7 @@ xt_termination dqs_t_pad enable 0 termination
 rc_drive c_source dqs_c_pad 40
 cc_pad dqs_c_pad 0 {200f*cscale}
 xc_termination dqs_c_pad enable 0 termination
-xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p dqs_supply 0 dqs_receiver
+xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p 0 dqs_supply 0 dqs_receiver
 xgate_load 0 logic dqs_out gate_strobe_out gate_gate_open logic 0 gate_latch
 
 * gate_open through a 2-fin inverter, as the gate latch drives it
@@ -45,5 +45,5 @@ xterm term_pad enable 0 termination
 vcap cap_pad 0 dc {vddq/4} ac 1
 vcap_supply cap_supply 0 {vdd}
 xcap_termination cap_pad enable 0 termination
-xcap cap_pad vref cap_out cap_out_b bias_p cap_supply 0 dq_receiver
+xcap cap_pad vref cap_out cap_out_b bias_p 0 cap_supply 0 dq_receiver
 xcap_match cap_out cap_out_b cap_a cap_b logic 0 delay_input_pair

@@ -12,10 +12,10 @@ xbias bias_p bias_supply 0 receiver_bias
 
 rdq_drive sweep dq_pad 40
 rvref level vref 500
-xdq dq_pad vref dq_out dq_out_b bias_p dq_supply 0 dq_receiver
+xdq dq_pad vref dq_out dq_out_b bias_p 0 dq_supply 0 dq_receiver
 
 rt_drive sweep dqs_t_pad 40
 rc_drive level dqs_c_pad 40
-xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p dqs_supply 0 dqs_receiver
+xdqs dqs_t_pad dqs_c_pad dqs_out gate_open bias_p 0 dqs_supply 0 dqs_receiver
 vgate gate_source 0 {vdd}
 rgate gate_source gate_open 1k

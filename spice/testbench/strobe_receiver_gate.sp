@@ -17,7 +17,7 @@ cpad_c dqs_c_pad 0 {200f*cscale}
 xterm_t dqs_t_pad term_enable 0 termination
 xterm_c dqs_c_pad term_enable 0 termination
 xbias bias_p vdd_dqs 0 receiver_bias
-xreceiver dqs_t_pad dqs_c_pad strobe_received gate_open bias_p vdd_dqs 0 dqs_receiver
+xreceiver dqs_t_pad dqs_c_pad strobe_received gate_open bias_p 0 vdd_dqs 0 dqs_receiver
 
 * controller
 .lib strobe_sources.sp controller
