@@ -265,6 +265,52 @@ proc lane::start {index} {
     return [expr {$index % 2 ? "idle" : "seamless"}]
 }
 
+# Power the receivers down between reads
+# A read from idle drops power_down in the middle of the preamble, 2.5 ck cycles after the launch
+# of a read_enable trained to gate_cycle 0, so (2.5 - gate_cycle) cycles after the lane's own
+# read_enable. The preamble sits at a fixed time after ck cycle 0, while read_enable moves with
+# the trained gate_cycle. power_down rises again two ck cycles after the burst's last cycle, past
+# the postamble. A seamless read keeps the receivers on.
+namespace eval lane {
+    variable power_down_fall_cycles 2.5
+    variable power_down_rise_cycles 2
+}
+proc lane::power_down_source {start vdd} {
+    global read_cycle bursts stop_ps codes
+    variable ck_first_rise_ps
+    variable launch_ps
+    variable power_down_fall_cycles
+    variable power_down_rise_cycles
+    if {$start ne "idle"} {
+        return [code_source power_down power_down 0]
+    }
+    set base [expr {$ck_first_rise_ps + ($read_cycle - [dict get $codes gate_cycle]) * $strobe_runs::period + $launch_ps}]
+    set fall [expr {$base + $power_down_fall_cycles * $strobe_runs::period}]
+    set rise [expr {$fall + (8 * $bursts + $power_down_rise_cycles) * $strobe_runs::period}]
+    if {$rise > $stop_ps - 100} {
+        bench::fail "power_down would rise at [format %.0f $rise] ps, too near the read's end at [format %.0f $stop_ps] ps"
+    }
+    return [code_source power_down power_down $vdd [list [list $fall 0] [list $rise $vdd]]]
+}
+
+# Return the initial levels of the receivers' power-down nodes
+# From 0 V the tail gates and charge stores would pull the biases down by tens of mV, which
+# take nanoseconds to recover, so they start where the read's first power_down level holds them.
+proc lane::power_down_ic {start vdd bias} {
+    if {$start eq "idle"} {
+        set levels [list power_down $vdd awake 0 tail_gate $vdd comp 0]
+    } else {
+        set levels [list power_down 0 awake $vdd tail_gate $bias comp $bias]
+    }
+    set text ".ic v(power_down)=[dict get $levels power_down]"
+    foreach receiver {xdq_receiver xdqs_receiver} {
+        foreach node {awake tail_gate comp} {
+            append text " v(xslice.$receiver.$node)=[dict get $levels $node]"
+        }
+    }
+    return $text
+}
+
 # Deck of one read
 proc lane::write_deck {path driven start} {
     global corner root header run wire_delay wire_sampler vdd vddq bias_p vref bursts
@@ -311,6 +357,7 @@ proc lane::write_deck {path driven start} {
         $lane::launch_ps]\n"
     append sources "[code_source half half [expr {[dict get $codes gate_half] * $vdd}]]\n"
     append sources "[code_source term_enable term_enable $vdd]\n"
+    append sources "[power_down_source $start $vdd]\n"
     set strobe_nodes {}
     for {set i 0} {$i < 9} {incr i} {
         lappend strobe_nodes strobe_code$i
@@ -327,6 +374,7 @@ proc lane::write_deck {path driven start} {
     # Start the supplies, the reference and the bias nodes at their levels
     puts $deck ".ic v(vdd_dq)=$vdd v(vdd_dqs)=$vdd v(vdd_other)=$vdd v(vref)=[format %.6f $vref]"
     puts $deck ".ic v(xslice.bias_dq)=$bias_p v(xslice.bias_dqs)=$bias_p"
+    puts $deck [power_down_ic $start $vdd $bias_p]
     # Start the gate in its idle state, because from all nodes at 0 V its tap
     # chain can assert the enable for a few hundred ps.
     puts $deck [strobe_runs::gate_idle xslice.xgate $vdd]
@@ -352,6 +400,8 @@ proc lane::write_deck {path driven start} {
     puts $deck "let i_vdd_dq = i(vdd_dq)"
     puts $deck "let i_vdd_dqs = i(vdd_dqs)"
     puts $deck "let termination_i = i(vterm)"
+    puts $deck "let power_down = v(power_down)"
+    puts $deck "let dqs_in = v(dqs_t_pad) - v(dqs_c_pad)"
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
     puts $deck "linearize"
@@ -359,6 +409,7 @@ proc lane::write_deck {path driven start} {
     foreach {name node} $probes {
         lappend vectors $name
     }
+    lappend vectors power_down dqs_in
     puts $deck "wrdata lane.txt [join $vectors { }]"
     puts $deck "rusage time totiter traniter tranpoints trancuriters"
     puts $deck ".endc"

@@ -42,7 +42,7 @@ proc receiver_runs::pwl {bits high} {
 }
 
 # Return the DQ and DQS bit streams of one burst and its timing
-proc receiver_runs::streams {} {
+proc receiver_runs::streams {{idle ""}} {
     variable unit
     variable pattern
     variable idle_bits
@@ -50,11 +50,12 @@ proc receiver_runs::streams {} {
     variable burst_bits
     variable postamble_bits
     variable tail_bits
+    set idle_count [expr {$idle eq "" ? $idle_bits : $idle}]
 
     # Build the DQ and DQS bit streams
-    set dq [lrepeat [expr {$idle_bits + $preamble_bits}] 0]
-    set strobe_t [lrepeat $idle_bits 0]
-    set strobe_c [lrepeat $idle_bits 0]
+    set dq [lrepeat [expr {$idle_count + $preamble_bits}] 0]
+    set strobe_t [lrepeat $idle_count 0]
+    set strobe_c [lrepeat $idle_count 0]
     lappend strobe_t {*}[lrepeat $preamble_bits 0]
     lappend strobe_c {*}[lrepeat $preamble_bits 1]
     for {set bit 0} {$bit < $burst_bits} {incr bit} {
@@ -65,12 +66,12 @@ proc receiver_runs::streams {} {
     lappend strobe_t {*}[lrepeat $postamble_bits 0] {*}[lrepeat $tail_bits 0]
     lappend strobe_c {*}[lrepeat $postamble_bits 1] {*}[lrepeat $tail_bits 0]
     lappend dq {*}[lrepeat [expr {$postamble_bits + $tail_bits}] 0]
-    set burst_start [expr {($idle_bits + $preamble_bits) * $unit}]
+    set burst_start [expr {($idle_count + $preamble_bits) * $unit}]
     set burst_stop [expr {$burst_start + $burst_bits * $unit}]
     set stop [expr {[llength $dq] * $unit}]
 
     # Open the gate in the middle of the preamble and close it in the postamble, as the gate does
-    set open [expr {($idle_bits + $preamble_bits / 2.0) * $unit}]
+    set open [expr {($idle_count + $preamble_bits / 2.0) * $unit}]
     set close [expr {$burst_stop + 0.5 * $unit}]
     set gate "pwl(0 {vdd} [format %.5g $open] {vdd} [format %.5g [expr {$open + 20e-12}]] 0\
         [format %.5g $close] 0 [format %.5g [expr {$close + 20e-12}]] {vdd})"
@@ -326,6 +327,96 @@ proc receiver_runs::supply_difference {run differences} {
             held_receiver_change_max_pct shared_dqs_tail_change_max_pct} {
         if {![dict exists $figures $figure]} {
             bench::fail "supply-difference measurement gave no $figure"
+        }
+    }
+    return $figures
+}
+
+# Write one wake-up deck: power_down falls lead ps ahead of the first DQS_t rise, or stays low
+# The run starts from the operating point with power_down high, which is the powered-down state.
+proc receiver_runs::wake_deck {run folder name streams lead} {
+    set stop [dict get $streams stop]
+    if {$lead eq ""} {
+        set source "dc {vdd}"
+    } else {
+        set fall [expr {[dict get $streams burst_start] - $lead * 1e-12}]
+        if {$fall < 50e-12} {
+            bench::fail "a power_down lead of $lead ps falls before the run has settled"
+        }
+        set source "pwl(0 0 [format %.5g $fall] 0 [format %.5g [expr {$fall + 20e-12}]] {vdd})"
+    }
+    set text [top $run "Receivers waking from power-down, [expr {$lead eq "" ? "powered up throughout" : "lead $lead ps"}]" 0 ""]
+    append text ".include [bench::testbench receiver_wake]
+vpower_down power_down_source 0 $source
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p [format %.5g $stop] 0 1p
+let dq_in = v(dq_pad) - v(vref)
+let dq_out = v(dq_out)
+let dq_out_b = v(dq_out_b)
+let dqs_in = v(dqs_t_pad) - v(dqs_c_pad)
+let dqs_out = v(dqs_out)
+let power_down = v(power_down)
+let bias_dq = v(bias_dq)
+let bias_dqs = v(bias_dqs)
+let dq_current = -i(vdq)
+let dqs_current = -i(vdqs)
+let bias_current = -i(vbias)
+wrdata $name.txt dq_in dq_out dq_out_b dqs_in dqs_out power_down bias_dq bias_dqs dq_current dqs_current bias_current
+.endc
+.end
+"
+    bench::write_file [file join $folder $name.sp] $text
+}
+
+# Run both receivers waking at each lead and return the wake-up time, the bias kick and the idle currents
+# Leads are in ps from power_down falling to the first DQS_t rise at the driver. Every lead runs
+# against one reference run with power_down low throughout, edge by edge.
+proc receiver_runs::wake {run leads {idle_bits 4} {limit_ps 1.0}} {
+    variable unit
+    if {![llength $leads]} {
+        bench::fail "the wake-up runs need at least one lead"
+    }
+    set folder [file join [dict get $run dir] receiver_wake]
+    file mkdir $folder
+    bench::spiceinit $folder
+    foreach path [glob -nocomplain -directory $folder *.txt] {
+        file delete $path
+    }
+    set streams [streams $idle_bits]
+    burst_sources $folder $streams
+
+    bench::say "receiver: powered up throughout, then waking at leads of [join $leads {, }] ps"
+    wake_deck $run $folder awake $streams ""
+    bench::ngspice $folder awake.sp 1 1
+    set command [list python3 [file join $bench::root measure power_down.py] wake \
+        --reference [file join $folder awake.txt] --vdd [dict get $run values vdd] \
+        --first-edge [dict get $streams burst_start] --last-edge [expr {[dict get $streams burst_stop] + 10e-12}] \
+        --limit-ps $limit_ps --settle-mv 1.0]
+    foreach lead $leads {
+        if {![string is double -strict $lead] || $lead <= 0} {
+            bench::fail "wake-up lead '$lead' must be a positive number of ps"
+        }
+        set name lead_[string map {. p} $lead]
+        wake_deck $run $folder $name $streams $lead
+        bench::ngspice $folder $name.sp 1 1
+        lappend command --run $lead [file join $folder $name.txt]
+    }
+    if {[catch {exec {*}$command 2>@ stderr} output]} {
+        bench::fail "wake-up measurement: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
+            bench::fail "wake-up measurement printed '$line'"
+        }
+        dict set figures $figure $value
+    }
+    foreach figure {wake_time_ps wake_error_max_ps bias_kick_mv bias_recovery_ps wake_strobe_edges
+            asleep_dq_out_max_v asleep_dq_out_b_min_v asleep_dqs_out_max_v asleep_receiver_ua} {
+        if {![dict exists $figures $figure]} {
+            bench::fail "wake-up measurement gave no $figure"
         }
     }
     return $figures

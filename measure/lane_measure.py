@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from measure import power_down
+
 UI = 125e-12
 SIDES = ("rise", "fall")
 STARTS = ("seamless", "idle")
@@ -699,6 +701,15 @@ def main(argv=None):
         print(f"dq_path_pj_bit = {dq_path / bits * 1e12:.4f}")
         print(f"strobe_path_pj_bit = {strobe_path / bits * 1e12:.4f}")
         print(f"termination_pj_bit = {termination / bits * 1e12:.4f}")
+
+        # Power-down between reads
+        try:
+            figures = power_down.lane_figures([(table, start) for (_, table, _), start in zip(runs, starts)],
+                                              args.vdd, (dq_path + strobe_path) / bits)
+        except power_down.MeasureError as error:
+            raise MeasureError(f"power-down: {error}") from None
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     except MeasureError as error:
         print(f"lane_measure: {error}", file=sys.stderr)
         return 1
