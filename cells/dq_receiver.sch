@@ -317,7 +317,7 @@ N 420 450 420 470 {lab=vss}
 C {devices/lab_pin.sym} 420 470 0 0 {name=lN26s lab=vss}
 N 420 420 440 420 {lab=vss}
 C {devices/lab_pin.sym} 440 420 0 1 {name=lN26b lab=vss}
-C {asap7/pfet.sym} -400 740 0 0 {name=N27 model=pmos_rvt l=20n nfin=4 m=40 note="charge store for the wake-up kick: cleared to 0 V while powered down and shared with bias_p on wake-up, it takes back the charge that the tail gate brings from vdd. 160 fins, about 1.5 times the tail, hold the kick to 5 to 10 mV at ss, tt and ff, against 11 to 19 mV without it"}
+C {asap7/pfet.sym} -400 740 0 0 {name=N27 model=pmos_rvt l=20n nfin=4 m=40 note="charge store for the wake-up kick: cleared to 0 V while powered down and shared with bias_p on wake-up, it takes back the charge that the tail gate brings from vdd. 160 fins, about 1.5 times the tail, hold the kick to 5 to 10 mV at ss, tt and ff"}
 N -380 770 -380 790 {lab=vdd}
 C {devices/lab_pin.sym} -380 790 0 0 {name=lN27d lab=vdd}
 N -420 740 -440 740 {lab=comp}

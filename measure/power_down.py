@@ -96,13 +96,13 @@ def wake_time(worst_by_lead, limit):
     return passed
 
 
-def bias_kick(time, bias, fall, settle):
-    """Largest excursion of a bias node after fall, from its level at fall, and the time it takes
-    to come back within settle for good."""
-    if fall <= time[0] or fall >= time[-1]:
+def bias_kick(time, bias, fall, settle, before=20e-12):
+    """Largest excursion of a bias node from its level before power_down's falling edge, and the
+    time from the fall until it comes back within settle for good."""
+    if fall - before <= time[0] or fall >= time[-1]:
         raise MeasureError("power_down falls outside the simulated time")
-    level = float(np.interp(fall, time, bias))
-    after = time >= fall
+    level = float(np.interp(fall - before, time, bias))
+    after = time >= fall - before
     deviation = bias[after] - level
     largest = deviation[np.argmax(np.abs(deviation))]
     outside = np.nonzero(np.abs(deviation) > settle)[0]
@@ -110,7 +110,7 @@ def bias_kick(time, bias, fall, settle):
         return float(largest), 0.0
     if outside[-1] == len(deviation) - 1:
         raise MeasureError(f"the bias is still more than {settle * 1e3:.1f} mV off at the end of the run")
-    return float(largest), float(time[after][outside[-1] + 1] - fall)
+    return float(largest), max(0.0, float(time[after][outside[-1] + 1] - fall))
 
 
 def mean_power(time, currents, shares, vdd, start, stop):
@@ -160,6 +160,8 @@ def lane_read(time, power_down, dqs_in, received, vdd, start, level=0.05, idle_c
         raise MeasureError(f"power_down falls {len(falls)} and rises {len(rises)} times, not once each in order")
     fall, rise = falls[0], rises[0]
     up, up_directions = crossings(time, dqs_in, level)
+    if np.any((up_directions > 0) & (up < fall)):
+        raise MeasureError("the strobe toggles before power_down falls")
     reached = up[(up_directions > 0) & (up > fall)]
     if not len(reached):
         raise MeasureError("no DQS_t rise after power_down falls")

@@ -361,7 +361,34 @@ def stream(reads, count=32):
             for index, driven in enumerate(reads)]
 
 
+def with_power_down(table, start, count, lead=150e-12, idle_ua=(20.0, 80.0)):
+    """Add the power-down columns: the strobe pair at the pads, power_down, and for a read from idle
+    supply currents of idle_ua (DQ, DQS) before power_down falls lead ahead of the first strobe rise."""
+    table = dict(table)
+    time = table["time"]
+    first = FIRST_BIT + RECEIVER_DELAY + HISTORY * UI
+    last = first + count * UI
+    dqs = np.zeros_like(time)
+    dqs[(time >= first - 2 * UI) & (time < last + UI)] = -0.2
+    for k in range(0, count, 2):
+        dqs[(time >= first + k * UI) & (time < first + (k + 1) * UI)] = 0.2
+    table["dqs_in"] = dqs
+    table["strobe_received"] = np.zeros_like(time)
+    table["dq_received"] = np.zeros_like(time)
+    if start == "idle":
+        fall = first - lead
+        table["power_down"] = VDD + ramp_wave(time, [last + UI + 300e-12], [fall], VDD)
+        asleep = time < fall - 20e-12
+        table["i_vdd_dq"] = np.where(asleep, -idle_ua[0] * 1e-6, table["i_vdd_dq"])
+        table["i_vdd_dqs"] = np.where(asleep, -idle_ua[1] * 1e-6, table["i_vdd_dqs"])
+    else:
+        table["power_down"] = np.zeros_like(time)
+    return table
+
+
 def write_read(tmp_path, index, table, driven, start=None):
+    if "power_down" not in table:
+        table = with_power_down(table, start or start_of(index), len(driven) - HISTORY - TRAILING)
     table_path = tmp_path / f"read{index}.txt"
     names = list(table)
     np.savetxt(table_path, np.column_stack([table[name] for name in names]),
@@ -502,6 +529,35 @@ def test_energy_takes_all_of_dq_and_an_eighth_of_dqs(tmp_path, capsys):
     assert figures["energy_pj_bit"] == pytest.approx(8.125e-3 * VDD * UI * 1e12, rel=0.01)
     assert figures["dq_path_pj_bit"] == pytest.approx(8e-3 * VDD * UI * 1e12, rel=0.01)
     assert figures["strobe_path_pj_bit"] == pytest.approx(0.125e-3 * VDD * UI * 1e12, rel=0.01)
+
+
+def test_power_down_gives_idle_power_and_energy_at_a_duty(tmp_path, capsys):
+    print("reads from idle powered down at 20 uA of DQ and 80 uA of DQS")
+    reads = stream(2)
+    pairs = [write_read(tmp_path, index, synthetic_read(driven, dq_ma=1.0, dqs_ma=8.0), driven)
+             for index, driven in enumerate(reads)]
+    status, figures, err = run_main(capsys, pairs)
+    assert status == 0, err
+    # 0.7 V x (20 uA + 80 uA / 8), and 0.175 pJ a bit while reading
+    assert figures["idle_power_uw"] == pytest.approx(21.0, rel=0.01)
+    assert figures["power_down_lead_ps"] == pytest.approx(150.0, abs=1.5)
+    assert figures["power_down_after_postamble_ps"] == pytest.approx(300.0, abs=6.0)
+    assert figures["wake_strobe_edges"] == 0
+    assert figures["energy_duty_100_pj_bit"] == pytest.approx(0.175, rel=0.01)
+    assert figures["energy_duty_50_pj_bit"] == pytest.approx(0.175 + 21e-6 / 8e9 * 1e12, rel=0.01)
+    assert figures["energy_duty_10_pj_bit"] == pytest.approx(0.175 + 21e-6 * 9 / 8e9 * 1e12, rel=0.01)
+
+
+def test_power_down_high_in_a_seamless_read_fails(tmp_path, capsys):
+    print("power_down left high in a seamless read")
+    reads = stream(2)
+    tables = [with_power_down(synthetic_read(driven), start_of(index), len(driven) - HISTORY - TRAILING)
+              for index, driven in enumerate(reads)]
+    tables[0]["power_down"] = np.full_like(tables[0]["time"], VDD)
+    pairs = [write_read(tmp_path, index, table, driven) for index, (table, driven) in enumerate(zip(tables, reads))]
+    status, _, err = run_main(capsys, pairs)
+    assert status == 1
+    assert "power_down is high in a seamless read" in err
 
 
 def test_termination_energy_is_v_times_i(tmp_path, capsys):
