@@ -144,7 +144,9 @@ def lane_read(time, power_down, dqs_in, received, vdd, start, level=0.05, idle_c
     A seamless read must hold power_down low. A read from idle must start with it high, drop it
     once before the first DQS_t rise and raise it once after the postamble. The first rise is the
     last zero crossing before the strobe pair first reaches level, and the postamble ends where
-    DQS_c's release brings the pair back up through -level for the last time.
+    DQS_c's release brings the pair back up through -level for the last time. received maps each
+    receiver output to (output, input less its reference); its stray edges are those after the
+    fall and ahead of both the first strobe rise and its own first input crossing.
     """
     high = power_down > vdd / 2
     if start == "seamless":
@@ -178,9 +180,12 @@ def lane_read(time, power_down, dqs_in, received, vdd, start, level=0.05, idle_c
     if window[0] < 200e-12:
         raise MeasureError(f"power_down falls at {fall * 1e12:.0f} ps, too early for {idle_cycles} idle ck cycles")
     stray = {}
-    for name, value in received.items():
+    for name, (value, source) in received.items():
         edges, _ = crossings(time, value, vdd / 2)
-        stray[name] = int(np.count_nonzero((edges > fall) & (edges < first)))
+        inputs, _ = crossings(time, source, 0.0)
+        inputs = inputs[inputs > fall]
+        end = min(first, inputs[0]) if len(inputs) else first
+        stray[name] = int(np.count_nonzero((edges > fall) & (edges < end)))
     return {"lead": first - fall, "after_postamble": rise - releases[-1], "window": window, "stray": stray}
 
 
@@ -191,8 +196,10 @@ def lane_figures(reads, vdd, read_energy):
     stray = {"strobe_received": 0, "dq_received": 0}
     for table, start in reads:
         time = column(table, "time")
-        found = lane_read(time, column(table, "power_down"), column(table, "dqs_in"),
-                          {name: column(table, name) for name in stray}, vdd, start)
+        received = {"strobe_received": (column(table, "strobe_received"), column(table, "dqs_in")),
+                    "dq_received": (column(table, "dq_received"),
+                                    column(table, "receiver_in") - column(table, "receiver_vref"))}
+        found = lane_read(time, column(table, "power_down"), column(table, "dqs_in"), received, vdd, start)
         if found is None:
             continue
         leads.append(found["lead"])

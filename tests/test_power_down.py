@@ -194,7 +194,7 @@ def test_duty_energy_adds_the_idle_power_of_the_gaps():
         pd.duty_energy(0.175e-12, -1e-6, 0.5)
 
 
-def lane_read(start, fall=1000e-12, first=1150e-12, bits=32, stray=None):
+def lane_read(start, fall=1000e-12, first=1150e-12, bits=32, stray=None, dq_glitch=None):
     """Lane read columns: preamble from first - 250 ps, toggles from first, postamble of half a cycle."""
     time = np.arange(0.0, 6e-9, 1e-12)
     last = first + bits * UI
@@ -207,8 +207,9 @@ def lane_read(start, fall=1000e-12, first=1150e-12, bits=32, stray=None):
         power_down = ramp_wave(time, [fall - 10e-12, last + UI + 290e-12], 0.0, VDD, start_high=True)
     else:
         power_down = np.zeros_like(time)
-    received = {"strobe_received": ramp_wave(time, stray or [], 0.0, VDD),
-                "dq_received": np.zeros_like(time)}
+    data = ramp_wave(time, [first - 70e-12], -0.1, 0.1)
+    received = {"strobe_received": (ramp_wave(time, stray or [], 0.0, VDD), dqs),
+                "dq_received": (ramp_wave(time, (dq_glitch or []) + [first - 40e-12], 0.0, VDD), data)}
     return time, power_down, dqs, received
 
 
@@ -219,6 +220,8 @@ def test_lane_read_gives_the_lead_and_the_time_after_the_postamble():
     assert found["after_postamble"] == pytest.approx(300e-12, abs=1.5e-12)
     assert found["window"] == pytest.approx((450e-12, 950e-12), abs=1.5e-12)
     assert found["stray"] == {"strobe_received": 2, "dq_received": 0}
+    glitch = lane_read("idle", dq_glitch=[1020e-12, 1040e-12])
+    assert pd.lane_read(*glitch[:3], glitch[3], VDD, "idle")["stray"] == {"strobe_received": 0, "dq_received": 2}
     assert pd.lane_read(*lane_read("seamless")[:3], lane_read("seamless")[3], VDD, "seamless") is None
 
 
