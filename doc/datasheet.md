@@ -12,7 +12,7 @@ You use the slice and its logic in this order:
 2. Release reset. The logic drops whatever arrives in the first 12 clk cycles.
 3. Pulse train_start for one clk cycle (with sweep_down at 0 or 1). For each read_request pulse the controller issues one read of the training pattern (0 on every rising strobe edge and 1 on every falling one, 16'hAAAA with bit 0 first) with the codes shown, and returns its burst within 13 ns. The trainer finds the gate, each bit's window, the deskew codes and the centre, then places the gate.
 4. Wait for train_done (or train_timeout, after which every code is back at 0). Training took at most 2,349 clk cycles (4.7 us) over the model's seven skew cases at every corner in the clean-clone sign-off run of c24cf7b.
-5. Issue reads. Every burst comes out of the logic as one 16-bit word a bit on data, with data_valid high for one clk cycle.
+5. Issue reads. Every burst comes out of the logic as one 16-bit word a bit on data, with data_valid high for one clk cycle. Between reads you can power the receivers down with power_down (see Power-down between reads).
 
 Codes change only between reads, while the gate is closed.
 
@@ -29,6 +29,7 @@ Codes change only between reads, while the gate is closed.
 | strobe_code0..8 | in | strobe delay code, entry x 8 + fine (entries 0 to 39; codes 320 to 511 act as code 319) |
 | deskew_code0..6 | in | DQ deskew code, entry x 8 + fine (entries 0 to 15) |
 | term_enable | in | termination on when high |
+| power_down | in | DQ and DQS receivers off when high, a vdd level from the controller. Both receiver biases stay on |
 | word0..7, word_first, word_clock | out | deserialised word at 1 GHz, word[0] first |
 | vdd_dq, vdd_dqs | supply | DQ path and strobe path, each with its own receiver bias |
 
@@ -73,6 +74,26 @@ Every code returns to its reset value when training fails. Training ends in trai
 Each training read has a slot of 12 clk cycles. The controller must return the burst with its second word within 13 ns of the clk edge that first sees read_request, or the read counts as failed.
 
 read_enable is launched on ck rising and captured by the gate's first flip-flop on the next ck rising edge. At the gate it needs 0 ps of setup and 10 ps of hold at tt and ss (5 ps at ff), read on a 5 ps grid as the worse of rising and falling data (`tclsh benches/dqs_gate.tcl CORNER`, an earlier gate run at wire factor 1). With half = 1 a flip-flop on ck falling follows, so each step of (cycle, half) moves the opening by half a ck cycle.
+
+## Power-down between reads
+
+With power_down high, the DQ and DQS receivers switch their tail gates from their biases to vdd, which turns off the tails and the second stages that mirror them. The two receiver biases stay on (about 11 uW each at tt), because their filtered node takes nanoseconds to settle and could not restart inside the preamble. A charge store in each receiver, cleared while powered down, takes back the charge that the tail gates bring to the bias node on wake-up. While powered down, strobe_received is held low, so the gate sees no edge, and the DQ receiver holds dq_received low and dq_received_b high, the levels of a DQ at 0 V. Waking puts no edge on strobe_received while the pads are in the preamble.
+
+Hold power_down low from power-up through training and through seamless reads. Between reads, raise it after the postamble and drop it again in the next read's preamble, at least 125 ps ahead of the first DQS_t rise at the pads, which leaves twice the wake-up time at ss. Because the preamble sits at a fixed time after the read command, time both edges from the read command, not from the trained read_enable. The lane drops power_down 2.5 ck cycles after the launch of a read_enable trained to gate_cycle 0, that is (2.5 - gate_cycle) cycles after the read's own read_enable, launched like read_enable 40 ps after a ck edge (here a falling one). This is the middle of the preamble. It raises power_down again two ck cycles after the burst's last ck cycle.
+
+The wake-up time is the shortest lead of power_down's fall ahead of the first DQS_t rise at the driver, among 250, 187.5, 125, 62.5 and 31.25 ps, at which every edge of a 16-bit burst through both receivers stays within 1 ps of the same edge with power_down low throughout. Each receiver is on its own bias, as in the slice. The idle power is what the lane's energy row counts (vdd_dq and an eighth of vdd_dqs, biases included, ck running) over the two ck cycles that end 50 ps before power_down falls in the reads from idle. The energy at a read duty d adds the idle power of the gaps to the lane's energy row: E(d) = E_read + P_idle (1 - d) / (d x 8 Gb/s).
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Wake-up time (ps) | 62.5 | 62.5 | 31.25 | `receiver.tcl` on 23e6db2 |
+| Largest edge error at that lead (ps) | 0.19 | 0.66 | 0.50 | the same runs |
+| Bias kick on wake-up, worse of the two biases (mV) | +7.7 | +6.2 | +10.0 | the same runs |
+| Bias back within 1 mV of its level before the fall (ns) | 2.56 | 2.46 | 2.56 | the same runs |
+| Both receivers' current powered down / on, without the biases (uA) | 0.079 / 2,447 | 0.96 / 1,850 | 0.042 / 3,439 | the same runs |
+| power_down fall ahead of the first DQS_t rise at the pads (lane.power_down_lead_ps) | {lane.power_down_lead_ps tt} | 144.5 | {lane.power_down_lead_ps ff} | lane ss on 23e6db2 (seed 1, codes from the model) |
+| power_down rise after the postamble's end at the pads (lane.power_down_after_postamble_ps) | {lane.power_down_after_postamble_ps tt} | 334.5 | {lane.power_down_after_postamble_ps ff} | the same run |
+| Idle power powered down (lane.idle_power_uw, uW) | {lane.idle_power_uw tt} | 12.07 | {lane.idle_power_uw ff} | the same run |
+| Energy at 100 / 50 / 10 % read duty (lane.energy_duty_100_pj_bit, _50_, _10_, pJ/bit) | {lane.energy_duty_*_pj_bit tt} | 0.1168 / 0.1183 / 0.1303 | {lane.energy_duty_*_pj_bit ff} | the same run |
 
 ## Timing at the logic
 

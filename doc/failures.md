@@ -38,6 +38,16 @@ Each failure met while building the slice, with its cause and fix.
 
 **Rise and fall through the DQ path 22.5 ps apart.** One receiver output split into two chains by one inverter on one side and two on the other delayed rising data by 22.5 ps more than falling data at ss (15.3 ps at tt, 11.8 ps at ff) from the pad to the sampler inputs (`tclsh benches/data_path.tcl CORNER` on the earlier cells). The receiver now has a mirrored copy of its second stage with its own output inverter, and the two outputs run differentially through the match delay and the deskew line, each entering its chain through one inverter of a matched pair (delay_input_pair). Each stage's own rise-fall asymmetry then cancels at the d and d_b crossing: 0.69, 2.13 and 2.03 ps at ss, tt and ff. A 1:1 copy of the second stage took the receiver to 0.258 pJ/bit at tt, so both second stages mirror at 1:2 (0.193 pJ/bit, offset 3.6 mV sigma at ss). Removing the splitter's extra inversion shortened the path by 10.8 ps at ff, and two more match stages overshot by 10.3 ps, so the match delay has 11 stages with its outputs taken crossed.
 
+**Wake-up kick of the switched tail gates.** The receivers power down by switching their tail gates (and the DQS receiver's idle offset sources) from bias_p to vdd, because a switch in series with the tail would take headroom that the tail does not have, and the bias itself stays on since its node cannot settle inside one tCK. In the first version a transmission gate simply returned each tail gate to bias_p on wake-up. The tails' channel charge then came out of bias_p: at ss the DQS receiver alone on its bias kicked it up 18.5 mV, which decayed with a time constant of about 0.85 ns and left the first strobe edge about 1 ps late with power_down falling 62 to 250 ps ahead. Eight DQ receivers on one bias, as a byte that shares its DQ bias would have them, kicked it 89 mV and put the first DQ edge 9.4 ps late. Each receiver now has a charge store (comp), a PMOS capacitor cleared to 0 V while powered down that joins bias_p together with the tail gate and takes back about the charge the tail gate brings from vdd. With the store at 0.6, 1.0, 1.5 and 2.3 times the switched gate fins, the kick at ss on a receiver's own bias was 11.2/13.7, 8.4/10.2, 4.5/5.4 and -4.7/-6.0 mV (DQ/DQS, the last one an undershoot), and the first-edge error fell from 0.72 to 0.05 ps at 1.5 times. The receivers keep 1.5 times (m = 40 and 52 of 4 fins). The bench runs each receiver on its own bias, as in the slice. A development deck (not kept) with eight DQ receivers on one bias and the store at 1.5 times gave a 33.5 mV kick at ss and a first DQ edge 0.77, 0.93 and 1.11 ps late with power_down falling 250, 125 and 62 ps ahead, so a byte that shares its DQ bias needs a larger bias capacitor or an earlier fall.
+
+**Lane margins moved with the mismatch draws.** The first ss lane with power_down (seed 1, codes from the model) gave a setup margin of 53.31 ps against 46.30 and a hold margin of 41.96 against 46.05 on the parent commit, and the strobe's duty error went from -8.21 to -4.16 ps in the first cycle and from -2.70 to +2.75 in the later ones. The receivers' new devices shift every later device's mismatch draw in the slice, and the model trained strobe_code 115 against 113. With mismatch off and the same codes (strobe_code 115, deskew_code 42, gate 0, 1, 2) both commits agree within 0.41 ps on every margin and 0.05 ps on the strobe duty error, in the seamless reads and in the reads from idle.
+
+**DQ receiver duty-cycle error moved by up to 0.47 ps.** With power_down low the receiver bench's delays stayed within 0.07 ps, but the DQ receiver's duty-cycle error went from 0.68 to 1.08 ps at tt, 1.31 to 0.84 at ss and 1.28 to 1.55 at ff (nominal, 16-bit burst). The stage pull-up and the stage_b pull-down load the two second stages differently, and the tail gate now reaches the bias through its switch. It was left as it is, because the lane's data path rise-fall difference with mismatch off moved only from -0.09 to +0.13 ps at ss.
+
+**DQS offsets moved with the DQ receiver's new devices.** The receiver bench's DQS offset and idle threshold figures changed (offset 2.67 to 2.23 mV sigma at ss) with power_down held low, because the DQ receiver's ten new devices draw their mismatch before the DQS receiver does in every deck, so the DQS receiver gets other draws at the same seeds. The DQ receiver, which draws first, kept its offset figures to the fourth digit.
+
+**Idle current window reached the power_down edge.** The first wake-up runs took the receivers' idle current up to 10 ps before power_down's 50 % point, but the inverter that drives power_down in the bench starts moving about 20 ps earlier, and its coupling made the mean DQS supply current negative at tt and ff, so the measurement stopped. The idle window ends 50 ps ahead of the fall, in the bench and in the lane.
+
 ## Sampler, strobe driver and deserializer
 
 **Operating point fails at ff.** With many latches in one deck, the ff operating point failed with "timestep too small". The decks start from a supply ramp with `uic`, and so does the lane.
