@@ -42,7 +42,7 @@ Each failure met while building the slice, with its cause and fix.
 
 **Lane margins moved with the mismatch draws.** The first ss lane with power_down (seed 1, codes from the model) gave a setup margin of 53.31 ps against 46.30 and a hold margin of 41.96 against 46.05 on the parent commit, and the strobe's duty error went from -8.21 to -4.16 ps in the first cycle and from -2.70 to +2.75 in the later ones. The receivers' new devices shift every later device's mismatch draw in the slice, and the model trained strobe_code 115 against 113. With mismatch off and the same codes (strobe_code 115, deskew_code 42, gate 0, 1, 2) both commits agree within 0.41 ps on every margin and 0.05 ps on the strobe duty error, in the seamless reads and in the reads from idle.
 
-**DQ receiver duty-cycle error moved by up to 0.47 ps.** With power_down low the receiver bench's delays stayed within 0.07 ps, but the DQ receiver's duty-cycle error went from 0.68 to 1.08 ps at tt, 1.31 to 0.84 at ss and 1.28 to 1.55 at ff (nominal, 16-bit burst). The stage pull-up and the stage_b pull-down load the two second stages differently, and the tail gate now reaches the bias through its switch. It was left as it is, because the lane's data path rise-fall difference with mismatch off moved only from -0.09 to +0.13 ps at ss.
+**DQ receiver duty-cycle error moved by up to 0.47 ps.** With power_down low the receiver bench's delays stayed within 0.07 ps, but the DQ receiver's duty-cycle error went from 0.68 to 1.08 ps at tt, 1.31 to 0.84 at ss and 1.28 to 1.55 at ff (nominal, 16-bit burst). The cause was not separated: the stage pull-up and the stage_b pull-down load the two second stages differently, and the tail gate now reaches the bias through its switch. It was left as it is, because the lane's data path rise-fall difference with mismatch off moved only from -0.09 to +0.13 ps at ss.
 
 **DQS offsets moved with the DQ receiver's new devices.** The receiver bench's DQS offset and idle threshold figures changed (offset 2.67 to 2.23 mV sigma at ss) with power_down held low, because the DQ receiver's ten new devices draw their mismatch before the DQS receiver does in every deck, so the DQS receiver gets other draws at the same seeds. The DQ receiver, which draws first, kept its offset figures to the fourth digit.
 
