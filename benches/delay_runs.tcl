@@ -9,8 +9,8 @@ namespace eval delay_runs {
     # The strobe's middle first-edge code lies where training lands (about 145 to 190 over the
     # corners) with every fine load switched in.
     variable lines {
-        dqs_delay {entries 40 bits 9 codes 512 reference 98 first_edge {319 167 0}}
-        dq_deskew {entries 16 bits 7 codes 128 reference 93 first_edge {127 63 0}}
+        dqs_delay {entries 40 bits 9 codes 512 reference 108 first_edge {319 167 0}}
+        dq_deskew {entries 16 bits 7 codes 128 reference 100 first_edge {127 63 0}}
     }
 
     # First-edge run: running pulses at each code, the input low for the idle time (ps), then the pulses after it
@@ -94,7 +94,7 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
         # Every pulse then crosses only stages that the pulse before it has just crossed, as at a
         # running strobe. A stage idle for nanoseconds is slower by about 0.3 ps, which in rising
         # order would have added to every carry.
-        set codes [lsort -integer -decreasing -unique $codes]
+        set codes [sweep_order $codes]
 
         # Walk down a drop of more than one entry with filler pulses, so every pulse keeps the same period
         set pulses [list [lindex $codes 0]]
@@ -216,6 +216,22 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     return [list [expr {$start - [dict get $timing settle]}] $order]
 }
 
+# Order the codes of a sweep: entries falling, each entry's second-highest code first
+# The first pulse through a newly selected entry reads 0.1 to 0.2 ps early on the true edge,
+# because the entry tri-state's inner node sat at the rail while its stage was unselected. Taking
+# that pulse at a fine-6 code keeps the error out of the carries and the fine span. An entry
+# measured at fine 0 and 7 only takes fine 0 first, so its early reading lowers the carry into it.
+proc delay_runs::sweep_order {codes} {
+    set groups [dict create]
+    foreach code [lsort -integer -decreasing -unique $codes] { dict lappend groups [expr {$code / 8}] $code }
+    set order {}
+    dict for {entry group} $groups {
+        if {[llength $group] > 1} { set group [concat [lindex $group 1] [lindex $group 0] [lrange $group 2 end]] }
+        lappend order {*}$group
+    }
+    return $order
+}
+
 # Node levels of a line with its input low, for a .ic line (path is the instance, as xslice.xstrobe_delay)
 proc delay_runs::idle {path line vdd} {
     variable lines
@@ -227,8 +243,8 @@ proc delay_runs::idle {path line vdd} {
         set stages {1 11}
     } elseif {[dict exists $lines $line]} {
         set levels "v($path.start_a)=0 v($path.start_b)=$vdd v($path.fine_a)=$vdd v($path.fine_b)=0"
-        append levels " v($path.spare_a)=$vdd v($path.spare_b)=0"
-        append levels " v($path.entry_t)=0 v($path.entry_c)=$vdd"
+        append levels " v($path.spare_b)=0"
+        append levels " v($path.entry_t)=0 v($path.entry_c)=$vdd v($path.tail_a)=$vdd v($path.tail_b)=0"
         append levels " v($path.xoutput.middle)=$vdd v($path.xoutput_b.middle)=0"
         set stages [list 0 [expr {[dict get $lines $line entries] - 1}]]
     } else {

@@ -58,14 +58,14 @@ xselect39 high4_b low7_b select39 select39_b vdd vss entry_select
 xinput in start_a start_b vdd vss delay_input
 
 * fine stage against seven unit loads
-* Three stages drive both fine nodes, a fourth drives fine_a alone and the pull-up half of a fifth
-* (select and select_b low, entries high) drives fine_b alone. The complement's fine steps are
-* the larger ones, and four whole stages would leave the true carries near 3.4 ps at ss.
+* Three stages drive both fine nodes and a fourth drives fine_a, with its other output on spare_b,
+* a driven node that only loads the cross pair. The trim on fine_b sets both edges' fine spans
+* near 0.84 of a coarse step, its pull-up the true edge's and its pull-down the complement's.
 xfine0 start_a start_b vss vss vss vdd fine_a fine_b vdd vss delay_stage
 xfine1 start_a start_b vss vss vss vdd fine_a fine_b vdd vss delay_stage
 xfine2 start_a start_b vss vss vss vdd fine_a fine_b vdd vss delay_stage
 xfine3 start_a start_b vss vss vss vdd fine_a spare_b vdd vss delay_stage
-xfine4 start_a start_b vdd vdd vss vss spare_a fine_b vdd vss delay_stage
+xfine4 start_b fine_b vdd vss fine_trim
 
 * fine loads, binary weighted 1, 2 and 4 units
 xload0 fine_a fine_b fine_select0 fine_select0_b vdd vss fine_load
@@ -124,7 +124,12 @@ xstage2 a3 b3 entry_c entry_t select2 select2_b a2 b2 vdd vss delay_stage
 xstage1 a2 b2 entry_t entry_c select1 select1_b a1 b1 vdd vss delay_stage
 xstage0 a1 b1 entry_c entry_t select0 select0_b a0 b0 vdd vss delay_stage
 
-* output stages
-xoutput a0 out vdd vss delay_buffer
-xoutput_b b0 out_b vdd vss delay_buffer
+* tail stage and output stages
+* A fixed coupled stage below entry 0 gives that entry the same averaging of the two entry nets
+* as every other entry. Without it entry 0 took the entry nets' skew (1.4 ps on the falling edge
+* at ss) straight to the output and read 0.9 ps early on the complement edge. The tail inverts,
+* so each output buffer takes the other chain.
+xtail a0 b0 vss vss vss vdd tail_a tail_b vdd vss delay_stage
+xoutput tail_b out vdd vss delay_buffer
+xoutput_b tail_a out_b vdd vss delay_buffer
 .ends

@@ -103,7 +103,8 @@ def test_seeded_line_keeps_every_device_below_the_merge(tmp_path):
     names = {item[0]: item for item in words}
     print(f"seeded up to entry 22: span {span}")
     assert span == [22, 24, 39]
-    assert all(names[f"xfine{stage}"][-1] == "delay_stage" for stage in range(5))
+    assert all(names[f"xfine{stage}"][-1] == "delay_stage" for stage in range(4))
+    assert names["xfine4"][-1] == "fine_trim"
     assert all(names[f"xload{load}"][-1] == "fine_load" for load in range(7))
     assert "_copies" not in text
     assert sum(1 for item in words if item[0].startswith("xdraws")) == 14
@@ -237,5 +238,29 @@ def test_split_seeded_deck_keeps_every_draw(tmp_path):
     assert len(whole) - len(kept) == 14 * 20 + 14 * 6
     common = [name for name in kept if name in whole]
     assert len(common) == len(kept) - 40
-    assert "n.xload_b8.n1" in common and "n.xline.xfine4.n20" in common and "n.xline.xstage23.n1" in common
+    assert "n.xload_b8.n1" in common and "n.xline.xfine4.n4" in common and "n.xline.xstage23.n1" in common
     assert all(whole[name] == kept[name] for name in common)
+
+
+def sweep_order(folder, codes):
+    status, output, errors = tcl(f"puts [delay_runs::sweep_order {{{' '.join(map(str, codes))}}}]", folder)
+    assert status == 0, errors
+    return [int(code) for code in output.split()]
+
+
+def test_sweep_takes_fine_6_first_at_each_entry(tmp_path):
+    order = sweep_order(tmp_path, [3, 17, 0, 16, 8, 1, 2, 4, 5, 6, 7, 9, 10, 11, 12, 13, 14, 15])
+    print(f"sweep order {order}")
+    assert order == [16, 17, 14, 15, 13, 12, 11, 10, 9, 8, 6, 7, 5, 4, 3, 2, 1, 0]
+
+
+def test_sweep_of_carry_codes_takes_fine_0_first(tmp_path):
+    order = sweep_order(tmp_path, seeded_codes(4))
+    print(f"sweep order {order}")
+    assert order == [24, 22, 23, 21, 20, 19, 18, 17, 16, 8, 15, 7]
+
+
+def test_sweep_order_refuses_a_bad_code(tmp_path):
+    status, output, errors = tcl("puts [delay_runs::sweep_order {3 x 1}]", tmp_path)
+    print(errors)
+    assert status != 0

@@ -66,7 +66,8 @@ def test_copies_of_an_eight_fin_stage(tmp_path):
     text = tcl(tmp_path, f"puts [merged_line::copies {netlist(tmp_path)} delay_stage 3 spare]")
     devices = [line for line in text.splitlines() if line.startswith("N")]
     assert len(devices) == 20
-    assert sum(" m=24 " in line and "/sqrt(24)}" in line for line in devices) == 16
+    assert sum(" m=24 " in line and "/sqrt(24)}" in line for line in devices) == 8
+    assert sum(" m=48 " in line and "/sqrt(48)}" in line for line in devices) == 8
     assert sum(" m=12 " in line and "/sqrt(12)}" in line for line in devices) == 4
 
 
