@@ -128,6 +128,23 @@ Each failure met while building the slice, with its cause and fix.
 
 **Deskew latency from a start-up glitch.** From `uic` with the output buffers' inner nodes at 0 V, the match delay's output rose for a few picoseconds at t = 0, and the `rise=2` measure of the deskew latency run took it as an edge (lead -28.7 ps, "no lead delay"). `delay_runs::idle` now sets the buffers' inner nodes too.
 
+**Routes to a monotonic strobe line (attempt 4).** The arithmetic below was done on the figures of the clean-clone run of 3a2d3a7 at ss, before any new run. There the coarse step S is 15.35 ps, the true-edge carry sigma 0.642 ps (0.042 S), the true edge's fine span r 0.927 and the complement's 0.886. A carry is (1 - r) S. Every nominal carry must sit 3.5 sigmas above zero, and the largest seeded carry, about the nominal carry plus 3 sigmas over 4 seeds, must stay within the 5 ps step at ss.
+
+| Route | Arithmetic at ss | Verdict |
+|---|---|---|
+| Entries made uniform | The true carries spread from 0.90 to 1.39 ps (mean 1.12). With every entry at the mean the carry is 1.7 sigmas. | Cannot reach 3.5 sigmas (2.25 ps) alone. |
+| Fine span sized at the corner where it is largest | The true span is largest at ss, so tt and ff then keep more carry. Monotonicity needs r ≤ 1 - 3.5 × 0.042 = 0.853 on the true edge. The step needs the largest complement carry within 5 - 3 × 0.642 = 3.07 ps, so r ≥ 0.80 on the complement, and r ≥ 0.86 where entry 0 adds its 0.9 ps. With the complement 0.041 below the true edge, the true span must lie between 0.841 and 0.853 once entry 0 is fixed. | A window of 0.012, narrower than the corner drift (0.017) and the entry spread (0.03). Empty while entry 0 reads early. |
+| Lower carry sigma from larger entry and chain devices | The entry tri-states hold about 86 % of the carry variance. Sixteen instances instead of eight scale sigma by sqrt(0.14 + 0.86 / 2) = 0.75, to about 0.48 ps. Their enable devices load every stage node, which lengthens S by an estimated 5 to 10 % and lowers both spans by as much. With S = 16.5 ps the window becomes r ≤ 1 - 3.5 × 0.48 / 16.5 = 0.90 on the true edge and r ≥ 1 - (5 - 3 × 0.48) / 16.5 = 0.78 on the complement. The instance count, and so the CPU time, stays. | A window of 0.11, which holds the edge split, the corner drift and the entry spread. Doubling the chain tri-states too would lengthen S further for a smaller share of the variance. |
+| Fine span trimmed by a code that the trainer sets | A trim cell with its own code bits, a trainer step that measures one coarse step through the samplers (to one fine step, 0.125 S) and a flow rerun, and the trim must itself stay monotonic. | Far more change than the 0.05 of span needed, and not within the delay lines. |
+
+The entry tri-states were doubled (route 3). Entry 0 was fixed first (below), and the fine span was then sized at ss to sit near 0.84 on both edges (route 2 inside the wider window).
+
+**Entry 0 early on the complement edge.** A node run at ss showed that on the input's falling edge entry_t falls 1.4 ps before entry_c rises, and on the rising edge entry_c leads by 0.46 ps. The entry driver's last stage falls faster than it rises at ss, and the input split leads the true side on purpose. From entry 1 up, the coupled stages between the entry and the output average the two entry nets. At entry 0, b0 followed entry_t with nothing after it, so every complement code of entry 0 read 0.87 ps early (complement coarse step 17.19 ps at entry 0 against 16.6 ps). The line was at fault. Wider PMOS devices in the entry driver's last stage (26 fins instead of 20) only moved the error to the true edge (-0.5 ps). A tail stage, a chain-enabled delay_stage between stage 0 and the output buffers, gives entry 0 the same averaging as the others (complement coarse step 16.68 ps at entry 0 against 16.59 ps). It adds 20 devices and about 11 ps at ss to every code. The bench's reference delays were raised by the same factor (dqs_delay 98 to 108 ps, dq_deskew 93 to 100 ps), so the decks keep their absolute pulse timing and their cost. Both lines take the tail, and the match delay, which is drawn from the same stage, also grew (lead of the deskew bench 211.0 to 224.7 ps at ss), so the data path gained about 21 ps against about 11 ps for the strobe line. The lane has not been rerun with it.
+
+**First pulse after an entry change.** The first pulse through a newly selected entry reads 0.09 to 0.21 ps early on the true edge, and within 0.01 ps of steady on the complement. In nominal runs with every code repeated at ss, code 23 after 31 read 0.127 ps early, 15 after 16 0.132 ps, 7 after 15 0.115 ps, 16 after 31 0.18 ps and 8 after 24 0.21 ps, against 0.02 ps or less after a fine change within one entry. The entry PMOS's inner node sits at the rail while its stage is unselected, and in a selected stage it only partly discharges through the enable device between pulses. The falling sweep took the fine 7 code of each entry as that first pulse, so every true carry read about 0.12 ps high, except at the top of a nominal deck, where the preamble had settled the entry. The two smallest nominal carries of the 3a2d3a7 run, the only ones whose codes fell in different decks, were therefore the settled ones, and the measurement was at fault. The sweep now takes each entry's fine 6 code first and then fine 7 (`delay_runs::sweep_order`). The error then falls on two fine steps of about 2 ps. An entry measured only at fine 0 and 7, as in the seeded decks, takes fine 0 first, which reads the carry into that entry low by the same amount. The pulse count, and so the cost, is unchanged.
+
+**Spare fine instance.** xfine4, the pull-up half of a stage, drove spare_a only through its pull-up, and its cross pair with fine_b pulled spare_a low against that pull-up and fed spare_a back onto fine_b. It is replaced by fine_trim, a stacked inverter from start_b onto fine_b with no cross pair and no spare node. xfine3 stays, because its second output spare_b is driven both ways by its own chain inverter and agrees with the cross pair. Nominal runs at ss over entries 0 to 3 set the trim: the pull-up count sets the true edge's span (0.82, 0.765 and 0.72 at 4, 8 and 12 pull-ups without a pull-down) and the pull-down count the complement's (0.835 and 0.805 at 2 and 4). Three pull-ups and two pull-downs give 0.836 to 0.843 on the true edge and 0.834 to 0.837 on the complement at ss, 0.815 to 0.827 and 0.839 to 0.841 at tt, and 0.835 to 0.842 and 0.850 to 0.855 at ff. A whole fourth stage on fine_b (0.70 and 0.72) and the pull-up half on both fine nodes (0.775 and 0.79) spanned too little. The crossed corners have not been run with the new fine stage.
+
 ## Lane
 
 **No operating point for the whole lane.** The first lane deck spent three minutes in gmin and source stepping and failed, because the cross-coupled delay chains and the latches have no unique operating point. The lane starts from a 100 ps supply ramp with `uic`.
