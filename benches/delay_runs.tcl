@@ -94,7 +94,7 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
         # Every pulse then crosses only stages that the pulse before it has just crossed, as at a
         # running strobe. A stage idle for nanoseconds is slower by about 0.3 ps, which in rising
         # order would have added to every carry.
-        set codes [sweep_order $codes]
+        set codes [sweep_order $codes $entries]
 
         # Walk down a drop of more than one entry with filler pulses, so every pulse keeps the same period
         set pulses [list [lindex $codes 0]]
@@ -221,9 +221,12 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
 # because the entry tri-state's inner node sat at the rail while its stage was unselected. Taking
 # that pulse at a fine-6 code keeps the error out of the carries and the fine span. An entry
 # measured at fine 0 and 7 only takes fine 0 first, so its early reading lowers the carry into it.
-proc delay_runs::sweep_order {codes} {
+# Codes above the last entry select no new entry and keep falling order.
+proc delay_runs::sweep_order {codes {entries 64}} {
     set groups [dict create]
-    foreach code [lsort -integer -decreasing -unique $codes] { dict lappend groups [expr {$code / 8}] $code }
+    foreach code [lsort -integer -decreasing -unique $codes] {
+        dict lappend groups [expr {$code / 8 < $entries ? $code / 8 : "saturated$code"}] $code
+    }
     set order {}
     dict for {entry group} $groups {
         if {[llength $group] > 1} { set group [concat [lindex $group 1] [lindex $group 0] [lrange $group 2 end]] }

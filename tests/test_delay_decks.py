@@ -264,3 +264,11 @@ def test_sweep_order_refuses_a_bad_code(tmp_path):
     status, output, errors = tcl("puts [delay_runs::sweep_order {3 x 1}]", tmp_path)
     print(errors)
     assert status != 0
+
+
+def test_sweep_keeps_saturated_codes_falling(tmp_path):
+    status, output, errors = tcl("puts [delay_runs::sweep_order {7 8 15 16 17 22 23} 2]", tmp_path)
+    assert status == 0, errors
+    order = [int(code) for code in output.split()]
+    print(f"sweep order {order}")
+    assert order == [23, 22, 17, 16, 8, 15, 7]
