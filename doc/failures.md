@@ -145,6 +145,16 @@ The entry tri-states were doubled (route 3). Entry 0 was fixed first (below), an
 
 **Spare fine instance.** xfine4, the pull-up half of a stage, drove spare_a only through its pull-up, and its cross pair with fine_b pulled spare_a low against that pull-up and fed spare_a back onto fine_b. It is replaced by fine_trim, a stacked inverter from start_b onto fine_b with no cross pair and no spare node. xfine3 stays, because its second output spare_b is driven both ways by its own chain inverter and agrees with the cross pair. Nominal runs at ss over entries 0 to 3 set the trim: the pull-up count sets the true edge's span (0.82, 0.765 and 0.72 at 4, 8 and 12 pull-ups without a pull-down) and the pull-down count the complement's (0.835 and 0.805 at 2 and 4). Three pull-ups and two pull-downs give 0.836 to 0.843 on the true edge and 0.834 to 0.837 on the complement at ss, 0.815 to 0.827 and 0.839 to 0.841 at tt, and 0.835 to 0.842 and 0.850 to 0.855 at ff. A whole fourth stage on fine_b (0.70 and 0.72) and the pull-up half on both fine nodes (0.775 and 0.79) spanned too little. The crossed corners have not been run with the new fine stage.
 
+**Attempt 4 on strobe monotonicity, seeded runs.** With the sixteen-instance entry tri-states, fine_trim and the tail stage, the strobe line's own bench at its 4 seeds gave no reversal at any corner. Each row below is one run of `tclsh benches/delay_line.tcl dqs_delay CORNER` at wire factor 2 with three ngspice processes (seeds 1 to 4), at ss and tt on commit a2a25c1 and at ff on aab6298, which only restores falling order for the codes above entry 39. The nominal carries are read from the run's nominal tables, and the margin is the smallest of them over the run's carry sigma.
+
+| Corner | Reversals | Step (ps) | Range (ps) | Smallest seeded carry (ps) | Nominal carries (ps) | Carry sigma (ps) | Margin (sigmas) | Fine span, true edge | Fine span, complement | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 0 | 4.166 | 661.2 | 1.465 | 2.54 to 2.94 | 0.447 | 5.7 | 0.829 to 0.846 | 0.824 to 0.834 | 1,937 |
+| tt | 0 | 3.19 | 475.4 | 1.311 | 1.88 to 2.23 | 0.302 | 6.2 | 0.817 to 0.842 | 0.814 to 0.838 | 1,606 |
+| ff | 0 | 2.123 | 370.8 | 1.006 | 1.35 to 1.61 | 0.217 | 6.2 | 0.829 to 0.845 | 0.844 to 0.854 | 2,336 |
+
+The carry sigma fell from 0.578 to 0.447 ps at ss, close to the 0.75 that route 3 predicted, and the coarse step rose from 15.35 to 16.60 ps at ss. The larger carry costs the stretch row of a 3 ps step at ss (4.17 ps against 3.09 ps before). The dq_deskew line, which takes the same stages, fine stage and tail, gave no reversal at ss, a step of 3.98 ps, a range of 262.9 ps, a smallest seeded carry of 1.79 ps, a carry sigma of 0.393 ps and fine spans of 0.823 to 0.851 (`tclsh benches/delay_line.tcl dq_deskew ss` on aab6298, 624 CPU s). These CPU times were taken on a shared machine and are not comparable with the sign-off's own. The decks hold the same pulses with the same absolute timing, and the line has 4 devices more than before (the tail's 20 against the 16 that fine_trim saves on xfine4). The 8-seed run (`--full`) was not made.
+
 ## Lane
 
 **No operating point for the whole lane.** The first lane deck spent three minutes in gmin and source stepping and failed, because the cross-coupled delay chains and the latches have no unique operating point. The lane starts from a 100 ps supply ramp with `uic`.
