@@ -153,7 +153,7 @@ The entry tri-states were doubled (route 3). Entry 0 was fixed first (below), an
 | tt | 0 | 3.19 | 475.4 | 1.311 | 1.88 to 2.23 | 0.302 | 6.2 | 0.817 to 0.842 | 0.814 to 0.838 | 1,606 |
 | ff | 0 | 2.123 | 370.8 | 1.006 | 1.35 to 1.61 | 0.217 | 6.2 | 0.829 to 0.845 | 0.844 to 0.854 | 2,336 |
 
-The carry sigma fell from 0.578 to 0.447 ps at ss, close to the 0.75 that route 3 predicted, and the coarse step rose from 15.35 to 16.60 ps at ss. The larger carry costs the stretch row of a 3 ps step at ss (4.17 ps against 3.09 ps before). The dq_deskew line, which takes the same stages, fine stage and tail, gave no reversal at ss, a step of 3.98 ps, a range of 262.9 ps, a smallest seeded carry of 1.79 ps, a carry sigma of 0.393 ps and fine spans of 0.823 to 0.851 (`tclsh benches/delay_line.tcl dq_deskew ss` on aab6298, 624 CPU s). These CPU times were taken on a shared machine and are not comparable with the sign-off's own. The decks hold the same pulses with the same absolute timing, and the line has 4 devices more than before (the tail's 20 against the 16 that fine_trim saves on xfine4). The 8-seed run (`--full`) was not made.
+The carry sigma fell from 0.578 to 0.447 ps at ss, close to the 0.75 that route 3 predicted, and the coarse step rose from 15.35 to 16.60 ps at ss. The larger carry costs the stretch row of a 3 ps step at ss (4.17 ps against 3.09 ps before). The dq_deskew line, which takes the same stages, fine stage and tail, gave no reversal at ss, a step of 3.98 ps, a range of 262.9 ps, a smallest seeded carry of 1.79 ps, a carry sigma of 0.393 ps and fine spans of 0.823 to 0.851 (`tclsh benches/delay_line.tcl dq_deskew ss` on aab6298, 624 CPU s). These CPU times were taken on a shared machine and are not comparable with the sign-off's own. Back to back on the same machine, `tclsh benches/delay_line.tcl dqs_delay ss --short` took 314.1 CPU s on the new line (aab6298) and 318.3 CPU s on the line of 3a2d3a7 (310.6 in an earlier run), because the decks hold the same pulses with the same absolute timing and the line has only 4 devices more (the tail's 20 against the 16 that fine_trim saves on xfine4). The 8-seed run (`--full`) was not made.
 
 ## Lane
 
