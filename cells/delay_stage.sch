@@ -23,7 +23,7 @@ C {asap7/pfet.sym} -20 580 0 0 {name=N6 model=pmos_rvt l=20n nfin=1 m=8 note="ch
 C {asap7/nfet.sym} -20 820 0 0 {name=N7 model=nmos_rvt l=20n nfin=1 m=8 note="chain enable, same as chain A"}
 C {asap7/nfet.sym} -20 700 0 0 {name=N8 model=nmos_rvt l=20n nfin=1 m=8 note="chain input, same as chain A"}
 C {asap7/pfet.sym} 400 -180 0 0 {name=N9 model=pmos_rvt l=20n nfin=1 m=16 note="entry input at the rail, sixteen 1-fin instances because each carry compares two entry tri-states, which set most of its spread"}
-C {asap7/pfet.sym} 400 -60 0 0 {name=N10 model=pmos_rvt l=20n nfin=1 m=16 note="entry enable at the output, so an unselected stage's output never sees the toggling entry nets; sixteen as N9, its drain load lengthens the coarse step by about 8 %"}
+C {asap7/pfet.sym} 400 -60 0 0 {name=N10 model=pmos_rvt l=20n nfin=1 m=16 note="entry enable at the output, so an unselected stage's output never sees the toggling entry nets. At sixteen instances its drain load lengthens the coarse step by about 8 %"}
 C {asap7/nfet.sym} 400 180 0 0 {name=N11 model=nmos_rvt l=20n nfin=1 m=16 note="entry input at the rail, same as N9"}
 C {asap7/nfet.sym} 400 60 0 0 {name=N12 model=nmos_rvt l=20n nfin=1 m=16 note="entry enable at the output, same as N10"}
 C {asap7/pfet.sym} 400 460 0 0 {name=N13 model=pmos_rvt l=20n nfin=1 m=16 note="entry input, same as entry A"}
