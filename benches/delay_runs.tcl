@@ -8,6 +8,8 @@ namespace eval delay_runs {
     # Entry points, code bits, code count, code 0 delay at ss and first-edge codes of each line
     # The strobe's middle first-edge code lies where training lands (about 145 to 190 over the
     # corners) with every fine load switched in.
+    # The reference delays grew with the tail stage by the same factor as the lines' code 0 delay,
+    # so the pulse timing stays where it was before the tail.
     variable lines {
         dqs_delay {entries 40 bits 9 codes 512 reference 108 first_edge {319 167 0}}
         dq_deskew {entries 16 bits 7 codes 128 reference 100 first_edge {127 63 0}}
