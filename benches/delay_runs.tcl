@@ -206,7 +206,7 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     set half [expr {$vdd / 2.0}]
     # Find the second pulse at in after the first one has passed, because from uic the input
     # driver can lift in to mid-supply in the first picosecond (ff_hot_low) and count as a rise.
-    set second [format %.1fp [expr {$start + $lead + $period / 2.0}]]
+    set second [format %.1fp [expr {$start + $period / 2.0}]]
     puts $handle "meas tran lead trig v(source) val=$half rise=2 targ v(in) val=$half rise=1 td=$second"
     puts $handle "meas tran base trig v(in) val=$half rise=1 td=$second targ v(out) val=$half rise=2"
     puts $handle "print lead base"

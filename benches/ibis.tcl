@@ -134,7 +134,9 @@ set handle [open [file join $dir sweeps.sp] w]
 puts -nonewline $handle $text
 close $handle
 bench::say "ibis: I-V, threshold and capacitance sweeps"
-bench::ngspice $dir sweeps.sp
+# Allow gmin stepping at a sweep point, because the receivers' charge-store capacitors (drain,
+# source and body on vdd) leave their internal nodes singular at some pad voltages until it runs.
+bench::ngspice $dir sweeps.sp any 1
 bench::figure sweep_cpu_s [format %.1f [bench::cpu_seconds]]
 
 # Turn the sweeps into this corner's tables and IBIS file
@@ -205,7 +207,8 @@ set handle [open [file join $dir compare.sp] w]
 puts -nonewline $handle $text
 close $handle
 bench::say "ibis: PRBS7 of $ibis::bits bits into the transistor pads and the IBIS pins"
-bench::ngspice $dir compare.sp
+# Allow gmin stepping in the operating point, for the charge-store capacitors as in the sweeps
+bench::ngspice $dir compare.sp any 1
 bench::figure compare_cpu_s [format %.1f [bench::cpu_seconds]]
 
 # Measure the largest difference over the whole run
