@@ -140,13 +140,14 @@ signoff: cells
 
 # Rerun the whole sign-off at wire factor 1 in a copy of the tree and record every row and figure
 # The record is written whatever the verdict, so the rows that fail at factor 1 stay on file.
+# The planted faults are left out (--only spec), because none of them depends on the wire factors.
 WIRE_COPY = build/wire_factor_1
 wire-loads:
 	rm -rf $(WIRE_COPY) && mkdir -p $(WIRE_COPY)
 	git ls-files -z | xargs -0 cp -a --parents -t $(WIRE_COPY)
 	echo "make wire-loads at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')" > $(WIRE_COPY)/source.txt
 	$(MAKE) -C $(WIRE_COPY) cells logic-build
-	cd $(WIRE_COPY) && { signoff run signoff/venra.toml -D wire_delay=1 -D wire_sampler=1 > signoff.log 2>&1; echo $$? > signoff.status; }
+	cd $(WIRE_COPY) && { signoff run signoff/venra.toml --only spec -D wire_delay=1 -D wire_sampler=1 > signoff.log 2>&1; echo $$? > signoff.status; }
 	tail -n 1 $(WIRE_COPY)/signoff.log
 	$(PYTHON) benches/record_run.py record $(WIRE_COPY)/build/signoff/venra doc/wire_factor_1.csv --factor 1 \
 		--source "$$(cat $(WIRE_COPY)/source.txt)"
