@@ -204,11 +204,11 @@ proc delay_runs::deck {run dir line codes seed lead base {schedule {}}} {
     puts $handle "tran 1p [format %.0fp $stop] 0 [bench::max_step_ps [dict get $run header]]p uic"
     puts $handle "wrdata line.wave v(in) v(out) v(out_b)"
     set half [expr {$vdd / 2.0}]
-    # Find the second pulse at in after the first one has passed, because from uic the input
+    # Count the pulses at in from halfway to the first source edge, because from uic the input
     # driver can lift in to mid-supply in the first picosecond (ff_hot_low) and count as a rise.
-    set second [format %.1fp [expr {$start + $period / 2.0}]]
-    puts $handle "meas tran lead trig v(source) val=$half rise=2 targ v(in) val=$half rise=1 td=$second"
-    puts $handle "meas tran base trig v(in) val=$half rise=1 td=$second targ v(out) val=$half rise=2"
+    set settled [format %.1fp [expr {$start / 2.0}]]
+    puts $handle "meas tran lead trig v(source) val=$half rise=2 targ v(in) val=$half rise=2 td=$settled"
+    puts $handle "meas tran base trig v(in) val=$half rise=2 td=$settled targ v(out) val=$half rise=2"
     puts $handle "print lead base"
     puts $handle "rusage"
     puts $handle ".endc\n.end"

@@ -513,3 +513,103 @@ unless a row names another run.
      - setup and hold margins for each start in the lane;
        ``benches/entry_decoder.tcl`` and row entry_decoder (codes whose
        selected entry is not exactly one, 0 at every corner)
+   * - W1
+     - The deserializer replica's padding (two 1-fin inverters, added after
+       6 of 128 bits failed at ff) had no printed margin, so nothing showed
+       how close q came to the clock that takes it, at ff or at a crossing.
+     - a capture failure at ff or a fast crossing would show only as bit
+       errors
+     - The lane and the deserializer bench print the capture margin of each
+       sampler, from q's last crossing to the first capture-clock edge after
+       the same sampling edge. The padding is four 2-fin inverters at m = 4.
+     - ``word_check.capture_margins`` and its tests; figures
+       capture_margin_rise_ps and capture_margin_fall_ps in the lane at
+       every corner; the deserializer bench at 8 seeds at ff, ff_hot_low
+       and ss_cold (``doc/deserializer_margins.md``)
+   * - W2
+     - The model trained on the largest strobe duty error over its 4 seeds
+       (+5.75 ps steady at ss), while the lane ran seed 1 (-2.70 ps), of the
+       other sign.
+     - model and lane margins taken on different strobes
+     - The model trains at both signed extremes of its seeds and keeps the
+       worse. The lane runs one idle read at each of seeds 2 to 4, picks the
+       seed with the largest steady duty error and prints its margins beside
+       seed 1's, with the model's extremes beside its own figures.
+     - ``tests/test_training.py``; lane figures
+       model_strobe_duty_error_steady_min_ps and _max_ps,
+       strobe_duty_error_steady_seedN_ps and the worst_duty margins at
+       every corner
+   * - W3
+     - The spare fine instance of both lines left spare_a half driven, a
+       ratio fight against a cross pair, which was never run at the
+       crossings.
+     - an undefined node beside the fine stage
+     - The spare is replaced by fine_trim, a stacked inverter onto fine_b
+       with no cross pair and no spare node, which also sets the fine span.
+     - both lines' seeded runs (4 seeds) at ss_cold and ff_hot_low through
+       ``make crossed-corners`` (``doc/crossed_corners.md``)
+   * - W4
+     - Both idle-DQ reads started their first 1 on the rise sampler, so the
+       fall sampler never took a first bit after idle.
+     - fall sampler's idle margin unmeasured
+     - Read 3 starts at the first 01 of its stretch of the stream. The lane
+       prints the first 1 after idle for each sampler.
+     - lane figures setup_margin_idle_first_rise_ps, _fall_ps and the hold
+       figures of the same names at every corner
+   * - W5
+     - The data path's rise-fall trims were sized at the three locked
+       corners without mismatch.
+     - rise-fall budget unchecked over seeds and crossings
+     - The data-path bench takes a seed list and runs at every corner.
+       Over seeds 1 to 4 the difference exceeds the 4 ps budget, most of it
+       from the DQ receiver's input offset and the delay stages'
+       mismatch, so the row stays open. The IBIS file was regenerated
+       afterwards.
+     - ``benches/data_path.tcl CORNER --seeds=0,1,2,3,4`` at the nine
+       corners (``doc/data_path_crossings.md``); row
+       data_path_rise_fall_seeds on ``signoff/pending``; ``make ibis-file``
+   * - M1
+     - All seeded reversals of the strobe line were coarse carries of the
+       true edge, whose fine span (0.927 of a coarse step at ss) left too
+       little carry for the carry sigma.
+     - strobe_monotonic missed at ss
+     - The entry tri-states are drawn as sixteen instances (carry sigma
+       0.58 to 0.45 ps at ss), and fine_trim sets both edges' fine span
+       near 0.84 at every corner.
+     - row strobe_monotonic at tt, ss and ff; ``benches/delay_line.tcl``
+       prints carry_min_ps and the fine span ratios
+   * - M2
+     - The complement output at entry 0 followed entry_t directly, while
+       every other entry averages the two entry nets, so code 0 read 0.9 ps
+       early on that edge.
+     - a 2.55 ps first carry that set step_ps at ss
+     - A tail stage below entry 0 gives entry 0 the same averaging.
+     - step_ps of both lines at every corner
+   * - M3
+     - The first pulse through a newly selected entry reads early on the
+       true edge, and the falling sweep measured every fine 7 code on that
+       pulse, so carries read about 0.12 ps high.
+     - seeded carries measured on the optimistic side
+     - The sweep takes each entry's fine 6 code first (fine 0 in the seeded
+       decks), so the carry is read on a settled entry.
+     - ``delay_runs::sweep_order`` and its tests in
+       ``tests/test_delay_decks.py``
+   * - E1
+     - About two thirds of the lane's energy per bit is the receivers'
+       static current, which flows between reads too.
+     - about 1 pJ/bit at 10 % read duty
+     - Input power_down switches both receivers' tail gates (and the DQS
+       receiver's idle offset sources) to vdd between reads. The second
+       stages follow the tails, and the outputs are held at their idle
+       levels.
+     - lane figures idle_power_uw and energy_duty_100_pj_bit, _50_ and _10_
+       at every corner
+   * - E2
+     - The shared bias cannot restart inside one tCK, and a tail switch
+       kicks the bias node.
+     - first strobe edge after wake-up moved
+     - The bias stays on. A charge store, cleared while powered down and
+       joined to the bias on wake-up, takes back the tail gates' charge.
+     - receiver bench figures wake_time_ps, wake_error_max_ps,
+       bias_kick_mv and bias_recovery_ps; lane figures wake_strobe_edges
+       and wake_dq_edges
