@@ -148,6 +148,11 @@ def lane_read(time, power_down, dqs_in, received, vdd, start, level=0.05, idle_c
     receiver output to (output, input less its reference); its stray edges are those after the
     fall and ahead of both the first strobe rise and its own first input crossing.
     """
+    # Judge power_down after the first 20 ps, because the transient's first point from uic can
+    # sit near mid-supply before the node takes its initial level.
+    settled = time >= time[0] + 20e-12
+    time, power_down, dqs_in = time[settled], power_down[settled], dqs_in[settled]
+    received = {name: (value[settled], source[settled]) for name, (value, source) in received.items()}
     high = power_down > vdd / 2
     if start == "seamless":
         if np.any(high):

@@ -237,3 +237,13 @@ def test_lane_read_refuses_a_wrong_power_down():
     early = lane_read("idle", fall=600e-12)
     with pytest.raises(pd.MeasureError):
         pd.lane_read(*early[:3], early[3], VDD, "idle")
+
+
+def test_lane_read_ignores_the_first_point_of_a_seamless_read_but_not_a_later_pulse():
+    time, power_down, dqs, received = lane_read("seamless")
+    power_down = power_down.copy()
+    power_down[0] = 0.52 * VDD
+    assert pd.lane_read(time, power_down, dqs, received, VDD, "seamless") is None
+    power_down[(time > 2e-9) & (time < 2.1e-9)] = VDD
+    with pytest.raises(pd.MeasureError):
+        pd.lane_read(time, power_down, dqs, received, VDD, "seamless")

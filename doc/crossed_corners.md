@@ -23,17 +23,18 @@ This runs benches/crossed_corners.tcl, which starts each bench at each corner in
 
 The benches and what each runs are:
 
-| Bench | Command at corner C | ngspice processes at once |
-|---|---|---|
-| receiver | `tclsh benches/receiver.tcl C` (8 seeds, then the supply-difference runs) | 1 |
-| sampler | `tclsh benches/sampler.tcl C` (eight samplers, seed 1) | 1 |
-| dqs_gate | `tclsh benches/dqs_gate.tcl C` | 2, then 1 |
-| strobe_path | `tclsh benches/strobe_path.tcl C --seeds=1` | 2 |
-| dqs_delay | `tclsh benches/delay_line.tcl dqs_delay C --short` | 1 |
-| dq_deskew | `tclsh benches/delay_line.tcl dq_deskew C --short` | 1 |
-| deserializer | `tclsh benches/deserializer.tcl C` | 2 |
+| Bench | Command at corner C | Corners | ngspice processes at once |
+|---|---|---|---|
+| receiver | `tclsh benches/receiver.tcl C` (8 seeds, then the supply-difference and wake-up runs) | every corner | 1 |
+| sampler | `tclsh benches/sampler.tcl C` (eight samplers, seed 1) | every corner | 1 |
+| dqs_gate | `tclsh benches/dqs_gate.tcl C` | every corner | 2, then 1 |
+| strobe_path | `tclsh benches/strobe_path.tcl C --seeds=1` | every corner but ff_passive_high | 2 |
+| dqs_delay, dq_deskew | `tclsh benches/delay_line.tcl LINE C` (the sign-off's run, 4 seeds) | ss, ff, ss_cold, ff_hot_low | 7 |
+| dqs_delay_short, dq_deskew_short | `tclsh benches/delay_line.tcl LINE C --short` | tt, ss, ff, ss_passive_low, ff_passive_high, vddq_high, vddq_low | 2 |
+| data_path | `tclsh benches/data_path.tcl C --seeds=0,1,2,3,4` | every corner | 1 |
+| deserializer | `tclsh benches/deserializer.tcl C --seeds=1,2,3,4,5,6,7,8` | every corner | 2 |
 
-By default every bench runs at tt, ss, ff and the six crossings, because each crossing is compared with the same short run at its locked corner. You can narrow a run with `make crossed-corners CROSSED_BENCHES=receiver,sampler CROSSED_CORNERS=ss,ss_cold`, and allow more processes with `CROSSED_SLOTS=3`. Runs start in the order given and each waits until the processes it needs are free. `tclsh benches/crossed_corners.tcl --collect` rebuilds the results file from the runs already in build/crossed_corners without running anything.
+strobe_path is left out at ff_passive_high, where every figure of the last run lay between those of ff and tt. By default every other bench runs at each of its corners, because each crossing is compared with the same command at its locked corner. You can narrow a run with `make crossed-corners CROSSED_BENCHES=receiver,sampler CROSSED_CORNERS=ss,ss_cold`, and set the number of processes with `CROSSED_SLOTS` (7 by default, which the seeded delay lines need, because their bench takes no job count under the sign-off variables). Runs start in the order given and each waits until the processes it needs are free. `--plan` prints every run with its command and its estimated CPU seconds and runs nothing, and the start-up line gives the whole estimate (about 59,700 CPU s for every bench at every corner). `tclsh benches/crossed_corners.tcl --collect` rebuilds the results file from the runs already in build/crossed_corners without running anything. The detail column of each row names the commit.
 
 ### Short delay-line runs
 
