@@ -140,38 +140,34 @@ The strobe path works at every crossing: no false edge at idle, the gate opens 1
 
 ## Delay lines
 
-Both lines were run with `--short` (one nominal deck, no seeds) at ss, ff and the four crossings of process, temperature and passives. vddq does not reach them, and the slice supply of vddq_high and vddq_low (0.665 and 0.735 V on tt models) lies inside the ss and ff range, so those two and tt were left out.
+Both lines were run with their seeded carries, the sign-off's own run of `tclsh benches/delay_line.tcl LINE C` (4 mismatch seeds, every code, wire factor 2), at the two crossings where supply and temperature pull apart: ss_cold and ff_hot_low. The runs were made by `tclsh benches/crossed_corners.tcl --benches=dqs_delay,dq_deskew --corners=ss_cold,ff_hot_low --slots=7` on commit 8e91e0f, whose lines are those of the sign-off (sixteen-instance entry stages, fine_trim in place of the spare fine instance, the tail stage). dqs_delay at ff_hot_low ran on the same commit with the latency deck's pulse count started at 100 ps, because from uic the input rose through mid-supply in the first picosecond there and the first run stopped on a negative lead. Their locked corners are compared from the sign-off run recorded in the README, which runs the same command at ss and ff.
 
 dqs_delay (limits of the specification: step 5 ps or less at slow and monotonic, range 150 ps or more at fast):
 
-| Figure | ss | ss_cold | ss_passive_low | ff | ff_hot_low | ff_passive_high |
-|---|---|---|---|---|---|---|
-| step_ps | 2.85 | 2.92 | 2.74 | 1.58 | 2.00 | 1.73 |
-| reversals | 0 | 0 | 0 | 0 | 0 | 0 |
-| range_ps | 795.3 | 711.7 | 727 | 429.4 | 538.9 | 461.8 |
-| carry_min_ps | 1.88 | 2.10 | 1.74 | 0.863 | 0.927 | 0.964 |
-| carry_max_ps | 2.82 | 2.92 | 2.54 | 1.07 | 1.38 | 1.34 |
-| fine_span_ratio_min | 0.867 | 0.857 | 0.867 | 0.902 | 0.904 | 0.898 |
-| fine_span_ratio_max | 0.903 | 0.882 | 0.904 | 0.918 | 0.929 | 0.915 |
-| saturation_error_ps | 0.0448 | 0.0638 | 0.0881 | 0.0488 | 0.0195 | 0.0385 |
-| cpu_s | 676.4 | 628.9 | 641.9 | 809.1 | 844.4 | 776.3 |
+| Figure | ss_cold | ff_hot_low |
+|---|---|---|
+| reversals (312 seeded carries) | 0 | 0 |
+| step_ps | 4.076 | 2.739 |
+| range_ps | 600.9 | 462.7 |
+| carry_min_ps (seeded) | 1.837 | 1.014 |
+| carry_max_ps | 4.076 | 2.739 |
+| carry_sigma_ps | 0.434 | 0.294 |
+| fine_span_ratio_min, max | 0.804, 0.831 | 0.838, 0.856 |
+| cpu_s | 2,247.8 | 2,598.8 |
 
 dq_deskew (step 5 ps or less at slow, range 90 ps or more at fast):
 
-| Figure | ss | ss_cold | ss_passive_low | ff | ff_hot_low | ff_passive_high |
-|---|---|---|---|---|---|---|
-| step_ps | 2.88 | 2.93 | 2.66 | 1.57 | 1.95 | 1.65 |
-| reversals | 0 | 0 | 0 | 0 | 0 | 0 |
-| range_ps | 315.9 | 282.9 | 288.9 | 170.9 | 214.3 | 183.8 |
-| carry_min_ps | 2.44 | 2.33 | 2.11 | 1.05 | 1.17 | 1.15 |
-| carry_max_ps | 2.88 | 2.93 | 2.61 | 1.36 | 1.67 | 1.48 |
-| fine_span_ratio_min | 0.868 | 0.86 | 0.866 | 0.898 | 0.898 | 0.891 |
-| fine_span_ratio_max | 0.878 | 0.87 | 0.884 | 0.903 | 0.914 | 0.901 |
-| cpu_s | 320.5 | 293 | 304.8 | 375.9 | 389.1 | 374.3 |
+| Figure | ss_cold | ff_hot_low |
+|---|---|---|
+| reversals (120 seeded carries) | 0 | 0 |
+| step_ps | 3.742 | 2.586 |
+| range_ps | 238.7 | 184.1 |
+| carry_min_ps (seeded) | 1.916 | 1.152 |
+| carry_sigma_ps | 0.386 | 0.263 |
+| fine_span_ratio_min, max | 0.818, 0.835 | 0.837, 0.859 |
+| cpu_s | 649.7 | 776.2 |
 
-Every sampled step is positive and below 3 ps, and every range is far above its limit: the smallest is 429 ps for dqs_delay and 171 ps for dq_deskew, both at ff itself. The fast crossings are slower than ff, so their ranges stay above it. The slow crossings are faster than ss, so their ranges are shorter, but ss_cold's largest sampled step is slightly above that of ss (2.92 against 2.85 ps for dqs_delay, 2.93 against 2.88 ps for dq_deskew). Its fine span ratio is lower (0.857 to 0.882), so its carries are larger, and it stays 2 ps under the limit.
-
-The fine span ratio (seven fine steps over one coarse step) follows the models far more than the passives: 0.857 to 0.904 on ss models and 0.898 to 0.929 on ff models. Each passive crossing lies within 0.01 of its locked corner, because the fine loads carry the same wire estimate as a stage node, and temperature moves it by up to 0.02. The smallest nominal carry is therefore at ff (0.86 ps), not at a crossing (0.93 ps at ff_hot_low, 0.96 ps at ff_passive_high). These are nominal carries. The sign-off run that the README records found about 0.6 ps of seeded carry sigma and one reversal at ff, so the seeded figures at the crossings are expected beside those of ff and ss, but they were not run here.
+No seeded carry reverses at either crossing, and the smallest seeded carry is 1.01 ps, at ff_hot_low on the strobe line. The fine span stays between 0.80 and 0.86 of a coarse step, inside the window that the carry sigma leaves. The runs of both lines at the other crossings (ss_passive_low, ff_passive_high, vddq_high, vddq_low, with `--short`) were not made on these lines. The short nominal runs of the earlier lines, made before the entry stages and the fine stage changed, are no longer in doc/crossed_corners.csv, because the tool drops rows whose command has changed.
 
 ## Deserializer
 
@@ -246,11 +242,10 @@ No block stopped working at a crossing, and no figure of the specification's row
 
 ## Runs not made
 
-The runs below were not made, for lack of CPU time:
+The tables of the receivers, sampler, gate, strobe path and deserializer above were made before the delay lines' entry stages and fine stage changed and before the receivers gained their power-down devices, and have not been rerun. Only the delay lines' seeded runs at ss_cold and ff_hot_low are of today's circuits.
 
-| Bench | Corners not run | Why |
+| Bench | Corners not run on today's circuits | Why |
 |---|---|---|
-| dqs_delay, dq_deskew (`--short`) | tt, vddq_high, vddq_low | their supply lies inside the ss to ff range and vddq does not reach the lines |
-| dqs_delay, dq_deskew, seeded carries | every crossing | the default run costs about 5,000 CPU s a corner for dqs_delay |
-
-Until they run, the seeded delay-line carries have no figure at any crossing.
+| receiver, sampler, dqs_gate, strobe_path, deserializer | every corner | about 40,000 CPU s with the seeded deserializer, not yet made |
+| dqs_delay_short, dq_deskew_short | every corner | as above |
+| data_path | every corner in this study; see doc/data_path_crossings.md for its own runs | as above |

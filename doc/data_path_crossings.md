@@ -42,6 +42,18 @@ Seeds 5 to 8 were run at ss and ss_cold as well (`--seeds=5,6,7,8` on 9a1350f, 7
 
 These figures are not the lane's `lane.data_rise_fall_difference_ps`. The lane runs PRBS7 at its trained deskew code with its own draw of seed 1 (a different device order), and at ss it gives -3.13 ps. The deskew code moves this bench's figure by less than a ps. At ss with `--code=42`, the lane's trained code there, it gives 0.56 ps at seed 0 and 2.09, 5.49, 4.59 and 0.07 ps at seeds 1 to 4 (worst 5.49 ps, 114.3 CPU s, on 1bc9864). The lane's single seed is one draw from a spread of several ps, so a figure inside the budget there does not show that the path meets it.
 
+### After the strobe line's and the receivers' changes
+
+The runs above predate the sixteen-instance entry stages of the delay lines (which the match delay and the deskew line also use), the tail stage and the receivers' power-down devices. The same command was rerun on commit c47e4c1 at five corners before the run was stopped to free the machine for the sign-off; vddq_high, vddq_low, ff_hot_low and ff_passive_high were not rerun. The worst difference fell by 0.5 to 0.9 ps, and it still exceeds 4 ps at every corner that was run.
+
+| Corner | Seed 0 | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Worst | spread_max_ps | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.31 | 2.18 | 5.90 | 4.24 | 1.31 | 5.90 | 8.39 | 96.1 |
+| ss | -0.46 | 0.82 | 5.79 | 2.70 | -0.70 | 5.79 | 8.91 | 91.4 |
+| ff | 1.32 | 2.06 | 5.49 | 4.70 | 1.78 | 5.49 | 7.65 | 91.8 |
+| ss_cold | 2.11 | 3.30 | 7.50 | 4.60 | 1.40 | 7.50 | 10.51 | 93.5 |
+| ss_passive_low | -0.84 | 0.41 | 6.26 | 3.23 | -0.27 | 6.26 | 9.38 | 109.3 |
+
 ## Where the mismatch part comes from
 
 The ss_cold decks of seeds 2 and 3 were rerun in scratch copies, with every draw outside one group of cells multiplied by 0. The draws stay in netlist order, so each group keeps the values that it has in the whole run. With every draw kept, the copy reproduced the bench to the printed digits, and with none it reproduced seed 0. Figures are the change from seed 0 (3.39 ps), in ps.
