@@ -169,7 +169,11 @@ The entry tri-states were doubled (route 3). Entry 0 was fixed first (below), an
 
 The carry sigma fell from 0.578 to 0.447 ps at ss, close to the 0.75 that route 3 predicted, and the coarse step rose from 15.35 to 16.60 ps at ss. The larger carry costs the stretch row of a 3 ps step at ss (4.17 ps against 3.09 ps before). The dq_deskew line, which takes the same stages, fine stage and tail, gave no reversal at ss, a step of 3.98 ps, a range of 262.9 ps, a smallest seeded carry of 1.79 ps, a carry sigma of 0.393 ps and fine spans of 0.823 to 0.851 (`tclsh benches/delay_line.tcl dq_deskew ss` on aab6298, 624 CPU s). These CPU times were taken on a shared machine and are not comparable with the sign-off's own. Back to back on the same machine, `tclsh benches/delay_line.tcl dqs_delay ss --short` took 314.1 CPU s on the new line (aab6298) and 318.3 CPU s on the line of 3a2d3a7 (310.6 in an earlier run), because the decks hold the same pulses with the same absolute timing and the line has only 4 devices more (the tail's 20 against the 16 that fine_trim saves on xfine4). The 8-seed run (`--full`) was not made.
 
+**Second input pulse counted from the start.** The delay lines' latency deck measured the lead to the line's input at its second rise. At ff_hot_low the input driver, starting from uic, lifted in through mid-supply in the first picosecond, so the first source pulse was counted as the second and the lead came out at -262 ps, and the crossed-corner run stopped. A first fix counted from half a pulse period after the first source edge, which fits the strobe line but not the deskew line, whose input comes through the match delay about 230 ps later, and the lane's block runs stopped at ss. The pulses are now counted from halfway to the first source edge (100 ps), which leaves out only the start.
+
 ## Lane
+
+**power_down judged on the transient's first point.** The first clean-clone run with power-down (cee3bcc) stopped the lane at tt and ff: the measurement refused a seamless read because power_down read 0.36 V at the first time point, where ngspice with uic writes the node before its initial level holds (0 V from then on). At ss the same point was just under vdd/2. power_down is now judged after the first 20 ps, and a test holds both a start point near mid-supply (accepted) and a later pulse (refused).
 
 **No operating point for the whole lane.** The first lane deck spent three minutes in gmin and source stepping and failed, because the cross-coupled delay chains and the latches have no unique operating point. The lane starts from a 100 ps supply ramp with `uic`.
 
@@ -276,6 +280,8 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 **C_comp from the AC admittance.** C_comp taken from the pad's admittance at 4 GHz gave pad errors of 0.328, 0.208 and 0.393 % at tt, ss and ff. It is now taken from the charge of a transient rise and fall of the pad, less the DC current, which gives 0.288, 0.173 and 0.350 %. The AC figure is kept as a cross-check within 1 %.
 
 **Repeated time points.** At a 0.5 ps step ngspice wrote equal time values in a row, which the first comparison rejected as time going backwards. Equal times are accepted and only a time that falls is rejected.
+
+**Charge-store capacitors singular in the IBIS sweeps.** `make ibis-file` stopped at tt on 'singular matrix' after the receivers gained their charge stores: each is a PMOS with drain, source and body on vdd, whose internal nodes are left singular at some pad voltages of the DC sweep until gmin stepping runs, and the sweep then goes on. The sweep and compare decks now allow a singular matrix inside or just ahead of gmin stepping, as the benches' log check already does for operating points, and every other pattern still fails the run. The regenerated file gives file_table_error_pct 0.004 to 0.006 % and pad_error_pct 0.172 to 0.350 % (`make ibis-file` on fbe86b1).
 
 ## Cost of the sign-off
 
