@@ -1,6 +1,7 @@
 """Model margins over the skew cases"""
 
 import sys
+import re
 from pathlib import Path
 
 import numpy as np
@@ -25,11 +26,27 @@ def margins(case, log):
     return (position - max(lows)) / 1000, (min(highs) - position) / 1000
 
 
+def trained_folder(bench):
+    """Folder of the training cases whose codes the lane takes.
+
+    The model trains at both extremes of the strobe duty error, each in a folder of its own, and
+    names in its log the side that the lane takes."""
+    folder = bench / "model"
+    if (folder / f"{CASES[0]}.case").exists():
+        return folder
+    log = bench / "command.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    found = re.search(r"the lane takes the codes trained at the (min|max) duty error", text)
+    if not found:
+        raise RunError(f"{log} does not name the duty side whose training the lane takes")
+    return folder / f"duty_{found.group(1)}"
+
+
 def collect(run, corners, cases=CASES):
     """Skew, trained codes and margins of each case and sweep direction at each corner."""
     result = {}
     for corner in corners:
-        folder = Path(run) / "model" / corner / "model"
+        folder = trained_folder(Path(run) / "model" / corner)
         rows = []
         for name in cases:
             print(f"skew_margins: {folder / name}.case, .log and .down.log", flush=True)
