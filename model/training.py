@@ -31,6 +31,12 @@ SKEW_CASES = {
     "all_p40": [40.0] * BITS,
     "spread": [round(-40 + 80 * bit / 7, 1) for bit in range(BITS)],
     "mixed": [40.0, -40.0, 20.0, -20.0, 0.0, 30.0, -30.0, 10.0],
+    # Skews that centred more than one step off the window middle on the tables of 9beb00f
+    "centre_1": [35.591, -28.252, -14.676, -25.258, -2.062, 17.625, 14.732, -18.59],
+    "centre_2": [7.15] * 7 + [7.45],
+    "centre_3": [10.55] * 7 + [10.8],
+    "centre_4": [-32.715, 15.154, -34.247, 8.959, -32.397, -1.738, 12.812, 3.893],
+    "centre_5": [-32.809, -28.711, 39.01, 21.682, -9.508, -37.903, 20.762, -39.984],
 }
 LANE_CASE = "spread"
 
@@ -424,7 +430,9 @@ def code_position(strobe_fs, delay_fs):
 
 def centre_error(result, windows_fs, strobe_fs, deskew_fs):
     """Steps between the trained strobe code and the middle of the common
-    window of the deskewed bits."""
+    window of the deskewed bits, the larger of two measures: in codes, from
+    the middle's position interpolated in the strobe table, and in time, in
+    mean strobe steps over the codes the trainer programs."""
     lows = [low + deskew_fs[result[f"deskew_code_{bit}"]] for bit, (low, _) in enumerate(windows_fs)]
     highs = [high + deskew_fs[result[f"deskew_code_{bit}"]] for bit, (_, high) in enumerate(windows_fs)]
 
@@ -435,7 +443,15 @@ def centre_error(result, windows_fs, strobe_fs, deskew_fs):
     high = min(min(highs), max(reach))
     if low > high:
         raise TrainingError("the trained deskew codes leave no common window the strobe can reach")
-    return abs(result["strobe_code"] - code_position(strobe_fs, (low + high) / 2))
+    code = result["strobe_code"]
+    if not 0 <= code < len(strobe_fs):
+        raise TrainingError(f"strobe code {code} lies outside the strobe table")
+    top = FINE_STEPS * STROBE_ENTRIES - 1
+    step = (strobe_fs[top] - strobe_fs[0]) / top
+    if step <= 0:
+        raise TrainingError("the strobe table does not rise over the codes the trainer programs")
+    middle = (low + high) / 2
+    return max(abs(code - code_position(strobe_fs, middle)), abs(strobe_fs[code] - middle) / step)
 
 
 def gate_margin(result, gate_tap_ps, gate_window_ps):

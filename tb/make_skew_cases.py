@@ -27,25 +27,27 @@ STROBE_ENTRIES = 40
 TOP_CODE = FINE_STEPS * STROBE_ENTRIES - 1
 STRESS_SPREAD = 0.25
 
-COPIED = re.compile(r"^# Copied by tb/make_skew_cases\.py from (.+, model bench, corner (\w+)): all_0\.case$")
+COPIED = re.compile(r"^# Copied by tb/make_skew_cases\.py from (.+, model bench, corner (\w+)): (?:duty_(?:min|max)/)?all_0\.case$")
 
 
 def table_path(directory, corner):
     return os.path.join(directory, corner + "_all_0.case")
 
 
-def import_tables(run_folder, run, directory):
-    """Copy each corner's all_0.case from a sign-off run's model folders,
-    with a first line that names the run."""
+def import_tables(run_folder, run, directory, duty=None):
+    """Copy each corner's all_0.case from a run's model folders, with a first
+    line that names the run. A model bench that trains at both strobe duty
+    extremes keeps a case file for each, and duty picks one."""
     os.makedirs(directory, exist_ok=True)
+    name = "all_0.case" if duty is None else f"duty_{duty}/all_0.case"
     for corner in CORNERS:
-        source = os.path.join(run_folder, corner, "model", "all_0.case")
+        source = os.path.join(run_folder, corner, "model", *name.split("/"))
         read_case(source)
         with open(source) as handle:
             text = handle.read()
         path = table_path(directory, corner)
         with open(path, "w") as handle:
-            handle.write(f"# Copied by {SCRIPT} from {run}, model bench, corner {corner}: all_0.case\n" + text)
+            handle.write(f"# Copied by {SCRIPT} from {run}, model bench, corner {corner}: {name}\n" + text)
         print(f"copied {source} to {path}", flush=True)
 
 
@@ -151,11 +153,12 @@ def main(argv=None):
     parser.add_argument("--import-run", metavar="FOLDER",
                         help="copy the tables first from a sign-off run's model bench folder (holding tt, ss, ff)")
     parser.add_argument("--run", help="words naming that run, for the copies' first line")
+    parser.add_argument("--duty", choices=("min", "max"), help="the strobe duty extreme whose case files to copy")
     args = parser.parse_args(argv)
     if args.import_run:
         if not args.run:
             parser.error("--import-run needs --run")
-        import_tables(args.import_run, args.run, args.tables)
+        import_tables(args.import_run, args.run, args.tables, args.duty)
     os.makedirs(args.directory, exist_ok=True)
     for name, header, text, values in cases(args.tables):
         path = os.path.join(args.directory, name + ".case")

@@ -236,6 +236,32 @@ def test_centre_error():
     assert training.centre_error(result(70, codes), windows, strobe, deskew) == pytest.approx(0.0)
 
 
+def test_centre_error_takes_the_larger_measure():
+    print("a 3 ps carry after code 9 of a 1 ps line: the middle at 11 ps lies at code 9.667")
+    strobe = [1000 * code + (2000 if code >= 10 else 0) for code in range(512)]
+    deskew = [1000 * code for code in range(128)]
+    windows = [(1000, 21000)] * 8
+    step = (strobe[319] - strobe[0]) / 319
+    print("code 10 is 0.333 codes but 1 ps of time, 0.994 mean steps, from the middle")
+    assert training.centre_error(result(10, [0] * 8), windows, strobe, deskew) == pytest.approx(1000 / step)
+    assert training.centre_error(result(9, [0] * 8), windows, strobe, deskew) == pytest.approx(2000 / step)
+    print("a 0.2 ps step after code 9: the middle at 9.1 ps is half a code but 0.1 ps from code 10")
+    strobe = [1000 * code - (800 if code >= 10 else 0) for code in range(512)]
+    windows = [(100, 18100)] * 8
+    assert training.centre_error(result(10, [0] * 8), windows, strobe, deskew) == pytest.approx(0.5)
+    assert training.centre_error(result(9, [0] * 8), windows, strobe, deskew) == pytest.approx(0.5)
+    assert training.centre_error(result(11, [0] * 8), windows, strobe, deskew) == pytest.approx(1.5)
+
+
+def test_centre_error_refuses_a_code_outside_the_table():
+    strobe = [1000 * code for code in range(512)]
+    deskew = [1000 * code for code in range(128)]
+    with pytest.raises(training.TrainingError, match="outside the strobe table"):
+        training.centre_error(result(512, [0] * 8), [(40000, 80000)] * 8, strobe, deskew)
+    with pytest.raises(training.TrainingError, match="does not rise"):
+        training.centre_error(result(5, [0] * 8), [(-6000, 6000)] * 8, [0] * 512, deskew)
+
+
 def test_centre_error_takes_the_reachable_window():
     print("a window from -6 to +6 ps has its reachable middle at 3 ps, code 3")
     strobe = [1000 * min(code, 319) for code in range(512)]
@@ -374,7 +400,7 @@ def test_evaluate_takes_the_worst_case(tmp_path, monkeypatch, order):
     blocks = training.read_blocks(write_blocks(tmp_path, block_lines()))
     figures, lane, failures = training.evaluate(blocks, tmp_path / "run", "unused", say=lambda text: None)
     assert failures == []
-    assert figures["training_clocks"] == 2600
+    assert figures["training_clocks"] == 2000 + 100 * (len(names) - 1)
     assert figures["downward_error_steps"] == 1
     assert figures["centre_error_steps"] < 0.6
     assert figures["gate_margin_ps"] == pytest.approx(115)
