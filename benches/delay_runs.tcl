@@ -301,7 +301,7 @@ proc delay_runs::merged_line {run dir line top mismatch} {
     set merged [merged_line::line $netlist $line [expr {$top * 8}]]
     set text [dict get $merged text]
     if {!$mismatch} {
-        set text [merged_line::parallel $netlist $text {delay_stage fine_load}]
+        set text [merged_line::parallel $netlist $text {delay_stage deskew_stage fine_load}]
         append text "\n[merged_line::copies $netlist [expr {$line eq "dqs_delay" ? "strobe_load" : "sampler"}] [expr {$line eq "dqs_delay" ? 8 : 2}]]"
     }
     set path [file join $dir line_merged.sp]

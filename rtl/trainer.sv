@@ -54,6 +54,8 @@ module trainer #(
     COMMON_LOW_DONE,
     COMMON_HIGH_DONE,
     FRAME_NEXT,
+    VERNIER,
+    VERNIER_DONE,
     FINISH,
     FAIL
   } state_t;
@@ -100,6 +102,10 @@ module trainer #(
   logic [11:0] ratio_seven;
   logic signed [16:0] centre_sum;
   logic signed [10:0] low_fail, high_fail;
+  logic signed [16:0] vernier_sum;
+  logic [2:0]  vernier_frame, best_frame;
+  logic [6:0]  best_distance;
+  logic [8:0]  best_code;
 
   assign gate_cycle = setting[3:1];
   assign gate_half  = setting[0];
@@ -163,6 +169,15 @@ module trainer #(
   assign shifted_sum    = {1'b0, centre_guess} + {4'd0, ratio_seven[11:6]};
   assign shifted_centre = shifted_sum > {1'b0, TOP_CODE} ? TOP_CODE : shifted_sum[8:0];
 
+  // Place each frame's mean middle against its nearest code. The sum holds
+  // 128 times the middle plus 63, so its low seven bits are 63 at a code.
+  logic [6:0] vernier_fraction, vernier_distance;
+  logic       vernier_usable;
+
+  assign vernier_fraction = vernier_sum[6:0];
+  assign vernier_distance = vernier_fraction >= 7'd63 ? vernier_fraction - 7'd63 : 7'd63 - vernier_fraction;
+  assign vernier_usable   = !vernier_sum[16] && vernier_sum[15:7] <= TOP_CODE;
+
   // Bound the moved edge from below
   logic signed [10:0] tap_code, tap_below, ratio_below;
 
@@ -217,6 +232,11 @@ module trainer #(
       frame_shift   <= '0;
       ratio_seven   <= '0;
       centre_sum    <= '0;
+      vernier_sum   <= '0;
+      vernier_frame <= '0;
+      best_frame    <= '0;
+      best_distance <= '0;
+      best_code     <= '0;
       low_fail      <= '0;
       high_fail     <= '0;
       strobe_code   <= '0;
@@ -574,9 +594,12 @@ module trainer #(
               if (frame_shift[bit_index])
                 deskew_code[bit_index] <= deskew_code[bit_index] - 7'd1;
             if (frame == 3'd1) begin
-              strobe_code <= centre_sum < 0 ? 9'd0 : centre_sum[15:7];
-              final_pass  <= 1'b1;
-              state       <= GATE_START;
+              vernier_sum   <= centre_sum;
+              vernier_frame <= '0;
+              best_frame    <= '0;
+              best_distance <= 7'h7f;
+              best_code     <= centre_sum < 0 ? 9'd0 : centre_sum[15:7];
+              state         <= VERNIER;
             end else begin
               frame         <= frame - 3'd1;
               bisect_all    <= 1'b1;
@@ -588,6 +611,32 @@ module trainer #(
               state         <= BISECT;
             end
           end
+
+        // Keep the frame whose middle lies nearest a code. The deskew step is
+        // about 1.1 strobe steps, so each frame moves the middle a tenth of a
+        // code past a whole code, and one of the eight lies within a seventh
+        // of a code of its nearest one. Ties keep the lower frame.
+        VERNIER: begin
+          if (vernier_usable && vernier_distance < best_distance) begin
+            best_frame    <= vernier_frame;
+            best_distance <= vernier_distance;
+            best_code     <= vernier_sum[15:7];
+          end
+          vernier_sum   <= vernier_sum + $signed({7'd0, ratio_shift, 1'b0});
+          vernier_frame <= vernier_frame + 3'd1;
+          if (vernier_frame == FRAME_LAST)
+            state <= VERNIER_DONE;
+        end
+
+        // Program the strobe and raise the deskew codes to the kept frame
+        VERNIER_DONE: begin
+          for (int bit_index = 0; bit_index < 8; bit_index++)
+            if (frame_shift[bit_index])
+              deskew_code[bit_index] <= deskew_code[bit_index] + {4'd0, best_frame};
+          strobe_code <= best_code;
+          final_pass  <= 1'b1;
+          state       <= GATE_START;
+        end
 
         FINISH: begin
           train_busy <= 1'b0;

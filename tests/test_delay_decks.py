@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from cell_devices import device_lines
 from spice_draws import listing, prepare
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +43,10 @@ def merged(folder, line, top, mismatch=0):
     return Path(path).read_text(), [int(word) for word in span.strip(" {}\n").split()]
 
 
+# The deskew line's stages have seven-fin chains, the strobe line's eight
+STAGE_CELL = {"dqs_delay": "delay_stage", "dq_deskew": "deskew_stage"}
+
+
 def instances(text, subcircuit):
     """Instance words of one subcircuit of a netlist."""
     body = text.split(f".subckt {subcircuit} ", 1)[1].split(".ends", 1)[0]
@@ -70,7 +75,7 @@ def test_nominal_line_keeps_every_copy(tmp_path, line, entries, below_last):
     # Check the stages up to one above the top entry and the two merged groups
     names = {item[0]: item for item in words}
     for stage in range(top + 2):
-        assert names[f"xstage{stage}"][-1] == "delay_stage"
+        assert names[f"xstage{stage}"][-1] == STAGE_CELL[line]
     assert f"xstage{top + 2}" not in names
     near, far = names["xstages_near"], names["xstages_far"]
     assert near[1:3] == [f"a{top + 3}", f"b{top + 3}"]
@@ -81,7 +86,7 @@ def test_nominal_line_keeps_every_copy(tmp_path, line, entries, below_last):
     assert far[3:5] == (["entry_t", "entry_c"] if (top + 3) % 2 else ["entry_c", "entry_t"])
 
     # Merge the fine stages and loads on the same nets and the loads after the line
-    assert names["xfine0"][-1] == "delay_stage_copies3" and "xfine1" not in names
+    assert names["xfine0"][-1] == STAGE_CELL[line] + "_copies3" and "xfine1" not in names
     assert names["xload3"][-1] == "fine_load_copies4" and "xload4" not in names
     after = "strobe_load_copies8" if line == "dqs_delay" else "sampler_copies2"
     assert f".subckt {after} " in text
@@ -272,3 +277,21 @@ def test_sweep_keeps_saturated_codes_falling(tmp_path):
     order = [int(code) for code in output.split()]
     print(f"sweep order {order}")
     assert order == [23, 22, 17, 16, 8, 15, 7]
+
+
+def test_deskew_stage_is_the_strobe_stage_with_seven_fin_chains():
+    print("deskew_stage is delay_stage with the eight chain devices at m=7, and the deskew line takes no other stage")
+    strobe = device_lines(ROOT / "build" / "cells" / "delay_stage.spice")
+    deskew = device_lines(ROOT / "build" / "cells" / "deskew_stage.spice")
+    assert len(strobe) == len(deskew)
+    changed = [(old, new) for old, new in zip(strobe, deskew) if old != new]
+    assert changed[0] == (strobe[0], strobe[0].replace("delay_stage", "deskew_stage"))
+    chains = changed[1:]
+    assert len(chains) == 8
+    for old, new in chains:
+        assert " m=8 " in old and "/sqrt(8 )" in old
+        assert new == old.replace(" m=8 ", " m=7 ").replace("/sqrt(8 )", "/sqrt(7 )")
+    line = (ROOT / "spice" / "dq_deskew.sp").read_text()
+    stages = [words[-1] for words in (text.split() for text in line.splitlines())
+              if words and re.match(r"x(stage\d+|fine[0-3]|tail)$", words[0])]
+    assert len(stages) == 21 and set(stages) == {"deskew_stage"}

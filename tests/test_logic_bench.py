@@ -210,19 +210,19 @@ def test_mixed_case_passes(train_vvp):
     assert values["case"] == "pass"
     assert values["train_done"] == "1" and values["train_timeout"] == "0"
     assert int(values["training_clocks"]) <= 4000
-    # bit 0 is the latest bit, bit 1 the earliest
-    assert values["deskew_code_0"] == "0"
-    assert int(values["deskew_code_1"]) > int(values["deskew_code_3"]) > 0
+    # bit 0 is the latest bit, bit 1 the earliest, and every code holds the kept frame's number
+    assert int(values["deskew_code_0"]) <= 7
+    assert int(values["deskew_code_1"]) > int(values["deskew_code_3"]) > int(values["deskew_code_0"])
 
 
 @pytest.mark.parametrize("case, latest", [("mixed", 0), ("spread", 7)])
-def test_latest_bit_gets_no_deskew(train_vvp, case, latest):
+def test_latest_bit_gets_only_the_kept_frame(train_vvp, case, latest):
     # the latest bit comes first in mixed and last in spread
     values = figures(run(train_vvp, "+case=" + os.path.join(CASES, case + ".case")))
     assert values["case"] == "pass"
     codes = [int(values["deskew_code_%d" % bit]) for bit in range(8)]
-    assert codes[latest] == 0
-    assert min(code for bit, code in enumerate(codes) if bit != latest) > 0
+    assert codes[latest] <= 7
+    assert min(code for bit, code in enumerate(codes) if bit != latest) > codes[latest]
 
 
 def vernier_case(tmp_path):
@@ -237,12 +237,37 @@ def vernier_case(tmp_path):
 @pytest.mark.parametrize("direction", [(), ("+down",)])
 def test_strobe_is_the_mean_middle_of_the_frames(train_vvp, tmp_path, direction):
     print("frames 0 to 7 find the low edge at 51 51 52 52 53 53 54 54 and the high edge at 90 90 91 91 92 92 93 93")
-    print("their mean middle less the frames' mean shift of 1.75 codes is 70.25, so the strobe is 70, not 71")
+    print("their mean middle less the frames' mean shift of 1.75 codes is 70.25, and every frame's middle lies")
+    print("a quarter code from a code, so frame 0 is kept and the strobe is 70, not 71")
     values = figures(run(train_vvp, "+case=" + vernier_case(tmp_path), *direction))
     assert values["case"] == "pass"
     assert [values["deskew_code_%d" % bit] for bit in range(8)] == ["0"] * 8
     assert (values["window_low_code"], values["window_high_code"]) == ("51", "90")
     assert values["strobe_code"] == "70"
+
+
+@pytest.mark.parametrize("direction", [(), ("+down",)])
+def test_strobe_takes_the_frame_nearest_a_code(train_vvp, tmp_path, direction):
+    print("deskew steps of 1.5 ps against strobe steps of 2 ps move each frame 0.75 codes")
+    print("frames 0 to 7 find the low edge at 51 51 52 53 54 54 55 56 and the high edge at 90 91 91 92 93 94 94 95")
+    print("frame 0's middle is 70.25 codes, so frame 1's lies on code 71, which is kept with every deskew code at 1")
+    path = edited_case(tmp_path, "mixed", strobe_delay_fs=[2000 * min(code, 319) for code in range(512)],
+                       deskew_delay_fs=[1500 * code for code in range(128)], windows=[(100500, 180900)] * 8)
+    values = figures(run(train_vvp, "+case=" + path, *direction))
+    assert values["case"] == "pass"
+    assert [values["deskew_code_%d" % bit] for bit in range(8)] == ["1"] * 8
+    assert (values["window_low_code"], values["window_high_code"]) == ("51", "91")
+    assert values["strobe_code"] == "71"
+
+
+@pytest.mark.parametrize("direction", [(), ("+down",)])
+def test_tie_between_frames_keeps_the_lower(train_vvp, tmp_path, direction):
+    print("deskew steps of 2.25 ps against strobe steps of 2 ps move each frame 1.125 codes")
+    print("frame 0's middle is 70.4375 codes, so frames 4 and 5 lie 1/16 code below 75 and above 76, and 4 is kept")
+    values = figures(run(train_vvp, "+case=" + tie_case(tmp_path), *direction))
+    assert values["case"] == "pass"
+    assert [values["deskew_code_%d" % bit] for bit in range(8)] == ["4"] * 8
+    assert values["strobe_code"] == "75"
 
 
 def test_half_way_mean_middle_takes_the_lower_code(train_vvp, tmp_path):
@@ -321,8 +346,7 @@ def test_missing_case_file_fails(train_vvp, tmp_path):
 # trainer slips the bench must catch
 
 @pytest.mark.parametrize("old, new, case, message", [
-    ("strobe_code <= centre_sum < 0 ? 9'd0 : centre_sum[15:7];",
-     "strobe_code <= first_high;", "mixed", "more than one step from the window middle"),
+    ("strobe_code <= best_code;", "strobe_code <= first_high;", "mixed", "more than one step from the window middle"),
     ("17'sd63 - $signed({5'd0, ratio_seven})", "17'sd63", "all_0", "more than one step from the window middle"),
     ("deskew_code[bit_index] <= deskew_code[bit_index] - 7'd1;", "deskew_code[bit_index] <= deskew_code[bit_index];",
      "all_0", "case = fail"),
@@ -340,6 +364,38 @@ def test_trainer_slip_is_caught(tmp_path, old, new, case, message):
     output = run(vvp, "+case=" + os.path.join(CASES, case + ".case"))
     assert "case = pass" not in output
     assert message in output, output
+
+
+def frame_case(tmp_path):
+    # the known-answer case of test_strobe_takes_the_frame_nearest_a_code, which keeps frame 1
+    return edited_case(tmp_path, "mixed", strobe_delay_fs=[2000 * min(code, 319) for code in range(512)],
+                       deskew_delay_fs=[1500 * code for code in range(128)], windows=[(100500, 180900)] * 8)
+
+
+def tie_case(tmp_path):
+    # the known-answer case of test_tie_between_frames_keeps_the_lower, which keeps frame 4
+    folder = tmp_path / "tie"
+    folder.mkdir(exist_ok=True)
+    return edited_case(folder, "mixed", strobe_delay_fs=[2000 * min(code, 319) for code in range(512)],
+                       deskew_delay_fs=[2250 * code for code in range(128)], windows=[(100300, 181300)] * 8)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("deskew_code[bit_index] + {4'd0, best_frame};", "deskew_code[bit_index];"),
+    ("vernier_distance < best_distance", "vernier_distance > best_distance"),
+    ("vernier_sum + $signed({7'd0, ratio_shift, 1'b0})", "vernier_sum + $signed({8'd0, ratio_shift})"),
+    ("7'd63 - vernier_fraction", "vernier_fraction - 7'd63"),
+    ("vernier_frame == FRAME_LAST", "vernier_frame == 3'd3"),
+])
+def test_frame_slip_is_caught(tmp_path, old, new):
+    print("a slip in keeping the frame nearest a code moves a known answer: strobe 71 and every deskew code 1,")
+    print("or strobe 75 and every deskew code 4")
+    vvp = build(str(tmp_path), rtl_dir=mutated(tmp_path, old, new))
+    answers = []
+    for path in (frame_case(tmp_path), tie_case(tmp_path)):
+        values = figures(run(vvp, "+case=" + path))
+        answers.append([values.get("strobe_code")] + [values.get("deskew_code_%d" % bit) for bit in range(8)])
+    assert answers != [["71"] + ["1"] * 8, ["75"] + ["4"] * 8], answers
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -38,8 +38,8 @@ When every slot is taken, the word is dropped and the next word written is marke
 
 | Register | Reset | Set by |
 |---|---|---|
-| strobe_code | 0 | each training read, then the mean middle of the common window over eight deskew frames, rounded to the nearest code |
-| deskew_code[i] | 0 | the deskew step, 0 for the latest bit, raised by the frame number while the strobe is centred |
+| strobe_code | 0 | each training read, then the code nearest the middle of the common window in the frame kept by the centring step |
+| deskew_code[i] | 0 | the deskew step, 0 for the latest bit, raised by the frame number while the strobe is centred, and by the kept frame's number at the end |
 | gate_cycle, gate_half, gate_tap | 0 | each gate read, then half a ck cycle before the last passing setting |
 | train_done, train_timeout | 0 | the end of training |
 | CLOCK_BUDGET (parameter) | 4000 | clocks from train_start after which training fails |
@@ -53,18 +53,18 @@ Each training read has a slot of 12 clocks. read_request is asserted at the star
 1. Gate search. With tap 0, (cycle, half) steps upward from 0 until a passing read is followed by a failing one. The taps are then stepped upward in the last passing setting until a read fails, and the gate is opened with the last passing tap half a ck cycle earlier.
 2. Windows. The strobe taps are swept at fine 0, upward from tap 0 or, with sweep_down, downward from tap 39, until every bit's window has closed. Each bit's two edges are then bisected to one fine step inside their tap, three reads each.
 3. Deskew. The latest bit (largest window centre) is read again with deskew code 64, and the shift of its low edge gives the strobe codes per deskew code. Each bit gets the deskew code that moves its centre onto the latest bit's, rounded to the nearest code.
-4. Centre. The common window is measured in eight frames. In frame k every deskew code is k above its value from step 3, which moves the window later by about k times the ratio of step 3 in strobe codes. Frame 0 comes first: starting from the latest bit's centre, which must pass on every bit, both edges of the common window are bisected. Frame 7 follows, checked at frame 0's middle moved by 7 x the ratio, and then frames 6 down to 1. The strobe is set to the mean middle of the eight frames less their mean shift (3.5 x the ratio), rounded to the nearest code, and the deskew codes return to their values from step 3. A mean that falls half-way between two codes takes the lower one.
+4. Centre. The common window is measured in eight frames. In frame k every deskew code is k above its value from step 3, which moves the window later by about k times the ratio of step 3 in strobe codes. Frame 0 comes first: starting from the latest bit's centre, which must pass on every bit, both edges of the common window are bisected. Frame 7 follows, checked at frame 0's middle moved by 7 x the ratio, and then frames 6 down to 1. The mean middle of the eight frames less their mean shift (3.5 x the ratio) gives frame 0's middle to a fraction of a code, and frame k's middle lies k times the ratio above it. The trainer keeps the frame whose middle lies nearest a code, sets the strobe to that code, and sets every deskew code to its value from step 3 plus the kept frame's number. Of two frames equally near, the lower one is kept.
 5. Gate placement. Step 1 is repeated with the final codes, and one last read must pass the placed gate and every bit.
 
 Training ends in train_timeout when no gate setting passes, when no fail follows a pass, when the last passing setting is the first one, when a bit's window is empty, when the deskew read finds no shift of the edge within the strobe range, when the deskewed bits have no common window, when frame 7's low edge lies above frame 0's high edge (a common window narrower than the frames' shift), when the last read fails, or when CLOCK_BUDGET clocks have passed.
 
 Because the gate search steps by half a ck cycle at tap 0, the gate window must be at least 125 ps wide to be seen, and at least 125 ps plus one gate tap for the placed gate to land inside it.
 
-The edges of one frame are whole codes, so one frame places the middle only to half a code, and rounding it adds up to half a code more. The frames resolve the middle finer. On the delay tables of the sign-off run the strobe and deskew lines have almost the same mean step (a deskew read shift near 64 codes), so no frame moves the window by a clean fraction of a code. Their fine and carry steps differ, though, so across a whole deskew tap the edges cross code boundaries in different frames, and the mean of the eight middles follows the window's position inside its codes. Where no edge crosses a code in any frame, the result is the frame 0 middle rounded down. A bit whose deskew code is above 120 is not raised, so that no code passes 127, and its window stays put in every frame.
+The edges of one frame are whole codes, so one frame places the middle only to half a code, and rounding it adds up to half a code more. The frames resolve the middle finer because the deskew line's step is 1.10 strobe steps (its stages have seven-fin chains against the strobe line's eight, and the deskew read shifts the edge by about 70 codes). Each frame therefore moves the window a tenth of a code further past a whole code than the one before, the eight frames see each edge at eight places inside its code, and their mean middle follows the window's position inside its codes. The middles of the eight frames lie a tenth of a code apart in their fractions, so the kept frame's middle is within a seventh of a code of the code it programs. A bit whose deskew code is above 120 is not raised, so that no code passes 127, and its window stays put in every frame.
 
 The later frames need few reads because each deskew line is monotonic. Frame 0's low edge less one fails in every frame, and frame 0's high edge passes in every frame once frame 7's low edge lies below it. Going down from frame 7, each frame's low edge passes in the next frame and each high edge plus one fails there. Each edge of frames 6 to 1 is probed first one code below the same edge of the frame above, and frame 7's high edge twice its expected shift above frame 0's, so most edges take two reads. The eight frames add 33 to 39 reads (about 430 clocks) to a training.
 
-Each step does one short operation a clock, which keeps the trainer within 500 MHz at the slow corner. As each bit's high edge is stored, the trainer keeps the bit's window sum (low edge plus high edge, twice its centre) and updates a running maximum of the sums, whose bit is the latest bit. Ties go to the lower bit. The deskew code of each bit is (32 x the difference of the sums + half the shift) / shift, from a restoring divider that takes one quotient bit a clock. The frames add each edge into a 17-bit sum that starts at 63 - 7 x the shift and takes 8 x each edge, so the strobe code is the sum's bits 15 to 7, with no divider.
+Each step does one short operation a clock, which keeps the trainer within 500 MHz at the slow corner. As each bit's high edge is stored, the trainer keeps the bit's window sum (low edge plus high edge, twice its centre) and updates a running maximum of the sums, whose bit is the latest bit. Ties go to the lower bit. The deskew code of each bit is (32 x the difference of the sums + half the shift) / shift, from a restoring divider that takes one quotient bit a clock. The frames add each edge into a 17-bit sum that starts at 63 - 7 x the shift and takes 8 x each edge, so frame 0's nearest code is the sum's bits 15 to 7, with no divider. The kept frame is found in eight clocks, one a frame, by adding twice the shift to the sum and comparing its bits 6 to 0 with 63, which they equal where the middle lies on a code.
 
 ## Reset
 
