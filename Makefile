@@ -95,7 +95,7 @@ ibis-file: cells
 # Build, run and lint the logic
 LOGIC_RTL := rtl/read_fifo.sv rtl/trainer.sv rtl/venra_logic.sv
 
-.PHONY: logic-build logic logic-cases logic-timing flow lint
+.PHONY: logic-build logic logic-cases logic-timing flow lint centre-sweep
 
 logic-build:
 	tclsh benches/logic.tcl --build
@@ -107,6 +107,12 @@ logic:
 logic-cases:
 	$(PYTHON) tb/make_cases.py tests/cases/logic
 	$(PYTHON) tb/make_skew_cases.py tests/cases/logic
+
+# Train the RTL on a skew grid and random skews on make model's tables at every corner
+CENTRE_RANDOM ?= 1000
+CENTRE_GRID ?= 0.1
+centre-sweep: logic-build
+	$(PYTHON) -m model.centre_sweep --run build/model --trainer build/logic/tb_train.vvp --random $(CENTRE_RANDOM) --grid $(CENTRE_GRID) --jobs 4
 
 # Synthesise on the slow asap7 cells and print each clock's setup slack and the measured derate
 logic-timing:

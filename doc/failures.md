@@ -237,13 +237,15 @@ After that fix the strobe-path bench passed at ss_cold and ss_passive_low but st
 
 **Strobe table off trend every eighth entry.** In the first table runs the true chain's delay at entries 8, 16, 24 and 32 lay 13 to 16 ps above its neighbours, and the trainer's bisection, which assumes a monotonic code, placed the centre up to 5 steps off. It was not seen again after the delay-line runs moved to a falling-order sweep with a constant period, and its cause was not isolated further.
 
-**Centre error from uneven fine steps.** The strobe line's fine steps within one entry range from 1.30 to 1.74 ps at tt, so the middle of a window in codes differs from its middle in time by up to a step. The model measures centre_error_steps in time, against the middle of the common window's delays.
+**Centre error from uneven fine steps.** The strobe line's fine steps within one entry range from 1.30 to 1.74 ps at tt, so the middle of a window in codes differs from its middle in time by up to a step. The model bench and the logic bench take the larger of the error in codes and in mean strobe steps of time, against the middle of the common window's delays.
 
-**Centre 1.07 steps off at ff.** In the clean-clone sign-off run of this release the all_m20 case at ff trained to strobe code 104, while the middle of its common window in time lies at code 105.07. The passing codes run from 70 to 139, the trainer rounds their middle (104.5) down, and both window edges are quantised to a code (the high edge falls 1.3 ps inside code 139, the low edge 0.3 ps inside code 70). Each of these can cost half a step, and the uneven fine steps at ff (0.89 to 1.44 ps) take the sum past one step. It is open.
+**Centre 1.07 steps off at ff.** In the clean-clone sign-off run of this release the all_m20 case at ff trained to strobe code 104, while the middle of its common window in time lies at code 105.07. The passing codes run from 70 to 139, the trainer rounds their middle (104.5) down, and both window edges are quantised to a code (the high edge falls 1.3 ps inside code 139, the low edge 0.3 ps inside code 70). Each of these can cost half a step, and the uneven fine steps at ff (0.89 to 1.44 ps) take the sum past one step.
 
 **Strobe run code predicted high.** The model runs its strobe path at the code where the lane case is predicted to train, from the pads-to-gate delay and the line's code-0 delay, with the strobe driver left out. The driver's 43 ps put the prediction about 10 codes above the trained code at ss (123 against 113). The strobe's duty error varies slowly with the code, and both codes are printed.
 
 **Trained at one signed duty error.** The model trained on the largest strobe duty error over its 4 strobe seeds, sign kept (+5.75 ps steady at ss), while the lane's own draw at seed 1 gave -2.70 ps, so the side the lane ran on was never trained for. The strobe path run now gives the lowest and highest error over its seeds, the model trains at both, keeps the worse figures, and gives the lane the codes of the side whose lane margin is the worse. At ss (commit 2982ab1) the extremes were -2.70 and +5.74 ps, the -2.70 ps side was the worse and trained the lane to strobe code 115 (113 before), with model margins of 48.57 ps setup and 39.52 ps hold.
+
+**Frames a whole code apart.** The eight centring frames were meant to average the edge quantisation out, but the deskew line had the strobe line's own stages, so its mean step equalled the strobe's (1.161 against 1.162 ps at ff) and each frame moved the window by exactly one strobe code. Every frame then carried the same error, and five skew cases within ±40 ps centred 1.04 to 1.12 steps off on the tables of 9beb00f (model.centre_error_steps 1.123, 1.045 and 1.114 at tt, ss and ff). No trainer alone could mend it, because two rulers of one step hold nothing finer than a code, and the strobe line's carries (up to 2.58 ps at tt against a 1.49 ps mean) leave even an exact trainer 0.86 steps off in the worst place. The deskew line's stages now have seven-fin chains against the strobe line's eight, which makes its step 1.10 strobe steps at every corner, and the trainer keeps the frame whose middle lies nearest a code. The model bench then gives 0.506, 0.349 and 0.333 steps (`make model` on 8fb4a94), and `make centre-sweep` on those tables with the RTL of 8fb4a94 (a 0.1 ps skew grid and 1,000 random skews at each corner and duty extreme, 10,806 cases) stays within 0.655 steps, where the same sweep on the tables and RTL of 9beb00f reaches 1.235.
 
 ## Logic
 

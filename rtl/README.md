@@ -62,7 +62,7 @@ Because the gate search steps by half a ck cycle at tap 0, the gate window must 
 
 The edges of one frame are whole codes, so one frame places the middle only to half a code, and rounding it adds up to half a code more. The frames resolve the middle finer because the deskew line's step is 1.10 strobe steps (its stages have seven-fin chains against the strobe line's eight, and the deskew read shifts the edge by about 70 codes). Each frame therefore moves the window a tenth of a code further past a whole code than the one before, the eight frames see each edge at eight places inside its code, and their mean middle follows the window's position inside its codes. The middles of the eight frames lie a tenth of a code apart in their fractions, so the kept frame's middle is within a seventh of a code of the code it programs. A bit whose deskew code is above 120 is not raised, so that no code passes 127, and its window stays put in every frame.
 
-The later frames need few reads because each deskew line is monotonic. Frame 0's low edge less one fails in every frame, and frame 0's high edge passes in every frame once frame 7's low edge lies below it. Going down from frame 7, each frame's low edge passes in the next frame and each high edge plus one fails there. Each edge of frames 6 to 1 is probed first one code below the same edge of the frame above, and frame 7's high edge twice its expected shift above frame 0's, so most edges take two reads. The eight frames add 33 to 39 reads (about 430 clocks) to a training.
+The later frames need few reads because each deskew line is monotonic. Frame 0's low edge less one fails in every frame, and frame 0's high edge passes in every frame once frame 7's low edge lies below it. Going down from frame 7, each frame's low edge passes in the next frame and each high edge plus one fails there. Each edge of frames 6 to 1 is probed first one code below the same edge of the frame above, and frame 7's high edge twice its expected shift above frame 0's, so most edges take two reads. Frames 1 to 7 add 34 to 42 reads (about 480 clocks) to a training, and keeping a frame adds nine clocks (the model bench's case files of `make model` on 8fb4a94).
 
 Each step does one short operation a clock, which keeps the trainer within 500 MHz at the slow corner. As each bit's high edge is stored, the trainer keeps the bit's window sum (low edge plus high edge, twice its centre) and updates a running maximum of the sums, whose bit is the latest bit. Ties go to the lower bit. The deskew code of each bit is (32 x the difference of the sums + half the shift) / shift, from a restoring divider that takes one quotient bit a clock. The frames add each edge into a 17-bit sum that starts at 63 - 7 x the shift and takes 8 x each edge, so frame 0's nearest code is the sum's bits 15 to 7, with no divider. The kept frame is found in eight clocks, one a frame, by adding twice the shift to the sum and comparing its bits 6 to 0 with 63, which they equal where the middle lies on a code.
 
@@ -124,7 +124,7 @@ make lint
 make logic
 ```
 
-`make lint` runs Verilator with -Wall and Yosys with read_slang and synth, and fails on any warning. `make logic` runs benches/logic.tcl, which builds both testbenches with Icarus, runs every case file in tests/cases/logic (spread and mixed also downward) and the reset test, and prints `failures` and `cases`. It also synthesises venra_logic to Yosys gates and runs the mixed case (both sweeps) and the reset test on that netlist, so a difference between simulation and synthesis shows up as a failed case. The bench exits with an error when a tool is missing or a run prints no result.
+`make lint` runs Verilator with -Wall and Yosys with read_slang and synth, and fails on any warning. `make logic` runs benches/logic.tcl, which builds both testbenches with Icarus, runs every case file in tests/cases/logic (spread, mixed and the random-skew and stress cases also downward) and the reset test, and prints `failures` and `cases`. It judges each trained centre against the middle of the common window in time, from the case's own tables, in codes and in mean strobe steps, and the larger of the two must be within one step. It also synthesises venra_logic to Yosys gates and runs the mixed case (both sweeps) and the reset test on that netlist, so a difference between simulation and synthesis shows up as a failed case. The bench exits with an error when a tool is missing or a run prints no result.
 
 The FIFO is also tested alone in tests/test_word_write.py, which drives it with seamless bursts, lone first words, a reset between a burst's two words, a word held over a reset, and two runs of eight seamless bursts with a rest between them. With its capacity cut to eight words, the FIFO must drop whole bursts in the last test and hand out no spliced pair.
 
@@ -142,15 +142,17 @@ The reset test holds reset with word_clock stopped, releases it, then starts a t
 
 The case files are made by tb/make_cases.py from synthetic delay tables, not from ngspice (strobe taps of 13 ps with fine steps of 1.65 ps, deskew taps of 11 ps with fine steps of 1.4 ps, gate taps of 20 ps). model/case_file.py reads and writes the format, in which lines that begin with # are comments. After you change the generator, rewrite the cases with `python3 tb/make_cases.py tests/cases/logic`.
 
+tb/make_skew_cases.py adds 16 cases a corner with every bit's skew drawn within ±40 ps, and 8 more whose strobe and deskew steps are each spread by up to 25 %, on the delay tables of a model bench run that it copies into tests/cases/logic/tables (today those of `make model` on 8fb4a94, duty_max). `make logic-cases` writes both kinds of case again. On these tables the 161 runs of the logic bench centre within 0.456 steps (`make logic` with the RTL of 8fb4a94).
+
 | Case | Skew of bits 0 to 7 (ps) | Expected | Clocks up | Clocks down |
 |---|---|---|---|---|
-| all_minus40, all_minus20, all_0, all_plus20, all_plus40 | all -40, -20, 0, +20, +40 | train_done | 1,948 to 2,033 | |
-| spread | -40 + 80 i / 7 | train_done | 2,033 | 2,261 |
-| mixed | +40 -40 +20 -20 0 +30 -30 +10 | train_done | 2,033 | 2,261 (also on gates) |
-| mixed_narrow | mixed, 50 ps windows | train_done | 1,958 | |
-| late_gate | mixed, gate window one ck cycle later | train_done | 2,081 | |
+| all_minus40, all_minus20, all_0, all_plus20, all_plus40 | all -40, -20, 0, +20, +40 | train_done | 1,957 to 2,042 | |
+| spread | -40 + 80 i / 7 | train_done | 2,042 | 2,270 |
+| mixed | +40 -40 +20 -20 0 +30 -30 +10 | train_done | 2,042 | 2,270 (also on gates) |
+| mixed_narrow | mixed, 50 ps windows | train_done | 1,967 | |
+| late_gate | mixed, gate window one ck cycle later | train_done | 2,090 | |
 | empty_window | 0, bit 3 window empty | train_timeout | 600 | |
 | gate_never | 0, no gate setting passes | train_timeout | 204 | |
 | gate_always | 0, every gate setting passes | train_timeout | 204 | |
 
-The clock counts are from `make logic` on the synthetic cases and include the 12-clock drain after reset, as the testbench starts training 4 clocks after releasing reset. With the reset test on RTL and on gates, the bench runs 17 cases.
+The clock counts are from `make logic` on the synthetic cases with the RTL of 8fb4a94 and include the 12-clock drain after reset, as the testbench starts training 4 clocks after releasing reset. With the reset test on RTL and on gates, the bench runs 17 cases.
