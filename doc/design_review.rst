@@ -613,3 +613,10 @@ unless a row names another run.
      - receiver bench figures wake_time_ps, wake_error_max_ps,
        bias_kick_mv and bias_recovery_ps; lane figures wake_strobe_edges
        and wake_dq_edges
+   * - C1
+     - The deskew step equalled the strobe step, so frames moved whole codes
+       and some skews centred 1.12 steps off.
+     - training_centre missed
+     - Seven-fin deskew stages (1.10 strobe steps) and the frame nearest a
+       code kept.
+     - centre_1 to centre_5, ``make centre-sweep``

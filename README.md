@@ -114,7 +114,7 @@ The spec part took 19,178 CPU s against 18,640 in the run of c24cf7b: the lane's
 
 ## Design
 
-Both delay lines are entry-point lines. The signal enters two cross-coupled complementary chains of tri-state stages at the stage that its code selects and always leaves at the same end, so every code shares the fine stage and the output, and a carry differs only by one stage and its entry gates. Each chain tri-state has its enable devices at the rails, so a stage that idles between reads keeps its inner nodes at the rails and the first edge of a read crosses the line as fast as the later ones. The fine loads are FinFET gates of the same type as the stage they load, with the same wire estimate, so the fine span follows the coarse step over process, supply, temperature and wire loading without calibration. Each sampler clock is made from rising edges only, strobe from the true chain and strobe_b from the complement chain, which keeps the chains' own pull-up and pull-down asymmetry out of the strobe's duty cycle, and the split into the two chains is matched (two inverters on one side, a pass gate and an inverter on the other). DQ runs differentially from the receiver's two matched second stages through the match delay and the deskew line to the samplers, so rising and falling data see the same delay. The trainer places the gate half a ck cycle before the last passing setting, which needs no knowledge of the gate's tap step.
+Both delay lines are entry-point lines. The signal enters two cross-coupled complementary chains of tri-state stages at the stage that its code selects and always leaves at the same end, so every code shares the fine stage and the output, and a carry differs only by one stage and its entry gates. Each chain tri-state has its enable devices at the rails, so a stage that idles between reads keeps its inner nodes at the rails and the first edge of a read crosses the line as fast as the later ones. The fine loads are FinFET gates of the same type as the stage they load, with the same wire estimate, so the fine span follows the coarse step over process, supply, temperature and wire loading without calibration. Each sampler clock is made from rising edges only, strobe from the true chain and strobe_b from the complement chain, which keeps the chains' own pull-up and pull-down asymmetry out of the strobe's duty cycle, and the split into the two chains is matched (two inverters on one side, a pass gate and an inverter on the other). DQ runs differentially from the receiver's two matched second stages through the match delay and the deskew line to the samplers, so rising and falling data see the same delay. The deskew line's stages have seven-fin chains against the strobe line's eight, so one deskew code moves the data 1.10 strobe steps. The trainer uses that vernier to centre the strobe: it bisects the common window in eight frames one deskew code apart, each a tenth of a code further past a whole code, takes their mean middle, and keeps the frame whose middle lies nearest a strobe code, with every deskew code raised by that frame's number. The trainer places the gate half a ck cycle before the last passing setting, which needs no knowledge of the gate's tap step.
 
 ## Set-up and use
 

@@ -61,8 +61,8 @@ venra_logic (rtl/venra_logic.sv) sits beside the slices of a byte lane. Its port
 
 | Register | Reset | Set by |
 |---|---|---|
-| strobe_code | 0 | each training read, then the mean middle of the common window over eight deskew frames, rounded to the nearest code (a tie takes the lower one) |
-| deskew_code[i] | 0 | the deskew step: 0 for the latest bit, the others moved onto it |
+| strobe_code | 0 | each training read, then the code nearest the middle of the common window in the kept centring frame |
+| deskew_code[i] | 0 | the deskew step (the other bits moved onto the latest bit), plus the kept frame's number, 0 to 7 |
 | gate_cycle, gate_half, gate_tap | 0 | each gate read, then half a ck cycle before the last passing setting |
 | train_done, train_timeout | 0 | the end of training |
 | CLOCK_BUDGET (parameter) | 4000 | clk cycles from train_start after which training fails |
@@ -211,7 +211,7 @@ The model builds the eye of random data at the dq_receiver input from the pulse 
 | eye_width_ui_model, eye_height_mv_model | deterministic eye (interference and DJ, no RJ) at the pad against vref |
 | eye_width_isi_ui_model | the same without jitter, which the lane compares with its transistor eye |
 | margin_1e12_ui | strobe positions at which both samplers pass at an estimated error rate of 1e-12 |
-| training_clocks, centre_error_steps, downward_error_steps | trainer RTL in Icarus on the model's case files, worst of seven skew cases |
+| training_clocks, centre_error_steps, downward_error_steps | trainer RTL in Icarus on the model's case files, worst of twelve skew cases; the centre error is the larger of the error in codes and in mean strobe steps of time |
 | gate_margin_ps | trained gate opening to the nearer edge of the passing openings |
 | clipped_edges | window edges outside the strobe code range, or a deskew beyond its range |
 
