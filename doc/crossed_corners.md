@@ -140,7 +140,7 @@ The strobe path works at every crossing: no false edge at idle, the gate opens 1
 
 ## Delay lines
 
-Both lines were run with their seeded carries, the sign-off's own run of `tclsh benches/delay_line.tcl LINE C` (4 mismatch seeds, every code, wire factor 2), at the two crossings where supply and temperature pull apart: ss_cold and ff_hot_low. The runs were made by `tclsh benches/crossed_corners.tcl --benches=dqs_delay,dq_deskew --corners=ss_cold,ff_hot_low --slots=7` on commit 8e91e0f, whose lines are those of the sign-off (sixteen-instance entry stages, fine_trim in place of the spare fine instance, the tail stage). dqs_delay at ff_hot_low ran on the same commit with the latency deck's pulse count started at 100 ps, because from uic the input rose through mid-supply in the first picosecond there and the first run stopped on a negative lead. Their locked corners are compared from the sign-off run recorded in the README, which runs the same command at ss and ff.
+Both lines were run with their seeded carries, the sign-off's own run of `tclsh benches/delay_line.tcl LINE C` (4 mismatch seeds, every code, wire factor 2), at the two crossings where supply and temperature pull apart: ss_cold and ff_hot_low. The strobe line's runs were made by `tclsh benches/crossed_corners.tcl --benches=dqs_delay,dq_deskew --corners=ss_cold,ff_hot_low --slots=7` on commit 8e91e0f, whose strobe line is that of the sign-off (sixteen-instance entry stages, fine_trim in place of the spare fine instance, the tail stage), and the deskew line's as given below its table. dqs_delay at ff_hot_low ran on the same commit with the latency deck's pulse count started at 100 ps, because from uic the input rose through mid-supply in the first picosecond there and the first run stopped on a negative lead. Their locked corners are compared from the sign-off run recorded in the README, which runs the same command at ss and ff.
 
 dqs_delay (limits of the specification: step 5 ps or less at slow and monotonic, range 150 ps or more at fast):
 
@@ -155,19 +155,19 @@ dqs_delay (limits of the specification: step 5 ps or less at slow and monotonic,
 | fine_span_ratio_min, max | 0.804, 0.831 | 0.838, 0.856 |
 | cpu_s | 2,247.8 | 2,598.8 |
 
-dq_deskew (step 5 ps or less at slow, range 90 ps or more at fast):
+dq_deskew (step 5 ps or less at slow, range 90 ps or more at fast), run again on commit 43f3c06, whose deskew stages have seven-fin chains (deskew step 1.10 strobe steps), by `make crossed-corners CROSSED_BENCHES=dq_deskew CROSSED_CORNERS=ss_cold,ff_hot_low`:
 
 | Figure | ss_cold | ff_hot_low |
 |---|---|---|
 | reversals (120 seeded carries) | 0 | 0 |
-| step_ps | 3.742 | 2.586 |
-| range_ps | 238.7 | 184.1 |
-| carry_min_ps (seeded) | 1.916 | 1.152 |
-| carry_sigma_ps | 0.386 | 0.263 |
-| fine_span_ratio_min, max | 0.818, 0.835 | 0.837, 0.859 |
-| cpu_s | 649.7 | 776.2 |
+| step_ps | 3.724 | 2.547 |
+| range_ps | 263.6 | 202.7 |
+| carry_min_ps (seeded) | 1.646 | 0.905 |
+| carry_sigma_ps | 0.414 | 0.300 |
+| fine_span_ratio_min, max | 0.841, 0.861 | 0.866, 0.891 |
+| cpu_s | 834.1 | 944.0 |
 
-No seeded carry reverses at either crossing, and the smallest seeded carry is 1.01 ps, at ff_hot_low on the strobe line. The fine span stays between 0.80 and 0.86 of a coarse step, inside the window that the carry sigma leaves. The runs of both lines at the other crossings (ss_passive_low, ff_passive_high, vddq_high, vddq_low, with `--short`) were not made on these lines. The short nominal runs of the earlier lines, made before the entry stages and the fine stage changed, are no longer in doc/crossed_corners.csv, because the tool drops rows whose command has changed.
+No seeded carry reverses at either crossing on either line. The smallest seeded carry is 1.01 ps on the strobe line and 0.91 ps on the deskew line, both at ff_hot_low. The strobe line's fine span stays between 0.80 and 0.86 of a coarse step, and the deskew line's, whose seven-fin stages leave the fine stage's trim a little stronger, between 0.84 and 0.89. The runs of both lines at the other crossings (ss_passive_low, ff_passive_high, vddq_high, vddq_low, with `--short`) were not made on these lines. The short nominal runs of the earlier lines, made before the entry stages and the fine stage changed, are no longer in doc/crossed_corners.csv, because the tool drops rows whose command has changed.
 
 ## Deserializer
 
