@@ -2,7 +2,7 @@
 
 Venra receives one byte lane of LPDDR-style read data at 8 Gb/s per pin (UI 125 ps) with a forwarded differential strobe at 4 GHz. The slice terminates and receives DQ and DQS, gates the strobe to the read burst, delays it into the middle of each bit, samples DQ on both strobe edges with StrongARM samplers and deserialises each bit to an 8-bit word at 1 GHz. The logic (venra_logic) pairs the words into 16-bit words at 500 MHz and trains the strobe, deskew and gate codes. It is a pre-layout design on the ASAP7 predictive models, 0.7 V ±5 %, 0 to 105 °C. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, passives +20 %) and ff (0.735 V, 0 °C, passives -20 %).
 
-Every figure below is from the schematic (no analog layout exists) unless it is marked as the statistical model's, and names the run that made it. The sign-off figures are from the clean-clone sign-off run of 7e6cff6. Only a sign-off run whose last line is SIGNOFF PASS signs the slice off. That run ended in SIGNOFF OPEN, so the slice is not signed off, and every row it misses stands on `signoff/pending`.
+Every figure below is from the schematic (no analog layout exists) unless it is marked as the statistical model's, and names the run that made it. The sign-off figures are from the clean-clone CI run of 8197d6c. Only a sign-off run whose last line is SIGNOFF PASS signs the slice off. That run ended in SIGNOFF PASS: every item of the specification passed (29 of 29).
 
 ## Operation
 
@@ -11,7 +11,7 @@ You use the slice and its logic in this order:
 1. Power up with reset high. Hold term_enable high, read_enable low and every code at 0 (the logic's reset values).
 2. Release reset. The logic drops whatever arrives in the first 12 clk cycles.
 3. Pulse train_start for one clk cycle (with sweep_down at 0 or 1). For each read_request pulse the controller issues one read of the training pattern (0 on every rising strobe edge and 1 on every falling one, 16'hAAAA with bit 0 first) with the codes shown, and returns its burst within 13 ns. The trainer finds the gate, each bit's window, the deskew codes and the centre, then places the gate.
-4. Wait for train_done (or train_timeout, after which every code is back at 0). Training took at most 2,362 clk cycles (4.7 us) over the model's seven skew cases at every corner in the clean-clone sign-off run of 7e6cff6.
+4. Wait for train_done (or train_timeout, after which every code is back at 0). Training took at most 2,410 clk cycles (4.8 us) over the model's twelve skew cases at every corner in the clean-clone CI run of 8197d6c.
 5. Issue reads. Every burst comes out of the logic as one 16-bit word a bit on data, with data_valid high for one clk cycle. Between reads you can power the receivers down with power_down (see Power-down between reads).
 
 Codes change only between reads, while the gate is closed.
@@ -90,65 +90,66 @@ The wake-up time is the shortest lead of power_down's fall ahead of the first DQ
 | Bias kick on wake-up, worse of the two biases (mV) | +7.7 | +6.2 | +10.0 | the same runs |
 | Bias back within 1 mV of its level before the fall (ns) | 2.56 | 2.46 | 2.56 | the same runs |
 | Both receivers' current powered down / on, without the biases (uA) | 0.079 / 2,447 | 0.96 / 1,850 | 0.042 / 3,439 | the same runs |
-| power_down fall ahead of the first DQS_t rise at the pads (lane.power_down_lead_ps) | 142.8 | 144.5 | 141.3 | lane, the clean-clone sign-off run of 7e6cff6 (seed 1, codes from the model) |
+| power_down fall ahead of the first DQS_t rise at the pads (lane.power_down_lead_ps) | 142.8 | 144.5 | 141.3 | lane, the clean-clone CI run of 8197d6c (seed 1, codes from the model) |
 | power_down rise after the postamble's end at the pads (lane.power_down_after_postamble_ps) | 338.2 | 334.5 | 342.1 | the same run |
 | Idle power powered down (lane.idle_power_uw, uW) | 14.16 | 12.23 | 19.90 | the same run |
-| Energy at 100 / 50 / 10 % read duty (lane.energy_duty_100_pj_bit, _50_, _10_, pJ/bit) | 0.1630 / 0.1647 / 0.1789 | 0.1244 / 0.1259 / 0.1381 | 0.2277 / 0.2302 / 0.2501 | the same run |
+| Energy at 100 / 50 / 10 % read duty (lane.energy_duty_100_pj_bit, _50_, _10_, pJ/bit) | 0.1607 / 0.1625 / 0.1767 | 0.1248 / 0.1263 / 0.1385 | 0.2284 / 0.2309 / 0.2508 | the same run |
 
 ## Timing at the logic
 
 The slice presents word and word_first before word_clock rises. The logic writes them on that rise, straight into one of sixteen slot flip-flops, and pairs the words on clk. The constraint file flow/venra_logic.sdc takes word setup and hold from the lane's reads at each corner, and word_clock's shortest high time between the words of a read:
 
-| Figure (lane, the clean-clone sign-off run of 7e6cff6) | tt | ss | ff |
+| Figure (lane, the clean-clone CI run of 8197d6c) | tt | ss | ff |
 |---|---|---|---|
 | word setup to word_clock rising (ps) | 49.6 | 78.0 | 33.3 |
 | word hold after word_clock rising (ps) | 944 | 914 | 963 |
-| shortest word_clock high time (ps) | 124.3 | 126.9 | 123.2 |
+| shortest word_clock high time (ps) | 124.2 | 127.6 | 123.2 |
 
-The logic's routed design is timed by the flow bench at the slow corner (SS Liberty, the lane's ss word timing) and at the fast one (FF, the lane's ff word timing), one corner at a time, with parasitics extracted by the platform's rules and a 5 % derate early and late (the clean-clone sign-off run of c24cf7b, flow bench; the logic and flow/ are unchanged since, and the run of 7e6cff6 gives the same row figures):
+The logic's routed design is timed by the flow bench at the slow corner (SS Liberty, the lane's ss word timing) and at the fast one (FF, the lane's ff word timing), one corner at a time, with parasitics extracted by the platform's rules and a 5 % derate early and late (the clean-clone CI run of 8197d6c, flow bench):
 
 | Path group | Slow setup (ps) | Slow hold (ps) | Fast setup (ps) | Fast hold (ps) |
 |---|---|---|---|---|
-| clk (every path captured on clk) | 304.7 | | 1,177.7 | |
-| word_clock rise, flip-flop to flip-flop | 507.3 | | 765.7 | |
-| word_clock fall, flip-flop to flip-flop | 331.8 | | 618.0 | |
+| clk (every path captured on clk) | 403.5 | | 1,233.2 | |
+| word_clock rise, flip-flop to flip-flop | 455.1 | | 736.7 | |
+| word_clock fall, flip-flop to flip-flop | 318.1 | | 612.4 | |
 | into the slot latch (zero while it borrows) | 0.0 | | 0.0 | |
-| slot latch to the slot clock gates | 304.6 | 33.7 | 598.8 | 16.2 |
-| word and word_first to their flip-flops | 234.0 | 597.1 | 126.7 | 784.1 |
+| slot latch to the slot clock gates | 285.1 | 48.1 | 588.6 | 19.7 |
+| word and word_first to their flip-flops | 244.3 | 595.0 | 131.2 | 785.4 |
+| every path, worst | 0.0 | 3.2 | 0.0 | 17.5 |
 
-Detailed routing left 0 violations. The worst hold path at both corners runs from the slot latch to a slot clock gate.
+Detailed routing left 0 violations. The worst hold path at the slow corner runs from the FIFO's drop mark, on word_clock's fall, to a slot's after-drop flip-flop on its rise, and at the fast corner through the read position's two-stage synchroniser.
 
 ## Results
 
-Every row of the specification at tt, ss and ff, from the clean-clone sign-off run of 7e6cff6 (wire factor 2). Figures marked model are the statistical model's. The flow rows have no analog corner, because the flow times its own slow and fast corners.
+Every row of the specification at tt, ss and ff, from the clean-clone CI run of 8197d6c (wire factor 2). Figures marked model are the statistical model's. The flow rows have no analog corner, because the flow times its own slow and fast corners.
 
 | Row (figure) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors on transistors (lane.errors) | 0 | 0 | 0 | 0 | met |
 | Bits compared (lane.bits) | 127 or more | 128 | 128 | 128 | met |
-| Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.898 | 0.869 | 0.899 | met |
-| Setup margin, worse start and sampler (lane.setup_margin_ps) | 25 ps or more | 54.3 | 50.9 | 51.9 | met |
-| Hold margin, worse start and sampler (lane.hold_margin_ps) | 25 ps or more | 46.6 | 42.9 | 52.0 | met |
-| Energy, one DQ plus an eighth of the strobe path, during reads (lane.energy_pj_bit) | 0.6 pJ/bit or less at tt | 0.163 | 0.124 | 0.228 | met |
+| Eye width at the sampler input (lane.eye_width_ui) | 0.55 UI or more | 0.898 | 0.865 | 0.900 | met |
+| Setup margin, worse start and sampler (lane.setup_margin_ps) | 25 ps or more | 53.6 | 49.9 | 51.9 | met |
+| Hold margin, worse start and sampler (lane.hold_margin_ps) | 25 ps or more | 47.2 | 44.2 | 52.0 | met |
+| Energy, one DQ plus an eighth of the strobe path, during reads (lane.energy_pj_bit) | 0.6 pJ/bit or less at tt | 0.161 | 0.125 | 0.228 | met |
 | Termination energy (lane.termination_pj_bit) | reported | 0.070 | 0.061 | 0.076 | stretch row |
 | Model against transistor eye width (lane.width_error_pct) | 20 % or less | 0.88 | 0.99 | 0.95 | met |
 | Model against transistor eye height (lane.height_error_pct) | 20 % or less | 3.32 | 3.32 | 3.30 | met |
 | Strobe delay step (dqs_delay.step_ps) | 5 ps or less | 3.19 | 4.17 | 2.12 | met (stretch row of 3 ps missed at ss) |
 | Strobe delay reversals at 4 seeds (dqs_delay.reversals) | 0 | 0 | 0 | 0 | met |
 | Strobe delay range (dqs_delay.range_ps) | 150 ps or more | 475 | 661 | 371 | met |
-| Deskew step (dq_deskew.step_ps) | 5 ps or less | 2.87 | 3.98 | 2.01 | met |
-| Deskew range (dq_deskew.range_ps) | 90 ps or more | 189 | 263 | 147 | met |
-| Training clocks, worst skew case (model.training_clocks, model) | 4,000 or less | 2228 | 2214 | 2362 | met |
-| Centre against the window midpoint (model.centre_error_steps, model) | 1 step or less | 0.712 | 0.774 | 0.912 | met |
+| Deskew step (dq_deskew.step_ps) | 5 ps or less | 2.67 | 3.93 | 1.91 | met |
+| Deskew range (dq_deskew.range_ps) | 90 ps or more | 209 | 291 | 163 | met |
+| Training clocks, worst skew case (model.training_clocks, model) | 4,000 or less | 2301 | 2275 | 2410 | met |
+| Centre against the window midpoint, the larger of the error in codes and in mean steps of time (model.centre_error_steps, model) | 1 step or less | 0.506 | 0.349 | 0.333 | met |
 | Downward sweep against upward (model.downward_error_steps, model) | 1 step or less | 0 | 0 | 0 | met |
 | Gate opening inside the preamble (model.gate_margin_ps, model) | 0 ps or more | 24.9 | 8.9 | 51.2 | met |
-| Timing margin at an estimated 1e-12 error rate (model.margin_1e12_ui, model) | 0.2 UI or more | 0.573 | 0.510 | 0.607 | stretch row, estimate with RJ 1 ps rms and DJ 6 ps peak to peak |
+| Timing margin at an estimated 1e-12 error rate (model.margin_1e12_ui, model) | 0.2 UI or more | 0.576 | 0.508 | 0.607 | stretch row, estimate with RJ 1 ps rms and DJ 6 ps peak to peak |
 | IBIS pad against the transistor pad (ibis.pad_error_pct) | 10 % of swing or less | 0.288 | 0.172 | 0.350 | met |
 | Entry decoder, codes whose selects are not exactly their own (entry_decoder.wrong_codes, project row) | 0 | 0 | 0 | 0 | met |
 | Logic bench (logic.failures, logic.cases) | 0 failures, 10 cases or more | 0, 161 | | | met, no corner |
 | Synthesis timing derate, measured on the worst paths (logic_timing.derate_pct, project row) | 5 % or more | 5.00 | | | met, the synthesis's slow corner |
 | Flow setup slack, slow and fast corner, 5 % derate (flow.setup_slack_slow_ps, flow.setup_slack_fast_ps) | 0 ps or more | 0.0, 0.0 | | | met, the flow's own corners |
-| Flow hold slack, slow and fast corner, 5 % derate (flow.hold_slack_slow_ps, flow.hold_slack_fast_ps) | 0 ps or more | 33.7, 16.2 | | | met, the flow's own corners |
+| Flow hold slack, slow and fast corner, 5 % derate (flow.hold_slack_slow_ps, flow.hold_slack_fast_ps) | 0 ps or more | 3.2, 17.5 | | | met, the flow's own corners |
 | Route violations after detailed routing (flow.route_violations) | 0 | 0 | | | met |
 | Derate (flow.derate_pct) | 5 % or more | 5.00 | | | met |
 
@@ -158,14 +159,14 @@ The lane measures the slice's own supplies over its 128 compared bits: vdd_dq fe
 
 | Block | tt | ss | ff | Run |
 |---|---|---|---|---|
-| DQ path of one bit, vdd_dq (lane.dq_path_pj_bit) | 0.1395 | 0.1059 | 0.1954 | lane, the clean-clone sign-off run of 7e6cff6 |
-| Strobe path, an eighth of vdd_dqs (lane.strobe_path_pj_bit) | 0.0234 | 0.0185 | 0.0323 | lane, the clean-clone sign-off run of 7e6cff6 |
-| Total, the energy row (lane.energy_pj_bit) | 0.1630 | 0.1244 | 0.2277 | lane, the clean-clone sign-off run of 7e6cff6 |
-| Termination, dissipated in the 40 ohm (lane.termination_pj_bit) | 0.0696 | 0.0614 | 0.0763 | lane, the clean-clone sign-off run of 7e6cff6 |
+| DQ path of one bit, vdd_dq (lane.dq_path_pj_bit) | 0.1370 | 0.1064 | 0.1957 | lane, the clean-clone CI run of 8197d6c |
+| Strobe path, an eighth of vdd_dqs (lane.strobe_path_pj_bit) | 0.0237 | 0.0184 | 0.0327 | lane, the clean-clone CI run of 8197d6c |
+| Total, the energy row (lane.energy_pj_bit) | 0.1607 | 0.1248 | 0.2284 | lane, the clean-clone CI run of 8197d6c |
+| Termination, dissipated in the 40 ohm (lane.termination_pj_bit) | 0.0696 | 0.0613 | 0.0762 | lane, the clean-clone CI run of 8197d6c |
 | DQ receiver with its bias share | 0.0897 | | | `tclsh benches/receiver.tcl tt` on e6e592f |
 | Both samplers (rise and fall) | 0.0012 | | | `tclsh benches/deserializer.tcl tt` on e6e592f |
 | Deserializer | 0.0092 | | | the same run |
-| Match delay and deskew line, by difference | 0.0321 | | | |
+| Match delay and deskew line, by difference | 0.0369 | | | the DQ path less the three rows above |
 
 ## Block figures
 
@@ -215,7 +216,7 @@ The model builds the eye of random data at the dq_receiver input from the pulse 
 | gate_margin_ps | trained gate opening to the nearer edge of the passing openings |
 | clipped_edges | window edges outside the strobe code range, or a deskew beyond its range |
 
-The bathtub is written to `model/bathtub.txt` in the run folder. The plots below are made by `make plots RUN=... RUN_NAME=...` from a finished sign-off run (doc/plots/), here from the clean-clone sign-off run of 7e6cff6:
+The bathtub is written to `model/bathtub.txt` in the run folder. The plots below are made by `make plots RUN=... RUN_NAME=...` from a finished sign-off run (doc/plots/), here from the clean-clone CI run of 8197d6c:
 
 - doc/sampler_eye_ss.png: the eye at both samplers' inputs in the lane at ss, folded on each sampler's own clock edge, with the trained sampling edge and the setup and hold margins.
 - doc/bathtub.png: the model's bathtub at tt, ss and ff, with its assumed RJ and DJ.
@@ -225,12 +226,12 @@ The bathtub is written to `model/bathtub.txt` in the run folder. The plots below
 
 ## Known limits of this release
 
-- The steady strobe duty error (strobe rise to the next strobe_b rise, less T/2, after the first cycle of a read) is 4.33, 4.19 and 4.02 ps at tt, ss and ff in the lane's reads at seed 1 and 4.33, 4.19 and 4.02 ps at the lane's worst seed of 1 to 4, against a 1 ps budget. The DQS receiver recovers slowly from the first pulse of a read, whose own error is -2.04, -3.04 and -1.73 ps in the lane, against 4 ps. The margin rows include it.
+- The steady strobe duty error (strobe rise to the next strobe_b rise, less T/2, after the first cycle of a read) is 4.50, 3.45 and 4.07 ps at tt, ss and ff in the lane's reads at seed 1, which is also the lane's worst seed of 1 to 4, against a 1 ps budget (the clean-clone CI run of 8197d6c). The DQS receiver recovers slowly from the first pulse of a read, whose own error is -2.14, -3.72 and -1.69 ps in the lane, against 4 ps. The margin rows include it.
 - The strobe line's seeded carry sigma is 0.45 ps at ss, and none of its 312 seeded carries reverses at any corner (smallest 1.47, 1.31 and 1.01 ps at ss, tt and ff). Sign-off runs the seeded carries at 4 seeds (8 with `make delay-full`, not yet run on this line). The larger carry puts the step at ss at 4.17 ps, above the 3 ps stretch row.
 - The sampler aperture at ss is -2.11 / 15.00 ps (setup / hold, rise samplers) at wire factor 2, above the 12 ps that the plan's setup and hold stack allows. The lane subtracts each sampler's own figures from its margins.
-- The trainer finds each window edge to one code and centres the strobe on the mean of eight middles taken one deskew code apart. Over the logic bench's 161 runs, on delay tables of every corner, 48 random-skew cases and 24 cases with steps spread by up to 25 %, the centre lands at most 0.78 steps from the middle of the common window in time (logic bench of the clean-clone sign-off run of e89223a). One step is not proven for every skew, because edge quantisation and uneven steps can still add up past it.
+- The trainer finds each window edge to one code. Its eight centring frames lie one deskew code apart, and because the deskew step is 1.10 strobe steps each lies a tenth of a code further past a whole code, so their mean places the middle of the common window inside a code, and the kept frame's middle lies within a seventh of a code of a strobe code. On the model's nominal tables (`make model` on 8fb4a94) the centre lands at most 0.655 steps from the middle of the common window, the larger of the error in codes and in mean strobe steps of time, over the 10,806 skew cases of `make centre-sweep` (a 0.1 ps grid and 1,000 random skews within ±40 ps at each corner and duty extreme), and at most 0.456 steps over the logic bench's 161 runs, whose stress cases spread each line's steps by up to 25 %. The tables carry no mismatch, and the lane's trained strobe lies -0.09, 0.27 and 2.03 ps from the model's centre at tt, ss and ff.
 - The word timing at the logic is taken with an estimated load on each word bit (the kit's BUFx2 on a 1 fF route). The logic's own routed input nets carry up to 4.63 fF, with which the word setup at ss falls from 67.7 to 30.2 ps in the deserializer bench, still inside the slack that the flow leaves (see `signoff/pending`).
-- The flow bench takes about 2,500 CPU s against its 900 s budget, and the whole CI takes longer than its 30-minute aim on 8 cores.
+- The flow bench takes about 3,300 CPU s against its 900 s budget, and the whole CI takes longer than its 30-minute aim on 8 cores. The routed logic keeps 3.2 ps of hold slack at the slow corner with the 5 % derate.
 - gate_open drives only this bit's deserializer in the lane deck. The strobe spine carries the other seven bits' sampler and replica clock loads (cells/strobe_load.sch).
 
 ## IBIS model
