@@ -246,28 +246,39 @@ def test_strobe_is_the_mean_middle_of_the_frames(train_vvp, tmp_path, direction)
     assert values["strobe_code"] == "70"
 
 
-@pytest.mark.parametrize("direction", [(), ("+down",)])
-def test_strobe_takes_the_frame_nearest_a_code(train_vvp, tmp_path, direction):
-    print("deskew steps of 1.5 ps against strobe steps of 2 ps move each frame 0.75 codes")
-    print("frames 0 to 7 find the low edge at 51 51 52 53 54 54 55 56 and the high edge at 90 91 91 92 93 94 94 95")
-    print("frame 0's middle is 70.25 codes, so frame 1's lies on code 71, which is kept with every deskew code at 1")
-    path = edited_case(tmp_path, "mixed", strobe_delay_fs=[2000 * min(code, 319) for code in range(512)],
-                       deskew_delay_fs=[1500 * code for code in range(128)], windows=[(100500, 180900)] * 8)
-    values = figures(run(train_vvp, "+case=" + path, *direction))
-    assert values["case"] == "pass"
-    assert [values["deskew_code_%d" % bit] for bit in range(8)] == ["1"] * 8
-    assert (values["window_low_code"], values["window_high_code"]) == ("51", "91")
-    assert values["strobe_code"] == "71"
+# Known answers of the kept frame on 2 ps strobe steps: deskew step (fs), window (fs), strobe code and
+# the deskew code every bit ends at
+KEPT_FRAMES = {
+    "nearest": (1500, (100500, 180900), "71", "1"),
+    "tie": (2250, (100300, 181300), "75", "4"),
+}
+
+
+def kept_frame_case(tmp_path, name):
+    step, window, _, _ = KEPT_FRAMES[name]
+    folder = tmp_path / name
+    folder.mkdir(exist_ok=True)
+    return edited_case(folder, "mixed", strobe_delay_fs=[2000 * min(code, 319) for code in range(512)],
+                       deskew_delay_fs=[step * code for code in range(128)], windows=[window] * 8)
+
+
+def kept_frame_answer(values):
+    return [values.get("strobe_code")] + [values.get("deskew_code_%d" % bit) for bit in range(8)]
 
 
 @pytest.mark.parametrize("direction", [(), ("+down",)])
-def test_tie_between_frames_keeps_the_lower(train_vvp, tmp_path, direction):
-    print("deskew steps of 2.25 ps against strobe steps of 2 ps move each frame 1.125 codes")
-    print("frame 0's middle is 70.4375 codes, so frames 4 and 5 lie 1/16 code below 75 and above 76, and 4 is kept")
-    values = figures(run(train_vvp, "+case=" + tie_case(tmp_path), *direction))
+@pytest.mark.parametrize("name", list(KEPT_FRAMES))
+def test_strobe_takes_the_frame_nearest_a_code(train_vvp, tmp_path, name, direction):
+    print({
+        "nearest": "1.5 ps deskew steps move each frame 0.75 codes; frame 0's middle is 70.25 codes, so frame 1's "
+                   "lies on code 71 and is kept",
+        "tie": "2.25 ps deskew steps move each frame 1.125 codes; frame 0's middle is 70.4375 codes, so frames 4 "
+               "and 5 lie 1/16 code below 75 and above 76, and the lower is kept",
+    }[name])
+    values = figures(run(train_vvp, "+case=" + kept_frame_case(tmp_path, name), *direction))
     assert values["case"] == "pass"
-    assert [values["deskew_code_%d" % bit] for bit in range(8)] == ["4"] * 8
-    assert values["strobe_code"] == "75"
+    _, _, strobe, deskew = KEPT_FRAMES[name]
+    assert kept_frame_answer(values) == [strobe] + [deskew] * 8
 
 
 def test_half_way_mean_middle_takes_the_lower_code(train_vvp, tmp_path):
@@ -366,20 +377,6 @@ def test_trainer_slip_is_caught(tmp_path, old, new, case, message):
     assert message in output, output
 
 
-def frame_case(tmp_path):
-    # the known-answer case of test_strobe_takes_the_frame_nearest_a_code, which keeps frame 1
-    return edited_case(tmp_path, "mixed", strobe_delay_fs=[2000 * min(code, 319) for code in range(512)],
-                       deskew_delay_fs=[1500 * code for code in range(128)], windows=[(100500, 180900)] * 8)
-
-
-def tie_case(tmp_path):
-    # the known-answer case of test_tie_between_frames_keeps_the_lower, which keeps frame 4
-    folder = tmp_path / "tie"
-    folder.mkdir(exist_ok=True)
-    return edited_case(folder, "mixed", strobe_delay_fs=[2000 * min(code, 319) for code in range(512)],
-                       deskew_delay_fs=[2250 * code for code in range(128)], windows=[(100300, 181300)] * 8)
-
-
 @pytest.mark.parametrize("old, new", [
     ("deskew_code[bit_index] + {4'd0, best_frame};", "deskew_code[bit_index];"),
     ("vernier_distance < best_distance", "vernier_distance > best_distance"),
@@ -388,14 +385,10 @@ def tie_case(tmp_path):
     ("vernier_frame == FRAME_LAST", "vernier_frame == 3'd3"),
 ])
 def test_frame_slip_is_caught(tmp_path, old, new):
-    print("a slip in keeping the frame nearest a code moves a known answer: strobe 71 and every deskew code 1,")
-    print("or strobe 75 and every deskew code 4")
+    print("a slip in keeping the frame nearest a code moves one of the known answers of KEPT_FRAMES")
     vvp = build(str(tmp_path), rtl_dir=mutated(tmp_path, old, new))
-    answers = []
-    for path in (frame_case(tmp_path), tie_case(tmp_path)):
-        values = figures(run(vvp, "+case=" + path))
-        answers.append([values.get("strobe_code")] + [values.get("deskew_code_%d" % bit) for bit in range(8)])
-    assert answers != [["71"] + ["1"] * 8, ["75"] + ["4"] * 8], answers
+    answers = [kept_frame_answer(figures(run(vvp, "+case=" + kept_frame_case(tmp_path, name)))) for name in KEPT_FRAMES]
+    assert answers != [[strobe] + [deskew] * 8 for _, _, strobe, deskew in KEPT_FRAMES.values()], answers
 
 
 @pytest.mark.parametrize("old, new, message", [

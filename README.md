@@ -78,7 +78,7 @@ The budgets in that table are the plan's. The strobe duty error of the later cyc
 
 Between reads the controller raises power_down, which switches both receivers' tail gates to vdd while their shared biases stay on; a charge store, cleared while powered down and joined to the bias on wake-up, takes back the tail gates' charge. In the receiver bench the receivers wake within 62.5 ps at ss and tt and 31.25 ps at ff with every edge within 1 ps of a receiver that stayed on, and the bias kick is 6 to 10 mV (`tclsh benches/receiver.tcl CORNER` on 23e6db2). The energy per bit at 10 % read duty is the read energy plus the powered-down idle power over the bits actually read; before power-down the same duty would have cost about 1 pJ/bit.
 
-This release mends the centring. Before it the deskew line's stages were the strobe line's own, so both lines had one step, the trainer's eight centring frames moved the window by whole codes, and skews within ±40 ps could centre up to 1.12 codes and 1.14 mean steps from the middle of the common window. The deskew stages now have seven-fin chains against the strobe line's eight (cells/deskew_stage.sch), which makes the deskew step 1.10 strobe steps at every corner, and the trainer keeps the frame whose middle lies nearest a strobe code. The model bench trains five more skew cases, centre_1 to centre_5, at which the earlier trainer missed, and judges the centre by the larger of its error in codes and in mean strobe steps of time. Over a 0.1 ps skew grid and 1,000 random skews at each corner and duty extreme (`make centre-sweep`, 10,806 cases on the tables of `make model` on 8fb4a94) the centre lies within 0.655 steps of the middle, where the earlier line and trainer reached 1.235, and the logic bench's 161 runs lie within 0.456 steps. The deskew line's fine span rose to 0.84 to 0.89 of its coarse step, and its smallest seeded carry is 0.91 ps (at ff_hot_low, `doc/crossed_corners.md`). The strobe line is unchanged, with its step at ss of 4.17 ps (the 3 ps stretch row stays missed). Over mismatch seeds 1 to 4 the data-path bench's rise-fall difference (pad to sampler inputs, deskew code 0) reaches 5.7 ps at ss against the plan's 4 ps budget, which the lane's single seed does not show (`doc/data_path_crossings.md`, on `signoff/pending`). The deserializer's capture margins at 8 seeds are in `doc/deserializer_margins.md`.
+This release mends the centring. Before it the deskew line's stages were the strobe line's own, so both lines had one step, the trainer's eight centring frames moved the window by whole codes, and skews within ±40 ps could centre up to 1.12 codes and 1.14 mean steps from the middle of the common window. The deskew stages now have seven-fin chains against the strobe line's eight (cells/deskew_stage.sch), which makes the deskew step 1.10 strobe steps at every corner, and the trainer keeps the frame whose middle lies nearest a strobe code. The model bench trains five more skew cases, centre_1 to centre_5, at which the earlier trainer missed, and judges the centre by the larger of its error in codes and in mean strobe steps of time. Over a 0.1 ps skew grid and 1,000 random skews at each corner and duty extreme (`make centre-sweep`, 10,806 cases on the tables of `make model` on 8fb4a94) the centre lies within 0.655 steps of the middle, where the earlier line and trainer reached 1.235, and the logic bench's 161 runs in the run of 8197d6c lie within 0.456 steps. The deskew line's fine span rose to 0.84 to 0.89 of its coarse step, and its smallest seeded carry is 0.91 ps (at ff_hot_low, `doc/crossed_corners.md`). The strobe line is unchanged, with its step at ss of 4.17 ps (the 3 ps stretch row stays missed). Over mismatch seeds 1 to 4 the data-path bench's rise-fall difference (pad to sampler inputs, deskew code 0) reaches 5.7 ps at ss against the plan's 4 ps budget, which the lane's single seed does not show (`doc/data_path_crossings.md`, on `signoff/pending`). The deserializer's capture margins at 8 seeds are in `doc/deserializer_margins.md`.
 
 Four planted faults, each a patch under `tests/faults/` that sign-off applies to a copy and reruns the benches of the row it names at every corner, must turn a passing row into a failing one:
 

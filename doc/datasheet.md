@@ -229,7 +229,7 @@ The bathtub is written to `model/bathtub.txt` in the run folder. The plots below
 - The steady strobe duty error (strobe rise to the next strobe_b rise, less T/2, after the first cycle of a read) is 4.50, 3.45 and 4.07 ps at tt, ss and ff in the lane's reads at seed 1, which is also the lane's worst seed of 1 to 4, against a 1 ps budget (the clean-clone CI run of 8197d6c). The DQS receiver recovers slowly from the first pulse of a read, whose own error is -2.14, -3.72 and -1.69 ps in the lane, against 4 ps. The margin rows include it.
 - The strobe line's seeded carry sigma is 0.45 ps at ss, and none of its 312 seeded carries reverses at any corner (smallest 1.47, 1.31 and 1.01 ps at ss, tt and ff). Sign-off runs the seeded carries at 4 seeds (8 with `make delay-full`, not yet run on this line). The larger carry puts the step at ss at 4.17 ps, above the 3 ps stretch row.
 - The sampler aperture at ss is -2.11 / 15.00 ps (setup / hold, rise samplers) at wire factor 2, above the 12 ps that the plan's setup and hold stack allows. The lane subtracts each sampler's own figures from its margins.
-- The trainer finds each window edge to one code. Its eight centring frames lie one deskew code apart, and because the deskew step is 1.10 strobe steps each lies a tenth of a code further past a whole code, so their mean places the middle of the common window inside a code, and the kept frame's middle lies within a seventh of a code of a strobe code. On the model's nominal tables (`make model` on 8fb4a94) the centre lands at most 0.655 steps from the middle of the common window, the larger of the error in codes and in mean strobe steps of time, over the 10,806 skew cases of `make centre-sweep` (a 0.1 ps grid and 1,000 random skews within ±40 ps at each corner and duty extreme), and at most 0.456 steps over the logic bench's 161 runs, whose stress cases spread each line's steps by up to 25 %. The tables carry no mismatch, and the lane's trained strobe lies -0.09, 0.27 and 2.03 ps from the model's centre at tt, ss and ff.
+- The trainer finds each window edge to one code. Its eight centring frames lie one deskew code apart, and because the deskew step is 1.10 strobe steps each lies a tenth of a code further past a whole code, so their mean places the middle of the common window inside a code, and the kept frame's middle lies within a seventh of a code of a strobe code. On the model's nominal tables (`make model` on 8fb4a94) the centre lands at most 0.655 steps from the middle of the common window, the larger of the error in codes and in mean strobe steps of time, over the 10,806 skew cases of `make centre-sweep` (a 0.1 ps grid and 1,000 random skews within ±40 ps at each corner and duty extreme), and at most 0.456 steps over the logic bench's 161 runs in the clean-clone CI run of 8197d6c, whose stress cases spread each line's steps by up to 25 %. The tables carry no mismatch, and the lane's trained strobe lies -0.09, 0.27 and 2.03 ps from the model's centre at tt, ss and ff.
 - The word timing at the logic is taken with an estimated load on each word bit (the kit's BUFx2 on a 1 fF route). The logic's own routed input nets carry up to 4.63 fF, with which the word setup at ss falls from 67.7 to 30.2 ps in the deserializer bench, still inside the slack that the flow leaves (see `signoff/pending`).
 - The flow bench takes about 3,300 CPU s against its 900 s budget, and the whole CI takes longer than its 30-minute aim on 8 cores. The routed logic keeps 3.2 ps of hold slack at the slow corner with the 5 % derate.
 - gate_open drives only this bit's deserializer in the lane deck. The strobe spine carries the other seven bits' sampler and replica clock loads (cells/strobe_load.sch).
